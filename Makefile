@@ -1,0 +1,61 @@
+# ==========================================================================
+# Makefile  brimreg build, benches and sign-off
+# ==========================================================================
+
+PDK_ROOT ?= /opt/pdk
+PDK      := ihp-sg13g2
+export PDK_ROOT PDK
+
+PYTHON   ?= python3
+CONFIG   := signoff/brimreg.toml
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+
+LEAVES   := bias_reference error_amplifier pass_device feedback_divider \
+            miller_network output_capacitor range_buffer
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+
+.PHONY: all netlists schematics-check typ corners test clean
+
+all: netlists
+
+# --------------------------------------------------------------------------
+# Leaf netlists from the xschem schematics
+# --------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: schematics/%.sch scripts/netlist.sh
+	@mkdir -p build/netlist
+	scripts/netlist.sh $< build/netlist
+
+# --------------------------------------------------------------------------
+# Schematics typed out by their scripts
+# --------------------------------------------------------------------------
+# pass_device and range_buffer are regular enough to be typed out by a
+# script, and the committed schematic must equal what it types.
+
+TYPED := pass_device range_buffer
+
+schematics-check:
+	@mkdir -p build/typed
+	@for name in $(TYPED); do \
+	    $(PYTHON) schematics/$$name.py > build/typed/$$name.sch || exit 1; \
+	    cmp -s build/typed/$$name.sch schematics/$$name.sch \
+	        || { echo "schematics/$$name.sch differs from what $$name.py types" >&2; exit 1; }; \
+	done
+
+# --------------------------------------------------------------------------
+# Benches and sign-off
+# --------------------------------------------------------------------------
+
+typ: netlists
+	signoff sim $(CONFIG) regulate --corner typical
+
+corners: netlists
+	signoff run $(CONFIG)
+
+test: schematics-check netlists
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,20 @@
+* load_step.sp  1 to 10 mA load step with 1 us edges, high range
+.include netlist/brimreg.spice
+
+vsup   vsrc  0     pwl(0 0 10u {vdd})
+rsup   vsrc  vin   0.5
+vref   vrsrc 0     0.6
+rref   vrsrc vref  1k
+rrange vin   range 1k
+iload  vout  0     pwl(0 0 10u 1m 40u 1m 41u 10m)
+
+xdut   vin 0 vout vref range brimreg
+
+.control
+tran 10n 60u
+meas tran before avg v(vout) from=35u to=40u
+meas tran lowest min v(vout) from=40u to=60u
+let undershoot_mv = (before - lowest) * 1000
+echo "undershoot_mv = $&undershoot_mv"
+.endc
+.end

@@ -1,0 +1,47 @@
+* range_change.sp  RANGE edges at 50 uA and 1 mA, then a step to full load
+.include netlist/brimreg.spice
+
+vsup   vsrc  0     pwl(0 0 10u {vdd})
+rsup   vsrc  vin   0.5
+vref   vrsrc 0     0.6
+rref   vrsrc vref  1k
+
+* RANGE falls at 40 and 120 us and rises at 80 and 160 us, 10 ns edges
+vrange rsrc  0     pwl(0 0 10u {vdd} 40u {vdd} 40.01u 0 80u 0 80.01u {vdd}
++                      120u {vdd} 120.01u 0 160u 0 160.01u {vdd})
+rrange rsrc  range 1k
+
+* 50 uA, then 1 mA from 100 us, then full load 20 us after RANGE rises
+iload  vout  0     pwl(0 50u 100u 50u 101u 1m 180u 1m 181u 10m)
+
+xdut   vin 0 vout vref range brimreg
+
+.control
+tran 20n 200u
+
+* reference level before each edge, then the widest excursion after it
+meas tran level1 avg v(vout) from=35u to=40u
+meas tran high1 max v(vout) from=40u to=80u
+meas tran low1 min v(vout) from=40u to=80u
+meas tran level2 avg v(vout) from=75u to=80u
+meas tran high2 max v(vout) from=80u to=100u
+meas tran low2 min v(vout) from=80u to=100u
+meas tran level3 avg v(vout) from=115u to=120u
+meas tran high3 max v(vout) from=120u to=160u
+meas tran low3 min v(vout) from=120u to=160u
+meas tran level4 avg v(vout) from=155u to=160u
+meas tran high4 max v(vout) from=160u to=180u
+meas tran low4 min v(vout) from=160u to=180u
+meas tran level5 avg v(vout) from=175u to=180u
+meas tran low5 min v(vout) from=180u to=200u
+
+let deviation_mv = 0
+let deviation_mv = max(deviation_mv, max(high1 - level1, level1 - low1) * 1000)
+let deviation_mv = max(deviation_mv, max(high2 - level2, level2 - low2) * 1000)
+let deviation_mv = max(deviation_mv, max(high3 - level3, level3 - low3) * 1000)
+let deviation_mv = max(deviation_mv, max(high4 - level4, level4 - low4) * 1000)
+let step_after_range_mv = (level5 - low5) * 1000
+echo "deviation_mv = $&deviation_mv"
+echo "step_after_range_mv = $&step_after_range_mv"
+.endc
+.end

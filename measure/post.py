@@ -1,0 +1,105 @@
+# ==========================================================================
+# post.py  figures printed after each bench run
+# ==========================================================================
+import sys
+
+import numpy as np
+
+from . import MeasureError
+from .data import read_wrdata, report, run_file
+from .loop import tian_loop_gain, unity_gain, value_at
+from .noise import integrated_rms
+from .waveform import average, dropout, peak_excursion, settle_time
+
+# --------------------------------------------------------------------------
+# Timing shared with the ramp decks
+# --------------------------------------------------------------------------
+# Each ramp's start, and the window in which its result counts as final.
+# startup.sp and bias_startup.sp use the same supply waveform.
+RAMPS = [(0.0, 30e-6, 40e-6), (41.2e-6, 70e-6, 80e-6)]
+
+
+def probe_gain(prefix):
+    voltage = read_wrdata(run_file(f"{prefix}_voltage.dat"), ["fb_in", "fb_tap"], complex_values=True)
+    current = read_wrdata(run_file(f"{prefix}_current.dat"), ["i_vinj"], complex_values=True)
+    if not np.array_equal(voltage["x"], current["x"]):
+        raise MeasureError("the probe's two runs have different frequencies")
+    # vinj runs from fb_in to fb_tap, so the current on into the amplifier is -i(vinj)
+    return voltage["x"], tian_loop_gain(voltage["fb_in"], voltage["fb_tap"], -current["i_vinj"])
+
+
+# --------------------------------------------------------------------------
+# Benches
+# --------------------------------------------------------------------------
+
+def loop():
+    frequency, gain = probe_gain("loop")
+    ugf, margin = unity_gain(frequency, gain)
+    report(pm_deg=margin, ugf_khz=ugf / 1e3)
+
+
+def psrr():
+    supply = read_wrdata(run_file("psrr.dat"), ["vout"], complex_values=True)
+    rejection_db = -20 * np.log10(np.abs(supply["vout"]))
+    frequency, gain = probe_gain("psrr")
+    ugf, _ = unity_gain(frequency, gain)
+    report(psrr_10k_db=value_at(supply["x"], rejection_db, 10e3),
+           psrr_100k_db=value_at(supply["x"], rejection_db, 100e3),
+           ugf_khz=ugf / 1e3)
+
+
+def noise():
+    data = read_wrdata(run_file("noise.dat"), ["density"])
+    report(noise_uvrms=integrated_rms(data["x"], data["density"], 10.0, 100e3) * 1e6)
+
+
+def startup():
+    data = read_wrdata(run_file("startup.dat"), ["vout"])
+    time, vout = data["x"], data["vout"]
+    settle, overshoot = [], []
+    for start, final_from, final_to in RAMPS:
+        final = average(time, vout, final_from, final_to)
+        settle.append(settle_time(time, vout, start, final_to, final, 0.01))
+        overshoot.append(peak_excursion(time, vout, start, final_to, final)[0])
+    report(settle_us=max(settle) * 1e6, overshoot_mv=max(overshoot) * 1e3)
+
+
+def bias_startup():
+    data = read_wrdata(run_file("bias_startup.dat"), ["sink", "source"])
+    time = data["x"]
+    settle = []
+    for name in ("sink", "source"):
+        for start, final_from, final_to in RAMPS:
+            final = average(time, data[name], final_from, final_to)
+            if abs(final) < 1e-8:
+                raise MeasureError(f"{name} current is {final:.3g} A once settled, so the reference did not start")
+            settle.append(settle_time(time, data[name], start, final_to, final, 0.05))
+    report(settle_us=max(settle) * 1e6)
+
+
+def dropout_bench():
+    data = read_wrdata(run_file("dropout.dat"), ["vout"])
+    report(dropout_mv=dropout(data["x"], data["vout"]) * 1e3)
+
+
+BENCHES = {
+    "loop": loop,
+    "psrr": psrr,
+    "noise": noise,
+    "startup": startup,
+    "bias_startup": bias_startup,
+    "dropout": dropout_bench,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        sys.exit(f"usage: python3 -m measure.post {{{','.join(sorted(BENCHES))}}}")
+    try:
+        BENCHES[argv[1]]()
+    except MeasureError as error:
+        sys.exit(f"{argv[1]}: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

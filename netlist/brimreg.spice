@@ -1,0 +1,27 @@
+* ==========================================================================
+* brimreg.spice  top level of the brimreg LDO
+* ==========================================================================
+
+* --------------------------------------------------------------------------
+* Core with the feedback path open at fb
+* --------------------------------------------------------------------------
+* fb_tap is the divider's tap and fb_in the amplifier's non-inverting input.
+* brimreg joins them; the loop and psrr benches put Tian's probe between.
+
+.subckt brimreg_core vin vss vout vref range fb_tap fb_in
+xbias  vin vss ibias_n ibias_p                                         bias_reference
+xamp   vin vss vref fb_in gate ibias_n ibias_p sense range_h range_l   error_amplifier
+xpass  vin vss gate vout sense range_h range_l                         pass_device
+xdiv   vout fb_tap vss                                                 feedback_divider
+xmill  vout gate                                                       miller_network
+xcout  vout vss                                                        output_capacitor
+xrange vin vss range range_h range_l                                   range_buffer
+.ends brimreg_core
+
+* --------------------------------------------------------------------------
+* Hard block
+* --------------------------------------------------------------------------
+
+.subckt brimreg vin vss vout vref range
+xcore vin vss vout vref range fb fb brimreg_core
+.ends brimreg
