@@ -68,10 +68,10 @@ C {sg13g2_pr/rppd.sym} 100 50 0 0 {name=RD2 w=1e-6 l=36e-6 model=rppd body=vss s
 C {devices/lab_pin.sym} 100 20 0 0 {name=ld2a lab=vss}
 C {devices/lab_pin.sym} 100 80 0 0 {name=ld2b lab=vss}
 T {feed-forward capacitor} 300 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 300 50 0 0 {name=CFF model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 50 0 0 {name=CFF model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 20 0 0 {name=lc1 lab=fb}
 C {devices/lab_pin.sym} 300 80 0 0 {name=lc2 lab=vout}
-T {1.0 pF, matches the input pair's gate capacitance at fb} 340 40 0 0 0.2 0.2 {}
+T {0.5 pF, matches the input pair gate capacitance at fb} 340 40 0 0 0.2 0.2 {}
 T {wire load} 600 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 600 50 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
 C {devices/lab_pin.sym} 600 20 0 0 {name=lw1 lab=fb}

@@ -1,0 +1,115 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# error_amplifier.py  types out the error amplifier schematic
+# ==========================================================================
+import sys
+
+# --------------------------------------------------------------------------
+# Device table
+# --------------------------------------------------------------------------
+
+TITLE = "error_amplifier.sch  PMOS-input folded cascode, adaptive tail"
+PORTS = "vin vss ref fb gate ibias_n ibias_p sense range_h range_l".split()
+# name kind W L ng (d g s b) note
+DEV = [
+ ("MPB",  "p", 15,  2,    3,  ("ibias_n","ibias_n","vin","vin"),            "holds ibias_n, 1 uA sunk by the bias"),
+ ("MT1",  "p", 50,  2,    10, ("tail","ibias_n","vin","vin"),               "tail base leg, 3.3 uA, VSD 0.21 V at ss cold"),
+ ("MSWT", "p", 40,  0.45, 8,  ("tail_switch","range_l","vin","vin"),        "high range tail switch, 1 mV drop"),
+ ("MT2",  "p", 100, 2,    20, ("tail","ibias_n","tail_switch","vin"),       "tail high range leg, 6.7 uA"),
+ ("MTS",  "p", 80,  2,    16, ("tail","sense_p","vin","vin"),               "adaptive tail, adds the sense current"),
+ ("M1",   "p", 200, 2,    40, ("fold_l","fb","tail","tail"),                "fb input, gm 94 uS at 5 uA"),
+ ("M2",   "p", 200, 2,    40, ("fold_r","ref","tail","tail"),               "ref input, well on tail"),
+ ("MNB",  "n", 6,   10,   3,  ("ibias_p","ibias_p","vss","vss"),            "holds ibias_p, 1 uA sourced by the bias"),
+ ("MS1L", "n", 20,  10,   10, ("fold_l","ibias_p","vss","vss"),             "folding sink base leg, 3.3 uA"),
+ ("MS2L", "n", 40,  10,   20, ("fold_l","ibias_p","sink_switch_l","vss"),   "folding sink high range leg, 6.7 uA"),
+ ("MSWL", "n", 16,  0.45, 4,  ("sink_switch_l","range_h","vss","vss"),      "high range sink switch"),
+ ("MSSL", "n", 40,  4,    8,  ("fold_l","sense","vss","vss"),               "adaptive sink, adds the sense current"),
+ ("MS1R", "n", 20,  10,   10, ("fold_r","ibias_p","vss","vss"),             "folding sink base leg, 3.3 uA"),
+ ("MS2R", "n", 40,  10,   20, ("fold_r","ibias_p","sink_switch_r","vss"),   "folding sink high range leg, 6.7 uA"),
+ ("MSWR", "n", 16,  0.45, 4,  ("sink_switch_r","range_h","vss","vss"),      "high range sink switch"),
+ ("MSSR", "n", 40,  4,    8,  ("fold_r","sense","vss","vss"),               "adaptive sink, adds the sense current"),
+ ("MCNL", "n", 20,  1,    4,  ("mirror","bias_cn","fold_l","vss"),          "NMOS cascode, fold at 0.27 V"),
+ ("MCNR", "n", 20,  1,    4,  ("gate","bias_cn","fold_r","vss"),            "NMOS cascode, fold at 0.27 V"),
+ ("MCPL", "p", 40,  1,    8,  ("mirror","bias_cp","top_l","vin"),           "PMOS cascode"),
+ ("MCPR", "p", 40,  1,    8,  ("gate","bias_cp","top_r","vin"),             "PMOS cascode"),
+ ("MTPL", "p", 20,  4,    4,  ("top_l","mirror","vin","vin"),               "top mirror, VSD 0.2 V, low gm"),
+ ("MTPR", "p", 20,  4,    4,  ("top_r","mirror","vin","vin"),               "top mirror, VSD 0.2 V, low gm"),
+ ("MBCN", "p", 2.5, 2,    1,  ("bias_cn","ibias_n","vin","vin"),            "NMOS cascode bias, 0.17 uA"),
+ ("MDCN", "n", 0.5, 18,   1,  ("bias_cn","bias_cn","vss","vss"),            "NMOS cascode bias diode"),
+ ("MBCP", "n", 1,   10,   1,  ("bias_cp","ibias_p","vss","vss"),            "PMOS cascode bias, 0.17 uA"),
+ ("MDCP", "p", 0.5, 6,    1,  ("bias_cp","bias_cp","vin","vin"),            "PMOS cascode bias diode"),
+ ("MSD",  "n", 40,  4,    8,  ("sense","sense","vss","vss"),                "sense diode, 0.81 V at 10 uA ss cold"),
+ ("MSN",  "n", 40,  4,    8,  ("sense_p","sense","vss","vss"),              "sense copy for the tail"),
+ ("MSP",  "p", 80,  2,    16, ("sense_p","sense_p","vin","vin"),            "sense diode for the tail"),
+ ("MPU",  "p", 40,  0.45, 8,  ("gate","pullup_g","vin","vin"),              "start-up gate pull-up"),
+ ("MRT",  "p", 15,  2,    3,  ("release_s","ibias_n","vin","vin"),          "release, tail replica, 1 uA"),
+ ("MRI",  "p", 15,  2,    3,  ("pullup_g","ref","release_s","release_s"),   "release, input replica at ref"),
+ ("MRK",  "n", 0.5, 10,   1,  ("pullup_g","ibias_p","vss","vss"),           "release keeper, 0.08 uA"),
+ ("MKS",  "n", 2,   0.45, 1,  ("pullup_g","bias_absent","vss","vss"),       "pull-up keeper while bias is off"),
+ ("MAP",  "p", 0.3, 40,   1,  ("bias_absent","ibias_p","vin","vin"),        "bias-off detector, 20 nA"),
+ ("MAN",  "n", 2,   1,    1,  ("bias_absent","ibias_p","vss","vss"),        "bias-off detector"),
+]
+CPARA = [
+ ("C1", "gate",   "50f", "gate wire"),
+ ("C2", "fb",     "20f", "fb wire"),
+ ("C3", "fold_l", "20f", "fold wire"),
+ ("C4", "fold_r", "20f", "fold wire"),
+ ("C5", "tail",   "20f", "tail wire"),
+]
+CMIM = [
+ ("C6", "pullup_g", "vss", 12, 12, "holds pull-up gate low against its Cgs"),
+]
+
+# --------------------------------------------------------------------------
+# Schematic
+# --------------------------------------------------------------------------
+
+out = []
+out.append("v {xschem version=3.4.6 file_version=1.2}")
+out += ["G {}", "K {}", "V {}", "S {}", "E {}"]
+out.append(f"T {{{TITLE}}} 0 -400 0 0 0.4 0.4 {{}}")
+out.append("T {Typed out by error_amplifier.py beside this file. Edit the script, not this schematic.} 0 -360 0 0 0.25 0.25 {}")
+for k, p in enumerate(PORTS):
+    out.append(f"C {{devices/iopin.sym}} -300 {-300 + 20*k} 0 0 {{name=p{k+1} lab={p}}}")
+
+lab = [0]
+def pin(x, y, net, left):
+    lab[0] += 1
+    flip = 0 if left else 1
+    out.append(f"C {{devices/lab_pin.sym}} {x} {y} 0 {flip} {{name=l{lab[0]} lab={net}}}")
+
+columns = 6
+for k, (name, kind, w, l, ng, pins, note) in enumerate(DEV):
+    x = 100 + 420 * (k % columns)
+    y = 0 + 200 * (k // columns)
+    model = "sg13_hv_pmos" if kind == "p" else "sg13_hv_nmos"
+    out.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={name} l={l}u w={w}u ng={ng} m=1 model={model} spiceprefix=X}}")
+    out.append(f"T {{{note}}} {x+40} {y-60} 0 0 0.2 0.2 {{}}")
+    d, g, s, b = pins
+    pin(x - 20, y, g, True)
+    pin(x + 20, y, b, False)
+    if kind == "p":
+        pin(x + 20, y - 30, s, False)
+        pin(x + 20, y + 30, d, False)
+    else:
+        pin(x + 20, y - 30, d, False)
+        pin(x + 20, y + 30, s, False)
+
+row = (len(DEV) + columns - 1) // columns
+for k, (name, net, value, note) in enumerate(CPARA):
+    x = 100 + 420 * k
+    y = 200 * row + 100
+    out.append(f"C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 0 {{name={name} model=cparasitic C={value} spiceprefix=X}}")
+    out.append(f"T {{{note}}} {x+30} {y-60} 0 0 0.2 0.2 {{}}")
+    pin(x, y - 30, net, True)
+    pin(x, y + 30, "vss", True)
+
+for k, (name, top, bottom, w, l, note) in enumerate(CMIM):
+    x = 100 + 420 * (len(CPARA) + k)
+    y = 200 * row + 100
+    out.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name} model=cap_cmim w={w}u l={l}u m=1 spiceprefix=X}}")
+    out.append(f"T {{{note}}} {x+30} {y-60} 0 0 0.2 0.2 {{}}")
+    pin(x, y - 30, top, True)
+    pin(x, y + 30, bottom, True)
+
+sys.stdout.write("\n".join(out) + "\n")
