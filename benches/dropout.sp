@@ -1,16 +1,23 @@
-* dropout.sp  input swept down at 10 mA, high range
+* dropout.sp  input ramped down slowly at 10 mA, high range
 .include netlist/brimreg.spice
 
-vsup   vin   0     1.98
+* power up, settle, then fall from 1.98 to 1.1 V at 5 mV/us
+vsup   vsrc  0     pwl(0 0 10u 1.98 30u 1.98 206u 1.1)
+rsup   vsrc  vin   0.5
 vref   vrsrc 0     0.6
 rref   vrsrc vref  1k
-rrange vin   range 1k
-iload  vout  0     10m
+rrange vsrc  range 1k
+
+* load: an ideal sink that folds back below about 0.1 V, so the output is
+* never dragged below ground before the loop runs
+vset   setting 0  10m
+bload  vout  0     i = v(setting) * tanh(v(vout) / 0.1)
 
 xdut   vin 0 vout vref range brimreg
 
 .control
-dc vsup 1.98 1.2 -0.005
-wrdata dropout.dat v(vout)
+tran 50n 206u
+linearize
+wrdata dropout.dat v(vsrc) v(vin) v(vout)
 .endc
 .end

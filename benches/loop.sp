@@ -9,7 +9,10 @@ vrange rsrc  0     {range_high * vdd}
 rrange rsrc  range 1k
 
 * 50 uA, or the range's full load
-iload  vout  0     {full_load > 0.5 ? (range_high > 0.5 ? 10m : 1m) : 50u}
+* load: an ideal sink that folds back below about 0.1 V, so the output is
+* never dragged below ground before the loop runs
+vset   setting 0  {full_load > 0.5 ? (range_high > 0.5 ? 10m : 1m) : 50u}
+bload  vout  0     i = v(setting) * tanh(v(vout) / 0.1)
 
 xcore  vin 0 vout vref range fb_tap fb_in brimreg_core
 

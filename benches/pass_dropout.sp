@@ -11,7 +11,7 @@ vsense sense 0     0.8
 
 .control
 op
-let pass_ma = -i(vout) * 1000
+let pass_ma = i(vout) * 1000
 echo "pass_ma = $&pass_ma"
 .endc
 .end

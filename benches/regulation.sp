@@ -1,68 +1,53 @@
 * regulation.sp  output over line, load and range
 .include netlist/brimreg.spice
 
-vsup   vin   0     {vdd}
+vsup   vsrc  0     {vdd}
+rsup   vsrc  vin   0.5
 vref   vrsrc 0     0.6
 rref   vrsrc vref  1k
 
 * RANGE pulled to vin (high) or vss (low) by the driver's resistance
-rhigh  vin   range 1k
+rhigh  vsrc  range 1k
 rlow   range 0     1e12
 
-iload  vout  0     50u
+* load: an ideal sink that folds back below about 0.1 V, so the output is
+* never dragged below ground before the loop runs
+vset   setting 0  dc 50u
+bload  vout  0     i = v(setting) * tanh(v(vout) / 0.1)
 
 xdut   vin 0 vout vref range brimreg
 
 .control
 let vout_min = 10
 let vout_max = 0
+let line = vector(3) * 0.18 + 1.62
 
-* high range, 50 uA and 10 mA
-alter @iload[dc] = 50u
-dc vsup 1.62 1.98 0.06
-let lowest = vecmin(v(vout))
-let highest = vecmax(v(vout))
-if lowest < vout_min
-  let vout_min = lowest
-end
-if highest > vout_max
-  let vout_max = highest
-end
-
-alter @iload[dc] = 10m
-dc vsup 1.62 1.98 0.06
-let lowest = vecmin(v(vout))
-let highest = vecmax(v(vout))
-if lowest < vout_min
-  let vout_min = lowest
-end
-if highest > vout_max
-  let vout_max = highest
-end
-
-* low range, 50 uA and 1 mA
-alter rhigh = 1e12
-alter rlow = 1k
-alter @iload[dc] = 50u
-dc vsup 1.62 1.98 0.06
-let lowest = vecmin(v(vout))
-let highest = vecmax(v(vout))
-if lowest < vout_min
-  let vout_min = lowest
-end
-if highest > vout_max
-  let vout_max = highest
-end
-
-alter @iload[dc] = 1m
-dc vsup 1.62 1.98 0.06
-let lowest = vecmin(v(vout))
-let highest = vecmax(v(vout))
-if lowest < vout_min
-  let vout_min = lowest
-end
-if highest > vout_max
-  let vout_max = highest
+* high range at 50 uA and 10 mA, then low range at 50 uA and 1 mA
+foreach config 1 2 3 4
+  if $config = 3
+    alter rhigh = 1e12
+    alter rlow = 1k
+  end
+  if $config = 1 | $config = 3
+    alter @vset[dc] = 50u
+  end
+  if $config = 2
+    alter @vset[dc] = 10m
+  end
+  if $config = 4
+    alter @vset[dc] = 1m
+  end
+  foreach point 0 1 2
+    alter @vsup[dc] = line[$point]
+    op
+    if v(vout) < vout_min
+      let vout_min = v(vout)
+    end
+    if v(vout) > vout_max
+      let vout_max = v(vout)
+    end
+    destroy
+  end
 end
 
 echo "vout_min = $&vout_min"

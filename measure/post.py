@@ -77,9 +77,15 @@ def bias_startup():
     report(settle_us=max(settle) * 1e6)
 
 
+# the supply falls from this time on in dropout.sp
+DROPOUT_FALL_START = 30e-6
+
+
 def dropout_bench():
-    data = read_wrdata(run_file("dropout.dat"), ["vout"])
-    report(dropout_mv=dropout(data["x"], data["vout"]) * 1e3)
+    data = read_wrdata(run_file("dropout.dat"), ["source", "vin", "vout"])
+    falling = data["x"] > DROPOUT_FALL_START
+    headroom = dropout(data["source"][falling], data["vout"][falling], pin=data["vin"][falling])
+    report(dropout_mv=headroom * 1e3)
 
 
 BENCHES = {

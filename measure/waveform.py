@@ -57,13 +57,18 @@ def peak_excursion(time, values, start, stop, reference):
     return float(max(segment.max() - reference, 0.0)), float(max(reference - segment.min(), 0.0))
 
 
-def dropout(supply, output, nominal_supply=1.8, drop=0.01):
+def dropout(supply, output, nominal_supply=1.8, drop=0.01, pin=None):
     """Input less output where the output first falls drop below its value at nominal_supply.
 
-    The supply is swept downward. Returns the dropout voltage in volts.
+    The supply is swept downward. pin, where given, is the input at the
+    block's pin behind the source impedance and takes the supply's place in
+    the difference. Returns the dropout voltage in volts.
     """
     supply = np.asarray(supply, dtype=float)
     output = np.asarray(output, dtype=float)
+    pin = supply if pin is None else np.asarray(pin, dtype=float)
+    if pin.shape != supply.shape:
+        raise MeasureError("pin voltage and supply differ in length")
     if supply.shape != output.shape or supply.size < 3:
         raise MeasureError("dropout sweep too short or misshapen")
     if np.any(np.diff(supply) >= 0):
@@ -81,5 +86,5 @@ def dropout(supply, output, nominal_supply=1.8, drop=0.01):
         raise MeasureError("output is already low at the start of the sweep")
     # crossing between the previous point and this one
     share = (output[index - 1] - limit) / (output[index - 1] - output[index])
-    crossing_supply = supply[index - 1] + share * (supply[index] - supply[index - 1])
-    return float(crossing_supply - limit)
+    crossing_pin = pin[index - 1] + share * (pin[index] - pin[index - 1])
+    return float(crossing_pin - limit)

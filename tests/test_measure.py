@@ -167,6 +167,13 @@ def test_dropout_known_knee():
     assert dropout(supply, output) == pytest.approx(0.2, abs=1e-6)
 
 
+def test_dropout_at_pin():
+    supply = np.linspace(1.98, 1.2, 157)
+    output = np.minimum(1.2 + 0.001 * (supply - 1.8), supply - 0.2)
+    # 5 mV lost in the source impedance
+    assert dropout(supply, output, pin=supply - 0.005) == pytest.approx(0.195, abs=1e-6)
+
+
 def test_dropout_errors():
     supply = np.linspace(1.2, 1.98, 157)
     with pytest.raises(MeasureError):
