@@ -141,6 +141,8 @@ here in the project's words.
        The output pole falls to about 0.4 MHz and the margin to about
        35 degrees, while the ideal-load phase_margin row still passes.
      - The pin table gives the largest external capacitance on VOUT
-       (100 pF). The compensation is checked at 50 uA and full load, in
-       both ranges, with none and with that maximum.
-     - phase_margin row (none) and phase_margin_island project row (100 pF)
+       (300 pF). The compensation is checked at 50 uA and full load, in
+       both ranges, with none and with that maximum. The first cut keeps
+       54 degrees with 300 pF at fast_hot and 50 uA, because its UGF at
+       minimum load is lower than the plan's.
+     - phase_margin row (none) and phase_margin_island project row (300 pF)

@@ -1,0 +1,102 @@
+# brimreg
+
+brimreg is a capless, low-noise 1.2 V LDO hard block on IHP SG13G2 for the PLL
+and clock-data-recovery islands of an optical-link transceiver. It regulates
+1.2 V from a 1.62 to 1.98 V input over -40 to 105 C, with 100 pF of on-chip
+MIM capacitance on the output and no external capacitor. The loop is Miller
+compensated from the output to the pass-device gate through a MIM capacitor
+and an rsil nulling resistor. A RANGE pin selects a 10 mA or a 1 mA range,
+and the quiescent current scales with it.
+
+## 1. Block diagram
+
+The top level (`netlist/brimreg.spice`) wires seven leaf schematics.
+
+```
+                VIN ──────────┬──────────────────────┬──────────────┐
+                              │                      │              │
+RANGE ──► range_buffer ──► range_h / range_l ───────►│              │
+                              │                      │              │
+          bias_reference ──► ibias_n, ibias_p        │              │
+                              │                      │              │
+VREF ────────► (-) error_amplifier ──── gate ──► pass_device ──┬──► VOUT
+                   (+)   ▲        ▲        │      (10 segments) │
+                   fb    │ sense  └────────┼──────────┘         │
+                   │     └─── replica ◄────┘                    │
+                   │                    miller_network ◄────────┤
+                   └──────────────── feedback_divider ◄─────────┤
+                                        output_capacitor ◄──────┘
+```
+
+## 2. Results
+
+The table is typed out by `scripts/results_table.py` from the last whole
+sign-off run, and names that run. Only SIGNOFF PASS is signed off, and this
+design is not: rows still open are listed in `signoff/pending` with their
+reasons. All figures come from the schematic netlists.
+
+<!-- results:begin -->
+No whole sign-off run has been recorded yet.
+<!-- results:end -->
+
+## 3. Pins
+
+The block has five pins.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VIN | supply | 1.62 to 1.98 V | input supply |
+| VSS | ground | 0 V | ground and substrate |
+| VOUT | output | 1.2 V | regulated output, 50 uA to 10 mA (RANGE high) or 1 mA (RANGE low) |
+| VREF | input | 0.6 V | reference, driven through 1 kohm |
+| RANGE | input | CMOS, referred to VIN | high selects the 10 mA range |
+
+The following conditions of use are part of the pin table.
+
+| Condition | Limit |
+|---|---|
+| Minimum load on VOUT | 50 uA, guaranteed by the SoC |
+| Wait from RANGE rising until more than 1 mA is drawn | at least 20 us |
+| External capacitance on VOUT (island decoupling) | at most 300 pF |
+
+## 4. Set-up
+
+The kit, xschem, ngspice and `signoff` must be installed. The Python packages
+come from `requirements.txt`.
+
+```
+python3 -m pip install -r requirements.txt
+make test
+```
+
+`make test` is the test command that CI runs. It checks the typed-out
+schematics against their scripts, netlists every leaf and runs the
+measurement tests. Other targets:
+
+| Target | What it does |
+|---|---|
+| `make typ` | regulate bench at the typical corner |
+| `make corners` | the whole sign-off run over every corner and mismatch |
+
+The extract, model and datasheet targets are not built yet (see
+`signoff/pending`).
+
+## 5. Sign-off
+
+The project needs the `signoff` command, which judges every bench against the
+specification's limits at the typical, slow_cold and fast_hot corners and
+over 30 fixed-seed mismatch samples. `signoff run signoff/brimreg.toml`
+ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is on the pending list.
+
+## 6. Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `schematics/` | leaf schematics, and the scripts that type out the regular ones |
+| `netlist/` | hand-written SPICE top level |
+| `benches/` | ngspice decks, one per bench |
+| `measure/` | Python measurement code run after the decks |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `doc/` | design review and design notes |
+| `tests/` | tests of the measurement code |
