@@ -2,7 +2,9 @@
 # Makefile  brimreg build, benches and sign-off
 # ==========================================================================
 
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must point at the folder that holds ihp-sg13g2)
+endif
 PDK      := ihp-sg13g2
 export PDK_ROOT PDK
 

@@ -136,3 +136,19 @@ These rows miss in the runs named and are listed in ``signoff/pending``.
   (``signoff sim signoff/brimreg.toml startup --corner slow_cold``), against
   20 us.
 - PSRR at 100 kHz is 18.5 dB at typical, against the stretch goal of 20 dB.
+
+3. Checks of the kit's models
+=============================
+
+Two checks of the kit's noise models were run once by hand with ngspice at
+the typical corner. They are not part of CI.
+
+- One rppd unit of the divider (w 1 um, l 36 um) with no current gave
+  12.43 nV/rtHz in ``.noise``, against 12.47 nV/rtHz for 4kTR of its
+  9.32 kohm.
+- A device-by-device breakdown of the noise bench (10 mA, high range,
+  10 Hz to 100 kHz) adds up to the bench's 24.7 uVrms. The largest
+  contributors are the two adaptive sink legs of the amplifier (8.6 uVrms
+  each), the input pair (7.9 uVrms each), the top mirror (5.0 uVrms each),
+  the sixteen divider units (4.4 uVrms each, flicker included) and the
+  1 kohm reference resistor (2.6 uVrms). None is negative or NaN.

@@ -13,7 +13,7 @@ rcfile="${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.tech/xschem/xschemrc"
 [ -f "$rcfile" ] || { echo "netlist.sh: no xschemrc at $rcfile" >&2; exit 1; }
 
 # xschem exits 1 without a netlist when HOME has no .xschem folder
-mkdir -p "${HOME:-/tmp}/.xschem"
+mkdir -p "${HOME:?HOME is not set}/.xschem"
 mkdir -p "$outdir"
 outdir=$(cd "$outdir" && pwd)
 rm -f "$outdir/$name.spice"
