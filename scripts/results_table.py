@@ -56,7 +56,7 @@ def table(values_csv, run_name, rows):
     figures = {}
     with open(values_csv, newline="") as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split()[0]
+            corner = record["where"].split()[0].rstrip(",")
             figures.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
 
     lines = [f"Figures are the worst over every case at each corner, from {run_name}, on the schematic.", "",

@@ -36,7 +36,32 @@ design is not: rows still open are listed in `signoff/pending` with their
 reasons. All figures come from the schematic netlists.
 
 <!-- results:begin -->
-No whole sign-off run has been recorded yet.
+Figures are the worst over every case at each corner, from the CI run of commit f85e83f on 2026-12-24 (`signoff run signoff/brimreg.toml` in a fresh clone), on the schematic.
+
+| Row | Limit | Unit | typical | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|---|
+| function_typical | at least 1.164, at most 1.236 | V | 1.2 | - | - | met |
+| function | at least 1.164, at most 1.236 | V | 1.2 | 1.2 | 1.2 | met |
+| vout_low | at least 1.164 | V | 1.2 | 1.2 | 1.2 | met |
+| vout_high | at most 1.236 | V | 1.2 | 1.2 | 1.2 | met |
+| vout_low_mismatch | at least 1.164 | V | 1.195 | 1.195 | 1.195 | met |
+| vout_high_mismatch | at most 1.236 | V | 1.205 | 1.205 | 1.205 | met |
+| phase_margin | at least 45 | deg | 80.46 | 81.92 | 78.3 | met |
+| startup | at most 20 | us | 13.67 | 20.21 | 11.18 | missed |
+| bias_startup | at most 12 | us | 10.09 | 10.24 | 7.765 | met |
+| dropout | at most 350 | mV | 73.73 | 80.91 | 73.58 | met |
+| psrr_10k | at least 35 | dB | 38.44 | 37.99 | 38.97 | met |
+| psrr_100k | at least 20 | dB | 18.51 | 18.07 | 19.04 | missed (stretch) |
+| noise | at most 100 | uVrms | 24.68 | 21.96 | 27.39 | met |
+| noise_stretch | at most 60 | uVrms | 24.68 | 21.96 | 27.39 | met (stretch) |
+| undershoot | at most 150 | mV | 83.84 | 80.74 | 88.64 | met |
+| iq_high | at most 100 | uA | 68.67 | - | - | met |
+| iq_low | at most 30 | uA | 21.78 | - | - | met |
+| model_agreement | at most 20 | % | not run | not run | not run | no figure |
+| range_change | at most 36 | mV | 199 | 177.5 | 213.4 | missed |
+| step_after_range | at most 150 | mV | 83.9 | 80.79 | 88.75 | met |
+| pass_dropout | at least 10 | mA | 19.92 | 13.25 | 26.77 | met |
+| phase_margin_island | at least 45 | deg | 59.65 | 64.06 | 53.66 | met |
 <!-- results:end -->
 
 ## 3. Pins
