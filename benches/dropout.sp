@@ -1,5 +1,6 @@
 * dropout.sp  input ramped down slowly at 10 mA, high range
 .include netlist/brimreg.spice
+.include benches/load_sink.spice
 
 * power up, settle, then fall from 1.98 to 1.1 V at 5 mV/us
 vsup   vsrc  0     pwl(0 0 10u 1.98 30u 1.98 206u 1.1)
@@ -8,10 +9,8 @@ vref   vrsrc 0     0.6
 rref   vrsrc vref  1k
 rrange vsrc  range 1k
 
-* load: an ideal sink that folds back below about 0.1 V, so the output is
-* never dragged below ground before the loop runs
 vset   setting 0  10m
-bload  vout  0     i = v(setting) * tanh(v(vout) / 0.1)
+xload  vout  setting load_sink
 
 xdut   vin 0 vout vref range brimreg
 

@@ -1,15 +1,14 @@
 * load_step.sp  1 to 10 mA load step with 1 us edges, high range
 .include netlist/brimreg.spice
+.include benches/load_sink.spice
 
 vsup   vsrc  0     pwl(0 0 10u {vdd})
 rsup   vsrc  vin   0.5
 vref   vrsrc 0     0.6
 rref   vrsrc vref  1k
 rrange vin   range 1k
-* load: an ideal sink that folds back below about 0.1 V, so the output is
-* never dragged below ground before the loop runs
 vset   setting 0  pwl(0 0 10u 1m 40u 1m 41u 10m)
-bload  vout  0     i = v(setting) * tanh(v(vout) / 0.1)
+xload  vout  setting load_sink
 
 xdut   vin 0 vout vref range brimreg
 

@@ -1,5 +1,6 @@
 * loop.sp  loop gain by Tian's probe at the non-inverting input
 .include netlist/brimreg.spice
+.include benches/load_sink.spice
 
 vsup   vsrc  0     {vdd}
 rsup   vsrc  vin   0.5
@@ -9,10 +10,8 @@ vrange rsrc  0     {range_high * vdd}
 rrange rsrc  range 1k
 
 * 50 uA, or the range's full load
-* load: an ideal sink that folds back below about 0.1 V, so the output is
-* never dragged below ground before the loop runs
 vset   setting 0  {full_load > 0.5 ? (range_high > 0.5 ? 10m : 1m) : 50u}
-bload  vout  0     i = v(setting) * tanh(v(vout) / 0.1)
+xload  vout  setting load_sink
 
 xcore  vin 0 vout vref range fb_tap fb_in brimreg_core
 

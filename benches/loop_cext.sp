@@ -1,5 +1,6 @@
 * loop_cext.sp  loop gain with the island's own decoupling on VOUT
 .include netlist/brimreg.spice
+.include benches/load_sink.spice
 
 vsup   vsrc  0     {vdd}
 rsup   vsrc  vin   0.5
@@ -7,10 +8,8 @@ vref   vrsrc 0     0.6
 rref   vrsrc vref  1k
 vrange rsrc  0     {range_high * vdd}
 rrange rsrc  range 1k
-* load: an ideal sink that folds back below about 0.1 V, so the output is
-* never dragged below ground before the loop runs
 vset   setting 0  {full_load > 0.5 ? (range_high > 0.5 ? 10m : 1m) : 50u}
-bload  vout  0     i = v(setting) * tanh(v(vout) / 0.1)
+xload  vout  setting load_sink
 
 * the island's decoupling, outside the block, with its ESR
 cisland vout  cesr {cext}

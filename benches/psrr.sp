@@ -1,15 +1,14 @@
 * psrr.sp  supply rejection and loop UGF at 10 mA, high range
 .include netlist/brimreg.spice
+.include benches/load_sink.spice
 
 vsup   vsrc  0     dc {vdd} ac 0
 rsup   vsrc  vin   0.5
 vref   vrsrc 0     0.6
 rref   vrsrc vref  1k
 rrange vin   range 1k
-* load: an ideal sink that folds back below about 0.1 V, so the output is
-* never dragged below ground before the loop runs
 vset   setting 0  10m
-bload  vout  0     i = v(setting) * tanh(v(vout) / 0.1)
+xload  vout  setting load_sink
 
 xcore  vin 0 vout vref range fb_tap fb_in brimreg_core
 vinj   fb_in fb_tap dc 0 ac 0

@@ -1,5 +1,6 @@
 * quiescent.sp  supply current at 50 uA load, high then low range
 .include netlist/brimreg.spice
+.include benches/load_sink.spice
 
 vsup   vsrc  0     pwl(0 0 10u {vdd})
 rsup   vsrc  vin   0.5
@@ -9,10 +10,8 @@ rref   vrsrc vref  1k
 * RANGE high until 60 us, then low, with 10 ns edges
 vrange rsrc  0     pwl(0 0 10u {vdd} 60u {vdd} 60.01u 0)
 rrange rsrc  range 1k
-* load: an ideal sink that folds back below about 0.1 V, so the output is
-* never dragged below ground before the loop runs
 vset   setting 0  50u
-bload  vout  0     i = v(setting) * tanh(v(vout) / 0.1)
+xload  vout  setting load_sink
 
 xdut   vin 0 vout vref range brimreg
 

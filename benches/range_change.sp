@@ -1,5 +1,6 @@
 * range_change.sp  RANGE edges at 50 uA and 1 mA, then a step to full load
 .include netlist/brimreg.spice
+.include benches/load_sink.spice
 
 vsup   vsrc  0     pwl(0 0 10u {vdd})
 rsup   vsrc  vin   0.5
@@ -12,10 +13,8 @@ vrange rsrc  0     pwl(0 0 10u {vdd} 40u {vdd} 40.01u 0 80u 0 80.01u {vdd}
 rrange rsrc  range 1k
 
 * 50 uA, then 1 mA from 100 us, then full load 20 us after RANGE rises
-* load: an ideal sink that folds back below about 0.1 V, so the output is
-* never dragged below ground before the loop runs
 vset   setting 0  pwl(0 50u 100u 50u 101u 1m 180u 1m 181u 10m)
-bload  vout  0     i = v(setting) * tanh(v(vout) / 0.1)
+xload  vout  setting load_sink
 
 xdut   vin 0 vout vref range brimreg
 

@@ -1,5 +1,6 @@
 * regulation.sp  output over line, load and range
 .include netlist/brimreg.spice
+.include benches/load_sink.spice
 
 vsup   vsrc  0     {vdd}
 rsup   vsrc  vin   0.5
@@ -10,10 +11,8 @@ rref   vrsrc vref  1k
 rhigh  vsrc  range 1k
 rlow   range 0     1e12
 
-* load: an ideal sink that folds back below about 0.1 V, so the output is
-* never dragged below ground before the loop runs
 vset   setting 0  dc 50u
-bload  vout  0     i = v(setting) * tanh(v(vout) / 0.1)
+xload  vout  setting load_sink
 
 xdut   vin 0 vout vref range brimreg
 

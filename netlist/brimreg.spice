@@ -16,7 +16,6 @@ xdiv   vout fb_tap vss                                                 feedback_
 xmill  vout gate                                                       miller_network
 xcout  vout vss                                                        output_capacitor
 xrange vin vss range range_h range_l                                   range_buffer
-
 .ends brimreg_core
 
 * --------------------------------------------------------------------------
