@@ -36,7 +36,7 @@ design is not: rows still open are listed in `signoff/pending` with their
 reasons. All figures come from the schematic netlists.
 
 <!-- results:begin -->
-Figures are the worst over every case at each corner, from the CI run of commit f85e83f on 2026-12-24 (`signoff run signoff/brimreg.toml` in a fresh clone), on the schematic.
+Figures are the worst over every case at each corner, from the CI run of commit f6e7f7d on 2026-12-24 (`signoff run signoff/brimreg.toml` in a fresh clone), on the schematic.
 
 | Row | Limit | Unit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
