@@ -16,7 +16,7 @@ LEAVES   := bias_reference error_amplifier pass_device feedback_divider \
             miller_network output_capacitor range_buffer
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics-check typ corners test clean
+.PHONY: all netlists schematics-check typ corners crossings test clean
 
 all: netlists
 
@@ -50,11 +50,23 @@ schematics-check:
 # Benches and sign-off
 # --------------------------------------------------------------------------
 
+BENCHES  := regulate regulation loop loop_cext startup bias_startup dropout \
+            pass_dropout psrr noise load_step quiescent range_change
+
 typ: netlists
-	signoff sim $(CONFIG) regulate --corner typical
+	signoff sim $(CONFIG) $(BENCHES) --corner typical --out build/typ
 
 corners: netlists
 	signoff run $(CONFIG)
+
+# The crossings run once, outside CI, from a configuration kept out of
+# signoff/ so that CI does not pick it up.
+CROSSINGS := slow_cold_bcs,fast_hot_low,slow_hot_low
+CROSSING_BENCHES := regulate bias_startup pass_dropout loop startup range_change
+
+crossings: netlists
+	signoff sim crossings/brimreg_crossings.toml $(CROSSING_BENCHES) \
+	    --corner $(CROSSINGS) --out build/crossings
 
 test: schematics-check netlists
 	$(PYTHON) -m pytest -q tests

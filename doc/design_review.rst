@@ -146,3 +146,87 @@ here in the project's words.
        54 degrees with 300 pF at fast_hot and 50 uA, because its UGF at
        minimum load is lower than the plan's.
      - phase_margin row (none) and phase_margin_island project row (300 pF)
+
+4. Review of the first cut
+==========================
+
+The waveforms of the first cut's CI run were read at every corner, and the
+plan was read again against them. The findings are listed in the following
+table in the project's words.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR14
+     - serious
+     - 1 mA, RANGE edges, every corner. A fast hand-over dipped the output
+       to 1.00 V at typical. A slow one still bunches about 5 pC into 2 us,
+       because all nine segment gates cross the same 0.4 V of switch drive,
+       and pull-ups that overlap their transmission gates add microamps of
+       crowbar current. At about 20 mV per microamp into the gate net
+       (60 mV on the low range's legs) the output moves 30 to 60 mV.
+     - Break-before-make controls for the amplifier legs, the pull-ups and
+       the transmission gates. The tail is boosted two to three times during
+       the hand-over, and the segments connect one at a time, each step
+       timed by a bias current into a capacitor. At most 0.3 uA flows into
+       the gate net, and the hand-over ends within 20 us.
+     - range_change and step_after_range project rows, both edges, 50 uA and
+       1 mA, every corner
+   * - DR15
+     - serious
+     - Supply ramps and dips, every corner. When the pair ran out of
+       headroom the first cut pulled the gate to ground. A re-ramp after a
+       1 us dip overshot by 159 mV at fast_hot, and a slow input ramp took
+       the output to 1.40 V at typical. A live amplifier saturated in a dip
+       to 1.2 V needs 0.7 to 1.5 us to lift the gate 0.4 V when the input
+       returns at 0.2 V/us, so the output reaches 1.34 V or more.
+     - The dead amplifier leaves the gate at VIN. The loop keeps control
+       down to the dropout point (about 1.54 V at slow_cold). A fast
+       over-voltage path biased at 1 uA or less pulls the gate up with a
+       few hundred microamps when fb exceeds ref by about 10 mV.
+     - startup_overshoot project row (60 mV) and the supply_ramp bench and
+       row (1.236 V), every corner, both ranges
+   * - DR16
+     - serious
+     - Model against transistors at 10 mA. A model with one gm1 and no
+       sense path predicts a 50 uA UGF of 0.43 to 0.58 MHz against 0.83 to
+       0.95 MHz, an error of 30 to 55 %. Taking gm1 at 10 mA passes only by
+       construction and slews twice too fast at 1 mA.
+     - The model's tail current is It0(RANGE) plus k times the pass
+       current, setting both gm1 and the slew. k comes from block runs at
+       50 uA, 1 mA and 10 mA with the replica driving the sense port, and
+       C1 and the fb capacitances are measured.
+     - model_agreement row at every corner (with the model, still pending)
+   * - DR17
+     - medium
+     - Drawing the Miller network. The kit's Magic generator clamps
+       cap_cmim to 30 um without a message, so four 48 um units become
+       5.5 pF. LVS fails, or, if the schematic follows, the UGF rises to
+       1.45 MHz where p2 sits near 1 MHz.
+     - Twelve units of at most 30 um in a 3 by 4 array. Every layout
+       script reads back each device's size and stops if the generator
+       changed it.
+     - LVS of miller_network and phase_margin on the extracted core
+   * - DR18
+     - minor
+     - LU.b on a drawn block. The kit's own check flags only N+ areas that
+       touch no tap region, so an NMOS row over about 38 um wide inside one
+       tie ring passes it while breaking the rule.
+     - The project's rule script removes the taps grown by 20 um from the
+       N+ area outside wells and requires nothing to remain.
+     - measure/layout_rules.py with its tests, and the planted missing tie
+   * - DR19
+     - minor
+     - slow_cold, 50 uA to 1 mA. The gate net sits between 0.72 and 0.85 V,
+       between the thresholds of the segment switch's two halves, so each
+       switch gives about 10 uS and the segment corner is near 2 MHz, which
+       costs about 10 degrees.
+     - None needed against 78 degrees of margin. It is watched whenever the
+       compensation is retuned.
+     - phase_margin row at slow_cold, full_load 0
