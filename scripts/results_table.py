@@ -4,17 +4,20 @@
 # ==========================================================================
 """Type the README's results table from a sign-off run's values.csv.
 
-Usage: results_table.py RUN_FOLDER RUN_NAME [README]
+Usage: results_table.py RUN_FOLDER RUN_NAME [--schematic FOLDER NAME] [--readme README]
 
 RUN_FOLDER holds spec/values.csv as signoff leaves it, and RUN_NAME is the
-run's name as the table should cite it.
+run's name as the table should cite it. With --schematic, a second table
+sets the schematic figures of a few rows from FOLDER beside the run's own.
 """
+import argparse
 import csv
 import os
 import sys
 import tomllib
 
 CORNERS = ["typical", "slow_cold", "fast_hot"]
+COMPARED = ["phase_margin", "psrr_10k", "noise", "undershoot"]
 BEGIN = "<!-- results:begin -->"
 END = "<!-- results:end -->"
 
@@ -52,14 +55,27 @@ def meets(row, value):
     return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
 
 
-def table(values_csv, run_name, rows):
-    figures = {}
+def read_figures(values_csv):
+    """Values by row and corner, and the set of netlist kinds they came from."""
+    figures, netlists = {}, set()
     with open(values_csv, newline="") as handle:
         for record in csv.DictReader(handle):
             corner = record["where"].split()[0].rstrip(",")
             figures.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
+            netlists.add(record.get("netlist") or "schematic")
+    return figures, netlists
 
-    lines = [f"Figures are the worst over every case at each corner, from {run_name}, on the schematic.", "",
+
+def view_text(netlists):
+    if netlists == {"schematic"}:
+        return "on the schematic"
+    return "with the drawn blocks' extracted netlists (" + ", ".join(sorted(netlists)) + ")"
+
+
+def table(values_csv, run_name, rows):
+    figures, netlists = read_figures(values_csv)
+
+    lines = [f"Figures are the worst over every case at each corner, from {run_name}, {view_text(netlists)}.", "",
              "| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Status |",
              "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
     for name, row in rows.items():
@@ -82,21 +98,49 @@ def table(values_csv, run_name, rows):
     return "\n".join(lines)
 
 
+def comparison(values_csv, schematic_csv, schematic_name, rows):
+    """The compared rows, schematic beside the run's own netlists, every corner."""
+    own, _ = read_figures(values_csv)
+    schematic, kinds = read_figures(schematic_csv)
+    if kinds != {"schematic"}:
+        sys.exit(f"results_table: {schematic_csv} holds {', '.join(sorted(kinds))} figures, not schematic ones")
+    lines = ["", f"The rows below set the schematic figures from {schematic_name} beside the run's own.", "",
+             "| Row | Unit | " + " | ".join(f"{c} schematic | {c} extracted" for c in CORNERS) + " |",
+             "|---|---|" + "---|---|" * len(CORNERS)]
+    for name in COMPARED:
+        row = rows[name]
+        cells = []
+        for corner in CORNERS:
+            for figures in (schematic, own):
+                values = figures.get(name, {}).get(corner)
+                cells.append(f"{worst(row, values):.4g}" if values else "not run")
+        lines.append(f"| {name} | {row.get('unit', '')} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 def main(argv):
-    if len(argv) not in (3, 4):
-        sys.exit(__doc__.strip())
-    folder, run_name = argv[1], argv[2]
-    readme = argv[3] if len(argv) == 4 else "README.md"
-    values_csv = os.path.join(folder, "spec", "values.csv")
-    if not os.path.isfile(values_csv):
-        sys.exit(f"results_table: no {values_csv}")
+    parser = argparse.ArgumentParser(description="README results table from a sign-off run")
+    parser.add_argument("folder")
+    parser.add_argument("run_name")
+    parser.add_argument("--schematic", nargs=2, metavar=("FOLDER", "NAME"))
+    parser.add_argument("--readme", default="README.md")
+    args = parser.parse_args(argv[1:])
+    readme = args.readme
+    values_csv = os.path.join(args.folder, "spec", "values.csv")
+    for path in [values_csv] + ([os.path.join(args.schematic[0], "spec", "values.csv")] if args.schematic else []):
+        if not os.path.isfile(path):
+            sys.exit(f"results_table: no {path}")
 
     text = open(readme).read()
     if BEGIN not in text or END not in text:
         sys.exit(f"results_table: {readme} has no results markers")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    body = table(values_csv, run_name, load_rows("signoff/brimreg.toml"))
+    rows = load_rows("signoff/brimreg.toml")
+    body = table(values_csv, args.run_name, rows)
+    if args.schematic:
+        body += "\n" + comparison(values_csv, os.path.join(args.schematic[0], "spec", "values.csv"),
+                                  args.schematic[1], rows)
     with open(readme, "w") as handle:
         handle.write(f"{head}{BEGIN}\n{body}\n{END}{tail}")
 
