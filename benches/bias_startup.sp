@@ -16,7 +16,7 @@ vref   vrsrc 0       0.6
 rref   vrsrc vref    1k
 rfb    vrsrc fb      37.5k
 xrange vin 0 vin range_h range_l range_buffer
-xamp   vin 0 vref fb gate amp_n amp_p sense range_h range_l error_amplifier
+xamp   vin 0 vref fb gate amp_n amp_p sense range_h range_l 0 vin error_amplifier
 xmill  gate load_out miller_network
 vload  load_out 0 1.2
 

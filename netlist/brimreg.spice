@@ -10,7 +10,7 @@
 
 .subckt brimreg_core vin vss vout vref range fb_tap fb_in
 xbias  vin vss ibias_n ibias_p                                         bias_reference
-xamp   vin vss vref fb_in gate ibias_n ibias_p sense range_h range_l   error_amplifier
+xamp   vin vss vref fb_in gate ibias_n ibias_p sense range_h range_l vss vin   error_amplifier
 xpass  vin vss gate vout sense range_h range_l                         pass_device
 xdiv   vout fb_tap vss                                                 feedback_divider
 xmill  vout gate                                                       miller_network

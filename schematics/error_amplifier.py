@@ -9,24 +9,30 @@ import sys
 # --------------------------------------------------------------------------
 
 TITLE = "error_amplifier.sch  PMOS-input folded cascode, adaptive tail"
-PORTS = "vin vss ref fb gate ibias_n ibias_p sense range_h range_l".split()
+PORTS = "vin vss ref fb gate ibias_n ibias_p sense range_h range_l boost_h boost_l".split()
 # name kind W L ng (d g s b) note
 DEV = [
  ("MPB",  "p", 15,  2,    3,  ("ibias_n","ibias_n","vin","vin"),            "holds ibias_n, 1 uA sunk by the bias"),
- ("MT1",  "p", 50,  2,    10, ("tail","ibias_n","vin","vin"),               "tail base leg, 3.3 uA, VSD 0.21 V at ss cold"),
+ ("MT1",  "p", 75,  2,    15, ("tail","ibias_n","vin","vin"),               "tail base leg, 5 uA, VSD 0.21 V at ss cold"),
  ("MSWT", "p", 40,  0.45, 8,  ("tail_switch","range_l","vin","vin"),        "high range tail switch, 1 mV drop"),
- ("MT2",  "p", 100, 2,    20, ("tail","ibias_n","tail_switch","vin"),       "tail high range leg, 6.7 uA"),
+ ("MT2",  "p", 75,  2,    15, ("tail","ibias_n","tail_switch","vin"),       "tail high range leg, 5 uA"),
+ ("MSWB", "p", 40,  0.45, 8,  ("boost_switch","boost_l","vin","vin"),       "boost tail switch"),
+ ("MT3",  "p", 150, 2,    30, ("tail","ibias_n","boost_switch","vin"),      "tail boost leg, 10 uA in a hand-over"),
  ("MTS",  "p", 80,  2,    16, ("tail","sense_p","vin","vin"),               "adaptive tail, adds the sense current"),
  ("M1",   "p", 200, 2,    40, ("fold_l","fb","tail","tail"),                "fb input, gm 94 uS at 5 uA"),
  ("M2",   "p", 200, 2,    40, ("fold_r","ref","tail","tail"),               "ref input, well on tail"),
  ("MNB",  "n", 6,   10,   3,  ("ibias_p","ibias_p","vss","vss"),            "holds ibias_p, 1 uA sourced by the bias"),
- ("MS1L", "n", 20,  10,   10, ("fold_l","ibias_p","vss","vss"),             "folding sink base leg, 3.3 uA"),
- ("MS2L", "n", 40,  10,   20, ("fold_l","ibias_p","sink_switch_l","vss"),   "folding sink high range leg, 6.7 uA"),
+ ("MS1L", "n", 30,  10,   15, ("fold_l","ibias_p","vss","vss"),             "folding sink base leg, 5 uA"),
+ ("MS2L", "n", 30,  10,   15, ("fold_l","ibias_p","sink_switch_l","vss"),   "folding sink high range leg, 5 uA"),
  ("MSWL", "n", 16,  0.45, 4,  ("sink_switch_l","range_h","vss","vss"),      "high range sink switch"),
+ ("MS3L", "n", 60,  10,   30, ("fold_l","ibias_p","boost_switch_l","vss"),  "folding sink boost leg, 10 uA"),
+ ("MSBL", "n", 16,  0.45, 4,  ("boost_switch_l","boost_h","vss","vss"),     "boost sink switch"),
  ("MSSL", "n", 40,  4,    8,  ("fold_l","sense","vss","vss"),               "adaptive sink, adds the sense current"),
- ("MS1R", "n", 20,  10,   10, ("fold_r","ibias_p","vss","vss"),             "folding sink base leg, 3.3 uA"),
- ("MS2R", "n", 40,  10,   20, ("fold_r","ibias_p","sink_switch_r","vss"),   "folding sink high range leg, 6.7 uA"),
+ ("MS1R", "n", 30,  10,   15, ("fold_r","ibias_p","vss","vss"),             "folding sink base leg, 5 uA"),
+ ("MS2R", "n", 30,  10,   15, ("fold_r","ibias_p","sink_switch_r","vss"),   "folding sink high range leg, 5 uA"),
  ("MSWR", "n", 16,  0.45, 4,  ("sink_switch_r","range_h","vss","vss"),      "high range sink switch"),
+ ("MS3R", "n", 60,  10,   30, ("fold_r","ibias_p","boost_switch_r","vss"),  "folding sink boost leg, 10 uA"),
+ ("MSBR", "n", 16,  0.45, 4,  ("boost_switch_r","boost_h","vss","vss"),     "boost sink switch"),
  ("MSSR", "n", 40,  4,    8,  ("fold_r","sense","vss","vss"),               "adaptive sink, adds the sense current"),
  ("MCNL", "n", 20,  1,    4,  ("mirror","bias_cn","fold_l","vss"),          "NMOS cascode, fold at 0.27 V"),
  ("MCNR", "n", 20,  1,    4,  ("gate","bias_cn","fold_r","vss"),            "NMOS cascode, fold at 0.27 V"),

@@ -16,14 +16,16 @@ C {devices/iopin.sym} -300 -180 0 0 {name=p7 lab=ibias_p}
 C {devices/iopin.sym} -300 -160 0 0 {name=p8 lab=sense}
 C {devices/iopin.sym} -300 -140 0 0 {name=p9 lab=range_h}
 C {devices/iopin.sym} -300 -120 0 0 {name=p10 lab=range_l}
+C {devices/iopin.sym} -300 -100 0 0 {name=p11 lab=boost_h}
+C {devices/iopin.sym} -300 -80 0 0 {name=p12 lab=boost_l}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 0 0 0 {name=MPB l=2u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {holds ibias_n, 1 uA sunk by the bias} 140 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l1 lab=ibias_n}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l2 lab=vin}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=l3 lab=vin}
 C {devices/lab_pin.sym} 120 30 0 1 {name=l4 lab=ibias_n}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 0 0 0 {name=MT1 l=2u w=50u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {tail base leg, 3.3 uA, VSD 0.21 V at ss cold} 560 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 0 0 0 {name=MT1 l=2u w=75u ng=15 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {tail base leg, 5 uA, VSD 0.21 V at ss cold} 560 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l5 lab=ibias_n}
 C {devices/lab_pin.sym} 540 0 0 1 {name=l6 lab=vin}
 C {devices/lab_pin.sym} 540 -30 0 1 {name=l7 lab=vin}
@@ -34,225 +36,261 @@ C {devices/lab_pin.sym} 920 0 0 0 {name=l9 lab=range_l}
 C {devices/lab_pin.sym} 960 0 0 1 {name=l10 lab=vin}
 C {devices/lab_pin.sym} 960 -30 0 1 {name=l11 lab=vin}
 C {devices/lab_pin.sym} 960 30 0 1 {name=l12 lab=tail_switch}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 0 0 0 {name=MT2 l=2u w=100u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {tail high range leg, 6.7 uA} 1400 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 0 0 0 {name=MT2 l=2u w=75u ng=15 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {tail high range leg, 5 uA} 1400 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1340 0 0 0 {name=l13 lab=ibias_n}
 C {devices/lab_pin.sym} 1380 0 0 1 {name=l14 lab=vin}
 C {devices/lab_pin.sym} 1380 -30 0 1 {name=l15 lab=tail_switch}
 C {devices/lab_pin.sym} 1380 30 0 1 {name=l16 lab=tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1780 0 0 0 {name=MTS l=2u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {adaptive tail, adds the sense current} 1820 -60 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1760 0 0 0 {name=l17 lab=sense_p}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1780 0 0 0 {name=MSWB l=0.45u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {boost tail switch} 1820 -60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1760 0 0 0 {name=l17 lab=boost_l}
 C {devices/lab_pin.sym} 1800 0 0 1 {name=l18 lab=vin}
 C {devices/lab_pin.sym} 1800 -30 0 1 {name=l19 lab=vin}
-C {devices/lab_pin.sym} 1800 30 0 1 {name=l20 lab=tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 0 0 0 {name=M1 l=2u w=200u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {fb input, gm 94 uS at 5 uA} 2240 -60 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2180 0 0 0 {name=l21 lab=fb}
-C {devices/lab_pin.sym} 2220 0 0 1 {name=l22 lab=tail}
-C {devices/lab_pin.sym} 2220 -30 0 1 {name=l23 lab=tail}
-C {devices/lab_pin.sym} 2220 30 0 1 {name=l24 lab=fold_l}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 200 0 0 {name=M2 l=2u w=200u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {ref input, well on tail} 140 140 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 80 200 0 0 {name=l25 lab=ref}
-C {devices/lab_pin.sym} 120 200 0 1 {name=l26 lab=tail}
-C {devices/lab_pin.sym} 120 170 0 1 {name=l27 lab=tail}
-C {devices/lab_pin.sym} 120 230 0 1 {name=l28 lab=fold_r}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 200 0 0 {name=MNB l=10u w=6u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {holds ibias_p, 1 uA sourced by the bias} 560 140 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 500 200 0 0 {name=l29 lab=ibias_p}
-C {devices/lab_pin.sym} 540 200 0 1 {name=l30 lab=vss}
-C {devices/lab_pin.sym} 540 170 0 1 {name=l31 lab=ibias_p}
-C {devices/lab_pin.sym} 540 230 0 1 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 940 200 0 0 {name=MS1L l=10u w=20u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {folding sink base leg, 3.3 uA} 980 140 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 920 200 0 0 {name=l33 lab=ibias_p}
-C {devices/lab_pin.sym} 960 200 0 1 {name=l34 lab=vss}
-C {devices/lab_pin.sym} 960 170 0 1 {name=l35 lab=fold_l}
-C {devices/lab_pin.sym} 960 230 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 200 0 0 {name=MS2L l=10u w=40u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {folding sink high range leg, 6.7 uA} 1400 140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1800 30 0 1 {name=l20 lab=boost_switch}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 0 0 0 {name=MT3 l=2u w=150u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {tail boost leg, 10 uA in a hand-over} 2240 -60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2180 0 0 0 {name=l21 lab=ibias_n}
+C {devices/lab_pin.sym} 2220 0 0 1 {name=l22 lab=vin}
+C {devices/lab_pin.sym} 2220 -30 0 1 {name=l23 lab=boost_switch}
+C {devices/lab_pin.sym} 2220 30 0 1 {name=l24 lab=tail}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 200 0 0 {name=MTS l=2u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {adaptive tail, adds the sense current} 140 140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 80 200 0 0 {name=l25 lab=sense_p}
+C {devices/lab_pin.sym} 120 200 0 1 {name=l26 lab=vin}
+C {devices/lab_pin.sym} 120 170 0 1 {name=l27 lab=vin}
+C {devices/lab_pin.sym} 120 230 0 1 {name=l28 lab=tail}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 200 0 0 {name=M1 l=2u w=200u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {fb input, gm 94 uS at 5 uA} 560 140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 500 200 0 0 {name=l29 lab=fb}
+C {devices/lab_pin.sym} 540 200 0 1 {name=l30 lab=tail}
+C {devices/lab_pin.sym} 540 170 0 1 {name=l31 lab=tail}
+C {devices/lab_pin.sym} 540 230 0 1 {name=l32 lab=fold_l}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 200 0 0 {name=M2 l=2u w=200u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {ref input, well on tail} 980 140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 200 0 0 {name=l33 lab=ref}
+C {devices/lab_pin.sym} 960 200 0 1 {name=l34 lab=tail}
+C {devices/lab_pin.sym} 960 170 0 1 {name=l35 lab=tail}
+C {devices/lab_pin.sym} 960 230 0 1 {name=l36 lab=fold_r}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 200 0 0 {name=MNB l=10u w=6u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {holds ibias_p, 1 uA sourced by the bias} 1400 140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1340 200 0 0 {name=l37 lab=ibias_p}
 C {devices/lab_pin.sym} 1380 200 0 1 {name=l38 lab=vss}
-C {devices/lab_pin.sym} 1380 170 0 1 {name=l39 lab=fold_l}
-C {devices/lab_pin.sym} 1380 230 0 1 {name=l40 lab=sink_switch_l}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1780 200 0 0 {name=MSWL l=0.45u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {high range sink switch} 1820 140 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1760 200 0 0 {name=l41 lab=range_h}
+C {devices/lab_pin.sym} 1380 170 0 1 {name=l39 lab=ibias_p}
+C {devices/lab_pin.sym} 1380 230 0 1 {name=l40 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1780 200 0 0 {name=MS1L l=10u w=30u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {folding sink base leg, 5 uA} 1820 140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1760 200 0 0 {name=l41 lab=ibias_p}
 C {devices/lab_pin.sym} 1800 200 0 1 {name=l42 lab=vss}
-C {devices/lab_pin.sym} 1800 170 0 1 {name=l43 lab=sink_switch_l}
+C {devices/lab_pin.sym} 1800 170 0 1 {name=l43 lab=fold_l}
 C {devices/lab_pin.sym} 1800 230 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 200 0 0 {name=MSSL l=4u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {adaptive sink, adds the sense current} 2240 140 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2180 200 0 0 {name=l45 lab=sense}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 200 0 0 {name=MS2L l=10u w=30u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {folding sink high range leg, 5 uA} 2240 140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2180 200 0 0 {name=l45 lab=ibias_p}
 C {devices/lab_pin.sym} 2220 200 0 1 {name=l46 lab=vss}
 C {devices/lab_pin.sym} 2220 170 0 1 {name=l47 lab=fold_l}
-C {devices/lab_pin.sym} 2220 230 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 400 0 0 {name=MS1R l=10u w=20u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {folding sink base leg, 3.3 uA} 140 340 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 80 400 0 0 {name=l49 lab=ibias_p}
+C {devices/lab_pin.sym} 2220 230 0 1 {name=l48 lab=sink_switch_l}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 400 0 0 {name=MSWL l=0.45u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {high range sink switch} 140 340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 80 400 0 0 {name=l49 lab=range_h}
 C {devices/lab_pin.sym} 120 400 0 1 {name=l50 lab=vss}
-C {devices/lab_pin.sym} 120 370 0 1 {name=l51 lab=fold_r}
+C {devices/lab_pin.sym} 120 370 0 1 {name=l51 lab=sink_switch_l}
 C {devices/lab_pin.sym} 120 430 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 400 0 0 {name=MS2R l=10u w=40u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {folding sink high range leg, 6.7 uA} 560 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 400 0 0 {name=MS3L l=10u w=60u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {folding sink boost leg, 10 uA} 560 340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 500 400 0 0 {name=l53 lab=ibias_p}
 C {devices/lab_pin.sym} 540 400 0 1 {name=l54 lab=vss}
-C {devices/lab_pin.sym} 540 370 0 1 {name=l55 lab=fold_r}
-C {devices/lab_pin.sym} 540 430 0 1 {name=l56 lab=sink_switch_r}
-C {sg13g2_pr/sg13_hv_nmos.sym} 940 400 0 0 {name=MSWR l=0.45u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {high range sink switch} 980 340 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 920 400 0 0 {name=l57 lab=range_h}
+C {devices/lab_pin.sym} 540 370 0 1 {name=l55 lab=fold_l}
+C {devices/lab_pin.sym} 540 430 0 1 {name=l56 lab=boost_switch_l}
+C {sg13g2_pr/sg13_hv_nmos.sym} 940 400 0 0 {name=MSBL l=0.45u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {boost sink switch} 980 340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 400 0 0 {name=l57 lab=boost_h}
 C {devices/lab_pin.sym} 960 400 0 1 {name=l58 lab=vss}
-C {devices/lab_pin.sym} 960 370 0 1 {name=l59 lab=sink_switch_r}
+C {devices/lab_pin.sym} 960 370 0 1 {name=l59 lab=boost_switch_l}
 C {devices/lab_pin.sym} 960 430 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 400 0 0 {name=MSSR l=4u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 400 0 0 {name=MSSL l=4u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {adaptive sink, adds the sense current} 1400 340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1340 400 0 0 {name=l61 lab=sense}
 C {devices/lab_pin.sym} 1380 400 0 1 {name=l62 lab=vss}
-C {devices/lab_pin.sym} 1380 370 0 1 {name=l63 lab=fold_r}
+C {devices/lab_pin.sym} 1380 370 0 1 {name=l63 lab=fold_l}
 C {devices/lab_pin.sym} 1380 430 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1780 400 0 0 {name=MCNL l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {NMOS cascode, fold at 0.27 V} 1820 340 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1760 400 0 0 {name=l65 lab=bias_cn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1780 400 0 0 {name=MS1R l=10u w=30u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {folding sink base leg, 5 uA} 1820 340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1760 400 0 0 {name=l65 lab=ibias_p}
 C {devices/lab_pin.sym} 1800 400 0 1 {name=l66 lab=vss}
-C {devices/lab_pin.sym} 1800 370 0 1 {name=l67 lab=mirror}
-C {devices/lab_pin.sym} 1800 430 0 1 {name=l68 lab=fold_l}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 400 0 0 {name=MCNR l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {NMOS cascode, fold at 0.27 V} 2240 340 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2180 400 0 0 {name=l69 lab=bias_cn}
+C {devices/lab_pin.sym} 1800 370 0 1 {name=l67 lab=fold_r}
+C {devices/lab_pin.sym} 1800 430 0 1 {name=l68 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 400 0 0 {name=MS2R l=10u w=30u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {folding sink high range leg, 5 uA} 2240 340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2180 400 0 0 {name=l69 lab=ibias_p}
 C {devices/lab_pin.sym} 2220 400 0 1 {name=l70 lab=vss}
-C {devices/lab_pin.sym} 2220 370 0 1 {name=l71 lab=gate}
-C {devices/lab_pin.sym} 2220 430 0 1 {name=l72 lab=fold_r}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 600 0 0 {name=MCPL l=1u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {PMOS cascode} 140 540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 80 600 0 0 {name=l73 lab=bias_cp}
-C {devices/lab_pin.sym} 120 600 0 1 {name=l74 lab=vin}
-C {devices/lab_pin.sym} 120 570 0 1 {name=l75 lab=top_l}
-C {devices/lab_pin.sym} 120 630 0 1 {name=l76 lab=mirror}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 600 0 0 {name=MCPR l=1u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {PMOS cascode} 560 540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 500 600 0 0 {name=l77 lab=bias_cp}
-C {devices/lab_pin.sym} 540 600 0 1 {name=l78 lab=vin}
-C {devices/lab_pin.sym} 540 570 0 1 {name=l79 lab=top_r}
-C {devices/lab_pin.sym} 540 630 0 1 {name=l80 lab=gate}
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 600 0 0 {name=MTPL l=4u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {top mirror, VSD 0.2 V, low gm} 980 540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 920 600 0 0 {name=l81 lab=mirror}
-C {devices/lab_pin.sym} 960 600 0 1 {name=l82 lab=vin}
-C {devices/lab_pin.sym} 960 570 0 1 {name=l83 lab=vin}
-C {devices/lab_pin.sym} 960 630 0 1 {name=l84 lab=top_l}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 600 0 0 {name=MTPR l=4u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {top mirror, VSD 0.2 V, low gm} 1400 540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1340 600 0 0 {name=l85 lab=mirror}
-C {devices/lab_pin.sym} 1380 600 0 1 {name=l86 lab=vin}
-C {devices/lab_pin.sym} 1380 570 0 1 {name=l87 lab=vin}
-C {devices/lab_pin.sym} 1380 630 0 1 {name=l88 lab=top_r}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1780 600 0 0 {name=MBCN l=2u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {NMOS cascode bias, 0.17 uA} 1820 540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1760 600 0 0 {name=l89 lab=ibias_n}
-C {devices/lab_pin.sym} 1800 600 0 1 {name=l90 lab=vin}
-C {devices/lab_pin.sym} 1800 570 0 1 {name=l91 lab=vin}
-C {devices/lab_pin.sym} 1800 630 0 1 {name=l92 lab=bias_cn}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 600 0 0 {name=MDCN l=18u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {NMOS cascode bias diode} 2240 540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2220 370 0 1 {name=l71 lab=fold_r}
+C {devices/lab_pin.sym} 2220 430 0 1 {name=l72 lab=sink_switch_r}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 600 0 0 {name=MSWR l=0.45u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {high range sink switch} 140 540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 80 600 0 0 {name=l73 lab=range_h}
+C {devices/lab_pin.sym} 120 600 0 1 {name=l74 lab=vss}
+C {devices/lab_pin.sym} 120 570 0 1 {name=l75 lab=sink_switch_r}
+C {devices/lab_pin.sym} 120 630 0 1 {name=l76 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 600 0 0 {name=MS3R l=10u w=60u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {folding sink boost leg, 10 uA} 560 540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 500 600 0 0 {name=l77 lab=ibias_p}
+C {devices/lab_pin.sym} 540 600 0 1 {name=l78 lab=vss}
+C {devices/lab_pin.sym} 540 570 0 1 {name=l79 lab=fold_r}
+C {devices/lab_pin.sym} 540 630 0 1 {name=l80 lab=boost_switch_r}
+C {sg13g2_pr/sg13_hv_nmos.sym} 940 600 0 0 {name=MSBR l=0.45u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {boost sink switch} 980 540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 600 0 0 {name=l81 lab=boost_h}
+C {devices/lab_pin.sym} 960 600 0 1 {name=l82 lab=vss}
+C {devices/lab_pin.sym} 960 570 0 1 {name=l83 lab=boost_switch_r}
+C {devices/lab_pin.sym} 960 630 0 1 {name=l84 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 600 0 0 {name=MSSR l=4u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {adaptive sink, adds the sense current} 1400 540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1340 600 0 0 {name=l85 lab=sense}
+C {devices/lab_pin.sym} 1380 600 0 1 {name=l86 lab=vss}
+C {devices/lab_pin.sym} 1380 570 0 1 {name=l87 lab=fold_r}
+C {devices/lab_pin.sym} 1380 630 0 1 {name=l88 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1780 600 0 0 {name=MCNL l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {NMOS cascode, fold at 0.27 V} 1820 540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1760 600 0 0 {name=l89 lab=bias_cn}
+C {devices/lab_pin.sym} 1800 600 0 1 {name=l90 lab=vss}
+C {devices/lab_pin.sym} 1800 570 0 1 {name=l91 lab=mirror}
+C {devices/lab_pin.sym} 1800 630 0 1 {name=l92 lab=fold_l}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 600 0 0 {name=MCNR l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {NMOS cascode, fold at 0.27 V} 2240 540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2180 600 0 0 {name=l93 lab=bias_cn}
 C {devices/lab_pin.sym} 2220 600 0 1 {name=l94 lab=vss}
-C {devices/lab_pin.sym} 2220 570 0 1 {name=l95 lab=bias_cn}
-C {devices/lab_pin.sym} 2220 630 0 1 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 800 0 0 {name=MBCP l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {PMOS cascode bias, 0.17 uA} 140 740 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 80 800 0 0 {name=l97 lab=ibias_p}
-C {devices/lab_pin.sym} 120 800 0 1 {name=l98 lab=vss}
-C {devices/lab_pin.sym} 120 770 0 1 {name=l99 lab=bias_cp}
-C {devices/lab_pin.sym} 120 830 0 1 {name=l100 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 800 0 0 {name=MDCP l=6u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {PMOS cascode bias diode} 560 740 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2220 570 0 1 {name=l95 lab=gate}
+C {devices/lab_pin.sym} 2220 630 0 1 {name=l96 lab=fold_r}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 800 0 0 {name=MCPL l=1u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {PMOS cascode} 140 740 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 80 800 0 0 {name=l97 lab=bias_cp}
+C {devices/lab_pin.sym} 120 800 0 1 {name=l98 lab=vin}
+C {devices/lab_pin.sym} 120 770 0 1 {name=l99 lab=top_l}
+C {devices/lab_pin.sym} 120 830 0 1 {name=l100 lab=mirror}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 800 0 0 {name=MCPR l=1u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {PMOS cascode} 560 740 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 500 800 0 0 {name=l101 lab=bias_cp}
 C {devices/lab_pin.sym} 540 800 0 1 {name=l102 lab=vin}
-C {devices/lab_pin.sym} 540 770 0 1 {name=l103 lab=vin}
-C {devices/lab_pin.sym} 540 830 0 1 {name=l104 lab=bias_cp}
-C {sg13g2_pr/sg13_hv_nmos.sym} 940 800 0 0 {name=MSD l=4u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {sense diode, 0.81 V at 10 uA ss cold} 980 740 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 920 800 0 0 {name=l105 lab=sense}
-C {devices/lab_pin.sym} 960 800 0 1 {name=l106 lab=vss}
-C {devices/lab_pin.sym} 960 770 0 1 {name=l107 lab=sense}
-C {devices/lab_pin.sym} 960 830 0 1 {name=l108 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 800 0 0 {name=MSN l=4u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {sense copy for the tail} 1400 740 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1340 800 0 0 {name=l109 lab=sense}
-C {devices/lab_pin.sym} 1380 800 0 1 {name=l110 lab=vss}
-C {devices/lab_pin.sym} 1380 770 0 1 {name=l111 lab=sense_p}
-C {devices/lab_pin.sym} 1380 830 0 1 {name=l112 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1780 800 0 0 {name=MSP l=2u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {sense diode for the tail} 1820 740 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1760 800 0 0 {name=l113 lab=sense_p}
+C {devices/lab_pin.sym} 540 770 0 1 {name=l103 lab=top_r}
+C {devices/lab_pin.sym} 540 830 0 1 {name=l104 lab=gate}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 800 0 0 {name=MTPL l=4u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {top mirror, VSD 0.2 V, low gm} 980 740 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 800 0 0 {name=l105 lab=mirror}
+C {devices/lab_pin.sym} 960 800 0 1 {name=l106 lab=vin}
+C {devices/lab_pin.sym} 960 770 0 1 {name=l107 lab=vin}
+C {devices/lab_pin.sym} 960 830 0 1 {name=l108 lab=top_l}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 800 0 0 {name=MTPR l=4u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {top mirror, VSD 0.2 V, low gm} 1400 740 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1340 800 0 0 {name=l109 lab=mirror}
+C {devices/lab_pin.sym} 1380 800 0 1 {name=l110 lab=vin}
+C {devices/lab_pin.sym} 1380 770 0 1 {name=l111 lab=vin}
+C {devices/lab_pin.sym} 1380 830 0 1 {name=l112 lab=top_r}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1780 800 0 0 {name=MBCN l=2u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {NMOS cascode bias, 0.17 uA} 1820 740 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1760 800 0 0 {name=l113 lab=ibias_n}
 C {devices/lab_pin.sym} 1800 800 0 1 {name=l114 lab=vin}
 C {devices/lab_pin.sym} 1800 770 0 1 {name=l115 lab=vin}
-C {devices/lab_pin.sym} 1800 830 0 1 {name=l116 lab=sense_p}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 800 0 0 {name=MPU l=0.45u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {start-up gate pull-up} 2240 740 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2180 800 0 0 {name=l117 lab=pullup_g}
-C {devices/lab_pin.sym} 2220 800 0 1 {name=l118 lab=vin}
-C {devices/lab_pin.sym} 2220 770 0 1 {name=l119 lab=vin}
-C {devices/lab_pin.sym} 2220 830 0 1 {name=l120 lab=gate}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 1000 0 0 {name=MRT l=2u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {release, tail replica, 1 uA} 140 940 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 80 1000 0 0 {name=l121 lab=ibias_n}
-C {devices/lab_pin.sym} 120 1000 0 1 {name=l122 lab=vin}
-C {devices/lab_pin.sym} 120 970 0 1 {name=l123 lab=vin}
-C {devices/lab_pin.sym} 120 1030 0 1 {name=l124 lab=release_s}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 1000 0 0 {name=MRI l=2u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {release, input replica at ref} 560 940 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 500 1000 0 0 {name=l125 lab=ref}
-C {devices/lab_pin.sym} 540 1000 0 1 {name=l126 lab=release_s}
-C {devices/lab_pin.sym} 540 970 0 1 {name=l127 lab=release_s}
-C {devices/lab_pin.sym} 540 1030 0 1 {name=l128 lab=pullup_g}
-C {sg13g2_pr/sg13_hv_nmos.sym} 940 1000 0 0 {name=MRK l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {release keeper, 0.08 uA} 980 940 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 920 1000 0 0 {name=l129 lab=ibias_p}
+C {devices/lab_pin.sym} 1800 830 0 1 {name=l116 lab=bias_cn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 800 0 0 {name=MDCN l=18u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {NMOS cascode bias diode} 2240 740 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2180 800 0 0 {name=l117 lab=bias_cn}
+C {devices/lab_pin.sym} 2220 800 0 1 {name=l118 lab=vss}
+C {devices/lab_pin.sym} 2220 770 0 1 {name=l119 lab=bias_cn}
+C {devices/lab_pin.sym} 2220 830 0 1 {name=l120 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 1000 0 0 {name=MBCP l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {PMOS cascode bias, 0.17 uA} 140 940 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 80 1000 0 0 {name=l121 lab=ibias_p}
+C {devices/lab_pin.sym} 120 1000 0 1 {name=l122 lab=vss}
+C {devices/lab_pin.sym} 120 970 0 1 {name=l123 lab=bias_cp}
+C {devices/lab_pin.sym} 120 1030 0 1 {name=l124 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 1000 0 0 {name=MDCP l=6u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {PMOS cascode bias diode} 560 940 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 500 1000 0 0 {name=l125 lab=bias_cp}
+C {devices/lab_pin.sym} 540 1000 0 1 {name=l126 lab=vin}
+C {devices/lab_pin.sym} 540 970 0 1 {name=l127 lab=vin}
+C {devices/lab_pin.sym} 540 1030 0 1 {name=l128 lab=bias_cp}
+C {sg13g2_pr/sg13_hv_nmos.sym} 940 1000 0 0 {name=MSD l=4u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {sense diode, 0.81 V at 10 uA ss cold} 980 940 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 1000 0 0 {name=l129 lab=sense}
 C {devices/lab_pin.sym} 960 1000 0 1 {name=l130 lab=vss}
-C {devices/lab_pin.sym} 960 970 0 1 {name=l131 lab=pullup_g}
+C {devices/lab_pin.sym} 960 970 0 1 {name=l131 lab=sense}
 C {devices/lab_pin.sym} 960 1030 0 1 {name=l132 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 1000 0 0 {name=MKS l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {pull-up keeper while bias is off} 1400 940 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1340 1000 0 0 {name=l133 lab=bias_absent}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 1000 0 0 {name=MSN l=4u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {sense copy for the tail} 1400 940 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1340 1000 0 0 {name=l133 lab=sense}
 C {devices/lab_pin.sym} 1380 1000 0 1 {name=l134 lab=vss}
-C {devices/lab_pin.sym} 1380 970 0 1 {name=l135 lab=pullup_g}
+C {devices/lab_pin.sym} 1380 970 0 1 {name=l135 lab=sense_p}
 C {devices/lab_pin.sym} 1380 1030 0 1 {name=l136 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1780 1000 0 0 {name=MAP l=40u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {bias-off detector, 20 nA} 1820 940 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1760 1000 0 0 {name=l137 lab=ibias_p}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1780 1000 0 0 {name=MSP l=2u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {sense diode for the tail} 1820 940 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1760 1000 0 0 {name=l137 lab=sense_p}
 C {devices/lab_pin.sym} 1800 1000 0 1 {name=l138 lab=vin}
 C {devices/lab_pin.sym} 1800 970 0 1 {name=l139 lab=vin}
-C {devices/lab_pin.sym} 1800 1030 0 1 {name=l140 lab=bias_absent}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1000 0 0 {name=MAN l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {bias-off detector} 2240 940 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2180 1000 0 0 {name=l141 lab=ibias_p}
-C {devices/lab_pin.sym} 2220 1000 0 1 {name=l142 lab=vss}
-C {devices/lab_pin.sym} 2220 970 0 1 {name=l143 lab=bias_absent}
-C {devices/lab_pin.sym} 2220 1030 0 1 {name=l144 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 1300 0 0 {name=C1 model=cparasitic C=50f spiceprefix=X}
-T {gate wire} 130 1240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 100 1270 0 0 {name=l145 lab=gate}
-C {devices/lab_pin.sym} 100 1330 0 0 {name=l146 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 520 1300 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-T {fb wire} 550 1240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 520 1270 0 0 {name=l147 lab=fb}
-C {devices/lab_pin.sym} 520 1330 0 0 {name=l148 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 940 1300 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
-T {fold wire} 970 1240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 940 1270 0 0 {name=l149 lab=fold_l}
-C {devices/lab_pin.sym} 940 1330 0 0 {name=l150 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1360 1300 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
-T {fold wire} 1390 1240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1360 1270 0 0 {name=l151 lab=fold_r}
-C {devices/lab_pin.sym} 1360 1330 0 0 {name=l152 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1780 1300 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
-T {tail wire} 1810 1240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1780 1270 0 0 {name=l153 lab=tail}
-C {devices/lab_pin.sym} 1780 1330 0 0 {name=l154 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2200 1300 0 0 {name=C6 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
-T {holds pull-up gate low against its Cgs} 2230 1240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2200 1270 0 0 {name=l155 lab=pullup_g}
-C {devices/lab_pin.sym} 2200 1330 0 0 {name=l156 lab=vss}
+C {devices/lab_pin.sym} 1800 1030 0 1 {name=l140 lab=sense_p}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 1000 0 0 {name=MPU l=0.45u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {start-up gate pull-up} 2240 940 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2180 1000 0 0 {name=l141 lab=pullup_g}
+C {devices/lab_pin.sym} 2220 1000 0 1 {name=l142 lab=vin}
+C {devices/lab_pin.sym} 2220 970 0 1 {name=l143 lab=vin}
+C {devices/lab_pin.sym} 2220 1030 0 1 {name=l144 lab=gate}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1200 0 0 {name=MRT l=2u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {release, tail replica, 1 uA} 140 1140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 80 1200 0 0 {name=l145 lab=ibias_n}
+C {devices/lab_pin.sym} 120 1200 0 1 {name=l146 lab=vin}
+C {devices/lab_pin.sym} 120 1170 0 1 {name=l147 lab=vin}
+C {devices/lab_pin.sym} 120 1230 0 1 {name=l148 lab=release_s}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 1200 0 0 {name=MRI l=2u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {release, input replica at ref} 560 1140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 500 1200 0 0 {name=l149 lab=ref}
+C {devices/lab_pin.sym} 540 1200 0 1 {name=l150 lab=release_s}
+C {devices/lab_pin.sym} 540 1170 0 1 {name=l151 lab=release_s}
+C {devices/lab_pin.sym} 540 1230 0 1 {name=l152 lab=pullup_g}
+C {sg13g2_pr/sg13_hv_nmos.sym} 940 1200 0 0 {name=MRK l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {release keeper, 0.08 uA} 980 1140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 1200 0 0 {name=l153 lab=ibias_p}
+C {devices/lab_pin.sym} 960 1200 0 1 {name=l154 lab=vss}
+C {devices/lab_pin.sym} 960 1170 0 1 {name=l155 lab=pullup_g}
+C {devices/lab_pin.sym} 960 1230 0 1 {name=l156 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 1200 0 0 {name=MKS l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {pull-up keeper while bias is off} 1400 1140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1340 1200 0 0 {name=l157 lab=bias_absent}
+C {devices/lab_pin.sym} 1380 1200 0 1 {name=l158 lab=vss}
+C {devices/lab_pin.sym} 1380 1170 0 1 {name=l159 lab=pullup_g}
+C {devices/lab_pin.sym} 1380 1230 0 1 {name=l160 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1780 1200 0 0 {name=MAP l=40u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {bias-off detector, 20 nA} 1820 1140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1760 1200 0 0 {name=l161 lab=ibias_p}
+C {devices/lab_pin.sym} 1800 1200 0 1 {name=l162 lab=vin}
+C {devices/lab_pin.sym} 1800 1170 0 1 {name=l163 lab=vin}
+C {devices/lab_pin.sym} 1800 1230 0 1 {name=l164 lab=bias_absent}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1200 0 0 {name=MAN l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {bias-off detector} 2240 1140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2180 1200 0 0 {name=l165 lab=ibias_p}
+C {devices/lab_pin.sym} 2220 1200 0 1 {name=l166 lab=vss}
+C {devices/lab_pin.sym} 2220 1170 0 1 {name=l167 lab=bias_absent}
+C {devices/lab_pin.sym} 2220 1230 0 1 {name=l168 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 100 1500 0 0 {name=C1 model=cparasitic C=50f spiceprefix=X}
+T {gate wire} 130 1440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 100 1470 0 0 {name=l169 lab=gate}
+C {devices/lab_pin.sym} 100 1530 0 0 {name=l170 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 520 1500 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
+T {fb wire} 550 1440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 520 1470 0 0 {name=l171 lab=fb}
+C {devices/lab_pin.sym} 520 1530 0 0 {name=l172 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 940 1500 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
+T {fold wire} 970 1440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 940 1470 0 0 {name=l173 lab=fold_l}
+C {devices/lab_pin.sym} 940 1530 0 0 {name=l174 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1360 1500 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
+T {fold wire} 1390 1440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1360 1470 0 0 {name=l175 lab=fold_r}
+C {devices/lab_pin.sym} 1360 1530 0 0 {name=l176 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1780 1500 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
+T {tail wire} 1810 1440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1780 1470 0 0 {name=l177 lab=tail}
+C {devices/lab_pin.sym} 1780 1530 0 0 {name=l178 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2200 1500 0 0 {name=C6 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+T {holds pull-up gate low against its Cgs} 2230 1440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2200 1470 0 0 {name=l179 lab=pullup_g}
+C {devices/lab_pin.sym} 2200 1530 0 0 {name=l180 lab=vss}
