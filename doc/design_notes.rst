@@ -122,6 +122,17 @@ range of the specification, so no row covers it. It makes the dropout
 figure the drop across a fully-on pass device (74 mV at typical). It is
 recorded here so that a later revision can clamp the gate.
 
+1.13 Error amplifier: low-range start-up at slow_cold
+-----------------------------------------------------
+
+In the low range the first cut ran a 3.3 uA tail. After the release at
+about 1.46 V of input, that tail slewed the gate from VIN down to the
+pass device's threshold at about 0.2 V/us and then charged the output at
+It/Cc, so the 50 uA case settled in 20.2 us at slow_cold. Every tail and
+sink leg is now one unit size of 5 uA (15 fingers), two legs in the high
+range and one in the low range. The low-range tail rises to 5 uA, and the
+same case settles in 17.6 us. The high range keeps its 10 uA.
+
 2. Open items seen at the first cut
 ===================================
 
