@@ -240,14 +240,14 @@ C {devices/lab_pin.sym} 80 1200 0 0 {name=l145 lab=ibias_n}
 C {devices/lab_pin.sym} 120 1200 0 1 {name=l146 lab=vin}
 C {devices/lab_pin.sym} 120 1170 0 1 {name=l147 lab=vin}
 C {devices/lab_pin.sym} 120 1230 0 1 {name=l148 lab=release_s}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 1200 0 0 {name=MRI l=2u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {release, input replica at ref} 560 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 1200 0 0 {name=MRI l=4u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {release, input replica at ref, dense so it starves first} 560 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 500 1200 0 0 {name=l149 lab=ref}
 C {devices/lab_pin.sym} 540 1200 0 1 {name=l150 lab=release_s}
 C {devices/lab_pin.sym} 540 1170 0 1 {name=l151 lab=release_s}
 C {devices/lab_pin.sym} 540 1230 0 1 {name=l152 lab=pullup_g}
-C {sg13g2_pr/sg13_hv_nmos.sym} 940 1200 0 0 {name=MRK l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {release keeper, 0.08 uA} 980 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 940 1200 0 0 {name=MRK l=10u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {release keeper, 0.67 uA against the 1 uA replica} 980 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 1200 0 0 {name=l153 lab=ibias_p}
 C {devices/lab_pin.sym} 960 1200 0 1 {name=l154 lab=vss}
 C {devices/lab_pin.sym} 960 1170 0 1 {name=l155 lab=pullup_g}
@@ -270,27 +270,87 @@ C {devices/lab_pin.sym} 2180 1200 0 0 {name=l165 lab=ibias_p}
 C {devices/lab_pin.sym} 2220 1200 0 1 {name=l166 lab=vss}
 C {devices/lab_pin.sym} 2220 1170 0 1 {name=l167 lab=bias_absent}
 C {devices/lab_pin.sym} 2220 1230 0 1 {name=l168 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 1500 0 0 {name=C1 model=cparasitic C=50f spiceprefix=X}
-T {gate wire} 130 1440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 100 1470 0 0 {name=l169 lab=gate}
-C {devices/lab_pin.sym} 100 1530 0 0 {name=l170 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 520 1500 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-T {fb wire} 550 1440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 520 1470 0 0 {name=l171 lab=fb}
-C {devices/lab_pin.sym} 520 1530 0 0 {name=l172 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 940 1500 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
-T {fold wire} 970 1440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 940 1470 0 0 {name=l173 lab=fold_l}
-C {devices/lab_pin.sym} 940 1530 0 0 {name=l174 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1360 1500 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
-T {fold wire} 1390 1440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1360 1470 0 0 {name=l175 lab=fold_r}
-C {devices/lab_pin.sym} 1360 1530 0 0 {name=l176 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1780 1500 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
-T {tail wire} 1810 1440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1780 1470 0 0 {name=l177 lab=tail}
-C {devices/lab_pin.sym} 1780 1530 0 0 {name=l178 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2200 1500 0 0 {name=C6 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
-T {holds pull-up gate low against its Cgs} 2230 1440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2200 1470 0 0 {name=l179 lab=pullup_g}
-C {devices/lab_pin.sym} 2200 1530 0 0 {name=l180 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1400 0 0 {name=MOT l=2u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {over-voltage comparator tail, 0.67 uA} 140 1340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 80 1400 0 0 {name=l169 lab=ibias_n}
+C {devices/lab_pin.sym} 120 1400 0 1 {name=l170 lab=vin}
+C {devices/lab_pin.sym} 120 1370 0 1 {name=l171 lab=vin}
+C {devices/lab_pin.sym} 120 1430 0 1 {name=l172 lab=over_tail}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 1400 0 0 {name=MOA l=4u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {comparator fb input} 560 1340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 500 1400 0 0 {name=l173 lab=fb}
+C {devices/lab_pin.sym} 540 1400 0 1 {name=l174 lab=over_tail}
+C {devices/lab_pin.sym} 540 1370 0 1 {name=l175 lab=over_tail}
+C {devices/lab_pin.sym} 540 1430 0 1 {name=l176 lab=over_a}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 1400 0 0 {name=MOB l=4u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {comparator ref input} 980 1340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 1400 0 0 {name=l177 lab=ref}
+C {devices/lab_pin.sym} 960 1400 0 1 {name=l178 lab=over_tail}
+C {devices/lab_pin.sym} 960 1370 0 1 {name=l179 lab=over_tail}
+C {devices/lab_pin.sym} 960 1430 0 1 {name=l180 lab=over_b}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 1400 0 0 {name=MODA l=2u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {comparator load diode} 1400 1340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1340 1400 0 0 {name=l181 lab=over_a}
+C {devices/lab_pin.sym} 1380 1400 0 1 {name=l182 lab=vss}
+C {devices/lab_pin.sym} 1380 1370 0 1 {name=l183 lab=over_a}
+C {devices/lab_pin.sym} 1380 1430 0 1 {name=l184 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1780 1400 0 0 {name=MOCA l=2u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cross-coupled load, releases at ref} 1820 1340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1760 1400 0 0 {name=l185 lab=over_b}
+C {devices/lab_pin.sym} 1800 1400 0 1 {name=l186 lab=vss}
+C {devices/lab_pin.sym} 1800 1370 0 1 {name=l187 lab=over_a}
+C {devices/lab_pin.sym} 1800 1430 0 1 {name=l188 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1400 0 0 {name=MODB l=2u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {comparator load diode} 2240 1340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2180 1400 0 0 {name=l189 lab=over_b}
+C {devices/lab_pin.sym} 2220 1400 0 1 {name=l190 lab=vss}
+C {devices/lab_pin.sym} 2220 1370 0 1 {name=l191 lab=over_b}
+C {devices/lab_pin.sym} 2220 1430 0 1 {name=l192 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 1600 0 0 {name=MOCB l=2u w=10u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cross-coupled load, 5 to 4 trips 10 mV above ref} 140 1540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 80 1600 0 0 {name=l193 lab=over_a}
+C {devices/lab_pin.sym} 120 1600 0 1 {name=l194 lab=vss}
+C {devices/lab_pin.sym} 120 1570 0 1 {name=l195 lab=over_b}
+C {devices/lab_pin.sym} 120 1630 0 1 {name=l196 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1600 0 0 {name=MOX l=2u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {turns the over-voltage pull-up on, 1.8 uA} 560 1540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 500 1600 0 0 {name=l197 lab=over_b}
+C {devices/lab_pin.sym} 540 1600 0 1 {name=l198 lab=vss}
+C {devices/lab_pin.sym} 540 1570 0 1 {name=l199 lab=over_g}
+C {devices/lab_pin.sym} 540 1630 0 1 {name=l200 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 1600 0 0 {name=MOK l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {holds the over-voltage pull-up off, 0.33 uA} 980 1540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 1600 0 0 {name=l201 lab=ibias_n}
+C {devices/lab_pin.sym} 960 1600 0 1 {name=l202 lab=vin}
+C {devices/lab_pin.sym} 960 1570 0 1 {name=l203 lab=vin}
+C {devices/lab_pin.sym} 960 1630 0 1 {name=l204 lab=over_g}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 1600 0 0 {name=MOP l=0.45u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {over-voltage pull-up, a few hundred uA} 1400 1540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1340 1600 0 0 {name=l205 lab=over_g}
+C {devices/lab_pin.sym} 1380 1600 0 1 {name=l206 lab=vin}
+C {devices/lab_pin.sym} 1380 1570 0 1 {name=l207 lab=vin}
+C {devices/lab_pin.sym} 1380 1630 0 1 {name=l208 lab=gate}
+C {sg13g2_pr/cap_cpara.sym} 100 1900 0 0 {name=C1 model=cparasitic C=50f spiceprefix=X}
+T {gate wire} 130 1840 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 100 1870 0 0 {name=l209 lab=gate}
+C {devices/lab_pin.sym} 100 1930 0 0 {name=l210 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 520 1900 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
+T {fb wire} 550 1840 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 520 1870 0 0 {name=l211 lab=fb}
+C {devices/lab_pin.sym} 520 1930 0 0 {name=l212 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 940 1900 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
+T {fold wire} 970 1840 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 940 1870 0 0 {name=l213 lab=fold_l}
+C {devices/lab_pin.sym} 940 1930 0 0 {name=l214 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1360 1900 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
+T {fold wire} 1390 1840 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1360 1870 0 0 {name=l215 lab=fold_r}
+C {devices/lab_pin.sym} 1360 1930 0 0 {name=l216 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1780 1900 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
+T {tail wire} 1810 1840 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1780 1870 0 0 {name=l217 lab=tail}
+C {devices/lab_pin.sym} 1780 1930 0 0 {name=l218 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2200 1900 0 0 {name=C6 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+T {holds pull-up gate low against its Cgs} 2230 1840 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2200 1870 0 0 {name=l219 lab=pullup_g}
+C {devices/lab_pin.sym} 2200 1930 0 0 {name=l220 lab=vss}
