@@ -270,50 +270,50 @@ C {devices/lab_pin.sym} 2180 1200 0 0 {name=l165 lab=ibias_p}
 C {devices/lab_pin.sym} 2220 1200 0 1 {name=l166 lab=vss}
 C {devices/lab_pin.sym} 2220 1170 0 1 {name=l167 lab=bias_absent}
 C {devices/lab_pin.sym} 2220 1230 0 1 {name=l168 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 1400 0 0 {name=MOT l=2u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {over-voltage comparator tail, 0.67 uA} 140 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1400 0 0 {name=MOT l=2u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {over-voltage comparator tail, 1 uA} 140 1340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 80 1400 0 0 {name=l169 lab=ibias_n}
 C {devices/lab_pin.sym} 120 1400 0 1 {name=l170 lab=vin}
 C {devices/lab_pin.sym} 120 1370 0 1 {name=l171 lab=vin}
 C {devices/lab_pin.sym} 120 1430 0 1 {name=l172 lab=over_tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 1400 0 0 {name=MOA l=4u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {comparator fb input} 560 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 1400 0 0 {name=MOA l=2u w=18u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {comparator fb input, 9 to 8 trips 10 mV above ref} 560 1340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 500 1400 0 0 {name=l173 lab=fb}
 C {devices/lab_pin.sym} 540 1400 0 1 {name=l174 lab=over_tail}
 C {devices/lab_pin.sym} 540 1370 0 1 {name=l175 lab=over_tail}
 C {devices/lab_pin.sym} 540 1430 0 1 {name=l176 lab=over_a}
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 1400 0 0 {name=MOB l=4u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 1400 0 0 {name=MOB l=2u w=16u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {comparator ref input} 980 1340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 1400 0 0 {name=l177 lab=ref}
 C {devices/lab_pin.sym} 960 1400 0 1 {name=l178 lab=over_tail}
 C {devices/lab_pin.sym} 960 1370 0 1 {name=l179 lab=over_tail}
 C {devices/lab_pin.sym} 960 1430 0 1 {name=l180 lab=over_b}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 1400 0 0 {name=MODA l=2u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {comparator load diode} 1400 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 1400 0 0 {name=MODA l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {comparator load diode, small for speed} 1400 1340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1340 1400 0 0 {name=l181 lab=over_a}
 C {devices/lab_pin.sym} 1380 1400 0 1 {name=l182 lab=vss}
 C {devices/lab_pin.sym} 1380 1370 0 1 {name=l183 lab=over_a}
 C {devices/lab_pin.sym} 1380 1430 0 1 {name=l184 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1780 1400 0 0 {name=MOCA l=2u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {cross-coupled load, releases at ref} 1820 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1780 1400 0 0 {name=MOCA l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cross-coupled load} 1820 1340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1760 1400 0 0 {name=l185 lab=over_b}
 C {devices/lab_pin.sym} 1800 1400 0 1 {name=l186 lab=vss}
 C {devices/lab_pin.sym} 1800 1370 0 1 {name=l187 lab=over_a}
 C {devices/lab_pin.sym} 1800 1430 0 1 {name=l188 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1400 0 0 {name=MODB l=2u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {comparator load diode} 2240 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1400 0 0 {name=MODB l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {comparator load diode, small for speed} 2240 1340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2180 1400 0 0 {name=l189 lab=over_b}
 C {devices/lab_pin.sym} 2220 1400 0 1 {name=l190 lab=vss}
 C {devices/lab_pin.sym} 2220 1370 0 1 {name=l191 lab=over_b}
 C {devices/lab_pin.sym} 2220 1430 0 1 {name=l192 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 1600 0 0 {name=MOCB l=2u w=10u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {cross-coupled load, 5 to 4 trips 10 mV above ref} 140 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 1600 0 0 {name=MOCB l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cross-coupled load} 140 1540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 80 1600 0 0 {name=l193 lab=over_a}
 C {devices/lab_pin.sym} 120 1600 0 1 {name=l194 lab=vss}
 C {devices/lab_pin.sym} 120 1570 0 1 {name=l195 lab=over_b}
 C {devices/lab_pin.sym} 120 1630 0 1 {name=l196 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 1600 0 0 {name=MOX l=2u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {turns the over-voltage pull-up on, 1.8 uA} 560 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1600 0 0 {name=MOX l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {turns the over-voltage pull-up on, 2.7 uA} 560 1540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 500 1600 0 0 {name=l197 lab=over_b}
 C {devices/lab_pin.sym} 540 1600 0 1 {name=l198 lab=vss}
 C {devices/lab_pin.sym} 540 1570 0 1 {name=l199 lab=over_g}
