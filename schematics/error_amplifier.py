@@ -51,19 +51,23 @@ DEV = [
  ("MRT",  "p", 15,  2,    3,  ("release_s","ibias_n","vin","vin"),          "release, tail replica, 1 uA"),
  ("MRI",  "p", 5,   4,    1,  ("pullup_g","ref","release_s","release_s"),   "release, input replica at ref, dense so it starves first"),
  ("MRK",  "n", 4,   10,   2,  ("pullup_g","ibias_p","vss","vss"),           "release keeper, 0.67 uA against the 1 uA replica"),
+ ("MHP",  "p", 1,   1,    1,  ("pullup_n","pullup_g","vin","vin"),        "pull-up state, inverted"),
+ ("MHN",  "n", 1,   1,    1,  ("pullup_n","pullup_g","vss","vss"),        "pull-up state, inverted"),
+ ("MHK",  "n", 1,   10,   1,  ("pullup_g","ibias_p","hold","vss"),         "release hysteresis, 0.17 uA more keeper"),
+ ("MHS",  "n", 1,   0.45, 1,  ("hold","pullup_n","vss","vss"),             "hysteresis leg on while the pull-up is on"),
  ("MKS",  "n", 2,   0.45, 1,  ("pullup_g","bias_absent","vss","vss"),       "pull-up keeper while bias is off"),
  ("MAP",  "p", 0.3, 40,   1,  ("bias_absent","ibias_p","vin","vin"),        "bias-off detector, 20 nA"),
  ("MAN",  "n", 2,   1,    1,  ("bias_absent","ibias_p","vss","vss"),        "bias-off detector"),
  ("MOT",  "p", 15,  2,    3,  ("over_tail","ibias_n","vin","vin"),        "over-voltage comparator tail, 1 uA"),
  ("MOA",  "p", 18,  2,    9,  ("over_a","fb","over_tail","over_tail"),      "comparator fb input, 9 to 8 trips 10 mV above ref"),
  ("MOB",  "p", 16,  2,    8,  ("over_b","ref","over_tail","over_tail"),     "comparator ref input"),
- ("MODA", "n", 2,   2,    2,  ("over_a","over_a","vss","vss"),              "comparator load diode, small for speed"),
- ("MOCA", "n", 2,   2,    2,  ("over_a","over_b","vss","vss"),              "cross-coupled load"),
- ("MODB", "n", 2,   2,    2,  ("over_b","over_b","vss","vss"),              "comparator load diode, small for speed"),
- ("MOCB", "n", 2,   2,    2,  ("over_b","over_a","vss","vss"),              "cross-coupled load"),
- ("MOX",  "n", 4,   1,    2,  ("over_g","over_b","vss","vss"),              "turns the over-voltage pull-up on, 2.7 uA"),
+ ("MODA", "n", 1,   8,    1,  ("over_a","over_a","vss","vss"),              "comparator load diode, long so its mismatch is divided by 4"),
+ ("MOCA", "n", 1,   8,    1,  ("over_a","over_b","vss","vss"),              "cross-coupled load"),
+ ("MODB", "n", 1,   8,    1,  ("over_b","over_b","vss","vss"),              "comparator load diode, long so its mismatch is divided by 4"),
+ ("MOCB", "n", 1,   8,    1,  ("over_b","over_a","vss","vss"),              "cross-coupled load"),
+ ("MOX",  "n", 8,   1,    4,  ("over_g","over_b","vss","vss"),              "turns the over-voltage pull-up on, 5 uA"),
  ("MOK",  "p", 5,   2,    1,  ("over_g","ibias_n","vin","vin"),             "holds the over-voltage pull-up off, 0.33 uA"),
- ("MOP",  "p", 8,   0.45, 2,  ("gate","over_g","vin","vin"),                "over-voltage pull-up, a few hundred uA"),
+ ("MOP",  "p", 2,   1,    1,  ("gate","over_g","vin","vin"),                "over-voltage pull-up, a few hundred uA"),
 ]
 CPARA = [
  ("C1", "gate",   "50f", "gate wire"),
@@ -73,7 +77,7 @@ CPARA = [
  ("C5", "tail",   "20f", "tail wire"),
 ]
 CMIM = [
- ("C6", "pullup_g", "vss", 12, 12, "holds pull-up gate low against its Cgs"),
+ ("C6", "pullup_g", "vss", 12, 12, "slows the release on a rising input"),
 ]
 
 # --------------------------------------------------------------------------

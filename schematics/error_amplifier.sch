@@ -252,105 +252,129 @@ C {devices/lab_pin.sym} 920 1200 0 0 {name=l153 lab=ibias_p}
 C {devices/lab_pin.sym} 960 1200 0 1 {name=l154 lab=vss}
 C {devices/lab_pin.sym} 960 1170 0 1 {name=l155 lab=pullup_g}
 C {devices/lab_pin.sym} 960 1230 0 1 {name=l156 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 1200 0 0 {name=MKS l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {pull-up keeper while bias is off} 1400 1140 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1340 1200 0 0 {name=l157 lab=bias_absent}
-C {devices/lab_pin.sym} 1380 1200 0 1 {name=l158 lab=vss}
-C {devices/lab_pin.sym} 1380 1170 0 1 {name=l159 lab=pullup_g}
-C {devices/lab_pin.sym} 1380 1230 0 1 {name=l160 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1780 1200 0 0 {name=MAP l=40u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {bias-off detector, 20 nA} 1820 1140 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1760 1200 0 0 {name=l161 lab=ibias_p}
-C {devices/lab_pin.sym} 1800 1200 0 1 {name=l162 lab=vin}
-C {devices/lab_pin.sym} 1800 1170 0 1 {name=l163 lab=vin}
-C {devices/lab_pin.sym} 1800 1230 0 1 {name=l164 lab=bias_absent}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1200 0 0 {name=MAN l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {bias-off detector} 2240 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 1200 0 0 {name=MHP l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {pull-up state, inverted} 1400 1140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1340 1200 0 0 {name=l157 lab=pullup_g}
+C {devices/lab_pin.sym} 1380 1200 0 1 {name=l158 lab=vin}
+C {devices/lab_pin.sym} 1380 1170 0 1 {name=l159 lab=vin}
+C {devices/lab_pin.sym} 1380 1230 0 1 {name=l160 lab=pullup_n}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1780 1200 0 0 {name=MHN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {pull-up state, inverted} 1820 1140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1760 1200 0 0 {name=l161 lab=pullup_g}
+C {devices/lab_pin.sym} 1800 1200 0 1 {name=l162 lab=vss}
+C {devices/lab_pin.sym} 1800 1170 0 1 {name=l163 lab=pullup_n}
+C {devices/lab_pin.sym} 1800 1230 0 1 {name=l164 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1200 0 0 {name=MHK l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {release hysteresis, 0.17 uA more keeper} 2240 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2180 1200 0 0 {name=l165 lab=ibias_p}
 C {devices/lab_pin.sym} 2220 1200 0 1 {name=l166 lab=vss}
-C {devices/lab_pin.sym} 2220 1170 0 1 {name=l167 lab=bias_absent}
-C {devices/lab_pin.sym} 2220 1230 0 1 {name=l168 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 1400 0 0 {name=MOT l=2u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {over-voltage comparator tail, 1 uA} 140 1340 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 80 1400 0 0 {name=l169 lab=ibias_n}
-C {devices/lab_pin.sym} 120 1400 0 1 {name=l170 lab=vin}
-C {devices/lab_pin.sym} 120 1370 0 1 {name=l171 lab=vin}
-C {devices/lab_pin.sym} 120 1430 0 1 {name=l172 lab=over_tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 1400 0 0 {name=MOA l=2u w=18u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {comparator fb input, 9 to 8 trips 10 mV above ref} 560 1340 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 500 1400 0 0 {name=l173 lab=fb}
-C {devices/lab_pin.sym} 540 1400 0 1 {name=l174 lab=over_tail}
-C {devices/lab_pin.sym} 540 1370 0 1 {name=l175 lab=over_tail}
-C {devices/lab_pin.sym} 540 1430 0 1 {name=l176 lab=over_a}
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 1400 0 0 {name=MOB l=2u w=16u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {comparator ref input} 980 1340 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 920 1400 0 0 {name=l177 lab=ref}
-C {devices/lab_pin.sym} 960 1400 0 1 {name=l178 lab=over_tail}
-C {devices/lab_pin.sym} 960 1370 0 1 {name=l179 lab=over_tail}
-C {devices/lab_pin.sym} 960 1430 0 1 {name=l180 lab=over_b}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 1400 0 0 {name=MODA l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {comparator load diode, small for speed} 1400 1340 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1340 1400 0 0 {name=l181 lab=over_a}
+C {devices/lab_pin.sym} 2220 1170 0 1 {name=l167 lab=pullup_g}
+C {devices/lab_pin.sym} 2220 1230 0 1 {name=l168 lab=hold}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 1400 0 0 {name=MHS l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {hysteresis leg on while the pull-up is on} 140 1340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 80 1400 0 0 {name=l169 lab=pullup_n}
+C {devices/lab_pin.sym} 120 1400 0 1 {name=l170 lab=vss}
+C {devices/lab_pin.sym} 120 1370 0 1 {name=l171 lab=hold}
+C {devices/lab_pin.sym} 120 1430 0 1 {name=l172 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1400 0 0 {name=MKS l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {pull-up keeper while bias is off} 560 1340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 500 1400 0 0 {name=l173 lab=bias_absent}
+C {devices/lab_pin.sym} 540 1400 0 1 {name=l174 lab=vss}
+C {devices/lab_pin.sym} 540 1370 0 1 {name=l175 lab=pullup_g}
+C {devices/lab_pin.sym} 540 1430 0 1 {name=l176 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 1400 0 0 {name=MAP l=40u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {bias-off detector, 20 nA} 980 1340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 1400 0 0 {name=l177 lab=ibias_p}
+C {devices/lab_pin.sym} 960 1400 0 1 {name=l178 lab=vin}
+C {devices/lab_pin.sym} 960 1370 0 1 {name=l179 lab=vin}
+C {devices/lab_pin.sym} 960 1430 0 1 {name=l180 lab=bias_absent}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 1400 0 0 {name=MAN l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {bias-off detector} 1400 1340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1340 1400 0 0 {name=l181 lab=ibias_p}
 C {devices/lab_pin.sym} 1380 1400 0 1 {name=l182 lab=vss}
-C {devices/lab_pin.sym} 1380 1370 0 1 {name=l183 lab=over_a}
+C {devices/lab_pin.sym} 1380 1370 0 1 {name=l183 lab=bias_absent}
 C {devices/lab_pin.sym} 1380 1430 0 1 {name=l184 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1780 1400 0 0 {name=MOCA l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {cross-coupled load} 1820 1340 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1760 1400 0 0 {name=l185 lab=over_b}
-C {devices/lab_pin.sym} 1800 1400 0 1 {name=l186 lab=vss}
-C {devices/lab_pin.sym} 1800 1370 0 1 {name=l187 lab=over_a}
-C {devices/lab_pin.sym} 1800 1430 0 1 {name=l188 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1400 0 0 {name=MODB l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {comparator load diode, small for speed} 2240 1340 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2180 1400 0 0 {name=l189 lab=over_b}
-C {devices/lab_pin.sym} 2220 1400 0 1 {name=l190 lab=vss}
-C {devices/lab_pin.sym} 2220 1370 0 1 {name=l191 lab=over_b}
-C {devices/lab_pin.sym} 2220 1430 0 1 {name=l192 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 1600 0 0 {name=MOCB l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {cross-coupled load} 140 1540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 80 1600 0 0 {name=l193 lab=over_a}
-C {devices/lab_pin.sym} 120 1600 0 1 {name=l194 lab=vss}
-C {devices/lab_pin.sym} 120 1570 0 1 {name=l195 lab=over_b}
-C {devices/lab_pin.sym} 120 1630 0 1 {name=l196 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 1600 0 0 {name=MOX l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {turns the over-voltage pull-up on, 2.7 uA} 560 1540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 500 1600 0 0 {name=l197 lab=over_b}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1780 1400 0 0 {name=MOT l=2u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {over-voltage comparator tail, 1 uA} 1820 1340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1760 1400 0 0 {name=l185 lab=ibias_n}
+C {devices/lab_pin.sym} 1800 1400 0 1 {name=l186 lab=vin}
+C {devices/lab_pin.sym} 1800 1370 0 1 {name=l187 lab=vin}
+C {devices/lab_pin.sym} 1800 1430 0 1 {name=l188 lab=over_tail}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 1400 0 0 {name=MOA l=2u w=18u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {comparator fb input, 9 to 8 trips 10 mV above ref} 2240 1340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2180 1400 0 0 {name=l189 lab=fb}
+C {devices/lab_pin.sym} 2220 1400 0 1 {name=l190 lab=over_tail}
+C {devices/lab_pin.sym} 2220 1370 0 1 {name=l191 lab=over_tail}
+C {devices/lab_pin.sym} 2220 1430 0 1 {name=l192 lab=over_a}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1600 0 0 {name=MOB l=2u w=16u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {comparator ref input} 140 1540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 80 1600 0 0 {name=l193 lab=ref}
+C {devices/lab_pin.sym} 120 1600 0 1 {name=l194 lab=over_tail}
+C {devices/lab_pin.sym} 120 1570 0 1 {name=l195 lab=over_tail}
+C {devices/lab_pin.sym} 120 1630 0 1 {name=l196 lab=over_b}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1600 0 0 {name=MODA l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {comparator load diode, long so its mismatch is divided by 4} 560 1540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 500 1600 0 0 {name=l197 lab=over_a}
 C {devices/lab_pin.sym} 540 1600 0 1 {name=l198 lab=vss}
-C {devices/lab_pin.sym} 540 1570 0 1 {name=l199 lab=over_g}
+C {devices/lab_pin.sym} 540 1570 0 1 {name=l199 lab=over_a}
 C {devices/lab_pin.sym} 540 1630 0 1 {name=l200 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 1600 0 0 {name=MOK l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {holds the over-voltage pull-up off, 0.33 uA} 980 1540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 920 1600 0 0 {name=l201 lab=ibias_n}
-C {devices/lab_pin.sym} 960 1600 0 1 {name=l202 lab=vin}
-C {devices/lab_pin.sym} 960 1570 0 1 {name=l203 lab=vin}
-C {devices/lab_pin.sym} 960 1630 0 1 {name=l204 lab=over_g}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 1600 0 0 {name=MOP l=0.45u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {over-voltage pull-up, a few hundred uA} 1400 1540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1340 1600 0 0 {name=l205 lab=over_g}
-C {devices/lab_pin.sym} 1380 1600 0 1 {name=l206 lab=vin}
-C {devices/lab_pin.sym} 1380 1570 0 1 {name=l207 lab=vin}
-C {devices/lab_pin.sym} 1380 1630 0 1 {name=l208 lab=gate}
-C {sg13g2_pr/cap_cpara.sym} 100 1900 0 0 {name=C1 model=cparasitic C=50f spiceprefix=X}
-T {gate wire} 130 1840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 100 1870 0 0 {name=l209 lab=gate}
-C {devices/lab_pin.sym} 100 1930 0 0 {name=l210 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 520 1900 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-T {fb wire} 550 1840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 520 1870 0 0 {name=l211 lab=fb}
-C {devices/lab_pin.sym} 520 1930 0 0 {name=l212 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 940 1900 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
-T {fold wire} 970 1840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 940 1870 0 0 {name=l213 lab=fold_l}
-C {devices/lab_pin.sym} 940 1930 0 0 {name=l214 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1360 1900 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
-T {fold wire} 1390 1840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1360 1870 0 0 {name=l215 lab=fold_r}
-C {devices/lab_pin.sym} 1360 1930 0 0 {name=l216 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1780 1900 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
-T {tail wire} 1810 1840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1780 1870 0 0 {name=l217 lab=tail}
-C {devices/lab_pin.sym} 1780 1930 0 0 {name=l218 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2200 1900 0 0 {name=C6 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
-T {holds pull-up gate low against its Cgs} 2230 1840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2200 1870 0 0 {name=l219 lab=pullup_g}
-C {devices/lab_pin.sym} 2200 1930 0 0 {name=l220 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 940 1600 0 0 {name=MOCA l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cross-coupled load} 980 1540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 1600 0 0 {name=l201 lab=over_b}
+C {devices/lab_pin.sym} 960 1600 0 1 {name=l202 lab=vss}
+C {devices/lab_pin.sym} 960 1570 0 1 {name=l203 lab=over_a}
+C {devices/lab_pin.sym} 960 1630 0 1 {name=l204 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 1600 0 0 {name=MODB l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {comparator load diode, long so its mismatch is divided by 4} 1400 1540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1340 1600 0 0 {name=l205 lab=over_b}
+C {devices/lab_pin.sym} 1380 1600 0 1 {name=l206 lab=vss}
+C {devices/lab_pin.sym} 1380 1570 0 1 {name=l207 lab=over_b}
+C {devices/lab_pin.sym} 1380 1630 0 1 {name=l208 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1780 1600 0 0 {name=MOCB l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cross-coupled load} 1820 1540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1760 1600 0 0 {name=l209 lab=over_a}
+C {devices/lab_pin.sym} 1800 1600 0 1 {name=l210 lab=vss}
+C {devices/lab_pin.sym} 1800 1570 0 1 {name=l211 lab=over_b}
+C {devices/lab_pin.sym} 1800 1630 0 1 {name=l212 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1600 0 0 {name=MOX l=1u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {turns the over-voltage pull-up on, 5 uA} 2240 1540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2180 1600 0 0 {name=l213 lab=over_b}
+C {devices/lab_pin.sym} 2220 1600 0 1 {name=l214 lab=vss}
+C {devices/lab_pin.sym} 2220 1570 0 1 {name=l215 lab=over_g}
+C {devices/lab_pin.sym} 2220 1630 0 1 {name=l216 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1800 0 0 {name=MOK l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {holds the over-voltage pull-up off, 0.33 uA} 140 1740 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 80 1800 0 0 {name=l217 lab=ibias_n}
+C {devices/lab_pin.sym} 120 1800 0 1 {name=l218 lab=vin}
+C {devices/lab_pin.sym} 120 1770 0 1 {name=l219 lab=vin}
+C {devices/lab_pin.sym} 120 1830 0 1 {name=l220 lab=over_g}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 1800 0 0 {name=MOP l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {over-voltage pull-up, a few hundred uA} 560 1740 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 500 1800 0 0 {name=l221 lab=over_g}
+C {devices/lab_pin.sym} 540 1800 0 1 {name=l222 lab=vin}
+C {devices/lab_pin.sym} 540 1770 0 1 {name=l223 lab=vin}
+C {devices/lab_pin.sym} 540 1830 0 1 {name=l224 lab=gate}
+C {sg13g2_pr/cap_cpara.sym} 100 2100 0 0 {name=C1 model=cparasitic C=50f spiceprefix=X}
+T {gate wire} 130 2040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 100 2070 0 0 {name=l225 lab=gate}
+C {devices/lab_pin.sym} 100 2130 0 0 {name=l226 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 520 2100 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
+T {fb wire} 550 2040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 520 2070 0 0 {name=l227 lab=fb}
+C {devices/lab_pin.sym} 520 2130 0 0 {name=l228 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 940 2100 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
+T {fold wire} 970 2040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 940 2070 0 0 {name=l229 lab=fold_l}
+C {devices/lab_pin.sym} 940 2130 0 0 {name=l230 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1360 2100 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
+T {fold wire} 1390 2040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1360 2070 0 0 {name=l231 lab=fold_r}
+C {devices/lab_pin.sym} 1360 2130 0 0 {name=l232 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1780 2100 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
+T {tail wire} 1810 2040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1780 2070 0 0 {name=l233 lab=tail}
+C {devices/lab_pin.sym} 1780 2130 0 0 {name=l234 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2200 2100 0 0 {name=C6 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+T {slows the release on a rising input} 2230 2040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2200 2070 0 0 {name=l235 lab=pullup_g}
+C {devices/lab_pin.sym} 2200 2130 0 0 {name=l236 lab=vss}
