@@ -122,17 +122,6 @@ range of the specification, so no row covers it. It makes the dropout
 figure the drop across a fully-on pass device (74 mV at typical). It is
 recorded here so that a later revision can clamp the gate.
 
-1.13 Error amplifier: low-range start-up at slow_cold
------------------------------------------------------
-
-In the low range the first cut ran a 3.3 uA tail. After the release at
-about 1.46 V of input, that tail slewed the gate from VIN down to the
-pass device's threshold at about 0.2 V/us and then charged the output at
-It/Cc, so the 50 uA case settled in 20.2 us at slow_cold. Every tail and
-sink leg is now one unit size of 5 uA (15 fingers), two legs in the high
-range and one in the low range. The low-range tail rises to 5 uA, and the
-same case settles in 17.6 us. The high range keeps its 10 uA.
-
 2. Open items seen at the first cut
 ===================================
 
@@ -143,9 +132,6 @@ These rows miss in the runs named and are listed in ``signoff/pending``.
   36 mV. The worst edge is RANGE falling at 1 mA. The PMOS amplifier legs are
   gated by range_l, which rises before the segments disconnect, so the tail
   drops before the gate has moved.
-- Start-up in the low range at 50 uA settles in 20.2 us at slow_cold
-  (``signoff sim signoff/brimreg.toml startup --corner slow_cold``), against
-  20 us.
 - PSRR at 100 kHz is 18.5 dB at typical, against the stretch goal of 20 dB.
 
 3. Checks of the kit's models
@@ -163,3 +149,133 @@ the typical corner. They are not part of CI.
   each), the input pair (7.9 uVrms each), the top mirror (5.0 uVrms each),
   the sixteen divider units (4.4 uVrms each, flicker included) and the
   1 kohm reference resistor (2.6 uVrms). None is negative or NaN.
+
+4. Error amplifier repairs
+==========================
+
+These notes cover the second cut of the error amplifier: the hand-over
+boost legs, the start-up in the low range, the state of the gate when the
+amplifier runs out of headroom (DR15) and the over-voltage comparator.
+Figures come from ``signoff sim signoff/brimreg.toml BENCH --corner
+CORNER`` on the schematic unless stated otherwise.
+
+4.1 Boost legs for the range hand-over
+--------------------------------------
+
+Every tail and sink leg is one unit device of 5 uA (15 fingers of 5 um on
+the PMOS side, 15 fingers of 2 um on the NMOS side). The high range adds a
+second leg and the boost adds two more units, switched at the rail end by
+boost_l (tail) and boost_h (sinks). The amplifier then draws 11, 21, 31 and
+40 uA in the low range, high range, low range boosted and high range
+boosted (typical, open loop), so the boost raises the tail three times in
+the low range and twice in the high range. The top level ties boost_h to
+vss and boost_l to vin until the range buffer drives them.
+
+4.2 Low-range start-up at slow_cold
+-----------------------------------
+
+In the low range the first cut ran a 3.3 uA tail. After the release at
+about 1.46 V of input, that tail slewed the gate from VIN down to the
+pass device's threshold at about 0.2 V/us and then charged the output at
+It/Cc, so the 50 uA case settled in 20.2 us at slow_cold. The low-range
+leg is now one 5 uA unit, and the same case settled in 17.6 us. The later
+release of section 4.4 costs part of that gain back (see section 4.7).
+
+4.3 Gate pulled to ground by a starved amplifier
+------------------------------------------------
+
+The first cut released the gate pull-up once its replica carried more than
+the 0.08 uA keeper, so the release came about as soon as the replica
+conducted at all. A starved amplifier then held the gate near ground
+(1.12): the output rose to 1.40 V on a slow input ramp and to 1.29 V after
+a dip to 1.2 V at typical. The replica's input device is now one dense
+finger (5/4 um, 16 times the current density of the input pair) and its
+keeper sinks 0.67 uA of the replica's 1 uA, so the pull-up holds the gate
+at VIN until the pair has headroom and takes it back as soon as the pair
+loses it. The dropout row binds this density: with a 5/8 um replica the
+pull-up took the gate during the dropout sweep and dropout rose to 408 mV
+at slow_cold, with 5/2 um it fell to 279 mV but the output overshot after
+the dip at fast_hot.
+
+A keeper gated by VIN (0.5/40 um) was tried so that the release node would
+discharge without bias after a dip to 0 V. It drew about 1 uA at typical,
+more than the replica, and held the pull-up on for good, so the output
+stayed at 0 V. It was removed.
+
+4.4 Release hysteresis
+----------------------
+
+With one threshold for both directions, a dip to 1.2 V at fast_hot took
+the gate to VIN and released it again while the input was still rising at
+0.2 V/us, and the restart overshot to 1.2376 V at 50 uA. A second keeper
+of 0.17 uA now acts only while the pull-up is on (MHK in series with MHS,
+driven by the inverted release node), so the release needs 0.83 uA from
+the replica while the pull-up engages below 0.67 uA. The 0.2 pF capacitor
+on the release node stays, because without it the release came faster and
+the same restart overshot again (1.2376 V). The hysteresis leg was also
+tried with its gate on ref, so that it would act only when hot, and the
+fast_hot dip then ran into a limit cycle.
+
+4.5 Over-voltage comparator
+---------------------------
+
+The comparator has its own PMOS pair on fb and ref (9 and 8 fingers of
+2/2 um, wells on its tail) with a 1 uA tail, diode loads cross-coupled with
+equal devices, and an output device that pulls the gate of the pull-up MOP
+down against a 0.33 uA keeper. The 9 to 8 pair sets the trip at 7.5 mV
+above ref and the release at 2.5 mV (typical, DC sweep of fb). Three
+versions came before it.
+
+- A plain 4 to 3 mirror load into an NMOS switch gave about 0.1 uA of net
+  current near the trip, so the switch turned on only after the output had
+  passed 1.25 V in the dip at typical.
+- Latched 8/2 um loads with a 5 to 4 cross device tripped at 17 mV and
+  took 0.5 us to switch at fast_hot, because about 300 fF hung on each
+  latch node.
+- Latched 2/2 um loads switched fast, but in 30 mismatch samples at
+  typical one sample regulated 15 mV low (vout_min 1.185 V), because the
+  loads' threshold mismatch reached the input one to one and moved the
+  trip below ref. The loads are now 1/8 um in moderate inversion, which
+  divides their mismatch at the input by about four.
+
+4.6 Limit cycle with a hard over-voltage pull-up
+------------------------------------------------
+
+With an 8/0.45 um MOP (about 1.5 mA) the loop_cext case at 50 uA in the
+low range oscillated at about 250 kHz between 0.99 and 1.22 V: each trip
+took the gate to VIN, the low-range tail needed microseconds to bring it
+back, and the output overshot again. The power-up operating point landed
+in that cycle, and the bench reported -5 degrees. MOP is now 2/1 um, 100 to
+300 uA over the corners, which lifts the gate fast enough for the dip and
+lets the loop settle.
+
+
+4.7 Figures of the second cut
+-----------------------------
+
+The table gives the worst case of each row at each corner, from one
+``signoff sim`` run of each bench at each corner.
+
+==================== ========= ========= ========= ========= =============
+Row                  Limit     typical   slow_cold fast_hot  Unit
+==================== ========= ========= ========= ========= =============
+startup              20        13.6      19.7      11.2      us
+startup_overshoot    60        0.0       0.0       37.3      mV
+supply_ramp          1.236     1.209     1.201     1.231     V
+dropout              350       274       336       210       mV
+phase_margin         45        77.3      79.3      74.4      deg
+phase_margin_island  45        53.5      58.4      47.8      deg
+psrr_10k             35        38.5      38.0      39.0      dB
+psrr_100k (stretch)  20        18.5      18.1      19.1      dB
+noise                100       24.7      21.9      27.4      uVrms
+undershoot           150       84.0      80.9      88.8      mV
+bias_startup         12        10.1      10.2      7.7       us
+iq_high              100       70.4      59.7      84.2      uA
+iq_low               30        26.7      21.4      33.8      uA
+==================== ========= ========= ========= ========= =============
+
+Two figures are close to their limits. The low range at slow_cold settles
+in 19.7 us, because the release needs 0.83 uA from a replica that has only
+just enough headroom at 1.62 V. The island case in the low range at
+fast_hot keeps 47.8 degrees, because the 5 uA low-range tail raised that
+case's unity-gain frequency. The iq rows bind at typical only.
