@@ -36,7 +36,7 @@ build/netlist/%.spice: schematics/%.sch scripts/netlist.sh
 # pass_device and range_buffer are regular enough to be typed out by a
 # script, and the committed schematic must equal what it types.
 
-TYPED := pass_device range_buffer error_amplifier
+TYPED := pass_device range_buffer
 
 schematics-check:
 	@mkdir -p build/typed

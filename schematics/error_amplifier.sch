@@ -4,377 +4,479 @@ K {}
 V {}
 S {}
 E {}
-T {error_amplifier.sch  PMOS-input folded cascode, adaptive tail} 0 -400 0 0 0.4 0.4 {}
-T {Typed out by error_amplifier.py beside this file. Edit the script, not this schematic.} 0 -360 0 0 0.25 0.25 {}
-C {devices/iopin.sym} -300 -300 0 0 {name=p1 lab=vin}
-C {devices/iopin.sym} -300 -280 0 0 {name=p2 lab=vss}
-C {devices/iopin.sym} -300 -260 0 0 {name=p3 lab=ref}
-C {devices/iopin.sym} -300 -240 0 0 {name=p4 lab=fb}
-C {devices/iopin.sym} -300 -220 0 0 {name=p5 lab=gate}
-C {devices/iopin.sym} -300 -200 0 0 {name=p6 lab=ibias_n}
-C {devices/iopin.sym} -300 -180 0 0 {name=p7 lab=ibias_p}
-C {devices/iopin.sym} -300 -160 0 0 {name=p8 lab=sense}
-C {devices/iopin.sym} -300 -140 0 0 {name=p9 lab=range_h}
-C {devices/iopin.sym} -300 -120 0 0 {name=p10 lab=range_l}
-C {devices/iopin.sym} -300 -100 0 0 {name=p11 lab=boost_h}
-C {devices/iopin.sym} -300 -80 0 0 {name=p12 lab=boost_l}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 0 0 0 {name=MPB l=2u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {holds ibias_n, 1 uA sunk by the bias} 140 -60 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 80 0 0 0 {name=l1 lab=ibias_n}
-C {devices/lab_pin.sym} 120 0 0 1 {name=l2 lab=vin}
-C {devices/lab_pin.sym} 120 -30 0 1 {name=l3 lab=vin}
-C {devices/lab_pin.sym} 120 30 0 1 {name=l4 lab=ibias_n}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 0 0 0 {name=MT1 l=2u w=75u ng=15 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {tail base leg, 5 uA, VSD 0.21 V at ss cold} 560 -60 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 500 0 0 0 {name=l5 lab=ibias_n}
-C {devices/lab_pin.sym} 540 0 0 1 {name=l6 lab=vin}
-C {devices/lab_pin.sym} 540 -30 0 1 {name=l7 lab=vin}
-C {devices/lab_pin.sym} 540 30 0 1 {name=l8 lab=tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 0 0 0 {name=MSWT l=0.45u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {high range tail switch, 1 mV drop} 980 -60 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 920 0 0 0 {name=l9 lab=range_l}
-C {devices/lab_pin.sym} 960 0 0 1 {name=l10 lab=vin}
-C {devices/lab_pin.sym} 960 -30 0 1 {name=l11 lab=vin}
-C {devices/lab_pin.sym} 960 30 0 1 {name=l12 lab=tail_switch}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 0 0 0 {name=MT2 l=2u w=75u ng=15 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {tail high range leg, 5 uA} 1400 -60 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1340 0 0 0 {name=l13 lab=ibias_n}
-C {devices/lab_pin.sym} 1380 0 0 1 {name=l14 lab=vin}
-C {devices/lab_pin.sym} 1380 -30 0 1 {name=l15 lab=tail_switch}
-C {devices/lab_pin.sym} 1380 30 0 1 {name=l16 lab=tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1780 0 0 0 {name=MSWB l=0.45u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {boost tail switch} 1820 -60 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1760 0 0 0 {name=l17 lab=boost_l}
-C {devices/lab_pin.sym} 1800 0 0 1 {name=l18 lab=vin}
-C {devices/lab_pin.sym} 1800 -30 0 1 {name=l19 lab=vin}
-C {devices/lab_pin.sym} 1800 30 0 1 {name=l20 lab=boost_switch}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 0 0 0 {name=MT3 l=2u w=150u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {tail boost leg, 10 uA in a hand-over} 2240 -60 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2180 0 0 0 {name=l21 lab=ibias_n}
-C {devices/lab_pin.sym} 2220 0 0 1 {name=l22 lab=vin}
-C {devices/lab_pin.sym} 2220 -30 0 1 {name=l23 lab=boost_switch}
-C {devices/lab_pin.sym} 2220 30 0 1 {name=l24 lab=tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 200 0 0 {name=MTS l=2u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {adaptive tail, adds the sense current} 140 140 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 80 200 0 0 {name=l25 lab=sense_p}
-C {devices/lab_pin.sym} 120 200 0 1 {name=l26 lab=vin}
-C {devices/lab_pin.sym} 120 170 0 1 {name=l27 lab=vin}
-C {devices/lab_pin.sym} 120 230 0 1 {name=l28 lab=tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 200 0 0 {name=M1 l=2u w=200u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {fb input, gm 94 uS at 5 uA} 560 140 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 500 200 0 0 {name=l29 lab=fb}
-C {devices/lab_pin.sym} 540 200 0 1 {name=l30 lab=tail}
-C {devices/lab_pin.sym} 540 170 0 1 {name=l31 lab=tail}
-C {devices/lab_pin.sym} 540 230 0 1 {name=l32 lab=fold_l}
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 200 0 0 {name=M2 l=2u w=200u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {ref input, well on tail} 980 140 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 920 200 0 0 {name=l33 lab=ref}
-C {devices/lab_pin.sym} 960 200 0 1 {name=l34 lab=tail}
-C {devices/lab_pin.sym} 960 170 0 1 {name=l35 lab=tail}
-C {devices/lab_pin.sym} 960 230 0 1 {name=l36 lab=fold_r}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 200 0 0 {name=MNB l=10u w=6u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {holds ibias_p, 1 uA sourced by the bias} 1400 140 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1340 200 0 0 {name=l37 lab=ibias_p}
-C {devices/lab_pin.sym} 1380 200 0 1 {name=l38 lab=vss}
-C {devices/lab_pin.sym} 1380 170 0 1 {name=l39 lab=ibias_p}
-C {devices/lab_pin.sym} 1380 230 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1780 200 0 0 {name=MS1L l=10u w=30u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {folding sink base leg, 5 uA} 1820 140 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1760 200 0 0 {name=l41 lab=ibias_p}
-C {devices/lab_pin.sym} 1800 200 0 1 {name=l42 lab=vss}
-C {devices/lab_pin.sym} 1800 170 0 1 {name=l43 lab=fold_l}
-C {devices/lab_pin.sym} 1800 230 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 200 0 0 {name=MS2L l=10u w=30u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {folding sink high range leg, 5 uA} 2240 140 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2180 200 0 0 {name=l45 lab=ibias_p}
-C {devices/lab_pin.sym} 2220 200 0 1 {name=l46 lab=vss}
-C {devices/lab_pin.sym} 2220 170 0 1 {name=l47 lab=fold_l}
-C {devices/lab_pin.sym} 2220 230 0 1 {name=l48 lab=sink_switch_l}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 400 0 0 {name=MSWL l=0.45u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {high range sink switch} 140 340 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 80 400 0 0 {name=l49 lab=range_h}
-C {devices/lab_pin.sym} 120 400 0 1 {name=l50 lab=vss}
-C {devices/lab_pin.sym} 120 370 0 1 {name=l51 lab=sink_switch_l}
-C {devices/lab_pin.sym} 120 430 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 400 0 0 {name=MS3L l=10u w=60u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {folding sink boost leg, 10 uA} 560 340 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 500 400 0 0 {name=l53 lab=ibias_p}
-C {devices/lab_pin.sym} 540 400 0 1 {name=l54 lab=vss}
-C {devices/lab_pin.sym} 540 370 0 1 {name=l55 lab=fold_l}
-C {devices/lab_pin.sym} 540 430 0 1 {name=l56 lab=boost_switch_l}
-C {sg13g2_pr/sg13_hv_nmos.sym} 940 400 0 0 {name=MSBL l=0.45u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {boost sink switch} 980 340 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 920 400 0 0 {name=l57 lab=boost_h}
-C {devices/lab_pin.sym} 960 400 0 1 {name=l58 lab=vss}
-C {devices/lab_pin.sym} 960 370 0 1 {name=l59 lab=boost_switch_l}
-C {devices/lab_pin.sym} 960 430 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 400 0 0 {name=MSSL l=4u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {adaptive sink, adds the sense current} 1400 340 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1340 400 0 0 {name=l61 lab=sense}
-C {devices/lab_pin.sym} 1380 400 0 1 {name=l62 lab=vss}
-C {devices/lab_pin.sym} 1380 370 0 1 {name=l63 lab=fold_l}
-C {devices/lab_pin.sym} 1380 430 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1780 400 0 0 {name=MS1R l=10u w=30u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {folding sink base leg, 5 uA} 1820 340 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1760 400 0 0 {name=l65 lab=ibias_p}
-C {devices/lab_pin.sym} 1800 400 0 1 {name=l66 lab=vss}
-C {devices/lab_pin.sym} 1800 370 0 1 {name=l67 lab=fold_r}
-C {devices/lab_pin.sym} 1800 430 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 400 0 0 {name=MS2R l=10u w=30u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {folding sink high range leg, 5 uA} 2240 340 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2180 400 0 0 {name=l69 lab=ibias_p}
-C {devices/lab_pin.sym} 2220 400 0 1 {name=l70 lab=vss}
-C {devices/lab_pin.sym} 2220 370 0 1 {name=l71 lab=fold_r}
-C {devices/lab_pin.sym} 2220 430 0 1 {name=l72 lab=sink_switch_r}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 600 0 0 {name=MSWR l=0.45u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {high range sink switch} 140 540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 80 600 0 0 {name=l73 lab=range_h}
-C {devices/lab_pin.sym} 120 600 0 1 {name=l74 lab=vss}
-C {devices/lab_pin.sym} 120 570 0 1 {name=l75 lab=sink_switch_r}
-C {devices/lab_pin.sym} 120 630 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 600 0 0 {name=MS3R l=10u w=60u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {folding sink boost leg, 10 uA} 560 540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 500 600 0 0 {name=l77 lab=ibias_p}
-C {devices/lab_pin.sym} 540 600 0 1 {name=l78 lab=vss}
-C {devices/lab_pin.sym} 540 570 0 1 {name=l79 lab=fold_r}
-C {devices/lab_pin.sym} 540 630 0 1 {name=l80 lab=boost_switch_r}
-C {sg13g2_pr/sg13_hv_nmos.sym} 940 600 0 0 {name=MSBR l=0.45u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {boost sink switch} 980 540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 920 600 0 0 {name=l81 lab=boost_h}
-C {devices/lab_pin.sym} 960 600 0 1 {name=l82 lab=vss}
-C {devices/lab_pin.sym} 960 570 0 1 {name=l83 lab=boost_switch_r}
-C {devices/lab_pin.sym} 960 630 0 1 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 600 0 0 {name=MSSR l=4u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {adaptive sink, adds the sense current} 1400 540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1340 600 0 0 {name=l85 lab=sense}
-C {devices/lab_pin.sym} 1380 600 0 1 {name=l86 lab=vss}
-C {devices/lab_pin.sym} 1380 570 0 1 {name=l87 lab=fold_r}
-C {devices/lab_pin.sym} 1380 630 0 1 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1780 600 0 0 {name=MCNL l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {NMOS cascode, fold at 0.27 V} 1820 540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1760 600 0 0 {name=l89 lab=bias_cn}
-C {devices/lab_pin.sym} 1800 600 0 1 {name=l90 lab=vss}
-C {devices/lab_pin.sym} 1800 570 0 1 {name=l91 lab=mirror}
-C {devices/lab_pin.sym} 1800 630 0 1 {name=l92 lab=fold_l}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 600 0 0 {name=MCNR l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {NMOS cascode, fold at 0.27 V} 2240 540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2180 600 0 0 {name=l93 lab=bias_cn}
-C {devices/lab_pin.sym} 2220 600 0 1 {name=l94 lab=vss}
-C {devices/lab_pin.sym} 2220 570 0 1 {name=l95 lab=gate}
-C {devices/lab_pin.sym} 2220 630 0 1 {name=l96 lab=fold_r}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 800 0 0 {name=MCPL l=1u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {PMOS cascode} 140 740 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 80 800 0 0 {name=l97 lab=bias_cp}
-C {devices/lab_pin.sym} 120 800 0 1 {name=l98 lab=vin}
-C {devices/lab_pin.sym} 120 770 0 1 {name=l99 lab=top_l}
-C {devices/lab_pin.sym} 120 830 0 1 {name=l100 lab=mirror}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 800 0 0 {name=MCPR l=1u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {PMOS cascode} 560 740 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 500 800 0 0 {name=l101 lab=bias_cp}
-C {devices/lab_pin.sym} 540 800 0 1 {name=l102 lab=vin}
-C {devices/lab_pin.sym} 540 770 0 1 {name=l103 lab=top_r}
-C {devices/lab_pin.sym} 540 830 0 1 {name=l104 lab=gate}
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 800 0 0 {name=MTPL l=4u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {top mirror, VSD 0.2 V, low gm} 980 740 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 920 800 0 0 {name=l105 lab=mirror}
-C {devices/lab_pin.sym} 960 800 0 1 {name=l106 lab=vin}
-C {devices/lab_pin.sym} 960 770 0 1 {name=l107 lab=vin}
-C {devices/lab_pin.sym} 960 830 0 1 {name=l108 lab=top_l}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 800 0 0 {name=MTPR l=4u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {top mirror, VSD 0.2 V, low gm} 1400 740 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1340 800 0 0 {name=l109 lab=mirror}
-C {devices/lab_pin.sym} 1380 800 0 1 {name=l110 lab=vin}
-C {devices/lab_pin.sym} 1380 770 0 1 {name=l111 lab=vin}
-C {devices/lab_pin.sym} 1380 830 0 1 {name=l112 lab=top_r}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1780 800 0 0 {name=MBCN l=2u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {NMOS cascode bias, 0.17 uA} 1820 740 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1760 800 0 0 {name=l113 lab=ibias_n}
-C {devices/lab_pin.sym} 1800 800 0 1 {name=l114 lab=vin}
-C {devices/lab_pin.sym} 1800 770 0 1 {name=l115 lab=vin}
-C {devices/lab_pin.sym} 1800 830 0 1 {name=l116 lab=bias_cn}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 800 0 0 {name=MDCN l=18u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {NMOS cascode bias diode} 2240 740 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2180 800 0 0 {name=l117 lab=bias_cn}
-C {devices/lab_pin.sym} 2220 800 0 1 {name=l118 lab=vss}
-C {devices/lab_pin.sym} 2220 770 0 1 {name=l119 lab=bias_cn}
-C {devices/lab_pin.sym} 2220 830 0 1 {name=l120 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 1000 0 0 {name=MBCP l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {PMOS cascode bias, 0.17 uA} 140 940 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 80 1000 0 0 {name=l121 lab=ibias_p}
-C {devices/lab_pin.sym} 120 1000 0 1 {name=l122 lab=vss}
-C {devices/lab_pin.sym} 120 970 0 1 {name=l123 lab=bias_cp}
-C {devices/lab_pin.sym} 120 1030 0 1 {name=l124 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 1000 0 0 {name=MDCP l=6u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {PMOS cascode bias diode} 560 940 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 500 1000 0 0 {name=l125 lab=bias_cp}
-C {devices/lab_pin.sym} 540 1000 0 1 {name=l126 lab=vin}
-C {devices/lab_pin.sym} 540 970 0 1 {name=l127 lab=vin}
-C {devices/lab_pin.sym} 540 1030 0 1 {name=l128 lab=bias_cp}
-C {sg13g2_pr/sg13_hv_nmos.sym} 940 1000 0 0 {name=MSD l=4u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {sense diode, 0.81 V at 10 uA ss cold} 980 940 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 920 1000 0 0 {name=l129 lab=sense}
-C {devices/lab_pin.sym} 960 1000 0 1 {name=l130 lab=vss}
-C {devices/lab_pin.sym} 960 970 0 1 {name=l131 lab=sense}
-C {devices/lab_pin.sym} 960 1030 0 1 {name=l132 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 1000 0 0 {name=MSN l=4u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {sense copy for the tail} 1400 940 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1340 1000 0 0 {name=l133 lab=sense}
-C {devices/lab_pin.sym} 1380 1000 0 1 {name=l134 lab=vss}
-C {devices/lab_pin.sym} 1380 970 0 1 {name=l135 lab=sense_p}
-C {devices/lab_pin.sym} 1380 1030 0 1 {name=l136 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1780 1000 0 0 {name=MSP l=2u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {sense diode for the tail} 1820 940 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1760 1000 0 0 {name=l137 lab=sense_p}
-C {devices/lab_pin.sym} 1800 1000 0 1 {name=l138 lab=vin}
-C {devices/lab_pin.sym} 1800 970 0 1 {name=l139 lab=vin}
-C {devices/lab_pin.sym} 1800 1030 0 1 {name=l140 lab=sense_p}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 1000 0 0 {name=MPU l=0.45u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {start-up gate pull-up} 2240 940 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2180 1000 0 0 {name=l141 lab=pullup_g}
-C {devices/lab_pin.sym} 2220 1000 0 1 {name=l142 lab=vin}
-C {devices/lab_pin.sym} 2220 970 0 1 {name=l143 lab=vin}
-C {devices/lab_pin.sym} 2220 1030 0 1 {name=l144 lab=gate}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 1200 0 0 {name=MRT l=2u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {release, tail replica, 1 uA} 140 1140 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 80 1200 0 0 {name=l145 lab=ibias_n}
-C {devices/lab_pin.sym} 120 1200 0 1 {name=l146 lab=vin}
-C {devices/lab_pin.sym} 120 1170 0 1 {name=l147 lab=vin}
-C {devices/lab_pin.sym} 120 1230 0 1 {name=l148 lab=release_s}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 1200 0 0 {name=MRI l=4u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {release, input replica at ref, dense so it starves first} 560 1140 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 500 1200 0 0 {name=l149 lab=ref}
-C {devices/lab_pin.sym} 540 1200 0 1 {name=l150 lab=release_s}
-C {devices/lab_pin.sym} 540 1170 0 1 {name=l151 lab=release_s}
-C {devices/lab_pin.sym} 540 1230 0 1 {name=l152 lab=pullup_g}
-C {sg13g2_pr/sg13_hv_nmos.sym} 940 1200 0 0 {name=MRK l=10u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {release keeper, 0.67 uA against the 1 uA replica} 980 1140 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 920 1200 0 0 {name=l153 lab=ibias_p}
-C {devices/lab_pin.sym} 960 1200 0 1 {name=l154 lab=vss}
-C {devices/lab_pin.sym} 960 1170 0 1 {name=l155 lab=pullup_g}
-C {devices/lab_pin.sym} 960 1230 0 1 {name=l156 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 1200 0 0 {name=MHP l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {pull-up state, inverted} 1400 1140 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1340 1200 0 0 {name=l157 lab=pullup_g}
-C {devices/lab_pin.sym} 1380 1200 0 1 {name=l158 lab=vin}
-C {devices/lab_pin.sym} 1380 1170 0 1 {name=l159 lab=vin}
-C {devices/lab_pin.sym} 1380 1230 0 1 {name=l160 lab=pullup_n}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1780 1200 0 0 {name=MHN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {pull-up state, inverted} 1820 1140 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1760 1200 0 0 {name=l161 lab=pullup_g}
-C {devices/lab_pin.sym} 1800 1200 0 1 {name=l162 lab=vss}
-C {devices/lab_pin.sym} 1800 1170 0 1 {name=l163 lab=pullup_n}
-C {devices/lab_pin.sym} 1800 1230 0 1 {name=l164 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1200 0 0 {name=MHK l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {release hysteresis, 0.17 uA more keeper} 2240 1140 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2180 1200 0 0 {name=l165 lab=ibias_p}
-C {devices/lab_pin.sym} 2220 1200 0 1 {name=l166 lab=vss}
-C {devices/lab_pin.sym} 2220 1170 0 1 {name=l167 lab=pullup_g}
-C {devices/lab_pin.sym} 2220 1230 0 1 {name=l168 lab=hold}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 1400 0 0 {name=MHS l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {hysteresis leg on while the pull-up is on} 140 1340 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 80 1400 0 0 {name=l169 lab=pullup_n}
-C {devices/lab_pin.sym} 120 1400 0 1 {name=l170 lab=vss}
-C {devices/lab_pin.sym} 120 1370 0 1 {name=l171 lab=hold}
-C {devices/lab_pin.sym} 120 1430 0 1 {name=l172 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 1400 0 0 {name=MKS l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {pull-up keeper while bias is off} 560 1340 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 500 1400 0 0 {name=l173 lab=bias_absent}
-C {devices/lab_pin.sym} 540 1400 0 1 {name=l174 lab=vss}
-C {devices/lab_pin.sym} 540 1370 0 1 {name=l175 lab=pullup_g}
-C {devices/lab_pin.sym} 540 1430 0 1 {name=l176 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 1400 0 0 {name=MAP l=40u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {bias-off detector, 20 nA} 980 1340 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 920 1400 0 0 {name=l177 lab=ibias_p}
-C {devices/lab_pin.sym} 960 1400 0 1 {name=l178 lab=vin}
-C {devices/lab_pin.sym} 960 1370 0 1 {name=l179 lab=vin}
-C {devices/lab_pin.sym} 960 1430 0 1 {name=l180 lab=bias_absent}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 1400 0 0 {name=MAN l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {bias-off detector} 1400 1340 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1340 1400 0 0 {name=l181 lab=ibias_p}
-C {devices/lab_pin.sym} 1380 1400 0 1 {name=l182 lab=vss}
-C {devices/lab_pin.sym} 1380 1370 0 1 {name=l183 lab=bias_absent}
-C {devices/lab_pin.sym} 1380 1430 0 1 {name=l184 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1780 1400 0 0 {name=MOT l=2u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {over-voltage comparator tail, 1 uA} 1820 1340 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1760 1400 0 0 {name=l185 lab=ibias_n}
-C {devices/lab_pin.sym} 1800 1400 0 1 {name=l186 lab=vin}
-C {devices/lab_pin.sym} 1800 1370 0 1 {name=l187 lab=vin}
-C {devices/lab_pin.sym} 1800 1430 0 1 {name=l188 lab=over_tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 1400 0 0 {name=MOA l=2u w=18u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {comparator fb input, 9 to 8 trips 10 mV above ref} 2240 1340 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2180 1400 0 0 {name=l189 lab=fb}
-C {devices/lab_pin.sym} 2220 1400 0 1 {name=l190 lab=over_tail}
-C {devices/lab_pin.sym} 2220 1370 0 1 {name=l191 lab=over_tail}
-C {devices/lab_pin.sym} 2220 1430 0 1 {name=l192 lab=over_a}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 1600 0 0 {name=MOB l=2u w=16u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {comparator ref input} 140 1540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 80 1600 0 0 {name=l193 lab=ref}
-C {devices/lab_pin.sym} 120 1600 0 1 {name=l194 lab=over_tail}
-C {devices/lab_pin.sym} 120 1570 0 1 {name=l195 lab=over_tail}
-C {devices/lab_pin.sym} 120 1630 0 1 {name=l196 lab=over_b}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 1600 0 0 {name=MODA l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {comparator load diode, long so its mismatch is divided by 4} 560 1540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 500 1600 0 0 {name=l197 lab=over_a}
-C {devices/lab_pin.sym} 540 1600 0 1 {name=l198 lab=vss}
-C {devices/lab_pin.sym} 540 1570 0 1 {name=l199 lab=over_a}
-C {devices/lab_pin.sym} 540 1630 0 1 {name=l200 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 940 1600 0 0 {name=MOCA l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {cross-coupled load} 980 1540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 920 1600 0 0 {name=l201 lab=over_b}
-C {devices/lab_pin.sym} 960 1600 0 1 {name=l202 lab=vss}
-C {devices/lab_pin.sym} 960 1570 0 1 {name=l203 lab=over_a}
-C {devices/lab_pin.sym} 960 1630 0 1 {name=l204 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 1600 0 0 {name=MODB l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {comparator load diode, long so its mismatch is divided by 4} 1400 1540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1340 1600 0 0 {name=l205 lab=over_b}
-C {devices/lab_pin.sym} 1380 1600 0 1 {name=l206 lab=vss}
-C {devices/lab_pin.sym} 1380 1570 0 1 {name=l207 lab=over_b}
-C {devices/lab_pin.sym} 1380 1630 0 1 {name=l208 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1780 1600 0 0 {name=MOCB l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {cross-coupled load} 1820 1540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1760 1600 0 0 {name=l209 lab=over_a}
-C {devices/lab_pin.sym} 1800 1600 0 1 {name=l210 lab=vss}
-C {devices/lab_pin.sym} 1800 1570 0 1 {name=l211 lab=over_b}
-C {devices/lab_pin.sym} 1800 1630 0 1 {name=l212 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1600 0 0 {name=MOX l=1u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {turns the over-voltage pull-up on, 5 uA} 2240 1540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2180 1600 0 0 {name=l213 lab=over_b}
-C {devices/lab_pin.sym} 2220 1600 0 1 {name=l214 lab=vss}
-C {devices/lab_pin.sym} 2220 1570 0 1 {name=l215 lab=over_g}
-C {devices/lab_pin.sym} 2220 1630 0 1 {name=l216 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 1800 0 0 {name=MOK l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {holds the over-voltage pull-up off, 0.33 uA} 140 1740 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 80 1800 0 0 {name=l217 lab=ibias_n}
-C {devices/lab_pin.sym} 120 1800 0 1 {name=l218 lab=vin}
-C {devices/lab_pin.sym} 120 1770 0 1 {name=l219 lab=vin}
-C {devices/lab_pin.sym} 120 1830 0 1 {name=l220 lab=over_g}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 1800 0 0 {name=MOP l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {over-voltage pull-up, a few hundred uA} 560 1740 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 500 1800 0 0 {name=l221 lab=over_g}
-C {devices/lab_pin.sym} 540 1800 0 1 {name=l222 lab=vin}
-C {devices/lab_pin.sym} 540 1770 0 1 {name=l223 lab=vin}
-C {devices/lab_pin.sym} 540 1830 0 1 {name=l224 lab=gate}
-C {sg13g2_pr/cap_cpara.sym} 100 2100 0 0 {name=C1 model=cparasitic C=50f spiceprefix=X}
-T {gate wire} 130 2040 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 100 2070 0 0 {name=l225 lab=gate}
-C {devices/lab_pin.sym} 100 2130 0 0 {name=l226 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 520 2100 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-T {fb wire} 550 2040 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 520 2070 0 0 {name=l227 lab=fb}
-C {devices/lab_pin.sym} 520 2130 0 0 {name=l228 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 940 2100 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
-T {fold wire} 970 2040 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 940 2070 0 0 {name=l229 lab=fold_l}
-C {devices/lab_pin.sym} 940 2130 0 0 {name=l230 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1360 2100 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
-T {fold wire} 1390 2040 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1360 2070 0 0 {name=l231 lab=fold_r}
-C {devices/lab_pin.sym} 1360 2130 0 0 {name=l232 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1780 2100 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
-T {tail wire} 1810 2040 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1780 2070 0 0 {name=l233 lab=tail}
-C {devices/lab_pin.sym} 1780 2130 0 0 {name=l234 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2200 2100 0 0 {name=C6 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
-T {slows the release on a rising input} 2230 2040 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2200 2070 0 0 {name=l235 lab=pullup_g}
-C {devices/lab_pin.sym} 2200 2130 0 0 {name=l236 lab=vss}
+T {==================================================} -900 -1300 0 0 0.3 0.3 {}
+T {error_amplifier.sch  PMOS-input folded cascode, adaptive tail} -900 -1270 0 0 0.4 0.4 {}
+T {==================================================} -900 -1230 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -1200 -900 0 0 {name=p1 lab=vin}
+C {devices/iopin.sym} -1200 -870 0 0 {name=p2 lab=vss}
+C {devices/iopin.sym} -1200 -840 0 0 {name=p3 lab=ref}
+C {devices/iopin.sym} -1200 -810 0 0 {name=p4 lab=fb}
+C {devices/iopin.sym} -1200 -780 0 0 {name=p5 lab=gate}
+C {devices/iopin.sym} -1200 -750 0 0 {name=p6 lab=ibias_n}
+C {devices/iopin.sym} -1200 -720 0 0 {name=p7 lab=ibias_p}
+C {devices/iopin.sym} -1200 -690 0 0 {name=p8 lab=sense}
+C {devices/iopin.sym} -1200 -660 0 0 {name=p9 lab=range_h}
+C {devices/iopin.sym} -1200 -630 0 0 {name=p10 lab=range_l}
+C {devices/iopin.sym} -1200 -600 0 0 {name=p11 lab=boost_h}
+C {devices/iopin.sym} -1200 -570 0 0 {name=p12 lab=boost_l}
+N -900 -1000 3500 -1000 {}
+C {devices/lab_pin.sym} -900 -1000 0 0 {name=l1 lab=vin}
+N -900 100 3500 100 {}
+C {devices/lab_pin.sym} -900 100 0 0 {name=l2 lab=vss}
+T {Bias lines and cascode bias} -900 -1120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -800 -900 0 0 {name=MPB l=2u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {holds ibias_n, 1 uA sunk by the bias} -770 -950 0 0 0.15 0.15 {}
+N -780 -900 -780 -930 {}
+N -780 -930 -780 -1000 {}
+N -780 -870 -780 -850 {}
+N -780 -850 -840 -850 {}
+N -840 -850 -840 -900 {}
+N -840 -900 -820 -900 {}
+C {devices/lab_pin.sym} -840 -850 0 0 {name=l3 lab=ibias_n}
+C {sg13g2_pr/sg13_hv_pmos.sym} -650 -900 0 0 {name=MBCN l=2u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {0.17 uA} -620 -950 0 0 0.15 0.15 {}
+N -630 -900 -630 -930 {}
+N -630 -930 -630 -1000 {}
+N -670 -900 -700 -900 {}
+N -700 -900 -700 -850 {}
+N -700 -850 -780 -850 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -650 -780 0 0 {name=MDCN l=18u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {NMOS cascode bias diode} -620 -740 0 0 0.15 0.15 {}
+N -630 -870 -630 -840 {}
+N -630 -840 -630 -810 {}
+N -670 -780 -690 -780 {}
+N -690 -780 -690 -840 {}
+N -690 -840 -630 -840 {}
+C {devices/lab_pin.sym} -690 -840 0 0 {name=l4 lab=bias_cn}
+N -630 -780 -630 -750 {}
+N -630 -750 -630 -720 {}
+C {devices/lab_pin.sym} -630 -720 0 1 {name=l5 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} -350 -400 0 0 {name=MDCP l=6u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {PMOS cascode bias diode} -320 -340 0 0 0.15 0.15 {}
+N -330 -400 -330 -430 {}
+N -330 -430 -330 -470 {}
+C {devices/lab_pin.sym} -330 -470 0 1 {name=l6 lab=vin}
+C {sg13g2_pr/sg13_hv_nmos.sym} -350 -200 0 0 {name=MBCP l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {0.17 uA} -320 -160 0 0 0.15 0.15 {}
+N -330 -200 -330 -170 {}
+N -330 -170 -330 100 {}
+C {devices/lab_pin.sym} -370 -200 0 0 {name=l7 lab=ibias_p}
+N -330 -370 -330 -350 {}
+N -330 -350 -330 -230 {}
+N -370 -400 -390 -400 {}
+N -390 -400 -390 -350 {}
+N -390 -350 -330 -350 {}
+C {devices/lab_pin.sym} -390 -350 0 0 {name=l8 lab=bias_cp}
+C {sg13g2_pr/sg13_hv_nmos.sym} -500 -200 0 0 {name=MNB l=10u w=6u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {holds ibias_p, 1 uA from the bias} -560 -160 0 0 0.15 0.15 {}
+N -480 -200 -480 -170 {}
+N -480 -170 -480 100 {}
+N -480 -230 -480 -250 {}
+N -480 -250 -540 -250 {}
+N -540 -250 -540 -200 {}
+N -540 -200 -520 -200 {}
+C {devices/lab_pin.sym} -480 -250 0 1 {name=l9 lab=ibias_p}
+T {Sense mirrors} -250 -1120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 -200 0 0 {name=MSD l=4u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {sense diode, 0.81 V at 10 uA ss cold} -260 -140 0 0 0.15 0.15 {}
+N -180 -200 -180 -170 {}
+N -180 -170 -180 100 {}
+N -180 -230 -180 -250 {}
+N -180 -250 -240 -250 {}
+N -240 -250 -240 -200 {}
+N -240 -200 -220 -200 {}
+C {devices/lab_pin.sym} -180 -250 0 1 {name=l10 lab=sense}
+C {sg13g2_pr/sg13_hv_nmos.sym} -50 -200 0 0 {name=MSN l=4u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {sense copy for the tail} -20 -160 0 0 0.15 0.15 {}
+N -30 -200 -30 -170 {}
+N -30 -170 -30 100 {}
+N -70 -200 -100 -200 {}
+N -100 -200 -100 -250 {}
+N -100 -250 -180 -250 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -50 -900 0 0 {name=MSP l=2u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {sense diode for the tail} -20 -950 0 0 0.15 0.15 {}
+N -30 -900 -30 -930 {}
+N -30 -930 -30 -1000 {}
+N -30 -870 -30 -840 {}
+N -30 -840 -30 -230 {}
+N -70 -900 -90 -900 {}
+N -90 -900 -90 -840 {}
+N -90 -840 -30 -840 {}
+C {devices/lab_pin.sym} -90 -840 0 0 {name=l11 lab=sense_p}
+T {Tail legs, input pair, folding sinks, cascodes and top mirror} 200 -1120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -900 0 0 {name=MTPL l=4u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {top mirror, VSD 0.2 V, low gm} 230 -950 0 0 0.15 0.15 {}
+N 220 -900 220 -930 {}
+N 220 -930 220 -1000 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -780 0 0 {name=MCPL l=1u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {PMOS cascode} 230 -830 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 180 -780 0 0 {name=l12 lab=bias_cp}
+N 220 -780 310 -780 {}
+C {devices/lab_pin.sym} 310 -780 0 1 {name=l13 lab=vin}
+N 220 -870 220 -810 {}
+C {devices/lab_wire.sym} 220 -810 0 0 {name=l14 lab=top_l}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -450 0 0 {name=MCNL l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {NMOS cascode, fold at 0.27 V} 230 -500 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 180 -450 0 0 {name=l15 lab=bias_cn}
+N 220 -450 310 -450 {}
+C {devices/lab_pin.sym} 310 -450 0 1 {name=l16 lab=vss}
+N 220 -750 220 -620 {}
+N 220 -620 220 -480 {}
+N 180 -900 140 -900 {}
+N 140 -900 140 -620 {}
+N 140 -620 220 -620 {}
+C {devices/lab_pin.sym} 140 -900 0 0 {name=l17 lab=mirror}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1480 -900 0 1 {name=MTPR l=4u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {top mirror} 1390 -950 0 0 0.15 0.15 {}
+N 1460 -900 1460 -930 {}
+N 1460 -930 1460 -1000 {}
+C {devices/lab_pin.sym} 1500 -900 0 1 {name=l18 lab=mirror}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1480 -780 0 1 {name=MCPR l=1u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {PMOS cascode} 1378 -830 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1500 -780 0 1 {name=l19 lab=bias_cp}
+N 1460 -780 1370 -780 {}
+C {devices/lab_pin.sym} 1370 -780 0 0 {name=l20 lab=vin}
+N 1460 -870 1460 -810 {}
+C {devices/lab_wire.sym} 1460 -810 0 0 {name=l21 lab=top_r}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 -450 0 1 {name=MCNR l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {NMOS cascode} 1378 -500 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1500 -450 0 1 {name=l22 lab=bias_cn}
+N 1460 -450 1370 -450 {}
+C {devices/lab_pin.sym} 1370 -450 0 0 {name=l23 lab=vss}
+N 1460 -750 1460 -600 {}
+N 1460 -600 1460 -480 {}
+N 1460 -600 1560 -600 {}
+C {devices/lab_pin.sym} 1560 -600 0 1 {name=l24 lab=gate}
+C {sg13g2_pr/cap_cpara.sym} 1560 -570 0 0 {name=C1 model=cparasitic C=50f spiceprefix=X}
+T {gate wire} 1580 -580 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1560 -540 0 1 {name=l25 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 580 -900 0 0 {name=MTS l=2u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {adaptive tail, adds the sense current} 440 -1060 0 0 0.15 0.15 {}
+N 600 -900 600 -930 {}
+N 600 -930 600 -1000 {}
+C {devices/lab_pin.sym} 560 -900 0 0 {name=l26 lab=sense_p}
+C {sg13g2_pr/sg13_hv_pmos.sym} 740 -900 0 0 {name=MT1 l=2u w=75u ng=15 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {tail base leg, 5 uA, VSD 0.21 V at ss cold} 640 -1040 0 0 0.15 0.15 {}
+N 760 -900 760 -930 {}
+N 760 -930 760 -1000 {}
+C {devices/lab_pin.sym} 720 -900 0 0 {name=l27 lab=ibias_n}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -900 0 0 {name=MSWT l=0.45u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {high range tail switch, 1 mV drop} 840 -1060 0 0 0.15 0.15 {}
+N 920 -900 920 -930 {}
+N 920 -930 920 -1000 {}
+C {devices/lab_pin.sym} 880 -900 0 0 {name=l28 lab=range_l}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -780 0 0 {name=MT2 l=2u w=75u ng=15 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {tail high range leg, 5 uA} 930 -740 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 880 -780 0 0 {name=l29 lab=ibias_n}
+N 920 -780 1010 -780 {}
+C {devices/lab_pin.sym} 1010 -780 0 1 {name=l30 lab=vin}
+N 920 -870 920 -810 {}
+C {devices/lab_wire.sym} 920 -810 0 0 {name=l31 lab=tail_switch}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1060 -900 0 0 {name=MSWB l=0.45u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {boost tail switch} 1040 -1040 0 0 0.15 0.15 {}
+N 1080 -900 1080 -930 {}
+N 1080 -930 1080 -1000 {}
+C {devices/lab_pin.sym} 1040 -900 0 0 {name=l32 lab=boost_l}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1060 -780 0 0 {name=MT3 l=2u w=150u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {tail boost leg, 10 uA in a hand-over} 1090 -830 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1040 -780 0 0 {name=l33 lab=ibias_n}
+N 1080 -780 1170 -780 {}
+C {devices/lab_pin.sym} 1170 -780 0 1 {name=l34 lab=vin}
+N 1080 -870 1080 -810 {}
+C {devices/lab_wire.sym} 1080 -810 0 0 {name=l35 lab=boost_switch}
+C {sg13g2_pr/sg13_hv_pmos.sym} 740 -600 0 0 {name=M1 l=2u w=200u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {fb input, gm 94 uS at 5 uA} 770 -560 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 -600 0 1 {name=M2 l=2u w=200u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {ref input, well on tail} 970 -560 0 0 0.15 0.15 {}
+N 760 -600 760 -630 {}
+N 760 -630 760 -700 {}
+N 920 -600 920 -630 {}
+N 920 -630 920 -700 {}
+N 600 -870 600 -700 {}
+N 760 -870 760 -700 {}
+N 920 -750 920 -700 {}
+N 1080 -750 1080 -700 {}
+N 600 -700 760 -700 {}
+N 760 -700 920 -700 {}
+N 920 -700 1080 -700 {}
+N 1080 -700 1180 -700 {}
+C {devices/lab_wire.sym} 760 -700 0 0 {name=l36 lab=tail}
+C {sg13g2_pr/cap_cpara.sym} 1180 -670 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
+T {tail wire} 1200 -680 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1180 -640 0 1 {name=l37 lab=vss}
+N 720 -600 680 -600 {}
+C {devices/lab_pin.sym} 680 -600 0 0 {name=l38 lab=fb}
+C {sg13g2_pr/cap_cpara.sym} 680 -570 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
+T {fb wire} 700 -580 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 680 -540 0 0 {name=l39 lab=vss}
+C {devices/lab_pin.sym} 960 -600 0 1 {name=l40 lab=ref}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -200 0 0 {name=MS1L l=10u w=30u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {folding sink base leg, 5 uA} 230 -150 0 0 0.15 0.15 {}
+N 220 -200 220 -170 {}
+N 220 -170 220 100 {}
+C {devices/lab_pin.sym} 180 -200 0 0 {name=l41 lab=ibias_p}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 -200 0 0 {name=MS2L l=10u w=30u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {high range leg, 5 uA} 390 -130 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 340 -200 0 0 {name=l42 lab=ibias_p}
+N 380 -200 470 -200 {}
+C {devices/lab_pin.sym} 470 -200 0 1 {name=l43 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 0 0 0 {name=MSWL l=0.45u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {high range sink switch} 390 40 0 0 0.15 0.15 {}
+N 380 0 380 30 {}
+N 380 30 380 100 {}
+C {devices/lab_pin.sym} 340 0 0 0 {name=l44 lab=range_h}
+N 380 -170 380 -30 {}
+C {devices/lab_wire.sym} 380 -30 0 0 {name=l45 lab=sink_switch_l}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 -200 0 0 {name=MS3L l=10u w=60u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {boost leg, 10 uA} 550 -150 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 500 -200 0 0 {name=l46 lab=ibias_p}
+N 540 -200 630 -200 {}
+C {devices/lab_pin.sym} 630 -200 0 1 {name=l47 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 0 0 0 {name=MSBL l=0.45u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {boost sink switch} 550 40 0 0 0.15 0.15 {}
+N 540 0 540 30 {}
+N 540 30 540 100 {}
+C {devices/lab_pin.sym} 500 0 0 0 {name=l48 lab=boost_h}
+N 540 -170 540 -30 {}
+C {devices/lab_wire.sym} 540 -30 0 0 {name=l49 lab=boost_switch_l}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 -200 0 0 {name=MSSL l=4u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {adaptive sink, adds the sense current} 710 -130 0 0 0.15 0.15 {}
+N 700 -200 700 -170 {}
+N 700 -170 700 100 {}
+C {devices/lab_pin.sym} 660 -200 0 0 {name=l50 lab=sense}
+N 220 -420 220 -300 {}
+N 760 -570 760 -300 {}
+N 220 -230 220 -300 {}
+N 380 -230 380 -300 {}
+N 540 -230 540 -300 {}
+N 700 -230 700 -300 {}
+N 120 -300 220 -300 {}
+N 220 -300 380 -300 {}
+N 380 -300 540 -300 {}
+N 540 -300 700 -300 {}
+N 700 -300 760 -300 {}
+C {devices/lab_wire.sym} 220 -300 0 0 {name=l51 lab=fold_l}
+C {sg13g2_pr/cap_cpara.sym} 120 -270 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
+T {fold wire} 140 -280 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 120 -240 0 0 {name=l52 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 -200 0 1 {name=MS1R l=10u w=30u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {folding sink base leg, 5 uA} 1490 -150 0 0 0.15 0.15 {}
+N 1460 -200 1460 -170 {}
+N 1460 -170 1460 100 {}
+C {devices/lab_pin.sym} 1500 -200 0 1 {name=l53 lab=ibias_p}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 -200 0 1 {name=MS2R l=10u w=30u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {high range leg} 1330 -130 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1340 -200 0 1 {name=l54 lab=ibias_p}
+N 1300 -200 1210 -200 {}
+C {devices/lab_pin.sym} 1210 -200 0 0 {name=l55 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 0 0 1 {name=MSWR l=0.45u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {high range sink switch} 1330 40 0 0 0.15 0.15 {}
+N 1300 0 1300 30 {}
+N 1300 30 1300 100 {}
+C {devices/lab_pin.sym} 1340 0 0 1 {name=l56 lab=range_h}
+N 1300 -170 1300 -30 {}
+C {devices/lab_wire.sym} 1300 -30 0 0 {name=l57 lab=sink_switch_r}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1160 -200 0 1 {name=MS3R l=10u w=60u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {boost leg} 1170 -150 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1180 -200 0 1 {name=l58 lab=ibias_p}
+N 1140 -200 1050 -200 {}
+C {devices/lab_pin.sym} 1050 -200 0 0 {name=l59 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1160 0 0 1 {name=MSBR l=0.45u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {boost sink switch} 1170 40 0 0 0.15 0.15 {}
+N 1140 0 1140 30 {}
+N 1140 30 1140 100 {}
+C {devices/lab_pin.sym} 1180 0 0 1 {name=l60 lab=boost_h}
+N 1140 -170 1140 -30 {}
+C {devices/lab_wire.sym} 1140 -30 0 0 {name=l61 lab=boost_switch_r}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -200 0 1 {name=MSSR l=4u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {adaptive sink} 1010 -130 0 0 0.15 0.15 {}
+N 980 -200 980 -170 {}
+N 980 -170 980 100 {}
+C {devices/lab_pin.sym} 1020 -200 0 1 {name=l62 lab=sense}
+N 1460 -420 1460 -300 {}
+N 920 -570 920 -300 {}
+N 1460 -230 1460 -300 {}
+N 1300 -230 1300 -300 {}
+N 1140 -230 1140 -300 {}
+N 980 -230 980 -300 {}
+N 920 -300 980 -300 {}
+N 980 -300 1140 -300 {}
+N 1140 -300 1300 -300 {}
+N 1300 -300 1460 -300 {}
+N 1460 -300 1560 -300 {}
+C {devices/lab_wire.sym} 980 -300 0 0 {name=l63 lab=fold_r}
+C {sg13g2_pr/cap_cpara.sym} 1560 -270 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
+T {fold wire} 1580 -280 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1560 -240 0 1 {name=l64 lab=vss}
+T {Gate pull-up, held until the tail replica conducts} 1760 -1120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -900 0 0 {name=MPU l=0.45u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {start-up gate pull-up} 1830 -800 0 0 0.15 0.15 {}
+N 1820 -900 1820 -930 {}
+N 1820 -930 1820 -1000 {}
+N 1820 -870 1820 -830 {}
+C {devices/lab_pin.sym} 1820 -830 0 1 {name=l65 lab=gate}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -900 0 0 {name=MRT l=2u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {release, tail replica, 1 uA} 2030 -960 0 0 0.15 0.15 {}
+N 2020 -900 2020 -930 {}
+N 2020 -930 2020 -1000 {}
+C {devices/lab_pin.sym} 1980 -900 0 0 {name=l66 lab=ibias_n}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -780 0 0 {name=MRI l=4u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {input replica at ref, dense so it starves first} 2030 -740 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1980 -780 0 0 {name=l67 lab=ref}
+N 2020 -870 2020 -810 {}
+C {devices/lab_wire.sym} 2020 -810 0 0 {name=l68 lab=release_s}
+N 2020 -780 2020 -810 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -200 0 0 {name=MRK l=10u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {release keeper, 0.67 uA against the 1 uA replica} 1880 -130 0 0 0.15 0.15 {}
+N 2020 -200 2020 -170 {}
+N 2020 -170 2020 100 {}
+C {devices/lab_pin.sym} 1980 -200 0 0 {name=l69 lab=ibias_p}
+N 2020 -750 2020 -650 {}
+N 2020 -650 2020 -560 {}
+N 2020 -560 2020 -300 {}
+N 2020 -300 2020 -230 {}
+C {devices/lab_wire.sym} 2020 -650 0 0 {name=l70 lab=pullup_g}
+N 2020 -650 1760 -650 {}
+N 1760 -650 1760 -900 {}
+N 1760 -900 1780 -900 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2150 -200 0 0 {name=MKS l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {keeper while the bias is off} 2180 -150 0 0 0.15 0.15 {}
+N 2170 -200 2170 -170 {}
+N 2170 -170 2170 100 {}
+N 2170 -230 2170 -300 {}
+N 2170 -300 2020 -300 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -560 0 0 {name=MHP l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {pull-up state, inverted} 2130 -610 0 0 0.15 0.15 {}
+N 2120 -560 2120 -590 {}
+N 2120 -590 2120 -620 {}
+C {devices/lab_pin.sym} 2120 -620 0 1 {name=l71 lab=vin}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -440 0 0 {name=MHN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2120 -440 2120 -410 {}
+N 2120 -410 2120 -380 {}
+C {devices/lab_pin.sym} 2120 -380 0 1 {name=l72 lab=vss}
+N 2120 -530 2120 -500 {}
+N 2120 -500 2120 -470 {}
+C {devices/lab_wire.sym} 2120 -500 0 0 {name=l73 lab=pullup_n}
+N 2080 -560 2060 -560 {}
+N 2060 -560 2060 -440 {}
+N 2060 -440 2080 -440 {}
+N 2060 -560 2060 -650 {}
+N 2060 -650 2020 -650 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1880 -480 0 0 {name=MHK l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {release hysteresis, 0.17 uA more keeper} 1700 -540 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1860 -480 0 0 {name=l74 lab=ibias_p}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1880 -360 0 0 {name=MHS l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {on while the pull-up is on} 1700 -320 0 0 0.15 0.15 {}
+N 1900 -360 1900 -330 {}
+C {devices/lab_pin.sym} 1900 -330 0 1 {name=l75 lab=vss}
+N 1900 -480 1990 -480 {}
+C {devices/lab_pin.sym} 1990 -480 0 1 {name=l76 lab=vss}
+N 1900 -510 1900 -560 {}
+N 1900 -560 2020 -560 {}
+N 1900 -450 1900 -390 {}
+C {devices/lab_wire.sym} 1900 -390 0 0 {name=l77 lab=hold}
+C {devices/lab_pin.sym} 1860 -360 0 0 {name=l78 lab=pullup_n}
+C {sg13g2_pr/cap_cmim.sym} 1900 -270 0 0 {name=C6 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+T {slows the release on a rising input} 1780 -240 0 0 0.15 0.15 {}
+N 1900 -300 2020 -300 {}
+C {devices/lab_pin.sym} 1900 -240 0 0 {name=l79 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -450 0 0 {name=MAP l=40u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {bias-off detector, 20 nA} 2330 -420 0 0 0.15 0.15 {}
+N 2320 -450 2320 -480 {}
+C {devices/lab_pin.sym} 2320 -480 0 1 {name=l80 lab=vin}
+C {devices/lab_pin.sym} 2280 -450 0 0 {name=l81 lab=ibias_p}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -200 0 0 {name=MAN l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {bias-off detector} 2330 -150 0 0 0.15 0.15 {}
+N 2320 -200 2320 -170 {}
+N 2320 -170 2320 100 {}
+C {devices/lab_pin.sym} 2280 -200 0 0 {name=l82 lab=ibias_p}
+N 2320 -420 2320 -330 {}
+N 2320 -330 2320 -230 {}
+C {devices/lab_wire.sym} 2320 -330 0 0 {name=l83 lab=bias_absent}
+N 2320 -330 2110 -330 {}
+N 2110 -330 2110 -200 {}
+N 2110 -200 2130 -200 {}
+T {Over-voltage comparator, trips 7.5 mV above ref} 2560 -1120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2740 -900 0 0 {name=MOT l=2u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {comparator tail, 1 uA} 2770 -960 0 0 0.15 0.15 {}
+N 2760 -900 2760 -930 {}
+N 2760 -930 2760 -1000 {}
+C {devices/lab_pin.sym} 2720 -900 0 0 {name=l84 lab=ibias_n}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2540 -600 0 0 {name=MOA l=2u w=18u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {fb input, 9 to 8 sets the trip} 2390 -540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2980 -600 0 1 {name=MOB l=2u w=16u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {ref input} 3010 -540 0 0 0.15 0.15 {}
+N 2560 -600 2560 -630 {}
+N 2560 -630 2560 -700 {}
+N 2960 -600 2960 -630 {}
+N 2960 -630 2960 -700 {}
+N 2760 -870 2760 -700 {}
+N 2560 -700 2760 -700 {}
+N 2760 -700 2960 -700 {}
+C {devices/lab_wire.sym} 2760 -700 0 0 {name=l85 lab=over_tail}
+C {devices/lab_pin.sym} 2520 -600 0 0 {name=l86 lab=fb}
+C {devices/lab_pin.sym} 3000 -600 0 1 {name=l87 lab=ref}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2540 -200 0 0 {name=MODA l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {long load, divides its mismatch by 4} 2400 -120 0 0 0.15 0.15 {}
+N 2560 -200 2560 -170 {}
+N 2560 -170 2560 100 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2720 -200 0 1 {name=MOCA l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cross-coupled} 2600 -100 0 0 0.15 0.15 {}
+N 2700 -200 2700 -170 {}
+N 2700 -170 2700 100 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -200 0 0 {name=MOCB l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cross-coupled} 2830 -100 0 0 0.15 0.15 {}
+N 2820 -200 2820 -170 {}
+N 2820 -170 2820 100 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2980 -200 0 1 {name=MODB l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {long load} 2990 -120 0 0 0.15 0.15 {}
+N 2960 -200 2960 -170 {}
+N 2960 -170 2960 100 {}
+N 2560 -570 2560 -300 {}
+N 2560 -300 2560 -280 {}
+N 2560 -280 2560 -230 {}
+C {devices/lab_wire.sym} 2560 -300 0 0 {name=l88 lab=over_a}
+N 2560 -300 2700 -300 {}
+N 2700 -300 2700 -230 {}
+N 2520 -200 2500 -200 {}
+N 2500 -200 2500 -300 {}
+N 2500 -300 2560 -300 {}
+N 2960 -570 2960 -340 {}
+N 2960 -340 2960 -320 {}
+N 2960 -320 2960 -300 {}
+N 2960 -300 2960 -260 {}
+N 2960 -260 2960 -230 {}
+C {devices/lab_wire.sym} 2960 -340 0 0 {name=l89 lab=over_b}
+N 2820 -230 2820 -260 {}
+N 2820 -260 2960 -260 {}
+N 3000 -200 3040 -200 {}
+N 3040 -200 3040 -300 {}
+N 3040 -300 2960 -300 {}
+N 2740 -200 2740 -340 {}
+N 2740 -340 2960 -340 {}
+N 2780 -200 2780 -280 {}
+N 2780 -280 2560 -280 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3150 -200 0 0 {name=MOX l=1u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {turns the pull-up on, 5 uA} 3180 -150 0 0 0.15 0.15 {}
+N 3170 -200 3170 -170 {}
+N 3170 -170 3170 100 {}
+N 3130 -200 3100 -200 {}
+N 3100 -200 3100 -320 {}
+N 3100 -320 2960 -320 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3150 -900 0 0 {name=MOK l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {holds it off, 0.33 uA} 3180 -960 0 0 0.15 0.15 {}
+N 3170 -900 3170 -930 {}
+N 3170 -930 3170 -1000 {}
+C {devices/lab_pin.sym} 3130 -900 0 0 {name=l90 lab=ibias_n}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3320 -900 0 0 {name=MOP l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {over-voltage pull-up, 100 to 300 uA, no harder to avoid a limit cycle} 3350 -800 0 0 0.15 0.15 {}
+N 3340 -900 3340 -930 {}
+N 3340 -930 3340 -1000 {}
+N 3340 -870 3340 -830 {}
+C {devices/lab_pin.sym} 3340 -830 0 1 {name=l91 lab=gate}
+N 3170 -870 3170 -600 {}
+N 3170 -600 3170 -230 {}
+C {devices/lab_wire.sym} 3170 -600 0 0 {name=l92 lab=over_g}
+N 3300 -900 3260 -900 {}
+N 3260 -900 3260 -600 {}
+N 3260 -600 3170 -600 {}
