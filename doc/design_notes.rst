@@ -279,3 +279,27 @@ in 19.7 us, because the release needs 0.83 uA from a replica that has only
 just enough headroom at 1.62 V. The island case in the low range at
 fast_hot keeps 47.8 degrees, because the 5 uA low-range tail raised that
 case's unity-gain frequency. The iq rows bind at typical only.
+
+4.8 Attempt at psrr_100k
+------------------------
+
+The stretch row needs 20 dB at 100 kHz (10 mA, high range), where the
+second cut gives 18.5, 18.1 and 19.1 dB at typical, slow_cold and fast_hot.
+At 10 mA the loop gain at 100 kHz follows the unity-gain frequency, which
+the adaptive tail sets. The attempt doubled the adaptive tail (MTS
+160/2 um, 32 fingers) and both adaptive sinks (MSSL and MSSR 80/4 um, 16
+fingers), which leaves the 50 uA cases and so phase_margin_island
+unchanged. The psrr bench then gave the following.
+
+========= ============= ============= ========
+Corner    psrr_10k (dB) psrr_100k (dB) UGF (kHz)
+========= ============= ============= ========
+typical   40.9          21.0          1158
+slow_cold 26.8          19.0          942
+fast_hot  41.2          21.3          1209
+========= ============= ============= ========
+
+psrr_100k still missed at slow_cold, and psrr_10k fell below its 35 dB
+there, most likely because the 30 uA tail at 1.62 V leaves the tail legs
+without headroom and the loop gain at low frequency drops. The change was
+not kept, and psrr_100k stays a missed stretch row.
