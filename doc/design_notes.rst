@@ -291,13 +291,13 @@ the adaptive tail sets. The attempt doubled the adaptive tail (MTS
 fingers), which leaves the 50 uA cases and so phase_margin_island
 unchanged. The psrr bench then gave the following.
 
-========= ============= ============= ========
-Corner    psrr_10k (dB) psrr_100k (dB) UGF (kHz)
-========= ============= ============= ========
-typical   40.9          21.0          1158
-slow_cold 26.8          19.0          942
-fast_hot  41.2          21.3          1209
-========= ============= ============= ========
+========= ============== =============== =========
+Corner    psrr_10k (dB)  psrr_100k (dB)  UGF (kHz)
+========= ============== =============== =========
+typical   40.9           21.0            1158
+slow_cold 26.8           19.0            942
+fast_hot  41.2           21.3            1209
+========= ============== =============== =========
 
 psrr_100k still missed at slow_cold, and psrr_10k fell below its 35 dB
 there, most likely because the 30 uA tail at 1.62 V leaves the tail legs
