@@ -236,7 +236,9 @@ versions came before it.
   typical one sample regulated 15 mV low (vout_min 1.185 V), because the
   loads' threshold mismatch reached the input one to one and moved the
   trip below ref. The loads are now 1/8 um in moderate inversion, which
-  divides their mismatch at the input by about four.
+  divides their mismatch at the input by about four. The same sample then
+  gave 1.197 V, and the 30 samples gave 1.195 V (vout_low_mismatch) and
+  1.205 V (vout_high_mismatch) at typical.
 
 4.6 Limit cycle with a hard over-voltage pull-up
 ------------------------------------------------
@@ -245,10 +247,12 @@ With an 8/0.45 um MOP (about 1.5 mA) the loop_cext case at 50 uA in the
 low range oscillated at about 250 kHz between 0.99 and 1.22 V: each trip
 took the gate to VIN, the low-range tail needed microseconds to bring it
 back, and the output overshot again. The power-up operating point landed
-in that cycle, and the bench reported -5 degrees. MOP is now 2/1 um, 100 to
-300 uA over the corners, which lifts the gate fast enough for the dip and
-lets the loop settle.
-
+in that cycle, and the bench reported -5 degrees. A 4/0.45 um MOP (110 to
+180 uA) still cycled in the same case at fast_hot. MOP is now 2/1 um, which
+sources 25 to 37 uA with its gate at ground (typical, slow_cold, fast_hot),
+far less than the few hundred microamps first planned. It still lifts the
+gate fast enough for the dip at 0.2 V/us, and the power-up settles by 24 us
+at fast_hot with 300 pF.
 
 4.7 Figures of the second cut
 -----------------------------

@@ -469,7 +469,7 @@ N 3170 -900 3170 -930 {}
 N 3170 -930 3170 -1000 {}
 C {devices/lab_pin.sym} 3130 -900 0 0 {name=l90 lab=ibias_n}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3320 -900 0 0 {name=MOP l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {over-voltage pull-up, 100 to 300 uA, no harder to avoid a limit cycle} 3350 -800 0 0 0.15 0.15 {}
+T {over-voltage pull-up, 25 to 37 uA, a stronger one sets up a limit cycle} 3350 -800 0 0 0.15 0.15 {}
 N 3340 -900 3340 -930 {}
 N 3340 -930 3340 -1000 {}
 N 3340 -870 3340 -830 {}
