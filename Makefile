@@ -30,13 +30,16 @@ build/netlist/%.spice: schematics/%.sch scripts/netlist.sh
 	@mkdir -p build/netlist
 	scripts/netlist.sh $< build/netlist
 
+# range_buffer carries its range_step subcircuit in its own netlist
+build/netlist/range_buffer.spice: schematics/range_step.sch schematics/range_step.sym
+
 # --------------------------------------------------------------------------
 # Schematics typed out by their scripts
 # --------------------------------------------------------------------------
-# pass_device and range_buffer are regular enough to be typed out by a
-# script, and the committed schematic must equal what it types.
+# pass_device is regular enough to be typed out by a script, and the
+# committed schematic must equal what it types.
 
-TYPED := pass_device range_buffer error_amplifier
+TYPED := pass_device error_amplifier
 
 schematics-check:
 	@mkdir -p build/typed
