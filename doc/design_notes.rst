@@ -152,3 +152,63 @@ the typical corner. They are not part of CI.
   each), the input pair (7.9 uVrms each), the top mirror (5.0 uVrms each),
   the sixteen divider units (4.4 uVrms each, flicker included) and the
   1 kohm reference resistor (2.6 uVrms). None is negative or NaN.
+
+4. RANGE hand-over (range_buffer)
+=================================
+
+4.1 Sequence
+------------
+
+The range buffer turns RANGE into a chain of ten equal steps
+(``range_step``). Step 0 raises the amplifier legs (range_h, range_l) and
+the boost, and steps 1 to 9 each connect one pass segment. Every step owns
+a ramp node, switch_p, that a bias current moves across a 0.22 pF MIM
+capacitor. The currents are mirrored from the amplifier's ibias_n line, so
+no step is timed by a device threshold. With RANGE rising, a step starts
+when the previous one reports done, and with RANGE falling, a step starts
+when the next one has released its hold, so the chain runs backwards. The
+request of step k is ``req and done(k-1), or hold(k+1)``.
+
+One step connects its segment in this order:
+
+1. The segment pull-up is released at once.
+2. switch_p falls on 1.3 uA until it passes the hold threshold (about
+   VIN/2), then on 0.1 uA. The PMOS half of the transmission gate has its
+   well on the segment gate, so the segment gate follows switch_p one
+   threshold above it and enters its active range on the slow part of the
+   ramp.
+3. Below the done threshold (about 0.45 V) switch_n rises on 0.07 uA and
+   the next step starts.
+
+Disconnection runs the same step backwards. switch_n falls, switch_p
+rises on 0.17 uA, and once it passes the hold threshold the pull-up is
+engaged and the previous step starts. The pull-up of each segment is
+limited to about 0.1 uA by a PMOS on ibias_n in the pass device, so a
+segment turns off over 1 to 2 us, and a pull-up that overlaps its
+transmission gate puts at most 0.1 uA into the gate net.
+
+range_h ramps on 0.17 uA into its own 0.22 pF capacitor, so the bleed and
+the amplifier legs change over about 1 us, and step 1 waits until range_h
+has passed mid-rail. The boost (boost_h high, boost_l low) is asserted
+while the legs are up and the last step is not done, that is from RANGE
+rising until step 9 is done, and from RANGE falling until the legs drop.
+Settled, the sequencer draws only the 0.33 uA of its nbias diode.
+
+The ports of the range buffer and the new ports of the pass device are
+listed below.
+
+======================== ========= ==============================================
+Port                     Direction Function
+======================== ========= ==============================================
+range                    input     RANGE pin, VIN levels
+ibias_n                  input     amplifier's PMOS bias line, 1 uA reference
+range_h, range_l         output    amplifier legs and bleed, high range when
+                                   range_h is high and range_l low
+boost_h, boost_l         output    amplifier tail boost during the hand-over
+switch_n1 to switch_n9   output    NMOS half of segment k's gate switch
+switch_p1 to switch_p9   output    PMOS half of segment k's gate switch
+pullup1 to pullup9       output    segment k's pull-up, on when low
+======================== ========= ==============================================
+
+The pass device keeps range_h for its bleed and takes ibias_n for the
+pull-up limit.

@@ -55,38 +55,42 @@ N 160 -30 160 0 {}
 N 20 0 160 0 {}
 N 160 0 160 30 {}
 N 20 90 20 150 {}
+N 20 90 80 90 {}
+C {devices/lab_pin.sym} 80 90 0 1 {name=l7 lab=mid_n}
+N 20 -150 180 -150 {}
+C {devices/lab_pin.sym} 180 -150 0 1 {name=l8 lab=mid_p}
 N -20 -60 -20 0 {}
 N -20 0 -20 60 {}
 N -20 0 -60 0 {}
-C {devices/lab_pin.sym} -60 0 0 0 {name=l7 lab=req}
+C {devices/lab_pin.sym} -60 0 0 0 {name=l9 lab=req}
 N -20 -180 -60 -180 {}
-C {devices/lab_pin.sym} -60 -180 0 0 {name=l8 lab=next}
+C {devices/lab_pin.sym} -60 -180 0 0 {name=l10 lab=next}
 N 120 -60 100 -60 {}
-C {devices/lab_pin.sym} 100 -60 0 0 {name=l9 lab=prev}
+C {devices/lab_pin.sym} 100 -60 0 0 {name=l11 lab=prev}
 N -20 180 -60 180 {}
-C {devices/lab_pin.sym} -60 180 0 0 {name=l10 lab=prev}
+C {devices/lab_pin.sym} -60 180 0 0 {name=l12 lab=prev}
 N 120 60 100 60 {}
-C {devices/lab_pin.sym} 100 60 0 0 {name=l11 lab=next}
+C {devices/lab_pin.sym} 100 60 0 0 {name=l13 lab=next}
 N 160 0 220 0 {}
-C {devices/lab_pin.sym} 220 0 0 1 {name=l12 lab=target_b}
+C {devices/lab_pin.sym} 220 0 0 1 {name=l14 lab=target_b}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -60 0 0 {name=MT2 l=0.45u w=0.9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {MT2 0.9u/0.45u} 560 -85 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 60 0 0 {name=MT1 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {MT1 0.45u/0.45u} 560 35 0 0 0.2 0.2 {}
 N 520 -60 520 -90 {}
 N 520 -90 540 -90 {}
-C {devices/lab_pin.sym} 540 -90 0 1 {name=l13 lab=vin}
+C {devices/lab_pin.sym} 540 -90 0 1 {name=l15 lab=vin}
 N 520 60 520 90 {}
 N 520 90 540 90 {}
-C {devices/lab_pin.sym} 540 90 0 1 {name=l14 lab=vss}
+C {devices/lab_pin.sym} 540 90 0 1 {name=l16 lab=vss}
 N 520 -30 520 0 {}
 N 520 0 520 30 {}
 N 480 -60 480 0 {}
 N 480 0 480 60 {}
 N 480 0 440 0 {}
-C {devices/lab_pin.sym} 440 0 0 0 {name=l15 lab=target_b}
+C {devices/lab_pin.sym} 440 0 0 0 {name=l17 lab=target_b}
 N 520 0 580 0 {}
-C {devices/lab_pin.sym} 580 0 0 1 {name=l16 lab=target}
+C {devices/lab_pin.sym} 580 0 0 1 {name=l18 lab=target}
 T {switch_p ramp, bias current into C1} 840 -400 0 0 0.3 0.3 {}
 T {fast sink only while switch_p is above the hold threshold,\nthen 0.1 uA, so each segment gate crosses its active range slowly} 840 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -180 0 0 {name=MR1 l=2u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -95,8 +99,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 900 -60 0 0 {name=MR2 l=0.45u w=0.45u ng=1 m=1 mo
 T {MR2 0.45u/0.45u} 960 -85 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 60 0 0 {name=MR3 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {MR3 0.45u/0.45u} 960 35 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 180 0 0 {name=MR4 l=4u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {MR4 0.6u/4u\n0.1 uA, slow part of the fall} 960 155 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 180 0 0 {name=MR4 l=4u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MR4 0.45u/4u\n0.07 uA, slow part of the fall} 960 155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1080 60 0 0 {name=MF3 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {MF3 0.45u/0.45u} 1140 35 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1080 180 0 0 {name=MF4 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -107,25 +111,33 @@ C {sg13g2_pr/cap_cmim.sym} 1280 60 0 0 {name=C1 model=cap_cmim w=12u l=12u m=1 s
 T {ramp, 0.22 pF} 1300 50 0 0 0.2 0.2 {}
 N 920 -180 920 -210 {}
 N 920 -210 940 -210 {}
-C {devices/lab_pin.sym} 940 -210 0 1 {name=l17 lab=vin}
+C {devices/lab_pin.sym} 940 -210 0 1 {name=l19 lab=vin}
 N 920 -60 950 -60 {}
-C {devices/lab_pin.sym} 950 -60 0 1 {name=l18 lab=vin}
+C {devices/lab_pin.sym} 950 -60 0 1 {name=l20 lab=vin}
 N 920 60 950 60 {}
-C {devices/lab_pin.sym} 950 60 0 1 {name=l19 lab=vss}
+C {devices/lab_pin.sym} 950 60 0 1 {name=l21 lab=vss}
 N 920 180 920 210 {}
 N 920 210 940 210 {}
-C {devices/lab_pin.sym} 940 210 0 1 {name=l20 lab=vss}
+C {devices/lab_pin.sym} 940 210 0 1 {name=l22 lab=vss}
 N 1100 60 1130 60 {}
-C {devices/lab_pin.sym} 1130 60 0 1 {name=l21 lab=vss}
+C {devices/lab_pin.sym} 1130 60 0 1 {name=l23 lab=vss}
 N 1100 180 1130 180 {}
-C {devices/lab_pin.sym} 1130 180 0 1 {name=l22 lab=vss}
+C {devices/lab_pin.sym} 1130 180 0 1 {name=l24 lab=vss}
 N 1100 300 1100 330 {}
 N 1100 330 1120 330 {}
-C {devices/lab_pin.sym} 1120 330 0 1 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 1120 330 0 1 {name=l25 lab=vss}
 N 920 -150 920 -90 {}
 N 920 90 920 150 {}
 N 1100 90 1100 150 {}
 N 1100 210 1100 270 {}
+N 920 -150 980 -150 {}
+C {devices/lab_pin.sym} 980 -150 0 1 {name=l26 lab=source_p}
+N 920 90 890 90 {}
+C {devices/lab_pin.sym} 890 90 0 0 {name=l27 lab=sink_n}
+N 1100 90 1160 90 {}
+C {devices/lab_pin.sym} 1160 90 0 1 {name=l28 lab=fast_a}
+N 1100 210 1160 210 {}
+C {devices/lab_pin.sym} 1160 210 0 1 {name=l29 lab=fast_b}
 N 920 -30 920 0 {}
 N 920 0 920 30 {}
 N 920 0 1100 0 {}
@@ -133,23 +145,23 @@ N 1100 0 1100 30 {}
 N 1100 0 1280 0 {}
 N 1280 0 1280 30 {}
 N 1280 90 1300 90 {}
-C {devices/lab_pin.sym} 1300 90 0 1 {name=l24 lab=vss}
+C {devices/lab_pin.sym} 1300 90 0 1 {name=l30 lab=vss}
 N 880 -60 880 0 {}
 N 880 0 880 60 {}
 N 880 0 840 0 {}
-C {devices/lab_pin.sym} 840 0 0 0 {name=l25 lab=target}
+C {devices/lab_pin.sym} 840 0 0 0 {name=l31 lab=target}
 N 880 -180 840 -180 {}
-C {devices/lab_pin.sym} 840 -180 0 0 {name=l26 lab=pbias}
+C {devices/lab_pin.sym} 840 -180 0 0 {name=l32 lab=pbias}
 N 880 180 840 180 {}
-C {devices/lab_pin.sym} 840 180 0 0 {name=l27 lab=nbias}
+C {devices/lab_pin.sym} 840 180 0 0 {name=l33 lab=nbias}
 N 1060 60 1040 60 {}
-C {devices/lab_pin.sym} 1040 60 0 0 {name=l28 lab=target}
+C {devices/lab_pin.sym} 1040 60 0 0 {name=l34 lab=target}
 N 1060 180 1040 180 {}
-C {devices/lab_pin.sym} 1040 180 0 0 {name=l29 lab=above}
+C {devices/lab_pin.sym} 1040 180 0 0 {name=l35 lab=above}
 N 1060 300 1040 300 {}
-C {devices/lab_pin.sym} 1040 300 0 0 {name=l30 lab=nbias}
+C {devices/lab_pin.sym} 1040 300 0 0 {name=l36 lab=nbias}
 N 1280 0 1340 0 {}
-C {devices/lab_pin.sym} 1340 0 0 1 {name=l31 lab=switch_p}
+C {devices/lab_pin.sym} 1340 0 0 1 {name=l37 lab=switch_p}
 T {thresholds on switch_p} 1600 -400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -60 0 0 {name=MD2 l=4u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {MD2 0.45u/4u\nlow threshold} 1660 -85 0 0 0.2 0.2 {}
@@ -157,72 +169,72 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1600 60 0 0 {name=MD1 l=0.45u w=2u ng=1 m=1 model
 T {MD1 2u/0.45u\nnext step may start} 1660 35 0 0 0.2 0.2 {}
 N 1620 -60 1620 -90 {}
 N 1620 -90 1640 -90 {}
-C {devices/lab_pin.sym} 1640 -90 0 1 {name=l32 lab=vin}
+C {devices/lab_pin.sym} 1640 -90 0 1 {name=l38 lab=vin}
 N 1620 60 1620 90 {}
 N 1620 90 1640 90 {}
-C {devices/lab_pin.sym} 1640 90 0 1 {name=l33 lab=vss}
+C {devices/lab_pin.sym} 1640 90 0 1 {name=l39 lab=vss}
 N 1620 -30 1620 0 {}
 N 1620 0 1620 30 {}
 N 1580 -60 1580 0 {}
 N 1580 0 1580 60 {}
 N 1580 0 1540 0 {}
-C {devices/lab_pin.sym} 1540 0 0 0 {name=l34 lab=switch_p}
+C {devices/lab_pin.sym} 1540 0 0 0 {name=l40 lab=switch_p}
 N 1620 0 1680 0 {}
-C {devices/lab_pin.sym} 1680 0 0 1 {name=l35 lab=done}
+C {devices/lab_pin.sym} 1680 0 0 1 {name=l41 lab=done}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1950 -60 0 0 {name=MD4 l=0.45u w=0.9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {MD4 0.9u/0.45u} 2010 -85 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1950 60 0 0 {name=MD3 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {MD3 0.45u/0.45u} 2010 35 0 0 0.2 0.2 {}
 N 1970 -60 1970 -90 {}
 N 1970 -90 1990 -90 {}
-C {devices/lab_pin.sym} 1990 -90 0 1 {name=l36 lab=vin}
+C {devices/lab_pin.sym} 1990 -90 0 1 {name=l42 lab=vin}
 N 1970 60 1970 90 {}
 N 1970 90 1990 90 {}
-C {devices/lab_pin.sym} 1990 90 0 1 {name=l37 lab=vss}
+C {devices/lab_pin.sym} 1990 90 0 1 {name=l43 lab=vss}
 N 1970 -30 1970 0 {}
 N 1970 0 1970 30 {}
 N 1930 -60 1930 0 {}
 N 1930 0 1930 60 {}
 N 1930 0 1890 0 {}
-C {devices/lab_pin.sym} 1890 0 0 0 {name=l38 lab=done}
+C {devices/lab_pin.sym} 1890 0 0 0 {name=l44 lab=done}
 N 1970 0 2030 0 {}
-C {devices/lab_pin.sym} 2030 0 0 1 {name=l39 lab=done_b}
+C {devices/lab_pin.sym} 2030 0 0 1 {name=l45 lab=done_b}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -60 0 0 {name=MH2 l=0.45u w=0.9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {MH2 0.9u/0.45u\nmid threshold} 2360 -85 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2300 60 0 0 {name=MH1 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {MH1 0.45u/0.45u\nprevious step may leave} 2360 35 0 0 0.2 0.2 {}
 N 2320 -60 2320 -90 {}
 N 2320 -90 2340 -90 {}
-C {devices/lab_pin.sym} 2340 -90 0 1 {name=l40 lab=vin}
+C {devices/lab_pin.sym} 2340 -90 0 1 {name=l46 lab=vin}
 N 2320 60 2320 90 {}
 N 2320 90 2340 90 {}
-C {devices/lab_pin.sym} 2340 90 0 1 {name=l41 lab=vss}
+C {devices/lab_pin.sym} 2340 90 0 1 {name=l47 lab=vss}
 N 2320 -30 2320 0 {}
 N 2320 0 2320 30 {}
 N 2280 -60 2280 0 {}
 N 2280 0 2280 60 {}
 N 2280 0 2240 0 {}
-C {devices/lab_pin.sym} 2240 0 0 0 {name=l42 lab=switch_p}
+C {devices/lab_pin.sym} 2240 0 0 0 {name=l48 lab=switch_p}
 N 2320 0 2380 0 {}
-C {devices/lab_pin.sym} 2380 0 0 1 {name=l43 lab=hold}
+C {devices/lab_pin.sym} 2380 0 0 1 {name=l49 lab=hold}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2650 -60 0 0 {name=MF2 l=0.45u w=0.9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {MF2 0.9u/0.45u} 2710 -85 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2650 60 0 0 {name=MF1 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {MF1 0.45u/0.45u} 2710 35 0 0 0.2 0.2 {}
 N 2670 -60 2670 -90 {}
 N 2670 -90 2690 -90 {}
-C {devices/lab_pin.sym} 2690 -90 0 1 {name=l44 lab=vin}
+C {devices/lab_pin.sym} 2690 -90 0 1 {name=l50 lab=vin}
 N 2670 60 2670 90 {}
 N 2670 90 2690 90 {}
-C {devices/lab_pin.sym} 2690 90 0 1 {name=l45 lab=vss}
+C {devices/lab_pin.sym} 2690 90 0 1 {name=l51 lab=vss}
 N 2670 -30 2670 0 {}
 N 2670 0 2670 30 {}
 N 2630 -60 2630 0 {}
 N 2630 0 2630 60 {}
 N 2630 0 2590 0 {}
-C {devices/lab_pin.sym} 2590 0 0 0 {name=l46 lab=hold}
+C {devices/lab_pin.sym} 2590 0 0 0 {name=l52 lab=hold}
 N 2670 0 2730 0 {}
-C {devices/lab_pin.sym} 2730 0 0 1 {name=l47 lab=above}
+C {devices/lab_pin.sym} 2730 0 0 1 {name=l53 lab=above}
 T {switch_n = target and done, rises on 0.07 uA} 2990 -400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3050 -300 0 0 {name=MS3 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {MS3 1u/2u\n0.07 uA} 3110 -325 0 0 0.2 0.2 {}
@@ -236,35 +248,39 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 3190 60 0 0 {name=MS2 l=0.45u w=0.45u ng=1 m=1 mo
 T {MS2 0.45u/0.45u} 3250 35 0 0 0.2 0.2 {}
 N 3070 -300 3070 -330 {}
 N 3070 -330 3090 -330 {}
-C {devices/lab_pin.sym} 3090 -330 0 1 {name=l48 lab=vin}
+C {devices/lab_pin.sym} 3090 -330 0 1 {name=l54 lab=vin}
 N 3070 -180 3100 -180 {}
-C {devices/lab_pin.sym} 3100 -180 0 1 {name=l49 lab=vin}
+C {devices/lab_pin.sym} 3100 -180 0 1 {name=l55 lab=vin}
 N 3070 -60 3100 -60 {}
-C {devices/lab_pin.sym} 3100 -60 0 1 {name=l50 lab=vin}
+C {devices/lab_pin.sym} 3100 -60 0 1 {name=l56 lab=vin}
 N 3070 60 3070 90 {}
 N 3070 90 3090 90 {}
-C {devices/lab_pin.sym} 3090 90 0 1 {name=l51 lab=vss}
+C {devices/lab_pin.sym} 3090 90 0 1 {name=l57 lab=vss}
 N 3210 60 3210 90 {}
 N 3210 90 3230 90 {}
-C {devices/lab_pin.sym} 3230 90 0 1 {name=l52 lab=vss}
+C {devices/lab_pin.sym} 3230 90 0 1 {name=l58 lab=vss}
 N 3070 -270 3070 -210 {}
 N 3070 -150 3070 -90 {}
+N 3070 -270 3130 -270 {}
+C {devices/lab_pin.sym} 3130 -270 0 1 {name=l59 lab=source_n}
+N 3070 -150 3130 -150 {}
+C {devices/lab_pin.sym} 3130 -150 0 1 {name=l60 lab=stack_n}
 N 3070 -30 3070 0 {}
 N 3070 0 3070 30 {}
 N 3070 0 3210 0 {}
 N 3210 0 3210 30 {}
 N 3030 -300 2990 -300 {}
-C {devices/lab_pin.sym} 2990 -300 0 0 {name=l53 lab=pbias}
+C {devices/lab_pin.sym} 2990 -300 0 0 {name=l61 lab=pbias}
 N 3030 -180 2990 -180 {}
-C {devices/lab_pin.sym} 2990 -180 0 0 {name=l54 lab=target_b}
+C {devices/lab_pin.sym} 2990 -180 0 0 {name=l62 lab=target_b}
 N 3030 -60 2990 -60 {}
-C {devices/lab_pin.sym} 2990 -60 0 0 {name=l55 lab=done_b}
+C {devices/lab_pin.sym} 2990 -60 0 0 {name=l63 lab=done_b}
 N 3030 60 2990 60 {}
-C {devices/lab_pin.sym} 2990 60 0 0 {name=l56 lab=target_b}
+C {devices/lab_pin.sym} 2990 60 0 0 {name=l64 lab=target_b}
 N 3170 60 3150 60 {}
-C {devices/lab_pin.sym} 3150 60 0 0 {name=l57 lab=done_b}
+C {devices/lab_pin.sym} 3150 60 0 0 {name=l65 lab=done_b}
 N 3210 0 3270 0 {}
-C {devices/lab_pin.sym} 3270 0 0 1 {name=l58 lab=switch_n}
+C {devices/lab_pin.sym} 3270 0 0 1 {name=l66 lab=switch_n}
 T {pullup = target or not hold} 3500 -400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3550 -180 0 0 {name=MU3 l=0.45u w=0.9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {MU3 0.9u/0.45u} 3610 -205 0 0 0.2 0.2 {}
@@ -276,16 +292,18 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 3690 60 0 0 {name=MU2 l=0.45u w=0.45u ng=1 m=1 mo
 T {MU2 0.45u/0.45u} 3750 35 0 0 0.2 0.2 {}
 N 3570 -180 3570 -210 {}
 N 3570 -210 3590 -210 {}
-C {devices/lab_pin.sym} 3590 -210 0 1 {name=l59 lab=vin}
+C {devices/lab_pin.sym} 3590 -210 0 1 {name=l67 lab=vin}
 N 3570 -60 3600 -60 {}
-C {devices/lab_pin.sym} 3600 -60 0 1 {name=l60 lab=vin}
+C {devices/lab_pin.sym} 3600 -60 0 1 {name=l68 lab=vin}
 N 3570 60 3570 90 {}
 N 3570 90 3590 90 {}
-C {devices/lab_pin.sym} 3590 90 0 1 {name=l61 lab=vss}
+C {devices/lab_pin.sym} 3590 90 0 1 {name=l69 lab=vss}
 N 3710 60 3710 90 {}
 N 3710 90 3730 90 {}
-C {devices/lab_pin.sym} 3730 90 0 1 {name=l62 lab=vss}
+C {devices/lab_pin.sym} 3730 90 0 1 {name=l70 lab=vss}
 N 3570 -150 3570 -90 {}
+N 3570 -150 3630 -150 {}
+C {devices/lab_pin.sym} 3630 -150 0 1 {name=l71 lab=stack_u}
 N 3570 -30 3570 0 {}
 N 3570 0 3570 30 {}
 N 3570 0 3710 0 {}
@@ -294,74 +312,119 @@ N 3530 -180 3490 -180 {}
 N 3490 -180 3490 60 {}
 N 3490 60 3530 60 {}
 N 3490 -180 3450 -180 {}
-C {devices/lab_pin.sym} 3450 -180 0 0 {name=l63 lab=target}
+C {devices/lab_pin.sym} 3450 -180 0 0 {name=l72 lab=target}
 N 3530 -60 3510 -60 {}
-C {devices/lab_pin.sym} 3510 -60 0 0 {name=l64 lab=hold}
+C {devices/lab_pin.sym} 3510 -60 0 0 {name=l73 lab=hold}
 N 3670 60 3650 60 {}
-C {devices/lab_pin.sym} 3650 60 0 0 {name=l65 lab=hold}
+C {devices/lab_pin.sym} 3650 60 0 0 {name=l74 lab=hold}
 N 3710 0 3770 0 {}
-C {devices/lab_pin.sym} 3770 0 0 1 {name=l66 lab=pullup_b}
+C {devices/lab_pin.sym} 3770 0 0 1 {name=l75 lab=pullup_b}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3950 -60 0 0 {name=MU6 l=0.45u w=0.9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {MU6 0.9u/0.45u} 4010 -85 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3950 60 0 0 {name=MU5 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {MU5 0.45u/0.45u} 4010 35 0 0 0.2 0.2 {}
 N 3970 -60 3970 -90 {}
 N 3970 -90 3990 -90 {}
-C {devices/lab_pin.sym} 3990 -90 0 1 {name=l67 lab=vin}
+C {devices/lab_pin.sym} 3990 -90 0 1 {name=l76 lab=vin}
 N 3970 60 3970 90 {}
 N 3970 90 3990 90 {}
-C {devices/lab_pin.sym} 3990 90 0 1 {name=l68 lab=vss}
+C {devices/lab_pin.sym} 3990 90 0 1 {name=l77 lab=vss}
 N 3970 -30 3970 0 {}
 N 3970 0 3970 30 {}
 N 3930 -60 3930 0 {}
 N 3930 0 3930 60 {}
 N 3930 0 3890 0 {}
-C {devices/lab_pin.sym} 3890 0 0 0 {name=l69 lab=pullup_b}
+C {devices/lab_pin.sym} 3890 0 0 0 {name=l78 lab=pullup_b}
 N 3970 0 4030 0 {}
-C {devices/lab_pin.sym} 4030 0 0 1 {name=l70 lab=pullup}
+C {devices/lab_pin.sym} 4030 0 0 1 {name=l79 lab=pullup}
 T {wire loads} 0 420 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 520 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 N 0 490 20 490 {}
-C {devices/lab_pin.sym} 20 490 0 1 {name=l71 lab=target}
+C {devices/lab_pin.sym} 20 490 0 1 {name=l80 lab=target}
 N 0 550 20 550 {}
-C {devices/lab_pin.sym} 20 550 0 1 {name=l72 lab=vss}
+C {devices/lab_pin.sym} 20 550 0 1 {name=l81 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 150 520 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
 N 150 490 170 490 {}
-C {devices/lab_pin.sym} 170 490 0 1 {name=l73 lab=target_b}
+C {devices/lab_pin.sym} 170 490 0 1 {name=l82 lab=target_b}
 N 150 550 170 550 {}
-C {devices/lab_pin.sym} 170 550 0 1 {name=l74 lab=vss}
+C {devices/lab_pin.sym} 170 550 0 1 {name=l83 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 300 520 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
 N 300 490 320 490 {}
-C {devices/lab_pin.sym} 320 490 0 1 {name=l75 lab=done}
+C {devices/lab_pin.sym} 320 490 0 1 {name=l84 lab=done}
 N 300 550 320 550 {}
-C {devices/lab_pin.sym} 320 550 0 1 {name=l76 lab=vss}
+C {devices/lab_pin.sym} 320 550 0 1 {name=l85 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 450 520 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
 N 450 490 470 490 {}
-C {devices/lab_pin.sym} 470 490 0 1 {name=l77 lab=hold}
+C {devices/lab_pin.sym} 470 490 0 1 {name=l86 lab=hold}
 N 450 550 470 550 {}
-C {devices/lab_pin.sym} 470 550 0 1 {name=l78 lab=vss}
+C {devices/lab_pin.sym} 470 550 0 1 {name=l87 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 600 520 0 0 {name=CW5 model=cparasitic C=20f spiceprefix=X}
 N 600 490 620 490 {}
-C {devices/lab_pin.sym} 620 490 0 1 {name=l79 lab=switch_n}
+C {devices/lab_pin.sym} 620 490 0 1 {name=l88 lab=switch_n}
 N 600 550 620 550 {}
-C {devices/lab_pin.sym} 620 550 0 1 {name=l80 lab=vss}
+C {devices/lab_pin.sym} 620 550 0 1 {name=l89 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 750 520 0 0 {name=CW6 model=cparasitic C=20f spiceprefix=X}
 N 750 490 770 490 {}
-C {devices/lab_pin.sym} 770 490 0 1 {name=l81 lab=pullup}
+C {devices/lab_pin.sym} 770 490 0 1 {name=l90 lab=pullup}
 N 750 550 770 550 {}
-C {devices/lab_pin.sym} 770 550 0 1 {name=l82 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 520 0 0 {name=CW7 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 770 550 0 1 {name=l91 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 900 520 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
 N 900 490 920 490 {}
-C {devices/lab_pin.sym} 920 490 0 1 {name=l83 lab=done_b}
+C {devices/lab_pin.sym} 920 490 0 1 {name=l92 lab=done_b}
 N 900 550 920 550 {}
-C {devices/lab_pin.sym} 920 550 0 1 {name=l84 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1050 520 0 0 {name=CW8 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 920 550 0 1 {name=l93 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1050 520 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
 N 1050 490 1070 490 {}
-C {devices/lab_pin.sym} 1070 490 0 1 {name=l85 lab=above}
+C {devices/lab_pin.sym} 1070 490 0 1 {name=l94 lab=above}
 N 1050 550 1070 550 {}
-C {devices/lab_pin.sym} 1070 550 0 1 {name=l86 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 520 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1070 550 0 1 {name=l95 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 520 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
 N 1200 490 1220 490 {}
-C {devices/lab_pin.sym} 1220 490 0 1 {name=l87 lab=pullup_b}
+C {devices/lab_pin.sym} 1220 490 0 1 {name=l96 lab=pullup_b}
 N 1200 550 1220 550 {}
-C {devices/lab_pin.sym} 1220 550 0 1 {name=l88 lab=vss}
+C {devices/lab_pin.sym} 1220 550 0 1 {name=l97 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 670 0 0 {name=CW10 model=cparasitic C=2f spiceprefix=X}
+N 0 640 20 640 {}
+C {devices/lab_pin.sym} 20 640 0 1 {name=l98 lab=mid_p}
+N 0 700 20 700 {}
+C {devices/lab_pin.sym} 20 700 0 1 {name=l99 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 150 670 0 0 {name=CW11 model=cparasitic C=2f spiceprefix=X}
+N 150 640 170 640 {}
+C {devices/lab_pin.sym} 170 640 0 1 {name=l100 lab=mid_n}
+N 150 700 170 700 {}
+C {devices/lab_pin.sym} 170 700 0 1 {name=l101 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 670 0 0 {name=CW12 model=cparasitic C=2f spiceprefix=X}
+N 300 640 320 640 {}
+C {devices/lab_pin.sym} 320 640 0 1 {name=l102 lab=source_p}
+N 300 700 320 700 {}
+C {devices/lab_pin.sym} 320 700 0 1 {name=l103 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 450 670 0 0 {name=CW13 model=cparasitic C=2f spiceprefix=X}
+N 450 640 470 640 {}
+C {devices/lab_pin.sym} 470 640 0 1 {name=l104 lab=sink_n}
+N 450 700 470 700 {}
+C {devices/lab_pin.sym} 470 700 0 1 {name=l105 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 670 0 0 {name=CW14 model=cparasitic C=2f spiceprefix=X}
+N 600 640 620 640 {}
+C {devices/lab_pin.sym} 620 640 0 1 {name=l106 lab=fast_a}
+N 600 700 620 700 {}
+C {devices/lab_pin.sym} 620 700 0 1 {name=l107 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 750 670 0 0 {name=CW15 model=cparasitic C=2f spiceprefix=X}
+N 750 640 770 640 {}
+C {devices/lab_pin.sym} 770 640 0 1 {name=l108 lab=fast_b}
+N 750 700 770 700 {}
+C {devices/lab_pin.sym} 770 700 0 1 {name=l109 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 900 670 0 0 {name=CW16 model=cparasitic C=2f spiceprefix=X}
+N 900 640 920 640 {}
+C {devices/lab_pin.sym} 920 640 0 1 {name=l110 lab=source_n}
+N 900 700 920 700 {}
+C {devices/lab_pin.sym} 920 700 0 1 {name=l111 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1050 670 0 0 {name=CW17 model=cparasitic C=2f spiceprefix=X}
+N 1050 640 1070 640 {}
+C {devices/lab_pin.sym} 1070 640 0 1 {name=l112 lab=stack_n}
+N 1050 700 1070 700 {}
+C {devices/lab_pin.sym} 1070 700 0 1 {name=l113 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 670 0 0 {name=CW18 model=cparasitic C=2f spiceprefix=X}
+N 1200 640 1220 640 {}
+C {devices/lab_pin.sym} 1220 640 0 1 {name=l114 lab=stack_u}
+N 1200 700 1220 700 {}
+C {devices/lab_pin.sym} 1220 700 0 1 {name=l115 lab=vss}
