@@ -92,7 +92,7 @@ C {devices/lab_pin.sym} 440 0 0 0 {name=l17 lab=target_b}
 N 520 0 580 0 {}
 C {devices/lab_pin.sym} 580 0 0 1 {name=l18 lab=target}
 T {switch_p ramp, bias current into C1} 840 -400 0 0 0.3 0.3 {}
-T {fast sink only while switch_p is above the hold threshold,\nthen 0.1 uA, so each segment gate crosses its active range slowly} 840 -370 0 0 0.2 0.2 {}
+T {fast sink only while switch_p is within a PMOS threshold of VIN,\nthen 0.1 uA, so each segment gate crosses its active range slowly} 840 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -180 0 0 {name=MR1 l=2u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {MR1 2.5u/2u\n0.17 uA down the ramp when released} 960 -205 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -60 0 0 {name=MR2 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -217,10 +217,10 @@ N 2280 0 2240 0 {}
 C {devices/lab_pin.sym} 2240 0 0 0 {name=l48 lab=switch_p}
 N 2320 0 2380 0 {}
 C {devices/lab_pin.sym} 2380 0 0 1 {name=l49 lab=hold}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2650 -60 0 0 {name=MF2 l=0.45u w=0.9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {MF2 0.9u/0.45u} 2710 -85 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2650 60 0 0 {name=MF1 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {MF1 0.45u/0.45u} 2710 35 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2650 -60 0 0 {name=MK2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MK2 2u/0.45u\nhigh threshold, VIN less} 2710 -85 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2650 60 0 0 {name=MK1 l=4u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MK1 0.45u/4u\none PMOS threshold} 2710 35 0 0 0.2 0.2 {}
 N 2670 -60 2670 -90 {}
 N 2670 -90 2690 -90 {}
 C {devices/lab_pin.sym} 2690 -90 0 1 {name=l50 lab=vin}
@@ -232,199 +232,222 @@ N 2670 0 2670 30 {}
 N 2630 -60 2630 0 {}
 N 2630 0 2630 60 {}
 N 2630 0 2590 0 {}
-C {devices/lab_pin.sym} 2590 0 0 0 {name=l52 lab=hold}
+C {devices/lab_pin.sym} 2590 0 0 0 {name=l52 lab=switch_p}
 N 2670 0 2730 0 {}
-C {devices/lab_pin.sym} 2730 0 0 1 {name=l53 lab=above}
-T {switch_n = target and done, rises on 0.07 uA} 2990 -400 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3050 -300 0 0 {name=MS3 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {MS3 1u/2u\n0.07 uA} 3110 -325 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3050 -180 0 0 {name=MS4 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {MS4 0.45u/0.45u} 3110 -205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3050 -60 0 0 {name=MS5 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {MS5 0.45u/0.45u} 3110 -85 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3050 60 0 0 {name=MS1 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {MS1 0.45u/0.45u} 3110 35 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3190 60 0 0 {name=MS2 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {MS2 0.45u/0.45u} 3250 35 0 0 0.2 0.2 {}
-N 3070 -300 3070 -330 {}
-N 3070 -330 3090 -330 {}
-C {devices/lab_pin.sym} 3090 -330 0 1 {name=l54 lab=vin}
-N 3070 -180 3100 -180 {}
-C {devices/lab_pin.sym} 3100 -180 0 1 {name=l55 lab=vin}
-N 3070 -60 3100 -60 {}
-C {devices/lab_pin.sym} 3100 -60 0 1 {name=l56 lab=vin}
-N 3070 60 3070 90 {}
-N 3070 90 3090 90 {}
-C {devices/lab_pin.sym} 3090 90 0 1 {name=l57 lab=vss}
-N 3210 60 3210 90 {}
-N 3210 90 3230 90 {}
-C {devices/lab_pin.sym} 3230 90 0 1 {name=l58 lab=vss}
-N 3070 -270 3070 -210 {}
-N 3070 -150 3070 -90 {}
-N 3070 -270 3130 -270 {}
-C {devices/lab_pin.sym} 3130 -270 0 1 {name=l59 lab=source_n}
-N 3070 -150 3130 -150 {}
-C {devices/lab_pin.sym} 3130 -150 0 1 {name=l60 lab=stack_n}
-N 3070 -30 3070 0 {}
-N 3070 0 3070 30 {}
-N 3070 0 3210 0 {}
-N 3210 0 3210 30 {}
-N 3030 -300 2990 -300 {}
-C {devices/lab_pin.sym} 2990 -300 0 0 {name=l61 lab=pbias}
-N 3030 -180 2990 -180 {}
-C {devices/lab_pin.sym} 2990 -180 0 0 {name=l62 lab=target_b}
-N 3030 -60 2990 -60 {}
-C {devices/lab_pin.sym} 2990 -60 0 0 {name=l63 lab=done_b}
-N 3030 60 2990 60 {}
-C {devices/lab_pin.sym} 2990 60 0 0 {name=l64 lab=target_b}
-N 3170 60 3150 60 {}
-C {devices/lab_pin.sym} 3150 60 0 0 {name=l65 lab=done_b}
-N 3210 0 3270 0 {}
-C {devices/lab_pin.sym} 3270 0 0 1 {name=l66 lab=switch_n}
-T {pullup = target or not hold} 3500 -400 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3550 -180 0 0 {name=MU3 l=0.45u w=0.9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {MU3 0.9u/0.45u} 3610 -205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3550 -60 0 0 {name=MU4 l=0.45u w=0.9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {MU4 0.9u/0.45u} 3610 -85 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3550 60 0 0 {name=MU1 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {MU1 0.45u/0.45u} 3610 35 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3690 60 0 0 {name=MU2 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {MU2 0.45u/0.45u} 3750 35 0 0 0.2 0.2 {}
-N 3570 -180 3570 -210 {}
-N 3570 -210 3590 -210 {}
-C {devices/lab_pin.sym} 3590 -210 0 1 {name=l67 lab=vin}
-N 3570 -60 3600 -60 {}
-C {devices/lab_pin.sym} 3600 -60 0 1 {name=l68 lab=vin}
-N 3570 60 3570 90 {}
-N 3570 90 3590 90 {}
-C {devices/lab_pin.sym} 3590 90 0 1 {name=l69 lab=vss}
-N 3710 60 3710 90 {}
-N 3710 90 3730 90 {}
-C {devices/lab_pin.sym} 3730 90 0 1 {name=l70 lab=vss}
-N 3570 -150 3570 -90 {}
-N 3570 -150 3630 -150 {}
-C {devices/lab_pin.sym} 3630 -150 0 1 {name=l71 lab=stack_u}
-N 3570 -30 3570 0 {}
-N 3570 0 3570 30 {}
-N 3570 0 3710 0 {}
-N 3710 0 3710 30 {}
-N 3530 -180 3490 -180 {}
-N 3490 -180 3490 60 {}
-N 3490 60 3530 60 {}
-N 3490 -180 3450 -180 {}
-C {devices/lab_pin.sym} 3450 -180 0 0 {name=l72 lab=target}
-N 3530 -60 3510 -60 {}
-C {devices/lab_pin.sym} 3510 -60 0 0 {name=l73 lab=hold}
-N 3670 60 3650 60 {}
-C {devices/lab_pin.sym} 3650 60 0 0 {name=l74 lab=hold}
-N 3710 0 3770 0 {}
-C {devices/lab_pin.sym} 3770 0 0 1 {name=l75 lab=pullup_b}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3950 -60 0 0 {name=MU6 l=0.45u w=0.9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {MU6 0.9u/0.45u} 4010 -85 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3950 60 0 0 {name=MU5 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {MU5 0.45u/0.45u} 4010 35 0 0 0.2 0.2 {}
-N 3970 -60 3970 -90 {}
-N 3970 -90 3990 -90 {}
-C {devices/lab_pin.sym} 3990 -90 0 1 {name=l76 lab=vin}
-N 3970 60 3970 90 {}
-N 3970 90 3990 90 {}
-C {devices/lab_pin.sym} 3990 90 0 1 {name=l77 lab=vss}
-N 3970 -30 3970 0 {}
-N 3970 0 3970 30 {}
-N 3930 -60 3930 0 {}
-N 3930 0 3930 60 {}
-N 3930 0 3890 0 {}
-C {devices/lab_pin.sym} 3890 0 0 0 {name=l78 lab=pullup_b}
-N 3970 0 4030 0 {}
-C {devices/lab_pin.sym} 4030 0 0 1 {name=l79 lab=pullup}
+C {devices/lab_pin.sym} 2730 0 0 1 {name=l53 lab=near}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -60 0 0 {name=MF2 l=0.45u w=0.9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MF2 0.9u/0.45u} 3060 -85 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 60 0 0 {name=MF1 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MF1 0.45u/0.45u} 3060 35 0 0 0.2 0.2 {}
+N 3020 -60 3020 -90 {}
+N 3020 -90 3040 -90 {}
+C {devices/lab_pin.sym} 3040 -90 0 1 {name=l54 lab=vin}
+N 3020 60 3020 90 {}
+N 3020 90 3040 90 {}
+C {devices/lab_pin.sym} 3040 90 0 1 {name=l55 lab=vss}
+N 3020 -30 3020 0 {}
+N 3020 0 3020 30 {}
+N 2980 -60 2980 0 {}
+N 2980 0 2980 60 {}
+N 2980 0 2940 0 {}
+C {devices/lab_pin.sym} 2940 0 0 0 {name=l56 lab=near}
+N 3020 0 3080 0 {}
+C {devices/lab_pin.sym} 3080 0 0 1 {name=l57 lab=above}
+T {switch_n = target and done, rises on 0.07 uA} 3340 -400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 -300 0 0 {name=MS3 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MS3 1u/2u\n0.07 uA} 3460 -325 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 -180 0 0 {name=MS4 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MS4 0.45u/0.45u} 3460 -205 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 -60 0 0 {name=MS5 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MS5 0.45u/0.45u} 3460 -85 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 60 0 0 {name=MS1 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MS1 0.45u/0.45u} 3460 35 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3540 60 0 0 {name=MS2 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MS2 0.45u/0.45u} 3600 35 0 0 0.2 0.2 {}
+N 3420 -300 3420 -330 {}
+N 3420 -330 3440 -330 {}
+C {devices/lab_pin.sym} 3440 -330 0 1 {name=l58 lab=vin}
+N 3420 -180 3450 -180 {}
+C {devices/lab_pin.sym} 3450 -180 0 1 {name=l59 lab=vin}
+N 3420 -60 3450 -60 {}
+C {devices/lab_pin.sym} 3450 -60 0 1 {name=l60 lab=vin}
+N 3420 60 3420 90 {}
+N 3420 90 3440 90 {}
+C {devices/lab_pin.sym} 3440 90 0 1 {name=l61 lab=vss}
+N 3560 60 3560 90 {}
+N 3560 90 3580 90 {}
+C {devices/lab_pin.sym} 3580 90 0 1 {name=l62 lab=vss}
+N 3420 -270 3420 -210 {}
+N 3420 -150 3420 -90 {}
+N 3420 -270 3480 -270 {}
+C {devices/lab_pin.sym} 3480 -270 0 1 {name=l63 lab=source_n}
+N 3420 -150 3480 -150 {}
+C {devices/lab_pin.sym} 3480 -150 0 1 {name=l64 lab=stack_n}
+N 3420 -30 3420 0 {}
+N 3420 0 3420 30 {}
+N 3420 0 3560 0 {}
+N 3560 0 3560 30 {}
+N 3380 -300 3340 -300 {}
+C {devices/lab_pin.sym} 3340 -300 0 0 {name=l65 lab=pbias}
+N 3380 -180 3340 -180 {}
+C {devices/lab_pin.sym} 3340 -180 0 0 {name=l66 lab=target_b}
+N 3380 -60 3340 -60 {}
+C {devices/lab_pin.sym} 3340 -60 0 0 {name=l67 lab=done_b}
+N 3380 60 3340 60 {}
+C {devices/lab_pin.sym} 3340 60 0 0 {name=l68 lab=target_b}
+N 3520 60 3500 60 {}
+C {devices/lab_pin.sym} 3500 60 0 0 {name=l69 lab=done_b}
+N 3560 0 3620 0 {}
+C {devices/lab_pin.sym} 3620 0 0 1 {name=l70 lab=switch_n}
+T {pullup = target or not hold} 3850 -400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3900 -180 0 0 {name=MU3 l=0.45u w=0.9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MU3 0.9u/0.45u} 3960 -205 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3900 -60 0 0 {name=MU4 l=0.45u w=0.9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MU4 0.9u/0.45u} 3960 -85 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3900 60 0 0 {name=MU1 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MU1 0.45u/0.45u} 3960 35 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4040 60 0 0 {name=MU2 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MU2 0.45u/0.45u} 4100 35 0 0 0.2 0.2 {}
+N 3920 -180 3920 -210 {}
+N 3920 -210 3940 -210 {}
+C {devices/lab_pin.sym} 3940 -210 0 1 {name=l71 lab=vin}
+N 3920 -60 3950 -60 {}
+C {devices/lab_pin.sym} 3950 -60 0 1 {name=l72 lab=vin}
+N 3920 60 3920 90 {}
+N 3920 90 3940 90 {}
+C {devices/lab_pin.sym} 3940 90 0 1 {name=l73 lab=vss}
+N 4060 60 4060 90 {}
+N 4060 90 4080 90 {}
+C {devices/lab_pin.sym} 4080 90 0 1 {name=l74 lab=vss}
+N 3920 -150 3920 -90 {}
+N 3920 -150 3980 -150 {}
+C {devices/lab_pin.sym} 3980 -150 0 1 {name=l75 lab=stack_u}
+N 3920 -30 3920 0 {}
+N 3920 0 3920 30 {}
+N 3920 0 4060 0 {}
+N 4060 0 4060 30 {}
+N 3880 -180 3840 -180 {}
+N 3840 -180 3840 60 {}
+N 3840 60 3880 60 {}
+N 3840 -180 3800 -180 {}
+C {devices/lab_pin.sym} 3800 -180 0 0 {name=l76 lab=target}
+N 3880 -60 3860 -60 {}
+C {devices/lab_pin.sym} 3860 -60 0 0 {name=l77 lab=hold}
+N 4020 60 4000 60 {}
+C {devices/lab_pin.sym} 4000 60 0 0 {name=l78 lab=hold}
+N 4060 0 4120 0 {}
+C {devices/lab_pin.sym} 4120 0 0 1 {name=l79 lab=pullup_b}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4300 -60 0 0 {name=MU6 l=0.45u w=0.9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MU6 0.9u/0.45u} 4360 -85 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4300 60 0 0 {name=MU5 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MU5 0.45u/0.45u} 4360 35 0 0 0.2 0.2 {}
+N 4320 -60 4320 -90 {}
+N 4320 -90 4340 -90 {}
+C {devices/lab_pin.sym} 4340 -90 0 1 {name=l80 lab=vin}
+N 4320 60 4320 90 {}
+N 4320 90 4340 90 {}
+C {devices/lab_pin.sym} 4340 90 0 1 {name=l81 lab=vss}
+N 4320 -30 4320 0 {}
+N 4320 0 4320 30 {}
+N 4280 -60 4280 0 {}
+N 4280 0 4280 60 {}
+N 4280 0 4240 0 {}
+C {devices/lab_pin.sym} 4240 0 0 0 {name=l82 lab=pullup_b}
+N 4320 0 4380 0 {}
+C {devices/lab_pin.sym} 4380 0 0 1 {name=l83 lab=pullup}
 T {wire loads} 0 420 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 520 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 N 0 490 20 490 {}
-C {devices/lab_pin.sym} 20 490 0 1 {name=l80 lab=target}
+C {devices/lab_pin.sym} 20 490 0 1 {name=l84 lab=target}
 N 0 550 20 550 {}
-C {devices/lab_pin.sym} 20 550 0 1 {name=l81 lab=vss}
+C {devices/lab_pin.sym} 20 550 0 1 {name=l85 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 150 520 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
 N 150 490 170 490 {}
-C {devices/lab_pin.sym} 170 490 0 1 {name=l82 lab=target_b}
+C {devices/lab_pin.sym} 170 490 0 1 {name=l86 lab=target_b}
 N 150 550 170 550 {}
-C {devices/lab_pin.sym} 170 550 0 1 {name=l83 lab=vss}
+C {devices/lab_pin.sym} 170 550 0 1 {name=l87 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 300 520 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
 N 300 490 320 490 {}
-C {devices/lab_pin.sym} 320 490 0 1 {name=l84 lab=done}
+C {devices/lab_pin.sym} 320 490 0 1 {name=l88 lab=done}
 N 300 550 320 550 {}
-C {devices/lab_pin.sym} 320 550 0 1 {name=l85 lab=vss}
+C {devices/lab_pin.sym} 320 550 0 1 {name=l89 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 450 520 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
 N 450 490 470 490 {}
-C {devices/lab_pin.sym} 470 490 0 1 {name=l86 lab=hold}
+C {devices/lab_pin.sym} 470 490 0 1 {name=l90 lab=hold}
 N 450 550 470 550 {}
-C {devices/lab_pin.sym} 470 550 0 1 {name=l87 lab=vss}
+C {devices/lab_pin.sym} 470 550 0 1 {name=l91 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 600 520 0 0 {name=CW5 model=cparasitic C=20f spiceprefix=X}
 N 600 490 620 490 {}
-C {devices/lab_pin.sym} 620 490 0 1 {name=l88 lab=switch_n}
+C {devices/lab_pin.sym} 620 490 0 1 {name=l92 lab=switch_n}
 N 600 550 620 550 {}
-C {devices/lab_pin.sym} 620 550 0 1 {name=l89 lab=vss}
+C {devices/lab_pin.sym} 620 550 0 1 {name=l93 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 750 520 0 0 {name=CW6 model=cparasitic C=20f spiceprefix=X}
 N 750 490 770 490 {}
-C {devices/lab_pin.sym} 770 490 0 1 {name=l90 lab=pullup}
+C {devices/lab_pin.sym} 770 490 0 1 {name=l94 lab=pullup}
 N 750 550 770 550 {}
-C {devices/lab_pin.sym} 770 550 0 1 {name=l91 lab=vss}
+C {devices/lab_pin.sym} 770 550 0 1 {name=l95 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 900 520 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
 N 900 490 920 490 {}
-C {devices/lab_pin.sym} 920 490 0 1 {name=l92 lab=done_b}
+C {devices/lab_pin.sym} 920 490 0 1 {name=l96 lab=done_b}
 N 900 550 920 550 {}
-C {devices/lab_pin.sym} 920 550 0 1 {name=l93 lab=vss}
+C {devices/lab_pin.sym} 920 550 0 1 {name=l97 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1050 520 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
 N 1050 490 1070 490 {}
-C {devices/lab_pin.sym} 1070 490 0 1 {name=l94 lab=above}
+C {devices/lab_pin.sym} 1070 490 0 1 {name=l98 lab=above}
 N 1050 550 1070 550 {}
-C {devices/lab_pin.sym} 1070 550 0 1 {name=l95 lab=vss}
+C {devices/lab_pin.sym} 1070 550 0 1 {name=l99 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1200 520 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
 N 1200 490 1220 490 {}
-C {devices/lab_pin.sym} 1220 490 0 1 {name=l96 lab=pullup_b}
+C {devices/lab_pin.sym} 1220 490 0 1 {name=l100 lab=pullup_b}
 N 1200 550 1220 550 {}
-C {devices/lab_pin.sym} 1220 550 0 1 {name=l97 lab=vss}
+C {devices/lab_pin.sym} 1220 550 0 1 {name=l101 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 0 670 0 0 {name=CW10 model=cparasitic C=2f spiceprefix=X}
 N 0 640 20 640 {}
-C {devices/lab_pin.sym} 20 640 0 1 {name=l98 lab=mid_p}
+C {devices/lab_pin.sym} 20 640 0 1 {name=l102 lab=mid_p}
 N 0 700 20 700 {}
-C {devices/lab_pin.sym} 20 700 0 1 {name=l99 lab=vss}
+C {devices/lab_pin.sym} 20 700 0 1 {name=l103 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 150 670 0 0 {name=CW11 model=cparasitic C=2f spiceprefix=X}
 N 150 640 170 640 {}
-C {devices/lab_pin.sym} 170 640 0 1 {name=l100 lab=mid_n}
+C {devices/lab_pin.sym} 170 640 0 1 {name=l104 lab=mid_n}
 N 150 700 170 700 {}
-C {devices/lab_pin.sym} 170 700 0 1 {name=l101 lab=vss}
+C {devices/lab_pin.sym} 170 700 0 1 {name=l105 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 300 670 0 0 {name=CW12 model=cparasitic C=2f spiceprefix=X}
 N 300 640 320 640 {}
-C {devices/lab_pin.sym} 320 640 0 1 {name=l102 lab=source_p}
+C {devices/lab_pin.sym} 320 640 0 1 {name=l106 lab=source_p}
 N 300 700 320 700 {}
-C {devices/lab_pin.sym} 320 700 0 1 {name=l103 lab=vss}
+C {devices/lab_pin.sym} 320 700 0 1 {name=l107 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 450 670 0 0 {name=CW13 model=cparasitic C=2f spiceprefix=X}
 N 450 640 470 640 {}
-C {devices/lab_pin.sym} 470 640 0 1 {name=l104 lab=sink_n}
+C {devices/lab_pin.sym} 470 640 0 1 {name=l108 lab=sink_n}
 N 450 700 470 700 {}
-C {devices/lab_pin.sym} 470 700 0 1 {name=l105 lab=vss}
+C {devices/lab_pin.sym} 470 700 0 1 {name=l109 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 600 670 0 0 {name=CW14 model=cparasitic C=2f spiceprefix=X}
 N 600 640 620 640 {}
-C {devices/lab_pin.sym} 620 640 0 1 {name=l106 lab=fast_a}
+C {devices/lab_pin.sym} 620 640 0 1 {name=l110 lab=fast_a}
 N 600 700 620 700 {}
-C {devices/lab_pin.sym} 620 700 0 1 {name=l107 lab=vss}
+C {devices/lab_pin.sym} 620 700 0 1 {name=l111 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 750 670 0 0 {name=CW15 model=cparasitic C=2f spiceprefix=X}
 N 750 640 770 640 {}
-C {devices/lab_pin.sym} 770 640 0 1 {name=l108 lab=fast_b}
+C {devices/lab_pin.sym} 770 640 0 1 {name=l112 lab=fast_b}
 N 750 700 770 700 {}
-C {devices/lab_pin.sym} 770 700 0 1 {name=l109 lab=vss}
+C {devices/lab_pin.sym} 770 700 0 1 {name=l113 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 900 670 0 0 {name=CW16 model=cparasitic C=2f spiceprefix=X}
 N 900 640 920 640 {}
-C {devices/lab_pin.sym} 920 640 0 1 {name=l110 lab=source_n}
+C {devices/lab_pin.sym} 920 640 0 1 {name=l114 lab=source_n}
 N 900 700 920 700 {}
-C {devices/lab_pin.sym} 920 700 0 1 {name=l111 lab=vss}
+C {devices/lab_pin.sym} 920 700 0 1 {name=l115 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1050 670 0 0 {name=CW17 model=cparasitic C=2f spiceprefix=X}
 N 1050 640 1070 640 {}
-C {devices/lab_pin.sym} 1070 640 0 1 {name=l112 lab=stack_n}
+C {devices/lab_pin.sym} 1070 640 0 1 {name=l116 lab=stack_n}
 N 1050 700 1070 700 {}
-C {devices/lab_pin.sym} 1070 700 0 1 {name=l113 lab=vss}
+C {devices/lab_pin.sym} 1070 700 0 1 {name=l117 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1200 670 0 0 {name=CW18 model=cparasitic C=2f spiceprefix=X}
 N 1200 640 1220 640 {}
-C {devices/lab_pin.sym} 1220 640 0 1 {name=l114 lab=stack_u}
+C {devices/lab_pin.sym} 1220 640 0 1 {name=l118 lab=stack_u}
 N 1200 700 1220 700 {}
-C {devices/lab_pin.sym} 1220 700 0 1 {name=l115 lab=vss}
+C {devices/lab_pin.sym} 1220 700 0 1 {name=l119 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 820 0 0 {name=CW19 model=cparasitic C=5f spiceprefix=X}
+N 0 790 20 790 {}
+C {devices/lab_pin.sym} 20 790 0 1 {name=l120 lab=near}
+N 0 850 20 850 {}
+C {devices/lab_pin.sym} 20 850 0 1 {name=l121 lab=vss}
