@@ -212,3 +212,91 @@ pullup1 to pullup9       output    segment k's pull-up, on when low
 
 The pass device keeps range_h for its bleed and takes ibias_n for the
 pull-up limit.
+
+4.2 Why the order holds
+-----------------------
+
+Below the loop's unity-gain frequency the output moves by about 20 mV per
+microamp into the gate net, so the sequence keeps every source of gate
+current small and spread out. A segment gate holds about 0.25 pC between
+VIN and the gate level, and it is moved by a ramp, not switched, so its
+charge reaches the gate net at 0.1 to 0.3 uA. The larger effect is the
+segment's own drain current, which grows by the factor (k+1)/k at a fixed
+gate voltage when segment k+1 connects. That current appears while the
+segment gate crosses its active range, roughly VIN less one PMOS threshold
+down to the gate level. This range always lies on the slow part of the
+ramp, because the fast part ends one PMOS threshold below VIN and the
+segment gate sits one threshold above switch_p. Disconnection is paced by
+the 0.1 uA pull-up in the same way. Only one segment is in its active range
+at a time, the amplifier legs and the bleed ramp before the first segment
+moves and after the last one has stopped, and the boost covers the whole
+hand-over. The chain itself draws no current once settled.
+
+4.3 Figures
+-----------
+
+The figures below are on the schematic with the amplifier legs raised by
+range_h alone, because the amplifier does not take boost_h and boost_l yet.
+The boost can only lower them.
+
+=========================== ========== ========== ========== ======
+Figure                      typical    slow_cold  fast_hot   Limit
+=========================== ========== ========== ========== ======
+range_change (mV)           29.9       see below  42.6       36
+step_after_range (mV)       84.0       see below  89.2       150
+iq_high, iq_low (uA)        69.0, 22.1                       100, 30
+=========================== ========== ========== ========== ======
+
+The typical and fast_hot range_change figures come from ngspice runs of
+the range_change deck on the netlists of ``make netlists``, with the
+corner's models, supply and temperature set as ``signoff sim`` sets them
+(``signoff sim signoff/brimreg.toml range_change --corner fast_hot -j 2
+--out build/sim_range`` gave 80.0 mV one revision earlier, before the fast
+part of the ramp was ended near VIN). The quiescent figures come from the
+quiescent deck run the same way at typical. The worst edge at fast_hot is
+RANGE rising at 1 mA (+42.7 mV), followed by RANGE falling at 1 mA
+(-33.2 mV). A start-up at 10 mA in the high range at typical settles to
+1.200 V by 12 us on the first ramp and 10.8 us after the dip.
+
+4.4 Failures on the way
+-----------------------
+
+Pull-up engaged while the gate switch conducted
+  The first step engaged the segment's 1/2 um pull-up at mid-rail of
+  switch_p. With the segment gate pulled to VIN, the PMOS half of the gate
+  switch still had a full threshold of drive, and the gate net jumped by
+  8 mV at every step. The pull-up is now limited to 0.1 uA by a PMOS on
+  ibias_n, so an overlap puts at most 0.1 uA into the gate net.
+
+Segments turned off in 40 ns
+  At 50 uA a segment's gate only has to rise about 50 mV to turn off, and
+  the strong pull-up did that in about 40 ns. Each segment removed about
+  10 uA of pass current at once and the output dipped 21 mV per step. The
+  0.1 uA pull-up stretches the turn-off to 1 to 2 us.
+
+Segment 1 connected in 0.25 us
+  With a single ramp of 1.3 V/us, segment 1 crossed its active range in
+  0.25 us at 1 mA, the pass current doubled faster than the loop could
+  follow, and the output rose 65 mV (typical). The ramp now falls fast only
+  to the hold threshold and then on 0.1 uA, which gave 36 mV. Slowing the
+  last part to 0.07 uA gave 31.9 mV.
+
+Slow part of the ramp missed at fast_hot
+  With the fast part ending at the hold threshold (about VIN/2), the
+  active range of a segment at fast_hot (switch_p near 1.0 to 1.2 V) fell
+  on the fast part, and RANGE rising at 1 mA gave 80.0 mV. A separate
+  sensor with a threshold one PMOS threshold below VIN now ends the fast
+  part, which gives 42.6 mV at fast_hot and 29.9 mV at typical.
+
+Bleed switched in one step
+  range_h drove the 36 uA bleed with a sharp edge, which is a 36 uA load
+  step at 50 uA and moved the output by 21 mV on both edges. range_h now
+  ramps on 0.17 uA into 0.22 pF, and step 1 waits until it has passed
+  mid-rail.
+
+Bare sequencer nodes stopped the simulator
+  Transients stopped with "timestep too small" at node vin, even with the
+  range buffer alone, while every node was quiet. Wire loads of 2 to 20 fF
+  on every node of the step and of the buffer removed the failure at
+  typical and fast_hot. It can still come back: a variant with a longer
+  slow sink (0.45/6 um) stopped at 44 us at fast_hot.
