@@ -242,8 +242,8 @@ The boost can only lower them.
 =========================== ========== ========== ========== ======
 Figure                      typical    slow_cold  fast_hot   Limit
 =========================== ========== ========== ========== ======
-range_change (mV)           29.9       see below  42.6       36
-step_after_range (mV)       84.0       see below  89.2       150
+range_change (mV)           29.9       no figure  42.6       36
+step_after_range (mV)       84.0       no figure  89.2       150
 iq_high, iq_low (uA)        69.0, 22.1                       100, 30
 =========================== ========== ========== ========== ======
 
@@ -257,6 +257,13 @@ quiescent deck run the same way at typical. The worst edge at fast_hot is
 RANGE rising at 1 mA (+42.7 mV), followed by RANGE falling at 1 mA
 (-33.2 mV). A start-up at 10 mA in the high range at typical settles to
 1.200 V by 12 us on the first ramp and 10.8 us after the dip.
+
+slow_cold has no figure. ``signoff sim signoff/brimreg.toml range_change
+--corner slow_cold -j 2 --out build/sim_range_sc`` did not finish within
+its 30 minutes, and earlier slow_cold runs of the same deck stopped with
+"timestep too small" at 43.5, 80.6 and 121.8 us. The first cut finished
+this corner, so the sequencer is what slows it, and the corner needs a
+faster-simulating sequencer before the row can be judged there.
 
 4.4 Failures on the way
 -----------------------
