@@ -307,3 +307,158 @@ psrr_100k still missed at slow_cold, and psrr_10k fell below its 35 dB
 there, most likely because the 30 uA tail at 1.62 V leaves the tail legs
 without headroom and the loop gain at low frequency drops. The change was
 not kept, and psrr_100k stays a missed stretch row.
+
+5. RANGE hand-over (range_buffer)
+=================================
+
+5.1 Sequence
+------------
+
+The range buffer turns RANGE into a chain of ten equal steps
+(``range_step``). Step 0 raises the amplifier legs (range_h, range_l) and
+the boost, and steps 1 to 9 each connect one pass segment. Every step owns
+a ramp node, switch_p, that a bias current moves across a 0.22 pF MIM
+capacitor. The currents are mirrored from the amplifier's ibias_n line, so
+no step is timed by a device threshold. With RANGE rising, a step starts
+when the previous one reports done, and with RANGE falling, a step starts
+when the next one has released its hold, so the chain runs backwards. The
+request of step k is ``req and done(k-1), or hold(k+1)``.
+
+One step connects its segment in this order:
+
+1. The segment pull-up is released at once.
+2. switch_p falls on 1.3 uA until it passes the hold threshold (about
+   VIN/2), then on 0.1 uA. The PMOS half of the transmission gate has its
+   well on the segment gate, so the segment gate follows switch_p one
+   threshold above it and enters its active range on the slow part of the
+   ramp.
+3. Below the done threshold (about 0.45 V) switch_n rises on 0.07 uA and
+   the next step starts.
+
+Disconnection runs the same step backwards. switch_n falls, switch_p
+rises on 0.17 uA, and once it passes the hold threshold the pull-up is
+engaged and the previous step starts. The pull-up of each segment is
+limited to about 0.1 uA by a PMOS on ibias_n in the pass device, so a
+segment turns off over 1 to 2 us, and a pull-up that overlaps its
+transmission gate puts at most 0.1 uA into the gate net.
+
+range_h ramps on 0.17 uA into its own 0.22 pF capacitor, so the bleed and
+the amplifier legs change over about 1 us, and step 1 waits until range_h
+has passed mid-rail. The boost (boost_h high, boost_l low) is asserted
+while the legs are up and the last step is not done, that is from RANGE
+rising until step 9 is done, and from RANGE falling until the legs drop.
+Settled, the sequencer draws only the 0.33 uA of its nbias diode.
+
+The ports of the range buffer and the new ports of the pass device are
+listed below.
+
+======================== ========= ==============================================
+Port                     Direction Function
+======================== ========= ==============================================
+range                    input     RANGE pin, VIN levels
+ibias_n                  input     amplifier's PMOS bias line, 1 uA reference
+range_h, range_l         output    amplifier legs and bleed, high range when
+                                   range_h is high and range_l low
+boost_h, boost_l         output    amplifier tail boost during the hand-over
+switch_n1 to switch_n9   output    NMOS half of segment k's gate switch
+switch_p1 to switch_p9   output    PMOS half of segment k's gate switch
+pullup1 to pullup9       output    segment k's pull-up, on when low
+======================== ========= ==============================================
+
+The pass device keeps range_h for its bleed and takes ibias_n for the
+pull-up limit.
+
+5.2 Why the order holds
+-----------------------
+
+Below the loop's unity-gain frequency the output moves by about 20 mV per
+microamp into the gate net, so the sequence keeps every source of gate
+current small and spread out. A segment gate holds about 0.25 pC between
+VIN and the gate level, and it is moved by a ramp, not switched, so its
+charge reaches the gate net at 0.1 to 0.3 uA. The larger effect is the
+segment's own drain current, which grows by the factor (k+1)/k at a fixed
+gate voltage when segment k+1 connects. That current appears while the
+segment gate crosses its active range, roughly VIN less one PMOS threshold
+down to the gate level. This range always lies on the slow part of the
+ramp, because the fast part ends one PMOS threshold below VIN and the
+segment gate sits one threshold above switch_p. Disconnection is paced by
+the 0.1 uA pull-up in the same way. Only one segment is in its active range
+at a time, the amplifier legs and the bleed ramp before the first segment
+moves and after the last one has stopped, and the boost covers the whole
+hand-over. The chain itself draws no current once settled.
+
+5.3 Figures
+-----------
+
+The figures below are on the schematic with the amplifier legs raised by
+range_h alone, because the amplifier does not take boost_h and boost_l yet.
+The boost can only lower them.
+
+=========================== ========== ========== ========== ======
+Figure                      typical    slow_cold  fast_hot   Limit
+=========================== ========== ========== ========== ======
+range_change (mV)           29.9       no figure  42.6       36
+step_after_range (mV)       84.0       no figure  89.2       150
+iq_high, iq_low (uA)        69.0, 22.1                       100, 30
+=========================== ========== ========== ========== ======
+
+The typical and fast_hot range_change figures come from ngspice runs of
+the range_change deck on the netlists of ``make netlists``, with the
+corner's models, supply and temperature set as ``signoff sim`` sets them
+(``signoff sim signoff/brimreg.toml range_change --corner fast_hot -j 2
+--out build/sim_range`` gave 80.0 mV one revision earlier, before the fast
+part of the ramp was ended near VIN). The quiescent figures come from the
+quiescent deck run the same way at typical. The worst edge at fast_hot is
+RANGE rising at 1 mA (+42.7 mV), followed by RANGE falling at 1 mA
+(-33.2 mV). A start-up at 10 mA in the high range at typical settles to
+1.200 V by 12 us on the first ramp and 10.8 us after the dip.
+
+slow_cold has no figure. ``signoff sim signoff/brimreg.toml range_change
+--corner slow_cold -j 2 --out build/sim_range_sc`` did not finish within
+its 30 minutes, and earlier slow_cold runs of the same deck stopped with
+"timestep too small" at 43.5, 80.6 and 121.8 us. The first cut finished
+this corner, so the sequencer is what slows it, and the corner needs a
+faster-simulating sequencer before the row can be judged there.
+
+5.4 Failures on the way
+-----------------------
+
+Pull-up engaged while the gate switch conducted
+  The first step engaged the segment's 1/2 um pull-up at mid-rail of
+  switch_p. With the segment gate pulled to VIN, the PMOS half of the gate
+  switch still had a full threshold of drive, and the gate net jumped by
+  8 mV at every step. The pull-up is now limited to 0.1 uA by a PMOS on
+  ibias_n, so an overlap puts at most 0.1 uA into the gate net.
+
+Segments turned off in 40 ns
+  At 50 uA a segment's gate only has to rise about 50 mV to turn off, and
+  the strong pull-up did that in about 40 ns. Each segment removed about
+  10 uA of pass current at once and the output dipped 21 mV per step. The
+  0.1 uA pull-up stretches the turn-off to 1 to 2 us.
+
+Segment 1 connected in 0.25 us
+  With a single ramp of 1.3 V/us, segment 1 crossed its active range in
+  0.25 us at 1 mA, the pass current doubled faster than the loop could
+  follow, and the output rose 65 mV (typical). The ramp now falls fast only
+  to the hold threshold and then on 0.1 uA, which gave 36 mV. Slowing the
+  last part to 0.07 uA gave 31.9 mV.
+
+Slow part of the ramp missed at fast_hot
+  With the fast part ending at the hold threshold (about VIN/2), the
+  active range of a segment at fast_hot (switch_p near 1.0 to 1.2 V) fell
+  on the fast part, and RANGE rising at 1 mA gave 80.0 mV. A separate
+  sensor with a threshold one PMOS threshold below VIN now ends the fast
+  part, which gives 42.6 mV at fast_hot and 29.9 mV at typical.
+
+Bleed switched in one step
+  range_h drove the 36 uA bleed with a sharp edge, which is a 36 uA load
+  step at 50 uA and moved the output by 21 mV on both edges. range_h now
+  ramps on 0.17 uA into 0.22 pF, and step 1 waits until it has passed
+  mid-rail.
+
+Bare sequencer nodes stopped the simulator
+  Transients stopped with "timestep too small" at node vin, even with the
+  range buffer alone, while every node was quiet. Wire loads of 2 to 20 fF
+  on every node of the step and of the buffer removed the failure at
+  typical and fast_hot. It can still come back: a variant with a longer
+  slow sink (0.45/6 um) stopped at 44 us at fast_hot.
