@@ -16,7 +16,7 @@ LEAVES   := bias_reference error_amplifier pass_device feedback_divider \
             miller_network output_capacitor range_buffer
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics-check typ corners test clean
+.PHONY: all netlists schematics-check layout extract typ corners test clean
 
 all: netlists
 
@@ -44,6 +44,44 @@ schematics-check:
 	    $(PYTHON) schematics/$$name.py > build/typed/$$name.sch || exit 1; \
 	    cmp -s build/typed/$$name.sch schematics/$$name.sch \
 	        || { echo "schematics/$$name.sch differs from what $$name.py types" >&2; exit 1; }; \
+	done
+
+# --------------------------------------------------------------------------
+# Drawn blocks
+# --------------------------------------------------------------------------
+# Each script runs in a fresh Magic session, and the GDS is written from
+# another one that only loads the .mag files, because a GDS written in the
+# generating session lacks EXTBlock on rsil. Magic writes rppd without
+# EXTBlock at all, so scripts/extblock.py adds it.
+
+DRAWN    := bias_reference miller_network
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+.PRECIOUS: build/layout/%.mag
+
+build/layout/%.mag: layout/%.tcl
+	@command -v magic >/dev/null || { echo "magic is not installed" >&2; exit 1; }
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && $(MAGIC) ../../$< < /dev/null > $*.log 2>&1 \
+	    || { cat $*.log >&2; exit 1; }
+	test -s $@
+
+build/gds/%.gds: build/layout/%.mag scripts/extblock.py
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module" >&2; exit 1; }
+	@mkdir -p build/gds
+	rm -f $@
+	cd build/layout && printf 'load %s\nselect top cell\nexpand\ngds write ../gds/%s.gds\nquit -noprompt\n' $* $* \
+	    | $(MAGIC) > $*.gds.log 2>&1
+	test -s $@
+	$(PYTHON_EXE) scripts/extblock.py $@
+
+extract: layout $(DRAWN:%=build/netlist/%.spice)
+	@for name in $(DRAWN); do \
+	    signoff extract signoff/$$name.toml $$name || exit 1; \
 	done
 
 # --------------------------------------------------------------------------

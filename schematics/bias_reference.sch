@@ -13,13 +13,13 @@ C {devices/iopin.sym} -300 -60 0 0 {name=p3 lab=ibias_n}
 C {devices/iopin.sym} -300 -40 0 0 {name=p4 lab=ibias_p}
 
 T {Core mirror} 0 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=8u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=8u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {1 uA into ngate} 40 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=pgate}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l2 lab=vin}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=ngate}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vin}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=M2 l=8u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=M2 l=8u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {mirror diode, long for line} 340 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l5 lab=pgate}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l6 lab=vin}
@@ -39,13 +39,22 @@ C {devices/lab_pin.sym} 280 300 0 0 {name=l13 lab=ngate}
 C {devices/lab_pin.sym} 320 270 0 1 {name=l14 lab=pgate}
 C {devices/lab_pin.sym} 320 330 0 1 {name=l15 lab=rtop}
 C {devices/lab_pin.sym} 320 300 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/rppd.sym} 320 500 0 0 {name=R1 w=0.5u l=128u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 500 0 0 {name=R1 w=0.5u l=31.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 320 530 0 1 {name=l50 lab=r1}
+C {sg13g2_pr/rppd.sym} 320 600 0 0 {name=R2 w=0.5u l=31.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 320 570 0 1 {name=l51 lab=r1}
+C {devices/lab_pin.sym} 320 630 0 1 {name=l52 lab=r2}
+C {sg13g2_pr/rppd.sym} 320 700 0 0 {name=R3 w=0.5u l=31.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 320 670 0 1 {name=l53 lab=r2}
+C {devices/lab_pin.sym} 320 730 0 1 {name=l54 lab=r3}
+C {sg13g2_pr/rppd.sym} 320 800 0 0 {name=R4 w=0.5u l=31.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 320 770 0 1 {name=l55 lab=r3}
 T {67 kohm, 65 mV across} 360 480 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 470 0 1 {name=l17 lab=rtop}
-C {devices/lab_pin.sym} 320 530 0 1 {name=l18 lab=vss}
+C {devices/lab_pin.sym} 320 830 0 1 {name=l18 lab=vss}
 
 T {Output legs} 600 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M5 l=8u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M5 l=8u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {sources 1 uA, copy of M2} 640 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l19 lab=pgate}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l20 lab=vin}
@@ -78,18 +87,3 @@ C {devices/lab_pin.sym} 1180 300 0 0 {name=l35 lab=startup}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l36 lab=pgate}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l37 lab=vss}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l38 lab=vss}
-
-T {Estimated wire loads} 0 700 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 0 770 0 1 {name=l39 lab=ngate}
-C {devices/lab_pin.sym} 0 830 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 800 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 200 770 0 1 {name=l41 lab=pgate}
-C {devices/lab_pin.sym} 200 830 0 1 {name=l42 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 800 0 0 {name=C3 model=cparasitic C=30f spiceprefix=X}
-T {M4 fingers and R1 bar} 420 820 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 400 770 0 1 {name=l43 lab=rtop}
-C {devices/lab_pin.sym} 400 830 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 800 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 600 770 0 1 {name=l45 lab=startup}
-C {devices/lab_pin.sym} 600 830 0 1 {name=l46 lab=vss}
