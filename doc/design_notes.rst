@@ -152,3 +152,18 @@ the typical corner. They are not part of CI.
   each), the input pair (7.9 uVrms each), the top mirror (5.0 uVrms each),
   the sixteen divider units (4.4 uVrms each, flicker included) and the
   1 kohm reference resistor (2.6 uVrms). None is negative or NaN.
+
+4. Layout
+=========
+
+Failures met while drawing the core in Magic, each with its cause and fix.
+
+4.1 Miller network schematic shorted Rz's middle node to the output
+-------------------------------------------------------------------
+
+In the redrawn Miller network the output wire crossed Rz's middle wire at
+the point where the rz_mid label sat, so xschem joined the two nets and
+exited with status 10, and ``make extract`` stopped at the netlist. The
+written netlist still looked right, because xschem named the nets before it
+reported the short. The output port now sits at the right end of the
+capacitor row, and no wire crosses Rz.

@@ -7,7 +7,7 @@ E {}
 T {==================================================} -300 -480 0 0 0.3 0.3 {}
 T {miller_network.sch  Miller capacitor with nulling resistor} -300 -450 0 0 0.4 0.4 {}
 T {==================================================} -300 -410 0 0 0.3 0.3 {}
-C {devices/iopin.sym} -420 -200 0 1 {name=p1 lab=vout}
+C {devices/iopin.sym} 960 -80 0 0 {name=p1 lab=vout}
 C {devices/iopin.sym} -420 20 0 1 {name=p2 lab=gate}
 T {Cc, 12 x 1.17 pF, 14 pF} 0 -320 0 0 0.25 0.25 {}
 T {27.86 um units: the kit's Magic generator stops at 30 um, and 12 units keep 14 pF within 0.1 %.} 0 -290 0 0 0.2 0.2 {}
@@ -49,8 +49,7 @@ C {sg13g2_pr/cap_cmim.sym} 880 -150 0 0 {name=C12 model=cap_cmim w=27.86e-6 l=27
 N 880 -180 880 -220 {lab=mid}
 N 880 -120 880 -80 {lab=vout}
 N -200 -220 880 -220 {lab=mid}
-N -420 -80 880 -80 {lab=vout}
-N -420 -200 -420 -80 {lab=vout}
+N 0 -80 960 -80 {lab=vout}
 T {UGF beta gm1 / 2 pi Cc, 0.57 MHz at 100 uS} 400 -40 0 0 0.2 0.2 {}
 T {Rz, two straight 100 um rsil pieces} -360 -380 0 0 0.25 0.25 {}
 T {2.78 kohm, zero near 6 MHz, above 1/gm2} -360 -350 0 0 0.2 0.2 {}
