@@ -16,7 +16,7 @@ LEAVES   := bias_reference error_amplifier pass_device feedback_divider \
             miller_network output_capacitor range_buffer
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics-check layout extract typ corners test clean
+.PHONY: all netlists schematics-check layout extract rules typ corners test clean
 
 all: netlists
 
@@ -83,6 +83,10 @@ extract: layout $(DRAWN:%=build/netlist/%.spice)
 	@for name in $(DRAWN); do \
 	    signoff extract signoff/$$name.toml $$name || exit 1; \
 	done
+
+# LU.b and the wide-metal spacing rules, measured by the project
+rules: layout
+	$(PYTHON) -m measure.layout_rules $(DRAWN:%=build/gds/%.gds)
 
 # --------------------------------------------------------------------------
 # Benches and sign-off
