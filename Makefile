@@ -16,7 +16,7 @@ LEAVES   := bias_reference error_amplifier pass_device feedback_divider \
             miller_network output_capacitor range_buffer
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics-check layout extract rules typ corners test clean
+.PHONY: all netlists schematics-check layout extract rules pictures typ corners test clean
 
 all: netlists
 
@@ -87,6 +87,10 @@ extract: layout $(DRAWN:%=build/netlist/%.spice)
 # LU.b and the wide-metal spacing rules, measured by the project
 rules: layout
 	$(PYTHON) -m measure.layout_rules $(DRAWN:%=build/gds/%.gds)
+
+# doc/layout_<block>.png, committed beside the documents
+pictures: layout
+	$(PYTHON) scripts/layout_png.py doc $(DRAWN:%=build/gds/%.gds)
 
 # --------------------------------------------------------------------------
 # Benches and sign-off
