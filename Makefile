@@ -54,7 +54,7 @@ schematics-check:
 # generating session lacks EXTBlock on rsil. Magic writes rppd without
 # EXTBlock at all, so scripts/extblock.py adds it.
 
-DRAWN    := bias_reference miller_network
+DRAWN    := bias_reference miller_network error_amplifier
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 
