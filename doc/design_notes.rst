@@ -167,3 +167,67 @@ exited with status 10, and ``make extract`` stopped at the netlist. The
 written netlist still looked right, because xschem named the nets before it
 reported the short. The output port now sits at the right end of the
 capacitor row, and no wire crosses Rz.
+
+4.2 Amplifier bench current sources held near zero by optran
+-------------------------------------------------------------
+
+The error amplifier's own bench takes its 1 uA bias inputs from ideal
+current sources. With the ramped operating point of ``brimreg.toml``
+(``optran``), those sources ended at about 3 % of their value, the tail
+carried 0.16 uA instead of 5 uA and the bench read 2.2 uS. The block's
+configuration uses a plain operating point, which converges at every corner
+and gives 43 to 66 uS.
+
+4.3 Narrow fingers under the Metal1 area rule
+---------------------------------------------
+
+The 0.3 um finger of the bias-off detector (MAP) left contact columns of
+Metal1 below the M1.d minimum area, which the kit's deck flagged twice.
+Every column of a finger narrower than 1 um now gets a short Metal1 stub
+below the diffusion, as the bias reference's start-up pull-up already had.
+
+4.4 Whole circuit on the drawn bias reference and Miller network
+----------------------------------------------------------------
+
+The whole circuit was simulated at the typical corner with the
+capacitance-extracted bias reference and Miller network, and again with
+``--schematic``, one bench at a time (``signoff sim signoff/brimreg.toml
+BENCH --corner typical -j 2``). The error amplifier was still the schematic
+in both runs. The figures are compared in the following table.
+
+====================================  ==========  =========
+Figure (typical)                      Schematic   Extracted
+====================================  ==========  =========
+phase_margin, 50 uA, low range (deg)  80.47       80.46
+phase_margin, 50 uA, high range       82.27       82.29
+phase_margin, 1 mA, low range         89.53       89.57
+phase_margin, 10 mA, high range       94.04       94.11
+psrr_10k (dB)                         38.45       38.41
+psrr_100k (dB)                        18.53       18.49
+noise, 10 Hz to 100 kHz (uVrms)       24.68       24.68
+undershoot, 1 to 10 mA (mV)           83.77       84.06
+====================================  ==========  =========
+
+4.5 Wire capacitance of the drawn error amplifier
+-------------------------------------------------
+
+Every net of the amplifier runs on a Metal3 strap to a Metal4 trunk at the
+right of the rows, so the nets that appear in many rows carry far more
+wire than the schematic's estimates. The extracted wire capacitance of the
+estimated nets is given in the following table.
+
+=========  ==========  =========
+Net        Estimate    Extracted
+=========  ==========  =========
+gate       50 fF       202 fF
+fb         20 fF       278 fF
+fold_l     20 fF       687 fF
+fold_r     20 fF       592 fF
+tail       20 fF       549 fF
+=========  ==========  =========
+
+The fold nodes sit at the sources of the NMOS cascodes, so their extra
+capacitance moves a non-dominant pole to roughly 15 MHz in the low range
+(70 uS of cascode gm against 0.7 pF). The whole
+circuit must be simulated again on the extracted amplifier once its
+schematic and layout are merged.
