@@ -73,8 +73,8 @@ set capacitor {C6 pullup_g vss 12}
 # --------------------------------------------------------------------------
 # Each row is one tie ring around its units. A unit is DEVICE:FINGERS, or
 # dummy:DEVICE:FINGERS for a dummy with that device's finger size and every
-# terminal on the ring's net. Rows of the same well net that follow each
-# other share one NWell.
+# terminal on the ring's net. Rows of the same kind and well net that
+# follow each other sit 1 um apart and share one NWell.
 
 set rows {
     {p vin {dummy:MT3:1 MT3:3 MT1:3 MT3:3 MT2:3 MT3:3 MPB:3 MT3:3 MT2:3 MT3:3 MT1:3 MT3:3 dummy:MT3:1}}
@@ -87,12 +87,14 @@ set rows {
     {p tail {dummy:M1:1 M2:4 M1:4 M2:4 M1:4 M2:4 M1:4 M2:4 M1:4 M2:4 M1:4 dummy:M1:1}}
     {p over_tail {dummy:MOA:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 dummy:MOA:1}}
     {p release_s {MRI:1}}
-    {n vss {dummy:MS1L:1 MS1L:5 MS1R:5 MS1R:5 MS1L:5 dummy:MS1L:1}}
-    {n vss {dummy:MS1L:1 MS2L:5 MS2R:5 MS2R:5 MS2L:5 dummy:MS1L:1}}
-    {n vss {dummy:MS1L:1 MS1L:5 MS1R:5 MS2R:5 MS2L:5 dummy:MS1L:1}}
-    {n vss {dummy:MS1L:1 MS3L:5 MS3R:5 MS3R:5 MS3L:5 dummy:MS1L:1}}
-    {n vss {dummy:MS1L:1 MS3L:5 MS3R:5 MS3R:5 MS3L:5 dummy:MS1L:1}}
-    {n vss {dummy:MS1L:1 MS3L:5 MS3R:5 MS3R:5 MS3L:5 dummy:MS1L:1}}
+    {n vss {dummy:MS1L:1 MS1L:5 MS1R:5 MS1L:5 dummy:MS1L:1}}
+    {n vss {dummy:MS1L:1 MS1R:5 MS1L:5 MS1R:5 dummy:MS1L:1}}
+    {n vss {dummy:MS1L:1 MS2L:5 MS2R:5 MS2L:5 dummy:MS1L:1}}
+    {n vss {dummy:MS1L:1 MS2R:5 MS2L:5 MS2R:5 dummy:MS1L:1}}
+    {n vss {dummy:MS1L:1 MS3L:5 MS3R:5 MS3L:5 dummy:MS1L:1}}
+    {n vss {dummy:MS1L:1 MS3R:5 MS3L:5 MS3R:5 dummy:MS1L:1}}
+    {n vss {dummy:MS1L:1 MS3L:5 MS3R:5 MS3L:5 dummy:MS1L:1}}
+    {n vss {dummy:MS1L:1 MS3R:5 MS3L:5 MS3R:5 dummy:MS1L:1}}
     {n vss {dummy:MSD:1 MSD:2 MSN:2 MSSL:2 MSSR:2 MSSR:2 MSSL:2 MSN:2 MSD:2 dummy:MSD:1}}
     {n vss {dummy:MSD:1 MSD:2 MSN:2 MSSL:2 MSSR:2 MSSR:2 MSSL:2 MSN:2 MSD:2 dummy:MSD:1}}
     {n vss {dummy:MCNL:1 MCNL:1 MCNR:1 MCNL:1 MCNR:1 MCNR:1 MCNL:1 MCNR:1 MCNL:1 dummy:MCNL:1 MSWL:4 MSWR:4 MSBL:4 MSBR:4}}
@@ -211,12 +213,13 @@ set trunks {}
 set straps {}
 set cursor 0.0
 set count 0
-set previous_well ""
-set previous_floor 0.0
-set widest_ring 0.0
+set previous ""
 
 foreach spec $rows {
     lassign $spec kind well tokens
+    if {$count > 0} {
+        set cursor [expr {$previous eq "$kind $well" ? $ring_y1 - 1.0 : $ring_y1 - 4.7}]
+    }
     set units {}
     foreach token $tokens { lappend units [unit_of $token $well] }
 
@@ -270,10 +273,9 @@ foreach spec $rows {
             w $w l $l nf $nf m 1 guard 0 topc 1 botc 0] bbox made
         lassign $bbox x1 y1 x2 y2
         if {![dict get $unit dummy]} {
-            dict with table $name {
-                incr fingers $nf
-                set drawn_w [expr {$drawn_w + [dict get $made w] * [dict get $made nf]}]
-            }
+            dict set table $name fingers [expr {[dict get $table $name fingers] + $nf}]
+            dict set table $name drawn_w \
+                [expr {[dict get $table $name drawn_w] + [dict get $made w] * [dict get $made nf]}]
         }
 
         # contact columns down to their straps
@@ -313,21 +315,18 @@ foreach spec $rows {
     set tap [expr {$kind eq "p" ? "hvns" : "hvps"}]
     ring $tap $ring_x1 $ring_y1 $ring_x2 $ring_y2
     tie [expr {$ring_x2 - 0.3}] [dict get $levels $well]
-    set widest_ring [expr {max($widest_ring, $ring_x2)}]
     if {$kind eq "p"} {
-        set top [expr {$previous_well eq $well ? $previous_floor : $ring_y2 + 0.7}]
+        set top [expr {$previous eq "$kind $well" ? $ring_y2 + 1.0 : $ring_y2 + 0.7}]
         rect nwell [expr {$ring_x1 - 0.7}] [expr {$ring_y1 - 0.7}] [expr {$ring_x2 + 0.7}] $top
-        set previous_floor [expr {$ring_y1 - 0.7}]
     }
 
     foreach {key y} $levels {
         set net [lindex [split $key :] end]
-        lappend straps [list $net $y [expr {$ring_x1 + 1.5}]]
+        lappend straps [list $net $y [expr {$ring_x1 + 1.5}] [expr {$ring_x2 + 1.0}]]
     }
-    set previous_well [expr {$kind eq "p" ? $well : ""}]
-    set cursor [expr {$ring_y1 - 4.7}]
+    set previous "$kind $well"
 }
-set floor [expr {$cursor + 4.7}]
+set floor $ring_y1
 
 # --------------------------------------------------------------------------
 # Read-back totals
@@ -344,22 +343,24 @@ dict for {name device} $table {
 # --------------------------------------------------------------------------
 # Trunks, straps and ports
 # --------------------------------------------------------------------------
-# Port trunks come first, at the left of the trunk field.
+# The Metal4 trunks run over the rows from the left, port trunks first, so
+# a strap reaches past its row's ring only where its trunk lies further
+# right.
 
 foreach net {vin vss ref fb gate ibias_n ibias_p sense range_h range_l boost_h boost_l} {
     trunk $net
 }
-set field_x [expr {$widest_ring + 3.0}]
+set field_x 0.0
 set reach {}
 foreach strap $straps {
-    lassign $strap net y x1
+    lassign $strap net y x1 x2
     set t [expr {$field_x + [trunk $net]}]
-    rect metal3 $x1 [expr {$y - 0.25}] [expr {$t + 0.5}] [expr {$y + 0.25}]
+    rect metal3 $x1 [expr {$y - 0.25}] [expr {max($x2, $t + 0.5)}] [expr {$y + 0.25}]
     rect via3 [expr {$t - 0.15}] [expr {$y - 0.15}] [expr {$t + 0.15}] [expr {$y + 0.15}]
 }
 
 # --------------------------------------------------------------------------
-# Pull-up gate capacitor, under the trunk field
+# Pull-up gate capacitor, below the rows
 # --------------------------------------------------------------------------
 # The bottom plate reaches its trunk through a Metal5 tab below the MIM,
 # and the top plate climbs to TopMetal2 and comes down beside the cap.
@@ -378,6 +379,7 @@ rect via4 [expr {$t - 0.25}] [expr {$tab_y - 0.25}] [expr {$t + 0.25}] [expr {$t
 dict set reach $cap_bottom [expr {$tab_y - 1.0}]
 
 set t [expr {$field_x + [trunk $cap_top]}]
+if {$t < $cx2 + 2.0} { fail "the $cap_top trunk runs over $cap_name" }
 set y $cap_cy
 rect via6 [expr {$cap_cx - 1.5}] [expr {$y - 1.5}] [expr {$cap_cx + 1.5}] [expr {$y + 1.5}]
 rect via4 [expr {$t - 0.25}] [expr {$y - 0.25}] [expr {$t + 0.25}] [expr {$y + 0.25}]
