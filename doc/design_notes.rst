@@ -211,23 +211,23 @@ undershoot, 1 to 10 mA (mV)           83.77       84.06
 4.5 Wire capacitance of the drawn error amplifier
 -------------------------------------------------
 
-Every net of the amplifier runs on a Metal3 strap to a Metal4 trunk at the
-right of the rows, so the nets that appear in many rows carry far more
-wire than the schematic's estimates. The extracted wire capacitance of the
-estimated nets is given in the following table.
+Every net of the amplifier runs on a Metal3 strap below or above each row
+that uses it, to a Metal4 trunk over the rows. The first cut put the trunks
+in a field at the right of the widest row, which made the block 0.137 mm2
+and gave the fold nodes about 0.65 pF of wire. With the trunks over the
+rows and the sink rows three units wide, the block is 187 by 410 um and the
+wire capacitance of the estimated nets is as in the following table.
 
 =========  ==========  =========
 Net        Estimate    Extracted
 =========  ==========  =========
-gate       50 fF       202 fF
-fb         20 fF       278 fF
-fold_l     20 fF       687 fF
-fold_r     20 fF       592 fF
-tail       20 fF       549 fF
+gate       50 fF       124 fF
+fb         20 fF       231 fF
+fold_l     20 fF       476 fF
+fold_r     20 fF       468 fF
+tail       20 fF       451 fF
 =========  ==========  =========
 
-The fold nodes sit at the sources of the NMOS cascodes, so their extra
-capacitance moves a non-dominant pole to roughly 15 MHz in the low range
-(70 uS of cascode gm against 0.7 pF). The whole
-circuit must be simulated again on the extracted amplifier once its
-schematic and layout are merged.
+The fold nodes sit at the sources of the NMOS cascodes, so their wire
+moves a non-dominant pole to roughly 20 MHz in the low range (70 uS of
+cascode gm against about 0.5 pF).
