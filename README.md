@@ -102,9 +102,12 @@ measurement tests. Other targets:
 |---|---|
 | `make typ` | regulate bench at the typical corner |
 | `make corners` | the whole sign-off run over every corner and mismatch |
+| `make layout` | GDS of the drawn blocks, from their Magic scripts |
+| `make extract` | extracted netlists of the drawn blocks |
+| `make rules` | the project's own LU.b and wide-metal spacing check on the GDS |
+| `make pictures` | `doc/layout_<block>.png` from the GDS |
 
-The extract, model and datasheet targets are not built yet (see
-`signoff/pending`).
+The model and datasheet targets are not built yet (see `signoff/pending`).
 
 ## 5. Sign-off
 
@@ -120,6 +123,8 @@ means that everything that failed is on the pending list.
 |---|---|
 | `schematics/` | leaf schematics, and the scripts that type out the regular ones |
 | `netlist/` | hand-written SPICE top level |
+| `layout/` | Magic scripts of the drawn blocks |
+| `scripts/` | netlisting, GDS and picture helpers |
 | `benches/` | ngspice decks, one per bench |
 | `measure/` | Python measurement code run after the decks |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
