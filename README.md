@@ -124,7 +124,7 @@ means that everything that failed is on the pending list.
 | `schematics/` | leaf schematics, and the scripts that type out the regular ones |
 | `netlist/` | hand-written SPICE top level |
 | `layout/` | Magic scripts of the drawn blocks |
-| `scripts/` | netlisting, GDS and picture helpers |
+| `scripts/` | netlisting, results table, GDS and picture helpers |
 | `benches/` | ngspice decks, one per bench |
 | `measure/` | Python measurement code run after the decks |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
