@@ -71,13 +71,12 @@ build/layout/%.mag: layout/%.tcl
 	test -s $@
 
 build/gds/%.gds: build/layout/%.mag scripts/extblock.py
-	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module" >&2; exit 1; }
 	@mkdir -p build/gds
 	rm -f $@
 	cd build/layout && printf 'load %s\nselect top cell\nexpand\ngds write ../gds/%s.gds\nquit -noprompt\n' $* $* \
 	    | $(MAGIC) > $*.gds.log 2>&1
 	test -s $@
-	$(PYTHON_EXE) scripts/extblock.py $@
+	$(PYTHON) scripts/extblock.py $@
 
 extract: layout $(DRAWN:%=build/netlist/%.spice)
 	@for name in $(DRAWN); do \
