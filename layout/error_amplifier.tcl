@@ -50,19 +50,23 @@ set devices {
     MRT   p  15    2     3   release_s       ibias_n      vin             vin
     MRI   p  5     4     1   pullup_g        ref          release_s       release_s
     MRK   n  4     10    2   pullup_g        ibias_p      vss             vss
+    MHP   p  1     1     1   pullup_n        pullup_g     vin             vin
+    MHN   n  1     1     1   pullup_n        pullup_g     vss             vss
+    MHK   n  1     10    1   pullup_g        ibias_p      hold            vss
+    MHS   n  1     0.45  1   hold            pullup_n     vss             vss
     MKS   n  2     0.45  1   pullup_g        bias_absent  vss             vss
     MAP   p  0.3   40    1   bias_absent     ibias_p      vin             vin
     MAN   n  2     1     1   bias_absent     ibias_p      vss             vss
     MOT   p  15    2     3   over_tail       ibias_n      vin             vin
     MOA   p  18    2     9   over_a          fb           over_tail       over_tail
     MOB   p  16    2     8   over_b          ref          over_tail       over_tail
-    MODA  n  2     2     2   over_a          over_a       vss             vss
-    MOCA  n  2     2     2   over_a          over_b       vss             vss
-    MODB  n  2     2     2   over_b          over_b       vss             vss
-    MOCB  n  2     2     2   over_b          over_a       vss             vss
-    MOX   n  4     1     2   over_g          over_b       vss             vss
+    MODA  n  1     8     1   over_a          over_a       vss             vss
+    MOCA  n  1     8     1   over_a          over_b       vss             vss
+    MODB  n  1     8     1   over_b          over_b       vss             vss
+    MOCB  n  1     8     1   over_b          over_a       vss             vss
+    MOX   n  8     1     4   over_g          over_b       vss             vss
     MOK   p  5     2     1   over_g          ibias_n      vin             vin
-    MOP   p  8     0.45  2   gate            over_g       vin             vin
+    MOP   p  2     1     1   gate            over_g       vin             vin
 }
 
 # pull-up gate capacitor: top plate, bottom plate, side (um)
@@ -82,7 +86,7 @@ set rows {
     {p vin {dummy:MSP:1 MSP:4 MTS:4 MTS:4 MSP:4 MSP:4 MTS:4 MTS:4 MSP:4 dummy:MSP:1 MOT:3 MOK:1 MBCN:1}}
     {p vin {dummy:MTPL:1 MTPL:1 MTPR:1 MTPL:1 MTPR:1 MTPR:1 MTPL:1 MTPR:1 MTPL:1 dummy:MTPL:1 MDCP:1}}
     {p vin {dummy:MCPL:1 MCPL:2 MCPR:2 MCPL:2 MCPR:2 MCPR:2 MCPL:2 MCPR:2 MCPL:2 dummy:MCPL:1}}
-    {p vin {MSWT:8 MSWB:8 MPU:8 MOP:2 MAP:1}}
+    {p vin {MSWT:8 MSWB:8 MPU:8 MOP:1 MHP:1 MAP:1}}
     {p tail {dummy:M1:1 M1:4 M2:4 M1:4 M2:4 M1:4 M2:4 M1:4 M2:4 M1:4 M2:4 dummy:M1:1}}
     {p tail {dummy:M1:1 M2:4 M1:4 M2:4 M1:4 M2:4 M1:4 M2:4 M1:4 M2:4 M1:4 dummy:M1:1}}
     {p over_tail {dummy:MOA:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 dummy:MOA:1}}
@@ -98,8 +102,8 @@ set rows {
     {n vss {dummy:MSD:1 MSD:2 MSN:2 MSSL:2 MSSR:2 MSSR:2 MSSL:2 MSN:2 MSD:2 dummy:MSD:1}}
     {n vss {dummy:MSD:1 MSD:2 MSN:2 MSSL:2 MSSR:2 MSSR:2 MSSL:2 MSN:2 MSD:2 dummy:MSD:1}}
     {n vss {dummy:MCNL:1 MCNL:1 MCNR:1 MCNL:1 MCNR:1 MCNR:1 MCNL:1 MCNR:1 MCNL:1 dummy:MCNL:1 MSWL:4 MSWR:4 MSBL:4 MSBR:4}}
-    {n vss {MNB:3 MRK:2 MBCP:1 MDCN:1 MKS:1 MAN:1}}
-    {n vss {dummy:MODA:1 MODA:1 MOCA:1 MODB:1 MOCB:1 MOCB:1 MODB:1 MOCA:1 MODA:1 dummy:MODA:1 MOX:2}}
+    {n vss {MNB:3 MRK:2 MHK:1 MBCP:1 MDCN:1 MKS:1 MAN:1 MHN:1 MHS:1}}
+    {n vss {dummy:MODA:1 MODA:1 MOCA:1 MOCB:1 MODB:1 dummy:MODA:1 MOX:4}}
 }
 
 # --------------------------------------------------------------------------
