@@ -215,17 +215,17 @@ Every net of the amplifier runs on a Metal3 strap below or above each row
 that uses it, to a Metal4 trunk over the rows. The first cut put the trunks
 in a field at the right of the widest row, which made the block 0.137 mm2
 and gave the fold nodes about 0.65 pF of wire. With the trunks over the
-rows and the sink rows three units wide, the block is 187 by 410 um and the
+rows and the sink rows three units wide, the block is 187 by 415 um and the
 wire capacitance of the estimated nets is as in the following table.
 
 =========  ==========  =========
 Net        Estimate    Extracted
 =========  ==========  =========
-gate       50 fF       124 fF
-fb         20 fF       231 fF
-fold_l     20 fF       476 fF
-fold_r     20 fF       468 fF
-tail       20 fF       451 fF
+gate       50 fF       125 fF
+fb         20 fF       232 fF
+fold_l     20 fF       480 fF
+fold_r     20 fF       472 fF
+tail       20 fF       455 fF
 =========  ==========  =========
 
 The fold nodes sit at the sources of the NMOS cascodes, so their wire
