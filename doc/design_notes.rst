@@ -231,3 +231,33 @@ tail       20 fF       455 fF
 The fold nodes sit at the sources of the NMOS cascodes, so their wire
 moves a non-dominant pole to roughly 20 MHz in the low range (70 uS of
 cascode gm against about 0.5 pF).
+
+4.6 Whole circuit on the fully drawn core
+-----------------------------------------
+
+The revised error amplifier's schematic is not in this tree, so the whole
+circuit on all three drawn blocks was run once on a scratch copy of that
+schematic, its five estimated wire loads left out for the extracted run.
+Each figure comes from ``signoff sim signoff/brimreg.toml BENCH -j 2`` at
+the corner named, with ``--schematic`` for the first column, and is given in
+the following table.
+
+==============================================  ==========  =========
+Figure                                          Schematic   Extracted
+==============================================  ==========  =========
+phase_margin, 50 uA, low range, typical (deg)   77.27       75.89
+phase_margin, 50 uA, high range, typical        81.67       80.01
+phase_margin, 1 mA, low range, typical          88.46       86.58
+phase_margin, 10 mA, high range, typical        92.96       90.86
+phase_margin_island, 50 uA, low, fast_hot       47.81       46.66
+phase_margin_island, 50 uA, high, fast_hot      53.03       51.53
+psrr_10k, typical (dB)                          38.49       38.59
+noise, typical (uVrms)                          24.65       24.59
+undershoot, typical (mV)                        83.91       85.26
+==============================================  ==========  =========
+
+The drawn core costs 1 to 2 degrees of margin. The island case at 50 uA in
+the low range keeps only 1.7 degrees above its 45 degree limit at
+fast_hot. An earlier schematic of the amplifier read 59 degrees there,
+because its ramped operating point ended with the output at 1.05 V, not
+regulated, and the margin was taken around that state.
