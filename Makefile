@@ -116,7 +116,7 @@ crossings: netlists
 	signoff sim crossings/brimreg_crossings.toml $(CROSSING_BENCHES) \
 	    --corner $(CROSSINGS) --out build/crossings
 
-test: schematics-check netlists
+test: schematics-check netlists rules
 	$(PYTHON) -m pytest -q tests
 
 clean:

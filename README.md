@@ -95,17 +95,19 @@ make test
 ```
 
 `make test` is the test command that CI runs. It checks the typed-out
-schematics against their scripts, netlists every leaf and runs the
-measurement tests. Other targets:
+schematic against its script, netlists every leaf, writes the GDS of the
+drawn blocks from fresh Magic sessions, runs the project's own layout rules
+on it and runs the tests of the measurement and rule code. Other targets:
 
 | Target | What it does |
 |---|---|
-| `make typ` | regulate bench at the typical corner |
+| `make typ` | every bench of the sign-off at the typical corner |
 | `make corners` | the whole sign-off run over every corner and mismatch |
 | `make layout` | GDS of the drawn blocks, from their Magic scripts |
 | `make extract` | extracted netlists of the drawn blocks |
 | `make rules` | the project's own LU.b and wide-metal spacing check on the GDS |
 | `make pictures` | `doc/layout_<block>.png` from the GDS |
+| `make crossings` | the shortest benches once at the crossing corners, outside CI |
 
 The model and datasheet targets are not built yet (see `signoff/pending`).
 
