@@ -147,9 +147,6 @@ N 1460 -750 1460 -600 {}
 N 1460 -600 1460 -480 {}
 N 1460 -600 1560 -600 {}
 C {devices/lab_pin.sym} 1560 -600 0 1 {name=l24 lab=gate}
-C {sg13g2_pr/cap_cpara.sym} 1560 -570 0 0 {name=C1 model=cparasitic C=50f spiceprefix=X}
-T {gate wire} 1580 -580 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1560 -540 0 1 {name=l25 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 580 -900 0 0 {name=MTS l=2u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {adaptive tail, adds the sense current} 440 -1060 0 0 0.15 0.15 {}
 N 600 -900 600 -930 {}
@@ -199,16 +196,9 @@ N 1080 -750 1080 -700 {}
 N 600 -700 760 -700 {}
 N 760 -700 920 -700 {}
 N 920 -700 1080 -700 {}
-N 1080 -700 1180 -700 {}
 C {devices/lab_wire.sym} 760 -700 0 0 {name=l36 lab=tail}
-C {sg13g2_pr/cap_cpara.sym} 1180 -670 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
-T {tail wire} 1200 -680 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1180 -640 0 1 {name=l37 lab=vss}
 N 720 -600 680 -600 {}
 C {devices/lab_pin.sym} 680 -600 0 0 {name=l38 lab=fb}
-C {sg13g2_pr/cap_cpara.sym} 680 -570 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-T {fb wire} 700 -580 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 680 -540 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 960 -600 0 1 {name=l40 lab=ref}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -200 0 0 {name=MS1L l=10u w=30u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {folding sink base leg, 5 uA} 230 -150 0 0 0.15 0.15 {}
@@ -250,15 +240,11 @@ N 220 -230 220 -300 {}
 N 380 -230 380 -300 {}
 N 540 -230 540 -300 {}
 N 700 -230 700 -300 {}
-N 120 -300 220 -300 {}
 N 220 -300 380 -300 {}
 N 380 -300 540 -300 {}
 N 540 -300 700 -300 {}
 N 700 -300 760 -300 {}
 C {devices/lab_wire.sym} 220 -300 0 0 {name=l51 lab=fold_l}
-C {sg13g2_pr/cap_cpara.sym} 120 -270 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
-T {fold wire} 140 -280 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 120 -240 0 0 {name=l52 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1480 -200 0 1 {name=MS1R l=10u w=30u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {folding sink base leg, 5 uA} 1490 -150 0 0 0.15 0.15 {}
 N 1460 -200 1460 -170 {}
@@ -303,11 +289,7 @@ N 920 -300 980 -300 {}
 N 980 -300 1140 -300 {}
 N 1140 -300 1300 -300 {}
 N 1300 -300 1460 -300 {}
-N 1460 -300 1560 -300 {}
 C {devices/lab_wire.sym} 980 -300 0 0 {name=l63 lab=fold_r}
-C {sg13g2_pr/cap_cpara.sym} 1560 -270 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
-T {fold wire} 1580 -280 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1560 -240 0 1 {name=l64 lab=vss}
 T {Gate pull-up, held until the tail replica conducts} 1760 -1120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -900 0 0 {name=MPU l=0.45u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {start-up gate pull-up} 1830 -800 0 0 0.15 0.15 {}
