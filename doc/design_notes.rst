@@ -391,8 +391,8 @@ hand-over. The chain itself draws no current once settled.
 -----------
 
 The figures below are on the schematic with the amplifier legs raised by
-range_h alone, because the amplifier does not take boost_h and boost_l yet.
-The boost can only lower them.
+range_h alone, because the amplifier did not take boost_h and boost_l yet.
+Section 5.5 gives the figures with the boost wired.
 
 =========================== ========== ========== ========== ======
 Figure                      typical    slow_cold  fast_hot   Limit
@@ -462,3 +462,74 @@ Bare sequencer nodes stopped the simulator
   on every node of the step and of the buffer removed the failure at
   typical and fast_hot. It can still come back: a variant with a longer
   slow sink (0.45/6 um) stopped at 44 us at fast_hot.
+
+5.5 Figures with the boost wired
+--------------------------------
+
+With boost_h and boost_l wired into the amplifier, the range_change bench
+gave the figures below. Each comes from ``signoff sim signoff/brimreg.toml
+range_change --corner CORNER -j 2`` on the netlists of ``make netlists``.
+
+=========================== ========== ========== ========== ======
+Figure                      typical    slow_cold  fast_hot   Limit
+=========================== ========== ========== ========== ======
+range_change (mV)           24.0       no figure  87.1       36
+step_after_range (mV)       84.5       no figure  90.2       150
+=========================== ========== ========== ========== ======
+
+The boost lowered the typical figure from 29.9 to 24.0 mV. At fast_hot
+the worst edge is now RANGE rising at 1 mA, and the boost did not cause
+it. Segment 1 crosses its active range (its gate from about 1.55 to
+1.28 V) in about 1 us on the slow part of the ramp, and the gate net has
+to rise 0.11 V over the same time. The loop follows with 14 mV of error at
+fb, the output rises to 1.2334 V at 162.5 us, and the over-voltage
+comparator then lifts the gate. The output falls to 1.1128 V (-87 mV)
+within 0.1 us and recovers by 163.2 us. Up to the trip the output had
+risen by 33 mV. The edge needs a slower crossing of the
+active range, or a gate net that must move less per segment, and neither
+is built yet.
+
+5.6 Simulation time at slow_cold
+--------------------------------
+
+The range_change deck at slow_cold does not finish in 30 minutes. The
+first 60 us took 1040 s (4343 time points). The time goes into the
+factorisation of the circuit matrix, not into small time steps or
+rejected points, and the range buffer causes it. The runs below were
+made with ngspice on the same netlists, corner models and start-up file
+as ``signoff sim``, outside the sign-off.
+
+===================================================== ============
+Case (slow_cold models)                                Run time (s)
+===================================================== ============
+Power-up operating point (optran, 40 us at zero VIN)   210
+Same, range buffer replaced by resistors to its rails   6.5
+Range buffer alone, zero supply, 40 us                  39
+===================================================== ============
+
+The range buffer alone spent 27.8 s of its 39 s in factorisation, at two
+Newton iterations per time point and no rejected points. It holds about
+400 transistors, and each PSP instance adds seven inner nodes, so it makes
+about 2950 of the 3940 unknowns of the whole circuit. The cost grows much
+faster than the number of steps, as the factorisation times of a chain of
+range_step cells alone show (zero supply, 40 us).
+
+================================================= ===================
+Chain of range_step cells                          Factor time (s)
+================================================= ===================
+1 step                                             0.05
+3 steps                                            0.44
+10 steps                                           19.4
+10 steps, done to prev link cut                    2.6
+10 steps, hold to next link cut                    24.0
+10 steps, both links cut, separate VIN             0.9
+================================================= ===================
+
+The forward link (done of one step into prev of the next) is what makes
+the matrix fill up. Removing the wire loads, the near and above sensor or
+the fast sink, replacing the MIM capacitor by a plain one, swapping the
+request stack, or reversing the order of the instances changed the
+factor time by less than a quarter, and a 0.45/0.45 um pull-up in the done
+sensor did not change it. A fix therefore needs a sequencer with far
+fewer transistors in its forward path, and each candidate should be
+checked first on the ten-step chain deck, which runs in under a minute.
