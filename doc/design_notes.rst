@@ -523,6 +523,7 @@ Chain of range_step cells                          Factor time (s)
 10 steps, done to prev link cut                    2.6
 10 steps, hold to next link cut                    24.0
 10 steps, both links cut, separate VIN             0.9
+10 steps of 18 transistors each                    2.5
 ================================================= ===================
 
 The forward link (done of one step into prev of the next) is what makes
@@ -530,6 +531,10 @@ the matrix fill up. Removing the wire loads, the near and above sensor or
 the fast sink, replacing the MIM capacitor by a plain one, swapping the
 request stack, or reversing the order of the instances changed the
 factor time by less than a quarter, and a 0.45/0.45 um pull-up in the done
-sensor did not change it. A fix therefore needs a sequencer with far
-fewer transistors in its forward path, and each candidate should be
-checked first on the ten-step chain deck, which runs in under a minute.
+sensor did not change it. Steps cut down to 18 transistors (without the
+near sensor, the fast sink and the switch_n and pull-up gates) cut it
+tenfold, so the factor time grows roughly with the cube of the
+transistors along the chain. A fix therefore needs a step with about half
+its present 37 transistors, and each candidate should be checked first
+on the ten-step chain deck, which runs in under a minute, before the
+range_change bench.
