@@ -538,3 +538,35 @@ transistors along the chain. A fix therefore needs a step with about half
 its present 37 transistors, and each candidate should be checked first
 on the ten-step chain deck, which runs in under a minute, before the
 range_change bench.
+
+5.7 Start-up with the sequencer in the loop
+-------------------------------------------
+
+The startup bench, run with ``signoff sim signoff/brimreg.toml startup
+--corner CORNER -j 2``, now misses in the low range, where the second
+cut of the amplifier alone gave 13.6 us at typical (section 4.7).
+
+=============================== ========== ========== ======
+Case                            typical    fast_hot   Limit
+=============================== ========== ========== ======
+startup, 50 uA, low range (us)  22.9       17.7       20
+startup, 1 mA, low range (us)   19.7       no figure  20
+startup, 50 uA, high range (us) 12.4       10.9       20
+startup, 10 mA, high range (us) 12.9       10.1       20
+startup_overshoot (mV)          14.5       37.1       60
+=============================== ========== ========== ======
+
+At fast_hot the 1 mA low-range case stopped with "timestep too small" at
+node vin at 52.0 us, on the second ramp. Every ramp capacitor sits from
+switch_p to vss, so each step powers up with switch_p near ground, that is
+with its segment connected, and range_h rises with VIN. With RANGE low the
+sequencer then runs the whole disconnection after the output has settled.
+At typical switch_p5 leaves ground at 13 us, step 1 releases at 20 us and
+range_h falls from 21 to 24 us, and each step moves the output by up to
+9 mV (1.191 V at 18 us), so the last excursion ends at about 23 us. The
+same walk follows the second ramp from 54 to 65 us.
+
+The sequencer must power up in the state that RANGE asks for. Tying the
+ramp capacitors to VIN would start every step released, which suits the
+low range but makes a high-range start-up wait for the whole connection
+(about 18 us). Neither change has been simulated yet.
