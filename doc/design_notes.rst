@@ -570,3 +570,6 @@ The sequencer must power up in the state that RANGE asks for. Tying the
 ramp capacitors to VIN would start every step released, which suits the
 low range but makes a high-range start-up wait for the whole connection
 (about 18 us). Neither change has been simulated yet.
+
+The quiescent bench gave iq_high 70.7 uA and iq_low 27.0 uA at typical,
+and 84.7 and 34.3 uA at fast_hot, where iq_low is not bound.
