@@ -391,8 +391,8 @@ hand-over. The chain itself draws no current once settled.
 -----------
 
 The figures below are on the schematic with the amplifier legs raised by
-range_h alone, because the amplifier does not take boost_h and boost_l yet.
-The boost can only lower them.
+range_h alone, because the amplifier did not take boost_h and boost_l yet.
+Section 5.5 gives the figures with the boost wired.
 
 =========================== ========== ========== ========== ======
 Figure                      typical    slow_cold  fast_hot   Limit
@@ -463,8 +463,6 @@ Bare sequencer nodes stopped the simulator
   typical and fast_hot. It can still come back: a variant with a longer
   slow sink (0.45/6 um) stopped at 44 us at fast_hot.
 
-6. Layout
-=========
 
 Failures met while drawing the core in Magic, each with its cause and fix.
 
@@ -571,3 +569,117 @@ the low range keeps only 1.7 degrees above its 45 degree limit at
 fast_hot. An earlier schematic of the amplifier read 59 degrees there,
 because its ramped operating point ended with the output at 1.05 V, not
 regulated, and the margin was taken around that state.
+=======
+5.5 Figures with the boost wired
+--------------------------------
+
+With boost_h and boost_l wired into the amplifier, the range_change bench
+gave the figures below. Each comes from ``signoff sim signoff/brimreg.toml
+range_change --corner CORNER -j 2`` on the netlists of ``make netlists``.
+
+=========================== ========== ========== ========== ======
+Figure                      typical    slow_cold  fast_hot   Limit
+=========================== ========== ========== ========== ======
+range_change (mV)           24.0       no figure  87.1       36
+step_after_range (mV)       84.5       no figure  90.2       150
+=========================== ========== ========== ========== ======
+
+The boost lowered the typical figure from 29.9 to 24.0 mV. At fast_hot
+the worst edge is now RANGE rising at 1 mA, and the boost did not cause
+it. Segment 1 crosses its active range (its gate from about 1.55 to
+1.28 V) in about 1 us on the slow part of the ramp, and the gate net has
+to rise 0.11 V over the same time. The loop follows with 14 mV of error at
+fb, the output rises to 1.2334 V at 162.5 us, and the over-voltage
+comparator then lifts the gate. The output falls to 1.1128 V (-87 mV)
+within 0.1 us and recovers by 163.2 us. Up to the trip the output had
+risen by 33 mV. The edge needs a slower crossing of the
+active range, or a gate net that must move less per segment, and neither
+is built yet.
+
+5.6 Simulation time at slow_cold
+--------------------------------
+
+The range_change deck at slow_cold does not finish in 30 minutes. The
+first 60 us took 1040 s (4343 time points). The time goes into the
+factorisation of the circuit matrix, not into small time steps or
+rejected points, and the range buffer causes it. The runs below were
+made with ngspice on the same netlists, corner models and start-up file
+as ``signoff sim``, outside the sign-off.
+
+===================================================== ============
+Case (slow_cold models)                                Run time (s)
+===================================================== ============
+Power-up operating point (optran, 40 us at zero VIN)   210
+Same, range buffer replaced by resistors to its rails   6.5
+Range buffer alone, zero supply, 40 us                  39
+===================================================== ============
+
+The range buffer alone spent 27.8 s of its 39 s in factorisation, at two
+Newton iterations per time point and no rejected points. It holds about
+400 transistors, and each PSP instance adds seven inner nodes, so it makes
+about 2950 of the 3940 unknowns of the whole circuit. The cost grows much
+faster than the number of steps, as the factorisation times of a chain of
+range_step cells alone show (zero supply, 40 us).
+
+================================================= ===================
+Chain of range_step cells                          Factor time (s)
+================================================= ===================
+1 step                                             0.05
+3 steps                                            0.44
+10 steps                                           19.4
+10 steps, done to prev link cut                    2.6
+10 steps, hold to next link cut                    24.0
+10 steps, both links cut, separate VIN             0.9
+10 steps of 18 transistors each                    2.5
+================================================= ===================
+
+The forward link (done of one step into prev of the next) is what makes
+the matrix fill up. Removing the wire loads, the near and above sensor or
+the fast sink, replacing the MIM capacitor by a plain one, swapping the
+request stack, or reversing the order of the instances changed the
+factor time by less than a quarter, and a 0.45/0.45 um pull-up in the done
+sensor did not change it. Steps cut down to 18 transistors (without the
+near sensor, the fast sink and the switch_n and pull-up gates) cut it
+tenfold, so the factor time grows roughly with the cube of the
+transistors along the chain. A fix therefore needs a step with about half
+its present 37 transistors, and each candidate should be checked first
+on the ten-step chain deck, which runs in under a minute, before the
+range_change bench.
+
+5.7 Start-up with the sequencer in the loop
+-------------------------------------------
+
+The startup bench, run with ``signoff sim signoff/brimreg.toml startup
+--corner CORNER -j 2``, now misses in the low range, where the second
+cut of the amplifier alone gave 13.6 us at typical (section 4.7).
+
+=============================== ========== ========== ======
+Case                            typical    fast_hot   Limit
+=============================== ========== ========== ======
+startup, 50 uA, low range (us)  22.9       17.7       20
+startup, 1 mA, low range (us)   19.7       no figure  20
+startup, 50 uA, high range (us) 12.4       10.9       20
+startup, 10 mA, high range (us) 12.9       10.1       20
+startup_overshoot (mV)          14.5       37.1       60
+=============================== ========== ========== ======
+
+At fast_hot the 1 mA low-range case stopped with "timestep too small" at
+node vin at 52.0 us, on the second ramp. Every ramp capacitor sits from
+switch_p to vss, so each step powers up with switch_p near ground, that is
+with its segment connected, and range_h rises with VIN. With RANGE low the
+sequencer then runs the whole disconnection after the output has settled.
+At typical switch_p5 leaves ground at 13 us, step 1 releases at 20 us and
+range_h falls from 21 to 24 us, and each step moves the output by up to
+9 mV (1.191 V at 18 us), so the last excursion ends at about 23 us. The
+same walk follows the second ramp from 54 to 65 us.
+
+The sequencer must power up in the state that RANGE asks for. Tying the
+ramp capacitors to VIN would start every step released, which suits the
+low range but makes a high-range start-up wait for the whole connection
+(about 18 us). Neither change has been simulated yet.
+
+The quiescent bench gave iq_high 70.7 uA and iq_low 27.0 uA at typical,
+and 84.7 and 34.3 uA at fast_hot, where iq_low is not bound.
+
+6. Layout
+==
