@@ -30,16 +30,13 @@ build/netlist/%.spice: schematics/%.sch scripts/netlist.sh
 	@mkdir -p build/netlist
 	scripts/netlist.sh $< build/netlist
 
-# range_buffer carries its range_step subcircuit in its own netlist
-build/netlist/range_buffer.spice: schematics/range_step.sch schematics/range_step.sym
-
 # --------------------------------------------------------------------------
 # Schematics typed out by their scripts
 # --------------------------------------------------------------------------
-# pass_device is regular enough to be typed out by a script, and the
+# pass_device and range_buffer are typed out by their scripts, and the
 # committed schematic must equal what it types.
 
-TYPED := pass_device
+TYPED := pass_device range_buffer
 
 schematics-check:
 	@mkdir -p build/typed

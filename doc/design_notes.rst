@@ -463,113 +463,6 @@ Bare sequencer nodes stopped the simulator
   typical and fast_hot. It can still come back: a variant with a longer
   slow sink (0.45/6 um) stopped at 44 us at fast_hot.
 
-
-Failures met while drawing the core in Magic, each with its cause and fix.
-
-6.1 Miller network schematic shorted Rz's middle node to the output
--------------------------------------------------------------------
-
-In the redrawn Miller network the output wire crossed Rz's middle wire at
-the point where the rz_mid label sat, so xschem joined the two nets and
-exited with status 10, and ``make extract`` stopped at the netlist. The
-written netlist still looked right, because xschem named the nets before it
-reported the short. The output port now sits at the right end of the
-capacitor row, and no wire crosses Rz.
-
-6.2 Amplifier bench current sources held near zero by optran
--------------------------------------------------------------
-
-The error amplifier's own bench takes its 1 uA bias inputs from ideal
-current sources. With the ramped operating point of ``brimreg.toml``
-(``optran``), those sources ended at about 3 % of their value, the tail
-carried 0.16 uA instead of 5 uA and the bench read 2.2 uS. The block's
-configuration uses a plain operating point, which converges at every corner
-and gives 43 to 66 uS.
-
-6.3 Narrow fingers under the Metal1 area rule
----------------------------------------------
-
-The 0.3 um finger of the bias-off detector (MAP) left contact columns of
-Metal1 below the M1.d minimum area, which the kit's deck flagged twice.
-Every column of a finger narrower than 1 um now gets a short Metal1 stub
-below the diffusion, as the bias reference's start-up pull-up already had.
-
-6.4 Whole circuit on the drawn bias reference and Miller network
-----------------------------------------------------------------
-
-The whole circuit was simulated at the typical corner with the
-capacitance-extracted bias reference and Miller network, and again with
-``--schematic``, one bench at a time (``signoff sim signoff/brimreg.toml
-BENCH --corner typical -j 2``). The error amplifier was still the schematic
-in both runs. The figures are compared in the following table.
-
-====================================  ==========  =========
-Figure (typical)                      Schematic   Extracted
-====================================  ==========  =========
-phase_margin, 50 uA, low range (deg)  80.47       80.46
-phase_margin, 50 uA, high range       82.27       82.29
-phase_margin, 1 mA, low range         89.53       89.57
-phase_margin, 10 mA, high range       94.04       94.11
-psrr_10k (dB)                         38.45       38.41
-psrr_100k (dB)                        18.53       18.49
-noise, 10 Hz to 100 kHz (uVrms)       24.68       24.68
-undershoot, 1 to 10 mA (mV)           83.77       84.06
-====================================  ==========  =========
-
-6.5 Wire capacitance of the drawn error amplifier
--------------------------------------------------
-
-Every net of the amplifier runs on a Metal3 strap below or above each row
-that uses it, to a Metal4 trunk over the rows. The first cut put the trunks
-in a field at the right of the widest row, which made the block 0.137 mm2
-and gave the fold nodes about 0.65 pF of wire. With the trunks over the
-rows and the sink rows three units wide, the block is 187 by 415 um and the
-wire capacitance of the estimated nets is as in the following table.
-
-=========  ==========  =========
-Net        Estimate    Extracted
-=========  ==========  =========
-gate       50 fF       125 fF
-fb         20 fF       232 fF
-fold_l     20 fF       480 fF
-fold_r     20 fF       472 fF
-tail       20 fF       455 fF
-=========  ==========  =========
-
-The fold nodes sit at the sources of the NMOS cascodes, so their wire
-moves a non-dominant pole to roughly 20 MHz in the low range (70 uS of
-cascode gm against about 0.5 pF).
-
-6.6 Whole circuit on the fully drawn core
------------------------------------------
-
-The revised error amplifier's schematic is not in this tree, so the whole
-circuit on all three drawn blocks was run once on a scratch copy of that
-schematic, its five estimated wire loads left out for the extracted run.
-Each figure comes from ``signoff sim signoff/brimreg.toml BENCH -j 2`` at
-the corner named, with ``--schematic`` for the first column, and is given in
-the following table.
-
-==============================================  ==========  =========
-Figure                                          Schematic   Extracted
-==============================================  ==========  =========
-phase_margin, 50 uA, low range, typical (deg)   77.27       75.89
-phase_margin, 50 uA, high range, typical        81.67       80.01
-phase_margin, 1 mA, low range, typical          88.46       86.58
-phase_margin, 10 mA, high range, typical        92.96       90.86
-phase_margin_island, 50 uA, low, fast_hot       47.81       46.66
-phase_margin_island, 50 uA, high, fast_hot      53.03       51.53
-psrr_10k, typical (dB)                          38.49       38.59
-noise, typical (uVrms)                          24.65       24.59
-undershoot, typical (mV)                        83.91       85.26
-==============================================  ==========  =========
-
-The drawn core costs 1 to 2 degrees of margin. The island case at 50 uA in
-the low range keeps only 1.7 degrees above its 45 degree limit at
-fast_hot. An earlier schematic of the amplifier read 59 degrees there,
-because its ramped operating point ended with the output at 1.05 V, not
-regulated, and the margin was taken around that state.
-=======
 5.5 Figures with the boost wired
 --------------------------------
 
@@ -682,4 +575,110 @@ The quiescent bench gave iq_high 70.7 uA and iq_low 27.0 uA at typical,
 and 84.7 and 34.3 uA at fast_hot, where iq_low is not bound.
 
 6. Layout
-==
+=========
+
+Failures met while drawing the core in Magic, each with its cause and fix.
+
+6.1 Miller network schematic shorted Rz's middle node to the output
+-------------------------------------------------------------------
+
+In the redrawn Miller network the output wire crossed Rz's middle wire at
+the point where the rz_mid label sat, so xschem joined the two nets and
+exited with status 10, and ``make extract`` stopped at the netlist. The
+written netlist still looked right, because xschem named the nets before it
+reported the short. The output port now sits at the right end of the
+capacitor row, and no wire crosses Rz.
+
+6.2 Amplifier bench current sources held near zero by optran
+-------------------------------------------------------------
+
+The error amplifier's own bench takes its 1 uA bias inputs from ideal
+current sources. With the ramped operating point of ``brimreg.toml``
+(``optran``), those sources ended at about 3 % of their value, the tail
+carried 0.16 uA instead of 5 uA and the bench read 2.2 uS. The block's
+configuration uses a plain operating point, which converges at every corner
+and gives 43 to 66 uS.
+
+6.3 Narrow fingers under the Metal1 area rule
+---------------------------------------------
+
+The 0.3 um finger of the bias-off detector (MAP) left contact columns of
+Metal1 below the M1.d minimum area, which the kit's deck flagged twice.
+Every column of a finger narrower than 1 um now gets a short Metal1 stub
+below the diffusion, as the bias reference's start-up pull-up already had.
+
+6.4 Whole circuit on the drawn bias reference and Miller network
+----------------------------------------------------------------
+
+The whole circuit was simulated at the typical corner with the
+capacitance-extracted bias reference and Miller network, and again with
+``--schematic``, one bench at a time (``signoff sim signoff/brimreg.toml
+BENCH --corner typical -j 2``). The error amplifier was still the schematic
+in both runs. The figures are compared in the following table.
+
+====================================  ==========  =========
+Figure (typical)                      Schematic   Extracted
+====================================  ==========  =========
+phase_margin, 50 uA, low range (deg)  80.47       80.46
+phase_margin, 50 uA, high range       82.27       82.29
+phase_margin, 1 mA, low range         89.53       89.57
+phase_margin, 10 mA, high range       94.04       94.11
+psrr_10k (dB)                         38.45       38.41
+psrr_100k (dB)                        18.53       18.49
+noise, 10 Hz to 100 kHz (uVrms)       24.68       24.68
+undershoot, 1 to 10 mA (mV)           83.77       84.06
+====================================  ==========  =========
+
+6.5 Wire capacitance of the drawn error amplifier
+-------------------------------------------------
+
+Every net of the amplifier runs on a Metal3 strap below or above each row
+that uses it, to a Metal4 trunk over the rows. The first cut put the trunks
+in a field at the right of the widest row, which made the block 0.137 mm2
+and gave the fold nodes about 0.65 pF of wire. With the trunks over the
+rows and the sink rows three units wide, the block is 187 by 415 um and the
+wire capacitance of the estimated nets is as in the following table.
+
+=========  ==========  =========
+Net        Estimate    Extracted
+=========  ==========  =========
+gate       50 fF       125 fF
+fb         20 fF       232 fF
+fold_l     20 fF       480 fF
+fold_r     20 fF       472 fF
+tail       20 fF       455 fF
+=========  ==========  =========
+
+The fold nodes sit at the sources of the NMOS cascodes, so their wire
+moves a non-dominant pole to roughly 20 MHz in the low range (70 uS of
+cascode gm against about 0.5 pF).
+
+6.6 Whole circuit on the fully drawn core
+-----------------------------------------
+
+The revised error amplifier's schematic is not in this tree, so the whole
+circuit on all three drawn blocks was run once on a scratch copy of that
+schematic, its five estimated wire loads left out for the extracted run.
+Each figure comes from ``signoff sim signoff/brimreg.toml BENCH -j 2`` at
+the corner named, with ``--schematic`` for the first column, and is given in
+the following table.
+
+==============================================  ==========  =========
+Figure                                          Schematic   Extracted
+==============================================  ==========  =========
+phase_margin, 50 uA, low range, typical (deg)   77.27       75.89
+phase_margin, 50 uA, high range, typical        81.67       80.01
+phase_margin, 1 mA, low range, typical          88.46       86.58
+phase_margin, 10 mA, high range, typical        92.96       90.86
+phase_margin_island, 50 uA, low, fast_hot       47.81       46.66
+phase_margin_island, 50 uA, high, fast_hot      53.03       51.53
+psrr_10k, typical (dB)                          38.49       38.59
+noise, typical (uVrms)                          24.65       24.59
+undershoot, typical (mV)                        83.91       85.26
+==============================================  ==========  =========
+
+The drawn core costs 1 to 2 degrees of margin. The island case at 50 uA in
+the low range keeps only 1.7 degrees above its 45 degree limit at
+fast_hot. An earlier schematic of the amplifier read 59 degrees there,
+because its ramped operating point ended with the output at 1.05 V, not
+regulated, and the margin was taken around that state.

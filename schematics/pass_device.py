@@ -46,11 +46,8 @@ put("T {pass_device.sch  segmented sg13_hv PMOS pass device} 0 -700 0 0 0.5 0.5 
 put("T {Typed out by pass_device.py beside this file. Edit the script, not this schematic.} 0 -650 0 0 0.25 0.25 {}")
 
 # ports
-ports = "vin vss gate vout sense range_h ibias_n".split()
-for control in ("switch_n", "switch_p", "pullup"):
-    ports += [f"{control}{segment}" for segment in range(1, 10)]
-for index, port in enumerate(ports):
-    put(f"C {{devices/iopin.sym}} -600 {-1500 + 30 * index} 0 0 {{name=p{index + 1} lab={port}}}")
+for index, port in enumerate("vin vss gate vout sense range_h range_l".split()):
+    put(f"C {{devices/iopin.sym}} -600 {-600 + 30 * index} 0 0 {{name=p{index + 1} lab={port}}}")
 
 # pass segments and their switches
 pitch = 700
@@ -63,21 +60,16 @@ for segment in range(10):
     if segment == 0:
         put(f"T {{always on}} {x - 40} 120 0 0 0.25 0.25 {{}}")
         continue
-    mos("nmos", f"MN{segment}", x, 250, "10u", "0.45u", 2, f"switch_n{segment}", net, "gate", "vss",
+    mos("nmos", f"MN{segment}", x, 250, "10u", "0.45u", 2, "range_h", net, "gate", "vss",
         "gate switch, n half")
-    mos("pmos", f"MS{segment}", x, 450, "10u", "0.45u", 2, f"switch_p{segment}", net, "gate", net,
+    mos("pmos", f"MS{segment}", x, 450, "10u", "0.45u", 2, "range_l", net, "gate", net,
         "gate switch, p half\\nown n-well on segment gate")
-    mos("pmos", f"MC{segment}", x, 650, "1.5u", "2u", 1, "ibias_n", "vin", f"limit{segment}", "vin",
-        "pull-up limit, 0.1 uA\\nturns the segment off over 1 us")
-    mos("pmos", f"MU{segment}", x, 850, "1u", "0.45u", 1, f"pullup{segment}", f"limit{segment}", net, "vin",
+    mos("pmos", f"MU{segment}", x, 650, "1u", "2u", 1, "range_h", "vin", net, "vin",
         "segment off in low range")
     cpara(f"C{segment}", x + 420, 250, net, "25f", "segment gate wire")
-    cpara(f"CL{segment}", x + 420, 650, f"limit{segment}", "5f", "limit")
-    cpara(f"CN{segment}", x + 420, 450, f"switch_n{segment}", "15f", "switch_n run")
-    cpara(f"CP{segment}", x + 420, 850, f"switch_p{segment}", "15f", "switch_p run")
 
 # replica, bleed and wire loads
-y = 1150
+y = 950
 put(f"T {{sense replica, 1/1000 in high range, 1/100 in low range}} -40 {y - 150} 0 0 0.3 0.3 {{}}")
 mos("pmos", "MR", 0, y, "2.5u", "0.45u", 1, "gate", "vin", "sense", "vin", "replica, sources sense current")
 
@@ -93,8 +85,8 @@ mos("nmos", "MB", pitch, y + 200, "2u", "0.45u", 1, "range_h", "vss", "bleed", "
 put(f"T {{wire loads}} {2 * pitch - 40} {y - 150} 0 0 0.3 0.3 {{}}")
 cpara("CG", 2 * pitch, y, "gate", "200f", "gate net, 600 um along the device")
 cpara("CO", 2 * pitch, y + 150, "vout", "300f", "vout bus")
-cpara("CH", 3 * pitch, y, "range_h", "20f", "range_h to the bleed switch")
-cpara("CB", 3 * pitch, y + 150, "ibias_n", "100f", "ibias_n along the pull-ups")
+cpara("CH", 3 * pitch, y, "range_h", "150f", "range_h along the switches")
+cpara("CL", 3 * pitch, y + 150, "range_l", "150f", "range_l along the switches")
 cpara("CS", 4 * pitch, y, "sense", "20f", "sense")
 
 sys.stdout.write("\n".join(lines) + "\n")
