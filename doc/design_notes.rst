@@ -308,6 +308,53 @@ there, most likely because the 30 uA tail at 1.62 V leaves the tail legs
 without headroom and the loop gain at low frequency drops. The change was
 not kept, and psrr_100k stays a missed stretch row.
 
+4.9 Low-range start-up with the range buffer in place
+-----------------------------------------------------
+
+Once the range buffer drives the amplifier, the low-range start-up no
+longer depends on the amplifier's low-range tail. At power-up the
+sequencer holds the high-range legs and the boost on (range_h rising from
+9 us, boost_h high, range_l and boost_l low) and then disconnects the pass
+segments one at a time, so the gate slews on the boosted 20 uA tail. The
+figures below come from ngspice runs of the startup deck at slow_cold
+(50 uA, low range, first ramp only) on the netlists of ``make netlists``,
+with the corner set as ``signoff sim`` sets it. The full
+``signoff sim signoff/brimreg.toml startup --corner slow_cold -j 2 --out
+build/sim_a2`` needs more than 20 minutes a case on this design and was
+not run to the end.
+
+The events of the first ramp are listed below.
+
+=========== ====================================================
+Time (us)   Event
+=========== ====================================================
+10.0        pull-up released (pullup_g above mid-rail)
+12.0        gate at the pass threshold (0.96 V), output leaves 0 V
+13.9        output inside 1 % of 1.200 V
+19.5        segment disconnected, output dips 3.4 mV
+21.4        segment disconnected, dip 4.7 mV
+23.3        segment disconnected, dip 7.3 mV
+25.2        last segment disconnected, dip 14.7 mV to 1.1855 V
+26.8        legs and boost drop, output rises to 1.2076 V
+=========== ====================================================
+
+The amplifier settles the output by 13.9 us, 6 us inside the limit. The
+settle figure of the row is set instead by the last disconnection at
+25.2 us, which leaves the 1 % band (1.188 V) and so gives about 25.3 us.
+Each disconnection removes the share 1/k of the pass current at a fixed
+gate voltage, so the dips grow as the chain runs down to segment 1.
+
+A start-up boost of the amplifier's own was tried. A 0.1 uA charge into a
+0.6 pF MIM capacitor, reset while the pull-up is on, held start-up
+switches in parallel with the boost switches (tail and both sinks) for
+about 5 us after each release. The output entered the band at the same
+13.9 us and stayed within 8 mV of the run without it over the first 16 us,
+because the range buffer already holds the boost legs on through the whole
+start-up. It was removed and the amplifier is
+unchanged. The remaining miss belongs to the range buffer's power-up
+sequence, which could, for example, start with the segments disconnected
+when RANGE is low at power-up.
+
 5. RANGE hand-over (range_buffer)
 =================================
 
