@@ -355,6 +355,30 @@ unchanged. The remaining miss belongs to the range buffer's power-up
 sequence, which could, for example, start with the segments disconnected
 when RANGE is low at power-up.
 
+4.10 Island margin with a smaller base tail
+-------------------------------------------
+
+Because the range buffer boosts the tail through start-up, the 5 uA base
+leg of section 4.2 is no longer needed for the low-range start-up, and it
+is what sets the island case's unity-gain frequency. A trial split the
+tail into a 3.3 uA base leg (MT1 50/2 um, 10 fingers) and a 6.7 uA
+high-range leg (MT2 100/2 um, 20 fingers), which keeps the high-range tail
+at 10 uA. ``signoff sim signoff/brimreg.toml loop_cext --corner fast_hot
+-j 2 --out build/sim_a2_loop3`` then gave the margins below, against
+``build/sim_a2_loop`` for the current sizes.
+
+=================== ================ ================
+Case (fast_hot)     current (deg)    trial (deg)
+=================== ================ ================
+low range, 50 uA    47.8 (289 kHz)   54.3 (231 kHz)
+high range, 50 uA   52.9             53.1
+low range, 1 mA     73.2             74.6
+high range, 10 mA   90.0             90.0
+=================== ================ ================
+
+The trial was not kept, because the transient rows (startup, supply_ramp,
+dropout, load_step) and psrr_10k were not run on it.
+
 5. RANGE hand-over (range_buffer)
 =================================
 
