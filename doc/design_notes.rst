@@ -645,6 +645,39 @@ low range but makes a high-range start-up wait for the whole connection
 The quiescent bench gave iq_high 70.7 uA and iq_low 27.0 uA at typical,
 and 84.7 and 34.3 uA at fast_hot, where iq_low is not bound.
 
+5.8 Return to the first cut's range buffer
+-----------------------------------------
+
+The sequencer of sections 5.1 to 5.7 was taken out again, and the range
+buffer and pass device are those of the first cut, with the amplifier's
+boost_h and boost_l tied off (boost never asserted). The sequencer's
+schematics stay in the project's history (``git show 0b8906a``). Three
+findings made it unfit for this revision:
+
+- It turned every slow_cold run into a long one. The power-up operating
+  point alone took 210 s instead of 6.5 s, which puts every slow_cold
+  bench with its 30 mismatch samples past the 30 minute CI budget, and the
+  range_change deck did not finish at slow_cold at all.
+- It powered up with every segment connected and then disconnected them
+  one by one in the low range, so the low-range start-up missed at
+  typical (22.9 us) and at slow_cold (about 25.3 us, section 4.9).
+- At fast_hot the rising edge at 1 mA reached 87.1 mV, because segment 1
+  raised the output 33 mV and the over-voltage comparator then pulled it
+  87 mV low.
+
+Two attempts at range_change are now recorded: the first cut's fast
+hand-over (178 to 213 mV over the corners) and the sequencer (24.0 mV at
+typical, 87.1 mV at fast_hot, no figure at slow_cold). The row stays open
+in ``signoff/pending``. A third attempt must keep a step to about half of
+the sequencer's 37 transistors (section 5.6), power up in the range that
+RANGE asks for, and cross each segment's active range more slowly than
+1 us.
+
+With the first cut's range buffer back, ``signoff sim signoff/brimreg.toml
+startup --corner slow_cold -j 2`` on the drawn core gave 19.39 us for the
+low range at 50 uA against 20 us, and a start-up overshoot of 50.2 mV in
+the high range at 50 uA against 60 mV.
+
 6. Layout
 =========
 
