@@ -33,7 +33,10 @@ VREF ────────► (-) error_amplifier ──── gate ──►
 The table is typed out by `scripts/results_table.py` from the last whole
 sign-off run, and names that run. Only SIGNOFF PASS is signed off, and this
 design is not: rows still open are listed in `signoff/pending` with their
-reasons. All figures come from the schematic netlists.
+reasons. The error amplifier, bias reference and Miller network are
+simulated from their extracted layouts and the other blocks from their
+schematics, and a second table sets the schematic figures of four rows
+beside the extracted ones.
 
 <!-- results:begin -->
 Figures are the worst over every case at each corner, from the CI run of commit f6e7f7d on 2026-12-24 (`signoff run signoff/brimreg.toml` in a fresh clone), on the schematic.
@@ -117,9 +120,32 @@ The project needs the `signoff` command, which judges every bench against the
 specification's limits at the typical, slow_cold and fast_hot corners and
 over 30 fixed-seed mismatch samples. `signoff run signoff/brimreg.toml`
 ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is on the pending list.
+means that everything that failed is on the pending list. Each drawn block
+has its own configuration (`signoff/error_amplifier.toml`,
+`signoff/bias_reference.toml`, `signoff/miller_network.toml`) with DRC, LVS,
+extraction and one row of its own bench, and CI runs every configuration in
+`signoff/`.
 
-## 6. Layout of the repository
+## 6. Layout
+
+The core is drawn in Magic on the kit's device generators, one script a
+block in `layout/`. The table below lists the drawn blocks and their
+pictures, which `make pictures` renders from the GDS.
+
+| Block | Script | Picture |
+|---|---|---|
+| error amplifier | `layout/error_amplifier.tcl` | `doc/layout_error_amplifier.png` |
+| bias reference | `layout/bias_reference.tcl` | `doc/layout_bias_reference.png` |
+| Miller network | `layout/miller_network.tcl` | `doc/layout_miller_network.png` |
+
+The input pair is common-centroid with dummies, the mirrors and sinks are
+interdigitated with dummies, the rppd strips are unit strips with dummies
+and the Miller capacitor is twelve cap_cmim units of at most 30 um. Every
+script reads back each device's size and stops if the generator changed
+it. Besides the kit's DRC in the sign-off, `make rules` checks LU.b and the
+wide-metal spacing rules on the GDS with the project's own script.
+
+## 7. Layout of the repository
 
 | Folder | Contents |
 |---|---|
