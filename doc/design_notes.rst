@@ -786,3 +786,36 @@ the low range keeps only 1.7 degrees above its 45 degree limit at
 fast_hot. An earlier schematic of the amplifier read 59 degrees there,
 because its ramped operating point ended with the output at 1.05 V, not
 regulated, and the margin was taken around that state.
+
+7. Crossing runs
+================
+
+The shortest bench of each block was run once, outside CI, at the three
+crossings of the specification's ranges, with the drawn blocks extracted.
+The command was ``make crossings`` on commit 25193ed, which runs
+``signoff sim crossings/brimreg_crossings.toml regulate bias_startup
+pass_dropout loop startup range_change --corner
+slow_cold_bcs,fast_hot_low,slow_hot_low --out build/crossings``. The
+corners are slow_cold_bcs (ss, -40 C, 1.62 V, bcs passives), fast_hot_low
+(ff, 105 C, 1.62 V) and slow_hot_low (ss, 105 C, 1.62 V). The worst figure
+of each row is given in the following table.
+
+====================== ============== ============== ============== =========
+Row (bench)            slow_cold_bcs  fast_hot_low   slow_hot_low   Limit
+====================== ============== ============== ============== =========
+function (V)           1.2001         1.2000         1.2001         1.164 to 1.236
+phase_margin (deg)     74.17          73.09          77.21          45 min
+startup (us)           16.37          13.96          17.09          20 max
+startup_overshoot (mV) 55.13          0.15           0.03           60 max
+bias_startup (us)      10.33          10.13          10.28          12 max
+pass_dropout (mA)      13.24          26.77          16.75          10 min
+range_change (mV)      162.0          250.6          243.6          36 max
+step_after_range (mV)  71.4           91.9           111.1          150 max
+====================== ============== ============== ============== =========
+
+Every row holds at the crossings except range_change, which misses at
+every corner with the first cut's range buffer and is open in
+``signoff/pending`` (section 5.8). No block stopped working. The
+start-up overshoot of 55.1 mV at slow_cold_bcs (high range, 50 uA) is the
+closest to its limit and is the case to watch when the release or the
+over-voltage path changes.
