@@ -819,3 +819,34 @@ every corner with the first cut's range buffer and is open in
 start-up overshoot of 55.1 mV at slow_cold_bcs (high range, 50 uA) is the
 closest to its limit and is the case to watch when the release or the
 over-voltage path changes.
+
+8. CI run time on the drawn core
+================================
+
+The CI run of commit 2f53a50 in a fresh clone (``bash .ci/run`` with an
+empty HOME, eight cores) passed ``make test`` and the bias reference's
+configuration (SIGNOFF PASS), and then spent more than 40 minutes in the
+regulation bench of ``signoff/brimreg.toml`` alone, so it could not finish
+within the 30 minute budget. For its first 12 minutes it shared the machine
+with the crossing runs of section 7. Each regulation run, one corner or one
+mismatch sample, takes 10 to 11 minutes (335 s for a few), because the
+bench powers the regulator up twelve times (three input levels, two loads,
+two ranges), each time through the 40 us ramped operating point. The
+first cut's run of the same bench was several times shorter, and the
+extracted error amplifier (62 devices and its wire capacitance) and the
+extra amplifier devices make every power-up slower.
+
+The runs that finished gave the following output window over the mismatch
+samples, read from each run's log (``vout_min`` and ``vout_max``).
+
+=========== ======== =============== =============== ================
+Corner      Runs     Lowest (V)      Highest (V)     Limit (V)
+=========== ======== =============== =============== ================
+typical     31 of 31 1.19576         1.20383         1.164 to 1.236
+slow_cold   20 of 31 1.19782         1.2037          1.164 to 1.236
+fast_hot    1 of 31  1.19967         1.20021         1.164 to 1.236
+=========== ======== =============== =============== ================
+
+The regulation bench must take one power-up for each load and range
+setting and step the input within a transient, as the dropout bench does,
+before the whole configuration fits the budget.

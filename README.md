@@ -35,8 +35,11 @@ sign-off run, and names that run. Only SIGNOFF PASS is signed off, and this
 design is not: rows still open are listed in `signoff/pending` with their
 reasons. The error amplifier, bias reference and Miller network are
 simulated from their extracted layouts and the other blocks from their
-schematics, and a second table sets the schematic figures of four rows
-beside the extracted ones.
+schematics. `scripts/results_table.py --schematic` adds a second table
+that sets the schematic figures of phase_margin, psrr_10k, noise and
+undershoot beside the extracted ones. The table below is still that of the CI run of
+f6e7f7d on the first cut's schematics, because the CI run of 2f53a50 on the
+drawn core did not finish within its time (design notes, section 8).
 
 <!-- results:begin -->
 Figures are the worst over every case at each corner, from the CI run of commit f6e7f7d on 2026-12-24 (`signoff run signoff/brimreg.toml` in a fresh clone), on the schematic.
