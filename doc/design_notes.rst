@@ -678,7 +678,7 @@ startup --corner slow_cold -j 2`` on the drawn core gave 19.39 us for the
 low range at 50 uA against 20 us, and a start-up overshoot of 50.2 mV in
 the high range at 50 uA against 60 mV. ``signoff sim signoff/brimreg.toml
 range_change --corner typical -j 1`` gave 370 mV, worse than the first
-cut's 199 mV. On the fourth edge of the bench the output rose to 1.315 V
+cut's 199 mV. With RANGE rising at 1 mA the output rose to 1.315 V
 and then fell to 0.830 V, because the fast hand-over's charge now also
 trips the over-voltage comparator, whose pull-up then lifts the gate
 further than the excursion needed (section 5.5 saw the same at fast_hot).
