@@ -832,26 +832,29 @@ over-voltage path changes.
 
 The CI run of commit 2f53a50 in a fresh clone (``bash .ci/run`` with an
 empty HOME, eight cores) passed ``make test`` and the bias reference's
-configuration (SIGNOFF PASS), and then spent more than 40 minutes in the
+configuration (SIGNOFF PASS), and then spent about 65 minutes in the
 regulation bench of ``signoff/brimreg.toml`` alone, so it could not finish
 within the 30 minute budget. For its first 12 minutes it shared the machine
 with the crossing runs of section 7. Each regulation run, one corner or one
 mismatch sample, takes 10 to 11 minutes (335 s for a few), because the
 bench powers the regulator up twelve times (three input levels, two loads,
-two ranges), each time through the 40 us ramped operating point. The
-first cut's run of the same bench was several times shorter, and the
-extracted error amplifier (62 devices and its wire capacitance) and the
-extra amplifier devices make every power-up slower.
+two ranges), each time through the 40 us ramped operating point. A run
+with ngspice's KLU solver took 17 minutes against 11, so the solver is not
+the fix. The range buffer is the first cut's, so the added cost lies in the
+repaired amplifier (62 devices) and the extracted netlists of the drawn
+blocks. Which of the two dominates was not measured.
 
-The runs that finished gave the following output window over the mismatch
-samples, read from each run's log (``vout_min`` and ``vout_max``).
+All 93 regulation runs finished after about 65 minutes. Their output
+window over the nominal run and the 30 mismatch samples at each corner,
+read from each run's log (``vout_min`` and ``vout_max``), is given in the
+following table.
 
 =========== ======== =============== =============== ================
 Corner      Runs     Lowest (V)      Highest (V)     Limit (V)
 =========== ======== =============== =============== ================
 typical     31 of 31 1.19576         1.20383         1.164 to 1.236
-slow_cold   20 of 31 1.19782         1.2037          1.164 to 1.236
-fast_hot    1 of 31  1.19967         1.20021         1.164 to 1.236
+slow_cold   31 of 31 1.19573         1.2037          1.164 to 1.236
+fast_hot    31 of 31 1.19564         1.20375         1.164 to 1.236
 =========== ======== =============== =============== ================
 
 The regulation bench must take one power-up for each load and range
