@@ -833,8 +833,10 @@ over-voltage path changes.
 The CI run of commit 2f53a50 in a fresh clone (``bash .ci/run`` with an
 empty HOME, eight cores) passed ``make test`` and the bias reference's
 configuration (SIGNOFF PASS), and then spent about 65 minutes in the
-regulation bench of ``signoff/brimreg.toml`` alone, so it could not finish
-within the 30 minute budget. For its first 12 minutes it shared the machine
+regulation bench of ``signoff/brimreg.toml`` alone. The whole run ended
+after 86 minutes with brimreg SIGNOFF OPEN (20 of 22 rows met, range_change
+and model_agreement open) and SIGNOFF PASS for the three drawn blocks,
+against a budget of 30 minutes. For its first 12 minutes it shared the machine
 with the crossing runs of section 7. Each regulation run, one corner or one
 mismatch sample, takes 10 to 11 minutes (335 s for a few), because the
 bench powers the regulator up twelve times (three input levels, two loads,

@@ -37,12 +37,11 @@ reasons. The error amplifier, bias reference and Miller network are
 simulated from their extracted layouts and the other blocks from their
 schematics. `scripts/results_table.py --schematic` adds a second table
 that sets the schematic figures of phase_margin, psrr_10k, noise and
-undershoot beside the extracted ones. The table below is still that of the CI run of
-f6e7f7d on the first cut's schematics, because the CI run of 2f53a50 on the
-drawn core did not finish within its time (design notes, section 8).
+undershoot beside the extracted ones. The CI run that made the table took 86 minutes,
+against a budget of 30 (design notes, section 8).
 
 <!-- results:begin -->
-Figures are the worst over every case at each corner, from the CI run of commit f6e7f7d on 2026-12-24 (`signoff run signoff/brimreg.toml` in a fresh clone), on the schematic.
+Figures are the worst over every case at each corner, from the CI run of commit 2f53a50 on 2026-12-25 (`bash .ci/run` in a fresh clone, 86 minutes), with the error amplifier, bias reference and Miller network extracted and the other blocks from their schematics (signoff's values.csv labels every row schematic).
 
 | Row | Limit | Unit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
@@ -52,22 +51,24 @@ Figures are the worst over every case at each corner, from the CI run of commit 
 | vout_high | at most 1.236 | V | 1.2 | 1.2 | 1.2 | met |
 | vout_low_mismatch | at least 1.164 | V | 1.195 | 1.195 | 1.195 | met |
 | vout_high_mismatch | at most 1.236 | V | 1.205 | 1.205 | 1.205 | met |
-| phase_margin | at least 45 | deg | 80.46 | 81.92 | 78.3 | met |
-| startup | at most 20 | us | 13.67 | 20.21 | 11.18 | missed |
-| bias_startup | at most 12 | us | 10.09 | 10.24 | 7.765 | met |
-| dropout | at most 350 | mV | 73.73 | 80.91 | 73.58 | met |
-| psrr_10k | at least 35 | dB | 38.44 | 37.99 | 38.97 | met |
-| psrr_100k | at least 20 | dB | 18.51 | 18.07 | 19.04 | missed (stretch) |
-| noise | at most 100 | uVrms | 24.68 | 21.96 | 27.39 | met |
-| noise_stretch | at most 60 | uVrms | 24.68 | 21.96 | 27.39 | met (stretch) |
-| undershoot | at most 150 | mV | 83.84 | 80.74 | 88.64 | met |
-| iq_high | at most 100 | uA | 68.67 | - | - | met |
-| iq_low | at most 30 | uA | 21.78 | - | - | met |
+| phase_margin | at least 45 | deg | 75.89 | 77.97 | 72.91 | met |
+| startup | at most 20 | us | 14.46 | 19.39 | 11.66 | met |
+| bias_startup | at most 12 | us | 10.29 | 10.46 | 10.2 | met |
+| dropout | at most 350 | mV | 270.5 | 331.6 | 207.9 | met |
+| psrr_10k | at least 35 | dB | 38.58 | 38.15 | 39.11 | met |
+| psrr_100k | at least 20 | dB | 18.66 | 18.24 | 19.18 | missed (stretch) |
+| noise | at most 100 | uVrms | 24.59 | 21.89 | 27.28 | met |
+| noise_stretch | at most 60 | uVrms | 24.59 | 21.89 | 27.28 | met (stretch) |
+| undershoot | at most 150 | mV | 85.26 | 82 | 90.26 | met |
+| iq_high | at most 100 | uA | 70.35 | - | - | met |
+| iq_low | at most 30 | uA | 26.7 | - | - | met |
 | model_agreement | at most 20 | % | not run | not run | not run | no figure |
-| range_change | at most 36 | mV | 199 | 177.5 | 213.4 | missed |
-| step_after_range | at most 150 | mV | 83.9 | 80.79 | 88.75 | met |
+| range_change | at most 36 | mV | 370.3 | 288.8 | 408.6 | missed |
+| step_after_range | at most 150 | mV | 85.36 | 82.06 | 90.38 | met |
+| startup_overshoot | at most 60 | mV | 57.65 | 50.22 | 11.12 | met |
+| supply_ramp | at most 1.236 | V | 1.209 | 1.201 | 1.209 | met |
 | pass_dropout | at least 10 | mA | 19.92 | 13.25 | 26.77 | met |
-| phase_margin_island | at least 45 | deg | 59.65 | 64.06 | 53.66 | met |
+| phase_margin_island | at least 45 | deg | 52.4 | 57.27 | 46.66 | met |
 <!-- results:end -->
 
 ## 3. Pins
