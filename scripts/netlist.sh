@@ -18,11 +18,9 @@ mkdir -p "$outdir"
 outdir=$(cd "$outdir" && pwd)
 rm -f "$outdir/$name.spice"
 
-# run beside the schematic, so that symbols of the project's own are found
-(cd "$(dirname "$schematic")" &&
-    PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile "$rcfile" \
-        --tcl "set top_is_subckt 1; set netlist_dir {$outdir}; set undo_type memory" \
-        "$name.sch" >/dev/null)
+PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile "$rcfile" \
+    --tcl "set top_is_subckt 1; set netlist_dir {$outdir}; set undo_type memory" \
+    "$schematic" >/dev/null
 
 # a netlist without its .subckt line is a failed run
 grep -q "^\.subckt $name " "$outdir/$name.spice" \
