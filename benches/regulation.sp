@@ -2,50 +2,43 @@
 .include netlist/brimreg.spice
 .include benches/load_sink.spice
 
-vsup   vsrc  0     {vdd}
+* one power-up, then line steps at 50 uA and full load in each range
+vsup   vsrc  0     pwl(0 0 10u 1.62
++                      40u 1.62 41u 1.8 50u 1.8 51u 1.98
++                      75u 1.98 76u 1.8 85u 1.8 86u 1.62
++                      130u 1.62 131u 1.8 140u 1.8 141u 1.98
++                      165u 1.98 166u 1.8 175u 1.8 176u 1.62)
 rsup   vsrc  vin   0.5
 vref   vrsrc 0     0.6
 rref   vrsrc vref  1k
 
-* RANGE pulled to vin (high) or vss (low) by the driver's resistance
-rhigh  vsrc  range 1k
-rlow   range 0     1e12
+* RANGE follows the supply through the driver, low from 105 us
+vhigh  high  0     pwl(0 1 105u 1 105.1u 0)
+brange rsrc  0     v = v(vsrc) * v(high)
+rrange rsrc  range 1k
 
-vset   setting 0  dc 50u
+* 50 uA, 10 mA, 1 mA in the high range, then 1 mA and 50 uA in the low
+vset   setting 0   pwl(0 50u 60u 50u 61u 10m 95u 10m 96u 1m 150u 1m 151u 50u)
 xload  vout  setting load_sink
 
 xdut   vin 0 vout vref range brimreg
 
 .control
+tran 200n 185u
+
+* output averaged over the last microsecond of each setting
 let vout_min = 10
 let vout_max = 0
-let line = vector(3) * 0.18 + 1.62
-
-* high range at 50 uA and 10 mA, then low range at 50 uA and 1 mA
-foreach config 1 2 3 4
-  if $config = 3
-    alter rhigh = 1e12
-    alter rlow = 1k
+foreach end 40 50 60 75 85 95 130 140 150 165 175 185
+  let window_end = $end * 1e-6
+  let window_start = window_end - 1e-6
+  meas tran vout_setting avg v(vout) from=$&window_start to=$&window_end
+  echo "setting ending at $end us: $&vout_setting V"
+  if vout_setting < vout_min
+    let vout_min = vout_setting
   end
-  if $config = 1 | $config = 3
-    alter @vset[dc] = 50u
-  end
-  if $config = 2
-    alter @vset[dc] = 10m
-  end
-  if $config = 4
-    alter @vset[dc] = 1m
-  end
-  foreach point 0 1 2
-    alter @vsup[dc] = line[$point]
-    op
-    if v(vout) < vout_min
-      let vout_min = v(vout)
-    end
-    if v(vout) > vout_max
-      let vout_max = v(vout)
-    end
-    destroy
+  if vout_setting > vout_max
+    let vout_max = vout_setting
   end
 end
 
