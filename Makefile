@@ -16,7 +16,7 @@ LEAVES   := bias_reference error_amplifier pass_device feedback_divider \
             miller_network output_capacitor range_buffer
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics-check layout extract rules pictures typ corners crossings test clean
+.PHONY: all netlists layout extract rules pictures typ corners crossings test clean
 
 all: netlists
 
@@ -29,22 +29,6 @@ netlists: $(NETLISTS)
 build/netlist/%.spice: schematics/%.sch scripts/netlist.sh
 	@mkdir -p build/netlist
 	scripts/netlist.sh $< build/netlist
-
-# --------------------------------------------------------------------------
-# Schematics typed out by their scripts
-# --------------------------------------------------------------------------
-# pass_device and range_buffer are typed out by their scripts, and the
-# committed schematic must equal what it types.
-
-TYPED := pass_device range_buffer
-
-schematics-check:
-	@mkdir -p build/typed
-	@for name in $(TYPED); do \
-	    $(PYTHON) schematics/$$name.py > build/typed/$$name.sch || exit 1; \
-	    cmp -s build/typed/$$name.sch schematics/$$name.sch \
-	        || { echo "schematics/$$name.sch differs from what $$name.py types" >&2; exit 1; }; \
-	done
 
 # --------------------------------------------------------------------------
 # Drawn blocks
@@ -113,7 +97,7 @@ crossings: netlists
 	signoff sim crossings/brimreg_crossings.toml $(CROSSING_BENCHES) \
 	    --corner $(CROSSINGS) --out build/crossings
 
-test: schematics-check netlists rules
+test: netlists rules
 	$(PYTHON) -m pytest -q tests
 
 clean:

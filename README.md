@@ -101,10 +101,10 @@ python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make test` is the test command that CI runs. It checks the typed-out
-schematic against its script, netlists every leaf, writes the GDS of the
-drawn blocks from fresh Magic sessions, runs the project's own layout rules
-on it and runs the tests of the measurement and rule code. Other targets:
+`make test` is the test command that CI runs. It netlists every leaf,
+writes the GDS of the drawn blocks from fresh Magic sessions, runs the
+project's own layout rules on it and runs the tests of the measurement and
+rule code. Other targets:
 
 | Target | What it does |
 |---|---|
