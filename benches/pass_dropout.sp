@@ -5,9 +5,13 @@
 vsup   vin   0     1.55
 vout   vout  0     1.2
 vgate  gate  0     0.45
-xrange vin 0 vin range_h range_l range_buffer
-xpass  vin 0 gate vout sense range_h range_l pass_device
 vsense sense 0     0.8
+
+* range buffer outputs of the settled high range
+vhigh  high  0     1.55
+vlow   low   0     0
+vbias  ibias_n 0   0.75
+xpass  vin 0 gate vout sense high ibias_n high low high low pass_device
 
 .control
 op

@@ -382,6 +382,10 @@ dropout, load_step) and psrr_10k were not run on it.
 5. RANGE hand-over (range_buffer)
 =================================
 
+The circuit in use is the third attempt of section 5.9. Sections 5.1 to 5.7
+describe the second attempt, a segment-by-segment sequencer, which was
+removed again for the reasons of section 5.8.
+
 5.1 Sequence
 ------------
 
@@ -685,6 +689,131 @@ further than the excursion needed (section 5.5 saw the same at fast_hot).
 The third attempt must therefore keep the output below the comparator's
 trip point of about 7.5 mV above regulation during the hand-over.
 
+5.9 Third attempt: one auxiliary segment joined softly
+---------------------------------------------------
+
+The third attempt gives up the per-segment sequence. Segments 1 to 9 share
+one gate net (aux), so the pass device is segment 0 plus one auxiliary
+device of nine segments, and the whole hand-over is paced by one timer.
+The range buffer holds 47 transistors and no chain, so the power-up
+operating point at slow_cold stays as fast as with the first cut.
+
+aux is joined to the gate net in two stages. A soft path (a 0.45/10 um
+PMOS and a 0.45/10 um NMOS) closes as soon as RANGE rises, and aux slides
+from VIN to the gate level over several microseconds while its charge
+reaches the gate net at about a microamp. Once the timer has passed its
+threshold, a hard transmission gate (20 um halves) is ramped on over 3 to
+5 us, which keeps the aux pole above 20 MHz for the high range. When
+RANGE falls the hard gate is ramped off and a 0.05 uA pull-up lifts aux
+out of its active range over about 5 us, so the aux current fades at a
+rate the loop can follow.
+
+The range buffer's outputs are listed below.
+
+======================== ==================================================
+Output                   Behaviour
+======================== ==================================================
+request_h, request_l     RANGE buffered, soft path and pull-up
+range_h, range_l         amplifier legs, on with RANGE, off about 10 us
+                         after it falls
+bleed_h                  bleed switch gate, slewed by 0.07 uA into 0.6 pF
+hard_h, hard_l           hard transmission gate, on about 9 us after RANGE
+                         rises, ramped by bias currents into 0.2 pF
+boost_h, boost_l         amplifier tail boost, from RANGE rising until the
+                         hard gate is on, and from RANGE falling until the
+                         legs drop
+======================== ==================================================
+
+The timer is a 1 pF MIM capacitor to VIN, charged and discharged by about
+0.1 uA from the amplifier's bias lines. Its capacitor and the slew
+capacitor of hard_h sit on VIN, so that a power-up or a supply dip in the
+high range finds the hand-over finished and both halves of the hard gate
+on. The buffer also reads VOUT: while the output is below an NMOS
+threshold, an NMOS bypasses the timer's slow discharge, so that a
+power-up or a restart in the low range drops the legs and the boost at
+once instead of 10 us later.
+
+Steps that failed on the way, each run with the range_change or the
+startup deck on the extracted core at typical unless named:
+
+Bleed switched with the legs
+  The bleed's switch sat on range_h, whose fast edges are needed by the
+  amplifier legs. At 50 uA the 36 uA bleed step moved the output by -32
+  and +26 mV. The bleed now has its own slewed gate, bleed_h.
+
+Slow amplifier-leg edges
+  With range_h and range_l slewed over a microsecond, the tail switches
+  (PMOS on range_l) closed long before the sink switches (NMOS on
+  range_h), the fold nodes were pulled up and the gate went to VIN. The
+  output fell to 0.52 V at 50 uA. The legs now switch with fast,
+  complementary edges.
+
+Soft path too weak at slow_cold
+  With a PMOS-only soft path (0.45/16 um) aux stopped about one PMOS
+  threshold above ground, 0.09 V above the gate level at 1 mA, and the
+  hard gate then dumped that charge at once (-340 mV). An NMOS half was
+  added, which carries the low gate levels of slow_cold, and the PMOS was
+  shortened from 16 to 10 um (slow_cold 51 to 18.7 mV, fast_hot 23.4 to
+  32.8 mV).
+
+Resistive soft path
+  A 500 kOhm rhigh strip in place of the soft transistors worked at
+  slow_cold (24.6 mV) but moved aux in about 0.5 us at typical and
+  fast_hot, because an off segment gate holds far less than its inverted
+  capacitance. The output swung -312 mV at fast_hot.
+
+Boost ended as the hard gate closed
+  With the boost on only until the timer passed its threshold, the hard
+  gate closed on a weaker loop, and the 50 uA edge at slow_cold reached
+  +61 mV. The boost now lasts until hard_h has risen.
+
+hard_h capacitor on ground
+  With its slew capacitor on ground, hard_h held about 0.45 V through the
+  1 us supply dip of the startup deck and then rose slowly, so the NMOS
+  half of the hard gate stayed off during the restart at slow_cold, 10 mA,
+  and aux lagged the gate net. The output overshot by 171.9 mV. The
+  capacitor now sits on VIN.
+
+Legs and boost on through a low-range restart
+  With the timer on VIN, a low-range restart after the dip ran with the
+  legs and the boost on for 10 us, and the start-up overshoot at 50 uA
+  reached 63.4 mV against 60. With a NAND boost that left only the legs
+  on it was still 65.0 mV.
+
+Bias-absent preset
+  Presetting the timer and the hard gate from RANGE while ibias_p was low
+  failed in the dip, because ibias_p held 0.48 V through the 1 us at zero
+  VIN. The timer, back on ground, had lost its charge through a PMOS
+  drain, the hard gate opened during the restart, and the output
+  overshot by 140.7 mV at 10 mA.
+
+Discharge on aux near VIN
+  Bypassing the slow discharge once aux was within a PMOS threshold of VIN
+  fixed the restart, but at fast_hot and 50 uA aux sits only 0.37 V below
+  VIN even when connected, so the legs dropped at once on a falling edge
+  (-42.3 mV). The bypass now keys on the output instead.
+
+The figures of the third attempt are given below. Each comes from
+``signoff sim signoff/brimreg.toml BENCH --corner CORNER`` on the
+extracted core, before the schematics were redrawn.
+
+=========================== ========== ========== ========== ======
+Figure                      typical    slow_cold  fast_hot   Limit
+=========================== ========== ========== ========== ======
+range_change (mV)           21.7       18.7       32.8       36
+step_after_range (mV)       83.9       116.7      88.9       150
+startup (us)                14.56      19.48                 20
+startup_overshoot (mV)      52.1       47.9                  60
+=========================== ========== ========== ========== ======
+
+The worst edge at fast_hot is RANGE rising at 1 mA (-32.8 mV as the legs
+and the boost switch on, then +25.5 mV as aux arrives). At slow_cold the
+worst is the same edge (+18.7 mV as aux arrives). The low-range start-up
+at slow_cold (19.48 us) keeps the thin margin of the first cut's buffer
+(19.39 us), because the legs are off during it. With the legs on it took
+14.7 us but overshot at typical, as listed above. The whole CI run of the
+closing note gives every row at every corner.
+
 6. Layout
 =========
 
@@ -859,6 +988,12 @@ slow_cold   31 of 31 1.19573         1.2037          1.164 to 1.236
 fast_hot    31 of 31 1.19564         1.20375         1.164 to 1.236
 =========== ======== =============== =============== ================
 
-The regulation bench must take one power-up for each load and range
-setting and step the input within a transient, as the dropout bench does,
-before the whole configuration fits the budget.
+Two changes bring the run back into the budget. The regulation bench now
+powers up once and steps the input, the load and RANGE within one 185 us
+transient, reading the output over the last microsecond of each of its
+twelve settings. At typical it gives 1.20002 to 1.20010 V, against 1.20001
+to 1.20010 V from the twelve operating points, in 31 s instead of about
+10 minutes. The power-up operating point of every bench now runs on 100 ns
+steps instead of 20 ns. The four loop cases at typical gave the same
+phase margins to the last digit in 85 s instead of 155 s (``signoff sim
+signoff/brimreg.toml loop --corner typical -j 2``).

@@ -171,11 +171,14 @@ table in the project's words.
        and pull-ups that overlap their transmission gates add microamps of
        crowbar current. At about 20 mV per microamp into the gate net
        (60 mV on the low range's legs) the output moves 30 to 60 mV.
-     - Break-before-make controls for the amplifier legs, the pull-ups and
-       the transmission gates. The tail is boosted two to three times during
-       the hand-over, and the segments connect one at a time, each step
-       timed by a bias current into a capacitor. At most 0.3 uA flows into
-       the gate net, and the hand-over ends within 20 us.
+     - Segments 1 to 9 share one gate net, which joins the gate net
+       through a soft path at once and through a hard transmission gate
+       ramped on about 9 us later, and leaves it on a 0.05 uA pull-up. The
+       amplifier legs switch with fast complementary edges, the bleed on
+       its own slewed gate, and the tail is boosted until the hard gate is
+       on or the legs have dropped. One bias-timed capacitor paces it all
+       within 20 us. The plan's segment-by-segment sequencer was built
+       and removed (design notes, sections 5.8 and 5.9).
      - range_change and step_after_range project rows, both edges, 50 uA and
        1 mA, every corner
    * - DR15

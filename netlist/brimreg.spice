@@ -10,12 +10,15 @@
 
 .subckt brimreg_core vin vss vout vref range fb_tap fb_in
 xbias  vin vss ibias_n ibias_p                                         bias_reference
-xamp   vin vss vref fb_in gate ibias_n ibias_p sense range_h range_l vss vin   error_amplifier
-xpass  vin vss gate vout sense range_h range_l                         pass_device
+xamp   vin vss vref fb_in gate ibias_n ibias_p sense range_h range_l boost_h boost_l
++      error_amplifier
+xpass  vin vss gate vout sense bleed_h ibias_n request_h request_l hard_h hard_l
++      pass_device
 xdiv   vout fb_tap vss                                                 feedback_divider
 xmill  vout gate                                                       miller_network
 xcout  vout vss                                                        output_capacitor
-xrange vin vss range range_h range_l                                   range_buffer
+xrange vin vss range ibias_n ibias_p vout range_h range_l boost_h boost_l request_h
++      request_l hard_h hard_l bleed_h range_buffer
 .ends brimreg_core
 
 * --------------------------------------------------------------------------

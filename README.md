@@ -15,12 +15,12 @@ The top level (`netlist/brimreg.spice`) wires seven leaf schematics.
 ```
                 VIN ──────────┬──────────────────────┬──────────────┐
                               │                      │              │
-RANGE ──► range_buffer ──► range_h / range_l ───────►│              │
-                              │                      │              │
-          bias_reference ──► ibias_n, ibias_p        │              │
-                              │                      │              │
+RANGE ──► range_buffer ──► legs, boost ─────────────►│              │
+              │   └──────► soft, hard, bleed ────────┼──────┐       │
+          bias_reference ──► ibias_n, ibias_p        │      │       │
+                              │                      │      ▼       │
 VREF ────────► (-) error_amplifier ──── gate ──► pass_device ──┬──► VOUT
-                   (+)   ▲        ▲        │      (10 segments) │
+                   (+)   ▲        ▲        │   (1 + 9 segments) │
                    fb    │ sense  └────────┼──────────┘         │
                    │     └─── replica ◄────┘                    │
                    │                    miller_network ◄────────┤
