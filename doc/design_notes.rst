@@ -717,15 +717,15 @@ request_h, request_l     RANGE buffered, soft path and pull-up
 range_h, range_l         amplifier legs, on with RANGE, off about 10 us
                          after it falls
 bleed_h                  bleed switch gate, slewed by 0.07 uA into 0.6 pF
-hard_h, hard_l           hard transmission gate, on about 9 us after RANGE
-                         rises, ramped by bias currents into 0.2 pF
+hard_h, hard_l           hard transmission gate, on about 11 us after
+                         RANGE rises, ramped by bias currents into 0.2 pF
 boost_h, boost_l         amplifier tail boost, from RANGE rising until the
                          hard gate is on, and from RANGE falling until the
                          legs drop
 ======================== ==================================================
 
 The timer is a 1 pF MIM capacitor to VIN, charged and discharged by about
-0.1 uA from the amplifier's bias lines. Its capacitor and the slew
+0.08 uA from the amplifier's bias lines. Its capacitor and the slew
 capacitor of hard_h sit on VIN, so that a power-up or a supply dip in the
 high range finds the hand-over finished and both halves of the hard gate
 on. The buffer also reads VOUT: while the output is below an NMOS

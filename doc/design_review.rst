@@ -173,7 +173,7 @@ table in the project's words.
        (60 mV on the low range's legs) the output moves 30 to 60 mV.
      - Segments 1 to 9 share one gate net, which joins the gate net
        through a soft path at once and through a hard transmission gate
-       ramped on about 9 us later, and leaves it on a 0.05 uA pull-up. The
+       ramped on about 11 us later, and leaves it on a 0.05 uA pull-up. The
        amplifier legs switch with fast complementary edges, the bleed on
        its own slewed gate, and the tail is boosted until the hard gate is
        on or the legs have dropped. One bias-timed capacitor paces it all

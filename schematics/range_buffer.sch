@@ -65,10 +65,10 @@ bypasses the 0.08 uA discharge} 1130 472 0 0 0.15 0.15 {}
 C {devices/lab_wire.sym} 1400 340 0 0 {name=l68 lab=timer_snk}
 T {Timer} 1560 -690 0 0 0.3 0.3 {}
 L 4 1560 -652 1630 -652 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -420 0 0 {name=MT1 l=2u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {MT1  1.5u / 2u
-0.1 uA charge, crosses mid-rail
-about 9 us after RANGE rises} 1630 -368 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -420 0 0 {name=MT1 l=2u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MT1  1.2u / 2u
+0.08 uA charge, crosses its threshold
+about 11 us after RANGE rises} 1630 -368 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -250 0 0 {name=MT2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {MT2  1u / 0.45u
 charge switch} 1630 -198 0 0 0.15 0.15 {}
