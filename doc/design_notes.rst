@@ -928,33 +928,44 @@ regulated, and the margin was taken around that state.
 
 The shortest bench of each block was run once, outside CI, at the three
 crossings of the specification's ranges, with the drawn blocks extracted.
-The command was ``make crossings`` on commit 25193ed, which runs
-``signoff sim crossings/brimreg_crossings.toml regulate bias_startup
-pass_dropout loop startup range_change --corner
-slow_cold_bcs,fast_hot_low,slow_hot_low --out build/crossings``. The
-corners are slow_cold_bcs (ss, -40 C, 1.62 V, bcs passives), fast_hot_low
-(ff, 105 C, 1.62 V) and slow_hot_low (ss, 105 C, 1.62 V). The worst figure
-of each row is given in the following table.
+The command was ``make crossings`` (``signoff sim
+crossings/brimreg_crossings.toml regulate bias_startup pass_dropout loop
+startup range_change --corner slow_cold_bcs,fast_hot_low,slow_hot_low
+--out build/crossings``, here with ``-j 8``) on commit ac01980, which
+carries the third hand-over of section 5.9. The corners are slow_cold_bcs
+(ss, -40 C, 1.62 V, bcs passives), fast_hot_low (ff, 105 C, 1.62 V) and
+slow_hot_low (ss, 105 C, 1.62 V). The worst figure of each row at each
+crossing is given in the following table.
 
 ====================== ============== ============== ============== =========
 Row (bench)            slow_cold_bcs  fast_hot_low   slow_hot_low   Limit
 ====================== ============== ============== ============== =========
 function (V)           1.2001         1.2000         1.2001         1.164 to 1.236
-phase_margin (deg)     74.17          73.09          77.21          45 min
-startup (us)           16.37          13.96          17.09          20 max
-startup_overshoot (mV) 55.13          0.15           0.03           60 max
+phase_margin (deg)     74.23          73.17          77.26          45 min
+startup (us)           16.41          13.95          17.06          20 max
+startup_overshoot (mV) 48.76          0.15           0.04           60 max
 bias_startup (us)      10.33          10.13          10.28          12 max
 pass_dropout (mA)      13.24          26.77          16.75          10 min
-range_change (mV)      162.0          250.6          243.6          36 max
-step_after_range (mV)  71.4           91.9           111.1          150 max
+range_change (mV)      60.3           23.2           25.0           36 max
+step_after_range (mV)  69.3           90.4           109.3          150 max
 ====================== ============== ============== ============== =========
 
-Every row holds at the crossings except range_change, which misses at
-every corner with the first cut's range buffer and is open in
-``signoff/pending`` (section 5.8). No block stopped working. The
-start-up overshoot of 55.1 mV at slow_cold_bcs (high range, 50 uA) is the
-closest to its limit and is the case to watch when the release or the
-over-voltage path changes.
+Every row holds at the crossings except range_change at slow_cold_bcs. No
+block stopped working. With bcs passives the bias currents are higher and
+the MIM capacitors smaller, so the range buffer's timer closes the hard
+gate about a third sooner than at slow_cold, while the slow amplifier of
+ss at -40 C still lags aux by about 0.14 V. The hard gate then forces the
+two together and the output rises 60 mV with RANGE rising at 1 mA. With
+the timer charge at 0.1 uA (the commit before) the same case gave 79.0 mV,
+and 0.067 uA gave 44.5 mV in a run of the same deck outside the sign-off,
+at the cost of a later hand-over at slow_cold. A hard gate that closes only
+once the gate net has reached aux, instead of after a fixed time, is the
+fix that the case asks for. It is not built, and the case stays open in
+``signoff/pending``.
+
+The first crossing run, on commit 25193ed with the first cut's range
+buffer, gave range_change 162.0, 250.6 and 243.6 mV and start-up overshoot
+55.13 mV at slow_cold_bcs. The other rows moved by less than 3 %.
 
 8. CI run time on the drawn core
 ================================
