@@ -2,34 +2,35 @@
 .include netlist/brimreg.spice
 .include benches/load_sink.spice
 
-* one power-up, then line steps at 50 uA and full load in each range
-vsup   vsrc  0     pwl(0 0 10u 1.62
-+                      40u 1.62 41u 1.8 50u 1.8 51u 1.98
-+                      75u 1.98 76u 1.8 85u 1.8 86u 1.62
-+                      130u 1.62 131u 1.8 140u 1.8 141u 1.98
-+                      165u 1.98 166u 1.8 175u 1.8 176u 1.62)
+* power-up to the corner supply, then line steps at 50 uA and full load in
+* each range
+vsup   vsrc  0     pwl(0 0 10u {vdd}
++                      40u {vdd} 41u 1.62 50u 1.62 51u 1.8 60u 1.8 61u 1.98
++                      85u 1.98 86u 1.8 95u 1.8 96u 1.62
++                      140u 1.62 141u 1.8 150u 1.8 151u 1.98
++                      175u 1.98 176u 1.8 185u 1.8 186u 1.62)
 rsup   vsrc  vin   0.5
 vref   vrsrc 0     0.6
 rref   vrsrc vref  1k
 
-* RANGE follows the supply through the driver, low from 105 us
-vhigh  high  0     pwl(0 1 105u 1 105.1u 0)
+* RANGE follows the supply through the driver, low from 115 us
+vhigh  high  0     pwl(0 1 115u 1 115.1u 0)
 brange rsrc  0     v = v(vsrc) * v(high)
 rrange rsrc  range 1k
 
 * 50 uA, 10 mA, 1 mA in the high range, then 1 mA and 50 uA in the low
-vset   setting 0   pwl(0 50u 60u 50u 61u 10m 95u 10m 96u 1m 150u 1m 151u 50u)
+vset   setting 0   pwl(0 50u 70u 50u 71u 10m 105u 10m 106u 1m 160u 1m 161u 50u)
 xload  vout  setting load_sink
 
 xdut   vin 0 vout vref range brimreg
 
 .control
-tran 200n 185u
+tran 200n 195u
 
 * output averaged over the last microsecond of each setting
 let vout_min = 10
 let vout_max = 0
-foreach end 40 50 60 75 85 95 130 140 150 165 175 185
+foreach end 40 50 60 70 85 95 105 140 150 160 175 185 195
   let window_end = $end * 1e-6
   let window_start = window_end - 1e-6
   meas tran vout_setting avg v(vout) from=$&window_start to=$&window_end

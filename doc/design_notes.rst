@@ -1000,11 +1000,11 @@ fast_hot    31 of 31 1.19564         1.20375         1.164 to 1.236
 =========== ======== =============== =============== ================
 
 Two changes bring the run back into the budget. The regulation bench now
-powers up once and steps the input, the load and RANGE within one 185 us
-transient, reading the output over the last microsecond of each of its
-twelve settings. At typical it gives 1.20002 to 1.20010 V, against 1.20001
-to 1.20010 V from the twelve operating points, in 31 s instead of about
-10 minutes. The power-up operating point of every bench now runs on 100 ns
+powers up once to the corner supply and then steps the input, the load
+and RANGE within one 195 us transient, reading the output over the last
+microsecond of each of its thirteen settings. At typical it gives 1.20002
+to 1.20010 V, against 1.20001 to 1.20010 V from the twelve operating
+points, in about 31 s instead of about 10 minutes. The power-up operating point of every bench now runs on 100 ns
 steps instead of 20 ns. The four loop cases at typical gave the same
 phase margins to the last digit in 85 s instead of 155 s (``signoff sim
 signoff/brimreg.toml loop --corner typical -j 2``).
