@@ -25,7 +25,7 @@ xload  vout  setting load_sink
 xdut   vin 0 vout vref range brimreg
 
 .control
-tran 200n 195u
+tran 50n 195u
 
 * output averaged over the last microsecond of each setting
 let vout_min = 10

@@ -1004,7 +1004,12 @@ powers up once to the corner supply and then steps the input, the load
 and RANGE within one 195 us transient, reading the output over the last
 microsecond of each of its thirteen settings. At typical it gives 1.20002
 to 1.20010 V, against 1.20001 to 1.20010 V from the twelve operating
-points, in about 31 s instead of about 10 minutes. The power-up operating point of every bench now runs on 100 ns
+points, in about 40 s instead of about 10 minutes. Its time step is held
+to 50 ns. With 200 ns, 26 of the 93 runs of a CI run stopped with
+"timestep too small" at node vin while RANGE fell (115 to 137 us). With
+50 ns, the five failed runs that were tried again (the fast_hot nominal
+run and four mismatch samples) finished; ngspice's rshunt of 1 Tohm
+instead rescued four of the five. The power-up operating point of every bench now runs on 100 ns
 steps instead of 20 ns. The four loop cases at typical gave the same
 phase margins to the last digit in 85 s instead of 155 s (``signoff sim
 signoff/brimreg.toml loop --corner typical -j 2``).
