@@ -1008,8 +1008,13 @@ points, in about 40 s instead of about 10 minutes. Its time step is held
 to 50 ns. With 200 ns, 26 of the 93 runs of a CI run stopped with
 "timestep too small" at node vin while RANGE fell (115 to 137 us). With
 50 ns, the five failed runs that were tried again (the fast_hot nominal
-run and four mismatch samples) finished; ngspice's rshunt of 1 Tohm
-instead rescued four of the five. The power-up operating point of every bench now runs on 100 ns
+run and four mismatch samples) finished, and ngspice's rshunt of 1 Tohm
+instead rescued four of the five. The next CI run still lost one sample
+of 90 (typical, sample 24, at 128.9 us). The range buffer's fourteen
+internal nodes (the stacks of its starved gates and the boost gate) had no
+wire load, the same bare-node failure that section 5.4 met. With 5 fF on
+each of them that sample finished at 50 ns, although at 200 ns one of
+three earlier failures still stopped. The power-up operating point of every bench now runs on 100 ns
 steps instead of 20 ns. The four loop cases at typical gave the same
 phase margins to the last digit in 85 s instead of 155 s (``signoff sim
 signoff/brimreg.toml loop --corner typical -j 2``).

@@ -602,3 +602,100 @@ N 9500 330 9500 560 {}
 N 9500 560 9700 560 {}
 N 9700 200 9700 270 {}
 N 9700 330 9700 560 {}
+C {devices/lab_pin.sym} 1620 -390 0 1 {name=l100 lab=timer_src}
+C {devices/lab_pin.sym} 3120 -390 0 1 {name=l101 lab=legs_a}
+C {devices/lab_pin.sym} 4120 -390 0 1 {name=l102 lab=bleed_src}
+C {devices/lab_pin.sym} 4120 390 0 1 {name=l103 lab=bleed_snk}
+C {devices/lab_pin.sym} 4920 -390 0 1 {name=l104 lab=hard_src}
+C {devices/lab_pin.sym} 4920 220 0 1 {name=l105 lab=hard_a}
+C {devices/lab_pin.sym} 4920 390 0 1 {name=l106 lab=hard_snk}
+C {devices/lab_pin.sym} 5820 -390 0 1 {name=l107 lab=hh_src}
+C {devices/lab_pin.sym} 5820 390 0 1 {name=l108 lab=hh_snk}
+C {devices/lab_pin.sym} 7320 -390 0 1 {name=l109 lab=boost_a}
+C {devices/lab_pin.sym} 7020 390 0 1 {name=l110 lab=boost_b}
+C {devices/lab_pin.sym} 7320 390 0 1 {name=l111 lab=boost_c}
+C {sg13g2_pr/cap_cpara.sym} 9900 300 0 0 {name=W10 model=cparasitic C=5f spiceprefix=X}
+T {W10  5f
+wire load} 9915 345 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 9900 200 0 1 {name=l112 lab=timer_src}
+N 9900 200 9900 270 {}
+N 9900 330 9900 560 {}
+C {sg13g2_pr/cap_cpara.sym} 10100 300 0 0 {name=W11 model=cparasitic C=5f spiceprefix=X}
+T {W11  5f
+wire load} 10115 345 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 10100 200 0 1 {name=l113 lab=legs_a}
+N 10100 200 10100 270 {}
+N 10100 330 10100 560 {}
+C {sg13g2_pr/cap_cpara.sym} 10300 300 0 0 {name=W12 model=cparasitic C=5f spiceprefix=X}
+T {W12  5f
+wire load} 10315 345 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 10300 200 0 1 {name=l114 lab=bleed_src}
+N 10300 200 10300 270 {}
+N 10300 330 10300 560 {}
+C {sg13g2_pr/cap_cpara.sym} 10500 300 0 0 {name=W13 model=cparasitic C=5f spiceprefix=X}
+T {W13  5f
+wire load} 10515 345 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 10500 200 0 1 {name=l115 lab=bleed_snk}
+N 10500 200 10500 270 {}
+N 10500 330 10500 560 {}
+C {sg13g2_pr/cap_cpara.sym} 10700 300 0 0 {name=W14 model=cparasitic C=5f spiceprefix=X}
+T {W14  5f
+wire load} 10715 345 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 10700 200 0 1 {name=l116 lab=hard_src}
+N 10700 200 10700 270 {}
+N 10700 330 10700 560 {}
+C {sg13g2_pr/cap_cpara.sym} 10900 300 0 0 {name=W15 model=cparasitic C=5f spiceprefix=X}
+T {W15  5f
+wire load} 10915 345 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 10900 200 0 1 {name=l117 lab=hard_a}
+N 10900 200 10900 270 {}
+N 10900 330 10900 560 {}
+C {sg13g2_pr/cap_cpara.sym} 11100 300 0 0 {name=W16 model=cparasitic C=5f spiceprefix=X}
+T {W16  5f
+wire load} 11115 345 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 11100 200 0 1 {name=l118 lab=hard_snk}
+N 11100 200 11100 270 {}
+N 11100 330 11100 560 {}
+C {sg13g2_pr/cap_cpara.sym} 11300 300 0 0 {name=W17 model=cparasitic C=5f spiceprefix=X}
+T {W17  5f
+wire load} 11315 345 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 11300 200 0 1 {name=l119 lab=hh_src}
+N 11300 200 11300 270 {}
+N 11300 330 11300 560 {}
+C {sg13g2_pr/cap_cpara.sym} 11500 300 0 0 {name=W18 model=cparasitic C=5f spiceprefix=X}
+T {W18  5f
+wire load} 11515 345 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 11500 200 0 1 {name=l120 lab=hh_snk}
+N 11500 200 11500 270 {}
+N 11500 330 11500 560 {}
+C {sg13g2_pr/cap_cpara.sym} 11700 300 0 0 {name=W19 model=cparasitic C=5f spiceprefix=X}
+T {W19  5f
+wire load} 11715 345 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 11700 200 0 1 {name=l121 lab=boost_a}
+N 11700 200 11700 270 {}
+N 11700 330 11700 560 {}
+C {sg13g2_pr/cap_cpara.sym} 11900 300 0 0 {name=W20 model=cparasitic C=5f spiceprefix=X}
+T {W20  5f
+wire load} 11915 345 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 11900 200 0 1 {name=l122 lab=boost_b}
+N 11900 200 11900 270 {}
+N 11900 330 11900 560 {}
+C {sg13g2_pr/cap_cpara.sym} 12100 300 0 0 {name=W21 model=cparasitic C=5f spiceprefix=X}
+T {W21  5f
+wire load} 12115 345 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 12100 200 0 1 {name=l123 lab=boost_c}
+N 12100 200 12100 270 {}
+N 12100 330 12100 560 {}
+C {sg13g2_pr/cap_cpara.sym} 12300 300 0 0 {name=W22 model=cparasitic C=5f spiceprefix=X}
+T {W22  5f
+wire load} 12315 345 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 12300 200 0 1 {name=l124 lab=timer_snk}
+N 12300 200 12300 270 {}
+N 12300 330 12300 560 {}
+C {sg13g2_pr/cap_cpara.sym} 12500 300 0 0 {name=W23 model=cparasitic C=5f spiceprefix=X}
+T {W23  5f
+wire load} 12515 345 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 12500 200 0 1 {name=l125 lab=hard_done_l}
+N 12500 200 12500 270 {}
+N 12500 330 12500 560 {}
+N 9700 560 12500 560 {}
