@@ -793,26 +793,27 @@ Discharge on aux near VIN
   VIN even when connected, so the legs dropped at once on a falling edge
   (-42.3 mV). The bypass now keys on the output instead.
 
-The figures of the third attempt are given below. Each comes from
-``signoff sim signoff/brimreg.toml BENCH --corner CORNER`` on the
-extracted core, before the schematics were redrawn.
+The figures of the third attempt are given below, from the CI run of
+commit a9f0c99 (``bash .ci/run`` in a fresh clone) on the extracted core.
 
 =========================== ========== ========== ========== ======
 Figure                      typical    slow_cold  fast_hot   Limit
 =========================== ========== ========== ========== ======
-range_change (mV)           21.7       18.7       32.8       36
-step_after_range (mV)       83.9       116.7      88.9       150
-startup (us)                14.56      19.48                 20
-startup_overshoot (mV)      52.1       47.9                  60
+range_change (mV)           21.68      16.95      32.51      36
+step_after_range (mV)       83.75      128.1      88.89      150
+startup (us)                14.56      19.48      11.62      20
+startup_overshoot (mV)      52.1       48.07      17.57      60
 =========================== ========== ========== ========== ======
 
-The worst edge at fast_hot is RANGE rising at 1 mA (-32.8 mV as the legs
-and the boost switch on, then +25.5 mV as aux arrives). At slow_cold the
-worst is the same edge (+18.7 mV as aux arrives). The low-range start-up
+In single runs of the same deck before the timer was slowed (0.1 uA
+charge), the worst edge at fast_hot was RANGE rising at 1 mA (-32.8 mV as
+the legs and the boost switch on, then +25.5 mV as aux arrives), and at
+slow_cold the same edge (+18.7 mV as aux arrives). The low-range start-up
 at slow_cold (19.48 us) keeps the thin margin of the first cut's buffer
-(19.39 us), because the legs are off during it. With the legs on it took
-14.7 us but overshot at typical, as listed above. The whole CI run of the
-closing note gives every row at every corner.
+(19.39 us), because the legs are off during it, so the start-up repair that
+the review asked for with margin is met but not with margin. With the legs
+on it took 14.7 us but overshot at typical, as listed above. The README's
+table of the same run gives every row at every corner.
 
 6. Layout
 =========
@@ -999,22 +1000,26 @@ slow_cold   31 of 31 1.19573         1.2037          1.164 to 1.236
 fast_hot    31 of 31 1.19564         1.20375         1.164 to 1.236
 =========== ======== =============== =============== ================
 
-Two changes bring the run back into the budget. The regulation bench now
-powers up once to the corner supply and then steps the input, the load
-and RANGE within one 195 us transient, reading the output over the last
-microsecond of each of its thirteen settings. At typical it gives 1.20002
-to 1.20010 V, against 1.20001 to 1.20010 V from the twelve operating
-points, in about 40 s instead of about 10 minutes. Its time step is held
-to 50 ns. With 200 ns, 26 of the 93 runs of a CI run stopped with
-"timestep too small" at node vin while RANGE fell (115 to 137 us). With
-50 ns, the five failed runs that were tried again (the fast_hot nominal
-run and four mismatch samples) finished, and ngspice's rshunt of 1 Tohm
-instead rescued four of the five. The next CI run still lost one sample
-of 90 (typical, sample 24, at 128.9 us). The range buffer's fourteen
-internal nodes (the stacks of its starved gates and the boost gate) had no
-wire load, the same bare-node failure that section 5.4 met. With 5 fF on
-each of them that sample finished at 50 ns, although at 200 ns one of
-three earlier failures still stopped. The power-up operating point of every bench now runs on 100 ns
-steps instead of 20 ns. The four loop cases at typical gave the same
-phase margins to the last digit in 85 s instead of 155 s (``signoff sim
-signoff/brimreg.toml loop --corner typical -j 2``).
+The CI run of commit a9f0c99 (``bash .ci/run`` in a fresh clone with an
+empty HOME) passed in 19 minutes, of which the spec check of
+``signoff/brimreg.toml`` took 1067 s, with brimreg SIGNOFF OPEN (21 of 22
+rows met, model_agreement open) and SIGNOFF PASS for the three drawn
+blocks. Two changes brought the run back into the budget. The regulation
+bench now powers up once to the corner supply and then steps the input, the
+load and RANGE within one 195 us transient, reading the output over the
+last microsecond of each of its thirteen settings. At typical it gives
+1.20002 to 1.20010 V, against 1.20001 to 1.20010 V from the twelve
+operating points, in about 40 s instead of about 10 minutes. Its time step
+is held to 50 ns. With 200 ns, 26 of the 93 runs of a CI run stopped with
+"timestep too small" at node vin while RANGE fell (115 to 137 us). With 50
+ns, the five failed runs that were tried again (the fast_hot nominal run
+and four mismatch samples) finished, and ngspice's rshunt of 1 Tohm instead
+rescued four of the five. The next CI run still lost one sample of 90
+(typical, sample 24, at 128.9 us). The range buffer's fourteen internal
+nodes (the stacks of its starved gates and the boost gate) had no wire
+load, the same bare-node failure that section 5.4 met. With 5 fF on each of
+them that sample finished at 50 ns, although at 200 ns one of three earlier
+failures still stopped. The power-up operating point of every bench now
+runs on 100 ns steps instead of 20 ns. The four loop cases at typical gave
+the same phase margins to the last digit in 85 s instead of 155 s
+(``signoff sim signoff/brimreg.toml loop --corner typical -j 2``).

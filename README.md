@@ -37,11 +37,11 @@ reasons. The error amplifier, bias reference and Miller network are
 simulated from their extracted layouts and the other blocks from their
 schematics. `scripts/results_table.py --schematic` adds a second table
 that sets the schematic figures of phase_margin, psrr_10k, noise and
-undershoot beside the extracted ones. The CI run that made the table took 86 minutes,
-against a budget of 30 (design notes, section 8).
+undershoot beside the extracted ones. The CI run that made the table took 19 minutes
+on eight cores, against a budget of 30 (design notes, section 8).
 
 <!-- results:begin -->
-Figures are the worst over every case at each corner, from the CI run of commit 2f53a50 on 2026-12-25 (`bash .ci/run` in a fresh clone, 86 minutes), with the error amplifier, bias reference and Miller network extracted and the other blocks from their schematics (signoff's values.csv labels every row schematic).
+Figures are the worst over every case at each corner, from the CI run of commit a9f0c99 on 2026-12-25 (`bash .ci/run` in a fresh clone with an empty HOME, 19 minutes), with the error amplifier, bias reference and Miller network extracted and the other blocks from their schematics (signoff's values.csv labels every row schematic).
 
 | Row | Limit | Unit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
@@ -49,26 +49,35 @@ Figures are the worst over every case at each corner, from the CI run of commit 
 | function | at least 1.164, at most 1.236 | V | 1.2 | 1.2 | 1.2 | met |
 | vout_low | at least 1.164 | V | 1.2 | 1.2 | 1.2 | met |
 | vout_high | at most 1.236 | V | 1.2 | 1.2 | 1.2 | met |
-| vout_low_mismatch | at least 1.164 | V | 1.195 | 1.195 | 1.195 | met |
+| vout_low_mismatch | at least 1.164 | V | 1.196 | 1.196 | 1.196 | met |
 | vout_high_mismatch | at most 1.236 | V | 1.205 | 1.205 | 1.205 | met |
-| phase_margin | at least 45 | deg | 75.89 | 77.97 | 72.91 | met |
-| startup | at most 20 | us | 14.46 | 19.39 | 11.66 | met |
+| phase_margin | at least 45 | deg | 75.94 | 78.01 | 72.98 | met |
+| startup | at most 20 | us | 14.56 | 19.48 | 11.62 | met |
 | bias_startup | at most 12 | us | 10.29 | 10.46 | 10.2 | met |
 | dropout | at most 350 | mV | 270.5 | 331.6 | 207.9 | met |
-| psrr_10k | at least 35 | dB | 38.58 | 38.15 | 39.11 | met |
-| psrr_100k | at least 20 | dB | 18.66 | 18.24 | 19.18 | missed (stretch) |
+| psrr_10k | at least 35 | dB | 38.75 | 38.28 | 39.29 | met |
+| psrr_100k | at least 20 | dB | 18.83 | 18.37 | 19.35 | missed (stretch) |
 | noise | at most 100 | uVrms | 24.59 | 21.89 | 27.28 | met |
 | noise_stretch | at most 60 | uVrms | 24.59 | 21.89 | 27.28 | met (stretch) |
-| undershoot | at most 150 | mV | 85.26 | 82 | 90.26 | met |
-| iq_high | at most 100 | uA | 70.35 | - | - | met |
-| iq_low | at most 30 | uA | 26.7 | - | - | met |
+| undershoot | at most 150 | mV | 83.86 | 79.71 | 88.77 | met |
+| iq_high | at most 100 | uA | 70.39 | - | - | met |
+| iq_low | at most 30 | uA | 26.74 | - | - | met |
 | model_agreement | at most 20 | % | not run | not run | not run | no figure |
-| range_change | at most 36 | mV | 370.3 | 288.8 | 408.6 | missed |
-| step_after_range | at most 150 | mV | 85.36 | 82.06 | 90.38 | met |
-| startup_overshoot | at most 60 | mV | 57.65 | 50.22 | 11.12 | met |
+| range_change | at most 36 | mV | 21.68 | 16.95 | 32.51 | met |
+| step_after_range | at most 150 | mV | 83.75 | 128.1 | 88.89 | met |
+| startup_overshoot | at most 60 | mV | 52.1 | 48.07 | 17.57 | met |
 | supply_ramp | at most 1.236 | V | 1.209 | 1.201 | 1.209 | met |
 | pass_dropout | at least 10 | mA | 19.92 | 13.25 | 26.77 | met |
-| phase_margin_island | at least 45 | deg | 52.4 | 57.27 | 46.66 | met |
+| phase_margin_island | at least 45 | deg | 52.48 | 57.35 | 46.76 | met |
+
+The rows below set the schematic figures from `signoff sim signoff/brimreg.toml loop psrr noise load_step --schematic --samples 0 -j 8` on the same commit beside the run's own.
+
+| Row | Unit | typical schematic | typical extracted | slow_cold schematic | slow_cold extracted | fast_hot schematic | fast_hot extracted |
+|---|---|---|---|---|---|---|---|
+| phase_margin | deg | 77.49 | 75.94 | 79.49 | 78.01 | 74.64 | 72.98 |
+| psrr_10k | dB | 38.68 | 38.75 | 38.19 | 38.28 | 39.23 | 39.29 |
+| noise | uVrms | 24.65 | 24.59 | 21.94 | 21.89 | 27.36 | 27.28 |
+| undershoot | mV | 82.19 | 83.86 | 78.2 | 79.71 | 86.91 | 88.77 |
 <!-- results:end -->
 
 ## 3. Pins
