@@ -10,7 +10,10 @@ vsense sense 0     0.8
 * range buffer outputs of the settled high range
 vhigh  high  0     1.55
 vlow   low   0     0
+
+* pull-up bias, idle while its switch is off
 vbias  ibias_n 0   0.75
+
 xpass  vin 0 gate vout sense high ibias_n high low high low pass_device
 
 .control
