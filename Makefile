@@ -16,7 +16,7 @@ LEAVES   := bias_reference error_amplifier pass_device feedback_divider \
             miller_network output_capacitor range_buffer
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout extract rules pictures typ corners crossings test clean
+.PHONY: all netlists layout extract rules pictures typ corners crossings datasheet test clean
 
 all: netlists
 
@@ -96,6 +96,22 @@ CROSSING_BENCHES := regulate bias_startup pass_dropout loop startup range_change
 crossings: netlists
 	signoff sim crossings/brimreg_crossings.toml $(CROSSING_BENCHES) \
 	    --corner $(CROSSINGS) --out build/crossings
+
+# --------------------------------------------------------------------------
+# Datasheet
+# --------------------------------------------------------------------------
+# Curves and characteristics from the last whole sign-off run, which must
+# come from the commit that the label names. doc/plots/long_record.png comes
+# from the model, not from here.
+
+SIGNOFF_RUN := build/signoff/brimreg
+RUN_LABEL    = run of commit $(shell git describe --always --dirty)
+
+datasheet:
+	@test -f $(SIGNOFF_RUN)/spec/values.csv || { \
+	    echo "datasheet: no sign-off run in $(SIGNOFF_RUN), so run make corners first" >&2; exit 1; }
+	$(PYTHON) scripts/datasheet_plots.py "$(RUN_LABEL)" --run $(SIGNOFF_RUN)
+	$(PYTHON) scripts/datasheet_tables.py "$(RUN_LABEL)" --run $(SIGNOFF_RUN)
 
 test: netlists rules
 	$(PYTHON) -m pytest -q tests

@@ -18,5 +18,6 @@ meas tran before avg v(vout) from=35u to=40u
 meas tran lowest min v(vout) from=40u to=60u
 let undershoot_mv = (before - lowest) * 1000
 echo "undershoot_mv = $&undershoot_mv"
+wrdata load_step.dat v(vout) v(setting)
 .endc
 .end

@@ -45,5 +45,6 @@ let deviation_mv = max(deviation_mv, max(high4 - level4, level4 - low4) * 1000)
 let step_after_range_mv = (level5 - low5) * 1000
 echo "deviation_mv = $&deviation_mv"
 echo "step_after_range_mv = $&step_after_range_mv"
+wrdata range_change.dat v(vout) v(setting) v(range)
 .endc
 .end

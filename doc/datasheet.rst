@@ -1,0 +1,274 @@
+.. ==========================================================================
+.. datasheet.rst  brimreg capless LDO, draft datasheet
+.. ==========================================================================
+
+=================
+brimreg datasheet
+=================
+
+1. Description
+==============
+
+brimreg is a capless, low-noise 1.2 V LDO hard block on IHP SG13G2 for the
+PLL and clock-data-recovery islands of an optical-link transceiver. It
+regulates 1.2 V from an input of 1.62 to 1.98 V over -40 to 105 C, with
+100 pF of on-chip MIM capacitance on the output and no external capacitor.
+Its main figure is the integrated output noise from 10 Hz to 100 kHz.
+
+A PMOS-input folded-cascode error amplifier drives the gate of a segmented
+sg13_hv PMOS pass device, and the loop is closed through an rppd divider
+with a feedback factor of 0.5 against the 0.6 V reference on VREF. The
+loop is Miller compensated from the output to the pass-device gate through
+a cap_cmim capacitor and an rsil nulling resistor, which takes the place of
+a nanofarad output capacitor. A 1/1000 replica of the pass current adds to
+the amplifier's tail, so the loop bandwidth and the PSRR rise with the
+load while the margin at minimum load is kept.
+
+RANGE selects a 10 mA or a 1 mA range. In the low range the amplifier runs
+on smaller currents and nine of the ten pass segments are disconnected, so
+the quiescent current follows the range. The range buffer carries out each
+RANGE change as a timed hand-over. Segments 1 to 9 share one gate net,
+which is first joined to the main gate net through a weak path and, about
+11 us after RANGE rises, through a strong transmission gate, while the
+amplifier's tail is boosted. No switch sits in the load current path.
+
+The block diagram below shows the seven leaf blocks and the five pins.
+
+::
+
+   VIN ----+--------------------+--------------------------+
+           |                    |                          |
+   +-------+--------+  ibias  +-+---------------+  gate  +-+-----------+
+   | bias_reference |-------->| error_amplifier |---+--->| pass_device |--+--> VOUT
+   +----------------+         +--+-----+------+-+   |    +---+---------+  |
+                                 ^     ^      ^     |        |            |
+   VREF -------------------------+     |      +-----|--------+            |
+                              ref   fb |    sense   |                     |
+                                       |            +--- miller_network --+
+                                       +---------------- feedback_divider -+
+                                                         output_capacitor -+
+                                                                          |
+   RANGE ---> +--------------+ --> legs, boost to error_amplifier         |
+              | range_buffer | --> segments, bleed to pass_device         |
+              +--------------+ <-- VOUT ----------------------------------+
+
+VSS is the ground of every block.
+
+The leaf blocks are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 62
+
+   * - Block
+     - Contents
+   * - bias_reference
+     - self-biased beta multiplier in weak inversion with an rppd resistor
+       and a start-up branch, one current sunk from and one sourced into
+       the amplifier
+   * - error_amplifier
+     - PMOS-input folded cascode with fb on the non-inverting input, an
+       adaptive tail fed by the sense current, range and boost legs, a gate
+       pull-up that holds the pass device off until the tail conducts, and
+       an over-voltage comparator that lifts the gate when fb exceeds ref
+   * - pass_device
+     - ten sg13_hv PMOS segments of 250 um at L = 0.45 um, segment 0
+       always on, the 1/1000 sense replica and the minimum-load bleed of the
+       high range
+   * - feedback_divider
+     - two interleaved rppd strings of unit resistors with end dummies and
+       a cap_cmim across the upper string
+   * - miller_network
+     - twelve cap_cmim units (Cc) in series with two rsil strips (Rz)
+   * - output_capacitor
+     - 100 pF of cap_cmim
+   * - range_buffer
+     - VIN-level controls of the range hand-over: amplifier legs, tail
+       boost, segment gate paths, segment pull-up and bleed switch
+
+2. Pins and conditions of use
+=============================
+
+The block has five pins, which are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 22 46
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VIN
+     - supply
+     - 1.62 to 1.98 V
+     - input supply
+   * - VSS
+     - ground
+     - 0 V
+     - ground and substrate
+   * - VOUT
+     - output
+     - 1.2 V
+     - regulated output, 50 uA to 10 mA (RANGE high) or 1 mA (RANGE low)
+   * - VREF
+     - input
+     - 0.6 V
+     - reference, driven through 1 kohm
+   * - RANGE
+     - input
+     - CMOS, referred to VIN
+     - high selects the 10 mA range
+
+RANGE is a VIN-domain logic input, so the SoC must drive it from a
+VIN-domain register or level shifter. The block has no other logic, no
+clock and no enable pin. The conditions of use in the following table
+belong to the pin table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 30
+
+   * - Condition
+     - Limit
+   * - Load on VOUT
+     - at least 50 uA, guaranteed by the SoC
+   * - Load before RANGE falls
+     - at most 1 mA, the low range's rating
+   * - Wait from RANGE rising until more than 1 mA is drawn
+     - at least 20 us
+   * - External capacitance on VOUT (island decoupling)
+     - at most 300 pF
+
+3. Electrical characteristics
+=============================
+
+Every figure comes from the sign-off run named below, with ngspice on the
+kit's models at three corners and with 30 fixed-seed mismatch samples at
+each corner for the accuracy rows. The error amplifier, bias reference and
+Miller network are simulated from their capacitance-extracted layouts, and
+the pass device, divider, output capacitor and range buffer from their
+schematics with estimated wire loads. The View column states this for each
+row as read from the run. The limits are the specification's, together with
+the project's own rows for the range hand-over, the supply ramps, the pass
+device at dropout and the island decoupling. Stretch rows are printed and
+gate nothing.
+
+.. include:: datasheet_characteristics.rst
+
+The test conditions common to the benches are as follows. VIN is the
+corner supply through 0.5 ohm, and VREF is 0.6 V through 1 kohm. Loads are
+current sinks that fold back below about 0.1 V, except in the start-up
+bench, where a resistor sets the load. RANGE is driven through 1 kohm with
+10 ns edges. Every operating point is reached by a 40 us power-up with the
+supplies ramped over 10 us.
+
+4. Typical curves
+=================
+
+The curves below are drawn from the data files of a sign-off run, and
+each caption names that run and the view. The loop gain is measured with
+Tian's probe between the divider tap and the amplifier's non-inverting
+input, and the phase margin in each legend is the one the loop bench
+reports.
+
+.. include:: datasheet_curves.rst
+
+5. Layout of the core
+=====================
+
+The error amplifier, bias reference and Miller network are drawn in Magic
+on the kit's device generators. The pass device, divider, output capacitor
+and range buffer are not drawn yet. The sizes of the drawn blocks, taken
+from the bounding boxes of their GDS, are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 14
+
+   * - Block
+     - Width (um)
+     - Height (um)
+     - Area (mm2)
+   * - error_amplifier
+     - 187.5
+     - 414.8
+     - 0.078
+   * - bias_reference
+     - 202.8
+     - 72.6
+     - 0.015
+   * - miller_network
+     - 109.4
+     - 119.2
+     - 0.013
+
+The input pair is common-centroid with dummy fingers, the mirrors and sinks
+are interdigitated with dummies, the rppd strips are unit strips with
+dummies, and the Miller capacitor is a 3 by 4 array of cap_cmim units of at
+most 30 um. Each block passes the kit's DRC deck with zero errors and
+matches its schematic in LVS.
+
+.. figure:: layout_error_amplifier.png
+
+   Error amplifier.
+
+.. figure:: layout_bias_reference.png
+
+   Bias reference.
+
+.. figure:: layout_miller_network.png
+
+   Miller network.
+
+6. Model and agreement
+======================
+
+The Verilog-A model of the loop and its agreement with the extracted
+transistors will be described here once the model is built.
+
+7. Logic
+========
+
+brimreg contains no synthesisable logic. RANGE drives the transistor-level
+range buffer, and there is no clock or register, so there is no Icarus
+reset test, OpenROAD flow or logic fault.
+
+8. Open items
+=============
+
+The design is not signed off. The items that are still open are listed in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 58
+
+   * - Item
+     - State
+   * - model_agreement
+     - not run, because the Verilog-A model and its bench do not exist yet
+   * - range_change at the slow_cold_bcs crossing
+     - 60.3 mV against 36 mV with RANGE rising at 1 mA (ss, -40 C,
+       1.62 V, bcs passives), because the range buffer's timer closes the
+       strong gate before the slow loop has brought the segment gate net to
+       the main gate level. The row holds at the three sign-off corners and
+       at the other two crossings. This run is outside CI (brimreg design
+       notes, section 7).
+   * - model
+     - no Verilog-A model and no make model target, so the long load-step
+       sequences and the long-record plot are not made
+   * - second circuit fault
+     - the planted fault that moves a figure of the model comes with the
+       model
+   * - datasheet
+     - this document is a draft. Section 6 waits for the model, and the
+       load step and RANGE change curves come from a single typical run
+       until the datasheet is made from a whole sign-off run.
+   * - standby range
+     - the third, sub-milliamp standby range is later work and is not
+       built
+
+The stretch row psrr_100k misses its 20 dB at every corner of the run in
+section 3. It gates nothing, and the attempt to meet it is recorded in the
+brimreg design notes, section 4.8.

@@ -124,8 +124,9 @@ rule code. Other targets:
 | `make rules` | the project's own LU.b and wide-metal spacing check on the GDS |
 | `make pictures` | `doc/layout_<block>.png` from the GDS |
 | `make crossings` | the shortest benches once at the crossing corners, outside CI |
+| `make datasheet` | `doc/plots/` and the generated parts of `doc/datasheet.rst` from `build/signoff/brimreg` |
 
-The model and datasheet targets are not built yet (see `signoff/pending`).
+The model target is not built yet (see `signoff/pending`).
 
 ## 5. Sign-off
 
@@ -169,5 +170,5 @@ wide-metal spacing rules on the GDS with the project's own script.
 | `benches/` | ngspice decks, one per bench |
 | `measure/` | Python measurement code run after the decks |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | design review and design notes |
-| `tests/` | tests of the measurement code |
+| `doc/` | design review, design notes and the draft datasheet |
+| `tests/` | tests of the measurement and datasheet code |
