@@ -159,9 +159,9 @@ gate nothing.
 The test conditions common to the benches are as follows. VIN is the
 corner supply through 0.5 ohm, and VREF is 0.6 V through 1 kohm. Loads are
 current sinks that fold back below about 0.1 V, except in the start-up
-bench, where a resistor sets the load. RANGE is driven through 1 kohm with
-10 ns edges. Every operating point is reached by a 40 us power-up with the
-supplies ramped over 10 us.
+bench, where a resistor sets the load. RANGE is driven through 1 kohm, and
+its edges in the range_change bench take 10 ns. Every operating point is
+reached by a 40 us power-up with the supplies ramped over 10 us.
 
 4. Typical curves
 =================
@@ -206,8 +206,9 @@ from the bounding boxes of their GDS, are given in the following table.
 The input pair is common-centroid with dummy fingers, the mirrors and sinks
 are interdigitated with dummies, the rppd strips are unit strips with
 dummies, and the Miller capacitor is a 3 by 4 array of cap_cmim units of at
-most 30 um. Each block passes the kit's DRC deck with zero errors and
-matches its schematic in LVS.
+most 30 um. The sign-off configuration of each block requires zero errors
+in the kit's DRC deck and an LVS match against its schematic, and all three
+passed in the CI run of commit a9f0c99.
 
 .. figure:: layout_error_amplifier.png
 
@@ -263,8 +264,9 @@ the following table.
        model
    * - datasheet
      - this document is a draft. Section 6 waits for the model, and the
-       load step and RANGE change curves come from a single typical run
-       until the datasheet is made from a whole sign-off run.
+       load step and RANGE change curves come from signoff sim runs of
+       single benches until the datasheet is made from a whole sign-off
+       run.
    * - standby range
      - the third, sub-milliamp standby range is later work and is not
        built
@@ -272,3 +274,9 @@ the following table.
 The stretch row psrr_100k misses its 20 dB at every corner of the run in
 section 3. It gates nothing, and the attempt to meet it is recorded in the
 brimreg design notes, section 4.8.
+
+The RANGE change curve at slow_cold shows the output rising to about
+1.248 V for 0.46 us after the 1 to 10 mA step that follows RANGE rising,
+above the 1.236 V edge of the accuracy window. No row bounds the overshoot
+after a load step, so nothing gates it, and its cause is not known yet
+(brimreg design notes, section 9.1).

@@ -41,7 +41,7 @@ class Curves:
         self.view = None
 
     def read(self, bench, corner, file, vectors, complex_values=False, **settings):
-        folder = case_folder(self.run, bench, corner, self.names, **settings)
+        folder = case_folder(self.run, bench, corner, **settings)
         self.folders.append(folder)
         try:
             return read_wrdata(os.path.join(folder, file), vectors, complex_values)

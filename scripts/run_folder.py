@@ -88,7 +88,7 @@ def case_folders(run, bench, corner, corner_names):
     return folders
 
 
-def case_folder(run, bench, corner, corner_names, **settings):
+def case_folder(run, bench, corner, **settings):
     """The one folder of a bench at a corner with the given `at` settings."""
     name = corner + "".join(f"_{key}_{value}" for key, value in sorted(settings.items()))
     path = os.path.join(run, "spec", bench, name)
