@@ -36,7 +36,7 @@ def row_cells(run, row, corners, figures, report):
     found = figures.get(row["name"], {})
     cells, every = [], []
     for corner in corners:
-        values = [value for value, _ in found.get(corner, [])]
+        values = found.get(corner, [])
         if values:
             cells.append(f"{worst(row, values):#.4g}")
             every += values

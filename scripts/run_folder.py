@@ -59,7 +59,7 @@ def read_report(run):
 
 
 def read_values(run, corner_names):
-    """Figures by row and corner as (value, where) pairs."""
+    """Figures by row and corner."""
     path = os.path.join(run, "spec", "values.csv")
     if not os.path.isfile(path):
         raise RunError(f"{run} has no spec/values.csv")
@@ -69,8 +69,7 @@ def read_values(run, corner_names):
             corner = record["where"].split()[0].rstrip(",")
             if corner not in corner_names:
                 raise RunError(f"values.csv names corner {corner}, which the configuration lacks")
-            figures.setdefault(record["row"], {}).setdefault(corner, []).append(
-                (float(record["value"]), record["where"]))
+            figures.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
     return figures
 
 

@@ -77,8 +77,8 @@ def test_row_takes_worst_per_corner_in_both_orders(tmp_path):
     case(tmp_path, "psrr", "typical", extracted=["error_amplifier"])
     case(tmp_path, "psrr", "slow_cold", extracted=["error_amplifier"])
     row = {"name": "psrr_10k", "figure": "psrr.psrr_10k_db", "min": 35, "unit": "dB"}
-    for order in ([(40.0, "typical"), (36.0, "typical")], [(36.0, "typical"), (40.0, "typical")]):
-        figures = {"psrr_10k": {"typical": order, "slow_cold": [(34.0, "slow_cold")]}}
+    for order in ([40.0, 36.0], [36.0, 40.0]):
+        figures = {"psrr_10k": {"typical": order, "slow_cold": [34.0]}}
         cells = datasheet_tables.row_cells(str(tmp_path), row, CORNERS, figures, {})
         assert cells[3:] == ["36.00", "34.00", "not run", "extracted core", "missed"]
 
@@ -87,7 +87,7 @@ def test_row_at_fewer_corners(tmp_path):
     case(tmp_path, "quiescent", "typical", extracted=["bias_reference"])
     row = {"name": "iq_high", "figure": "quiescent.iq_high_ua", "max": 100, "unit": "uA",
            "corners": ["typical"]}
-    figures = {"iq_high": {"typical": [(70.4, "typical")]}}
+    figures = {"iq_high": {"typical": [70.4]}}
     cells = datasheet_tables.row_cells(str(tmp_path), row, CORNERS, figures, {})
     assert cells[2:] == ["at most 100 uA", "70.40", "n/a", "n/a", "extracted core", "met"]
 
@@ -96,7 +96,7 @@ def test_figures_without_folder_fail(tmp_path):
     (tmp_path / "spec").mkdir()
     row = {"name": "noise", "figure": "noise.noise_uvrms", "max": 100}
     with pytest.raises(RunError, match="no noise folder"):
-        datasheet_tables.row_cells(str(tmp_path), row, CORNERS, {"noise": {"typical": [(25.0, "typical")]}}, {})
+        datasheet_tables.row_cells(str(tmp_path), row, CORNERS, {"noise": {"typical": [25.0]}}, {})
 
 
 # --------------------------------------------------------------------------
