@@ -1023,3 +1023,51 @@ failures still stopped. The power-up operating point of every bench now
 runs on 100 ns steps instead of 20 ns. The four loop cases at typical gave
 the same phase margins to the last digit in 85 s instead of 155 s
 (``signoff sim signoff/brimreg.toml loop --corner typical -j 2``).
+9. Model parameters (model_params)
+==================================
+
+Failures met while building the block runs of ``measure.model_params``,
+which measure the Verilog-A model's parameters at each corner.
+
+9.1 Sweeps cost one power-up per point
+--------------------------------------
+
+A ``dc`` sweep of the pass gate over the core ran the 40 us ramped
+operating point at every point, about 8.5 s each, so a 320-point sweep
+would have taken 45 minutes. Every sweep is now a slow transient ramp after
+a single operating point, and the small-signal figures of the amplifier
+come from 20 mV and 10 mV ramps of its held output and of fb. At slow_cold
+and 50 uA these agree with an AC run of the same block within 3 % (gm1
+89.2 against 89.3 uS, R1 133 against 134 Mohm, 0.149 pF at the output,
+0.66 against 0.64 pF at fb). The pass device alone needs no ramped start,
+so its capacitances still come from AC runs. A whole corner takes about
+two minutes on one core.
+
+9.2 Over-voltage path still on after the input sweep
+----------------------------------------------------
+
+At slow_cold the over-voltage path kept about 27 uA flowing into the held
+output for some 5 us after fb came back from +150 mV, and R1 read 820 ohm.
+The input sweep now comes last in each load point's slot, after the output
+step and the fb ramp, and the run stops when the held output draws more
+than half the tail at zero input.
+
+9.3 Output capacitance of the switched segments
+-----------------------------------------------
+
+In the high range the capacitance seen at vout rises with load, from about
+1.3 pF at 50 uA to 16 pF at 10 mA (typical). vout reaches the nine switched
+segment gates through their gate-drain capacitance and the segment switches'
+resistance, and those segments' transconductance turns that into a current
+at vout that leads the voltage. It is not junction capacitance, and it
+grows where the switches are weakest. The model takes the mean over the
+three loads, and the run keeps the value at each load.
+
+9.4 Segment release after RANGE falls
+-------------------------------------
+
+request_h follows a falling RANGE within a few nanoseconds, but the
+segments go on conducting while their pull-up raises the shared segment
+gate. tau_fall is therefore taken when that gate is a threshold (the fitted
+v_th) below vin, 5.8 us at typical. The request_h and hard_h times are kept
+beside it in the run's points.

@@ -30,19 +30,19 @@ PASS_RAMPS = [(2e-6, 42e-6), (46e-6, 86e-6), (90e-6, 130e-6)]
 PASS_OFF = (1e-6, 2e-6)
 VOUT_STEP = 0.02
 
-# error_amplifier.sp: windows inside each 66 us slot
-SLOT = 66e-6
-SETTLED = (4e-6, 6e-6)
-SINK_HOLD = (12e-6, 13e-6)
-SOURCE_HOLD = (44e-6, 45e-6)
-TRANSFER_RAMP = (13e-6, 43e-6)
-OUTPUT_LOW = (54e-6, 55e-6)
-OUTPUT_RAMP = (55.2e-6, 55.8e-6)
-OUTPUT_HIGH = (59e-6, 60e-6)
+# error_amplifier.sp: windows inside each 68 us slot
+SLOT = 68e-6
+SETTLED = (10e-6, 12e-6)
+OUTPUT_LOW = (11e-6, 12e-6)
+OUTPUT_RAMP = (12.2e-6, 12.8e-6)
+OUTPUT_HIGH = (16e-6, 17e-6)
 OUTPUT_STEP = (0.02, 1e-6)
-INPUT_BEFORE = (61e-6, 62e-6)
-INPUT_RAMP = (62.2e-6, 62.8e-6)
+INPUT_BEFORE = (20e-6, 21e-6)
+INPUT_RAMP = (21.2e-6, 21.8e-6)
 INPUT_STEP = (0.01, 1e-6)
+SINK_HOLD = (33e-6, 34e-6)
+TRANSFER_RAMP = (34e-6, 64e-6)
+SOURCE_HOLD = (65e-6, 66e-6)
 
 # range_buffer.sp: 10 ns RANGE edges
 RANGE_FALL = 2.005e-6
@@ -123,13 +123,12 @@ def crossing(time, values, level, after, rising):
     """First time after 'after' at which values pass level in the given sense."""
     inside = time > after
     t, v = time[inside], values[inside]
-    above = v >= level if rising else v <= level
-    if not np.any(above):
+    beyond = v >= level if rising else v <= level
+    passes = np.flatnonzero(beyond[1:] & ~beyond[:-1]) + 1
+    if passes.size == 0:
         raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.3g} V after "
                            f"{after * 1e6:.2f} us")
-    index = int(np.argmax(above))
-    if index == 0:
-        return float(t[0])
+    index = int(passes[0])
     fraction = (level - v[index - 1]) / (v[index] - v[index - 1])
     return float(t[index - 1] + fraction * (t[index] - t[index - 1]))
 
@@ -220,8 +219,9 @@ def gate_for_pin_current(ramp, current):
     return float(np.interp(current, pin[::-1], gate[::-1]))
 
 
-def pass_capacitances(simulator, vg, range_high, label):
-    simulator.run(f"pass_capacitance_{label}", "pass_capacitance", range_high=range_high, vg=vg)
+def pass_capacitances(simulator, vg, range_high, label, v_sense, v_bias):
+    simulator.run(f"pass_capacitance_{label}", "pass_capacitance", range_high=range_high, vg=vg,
+                  v_sense=v_sense, v_bias=v_bias)
     gate_drive = simulator.data("pass_gate_drive.dat", ["gate", "vout"], complex_values=True)
     vout_drive = simulator.data("pass_vout_drive.dat", ["gate", "vout"], complex_values=True)
     omega = 2 * np.pi * single(gate_drive["x"], "pass frequency")
@@ -241,7 +241,7 @@ def amplifier_points(simulator, vdd, range_high, gates):
     padded = list(gates) + [gates[-1]] * (3 - slots)
     simulator.run(f"amplifier_{label}", "error_amplifier", range_high=range_high, slots=slots,
                   vg1=padded[0], vg2=padded[1], vg3=padded[2])
-    data = simulator.data("amplifier.dat", ["out", "fb_current", "sense", "supply", "fb", "amp_out", "gate"])
+    data = simulator.data("amplifier.dat", ["out", "fb_current", "sense", "supply", "fb", "sense_v", "bias_v"])
     os.replace(os.path.join(simulator.workdir, "amplifier.dat"),
                os.path.join(simulator.workdir, f"amplifier_{label}.dat"))
     time = data["x"]
@@ -273,6 +273,9 @@ def amplifier_points(simulator, vdd, range_high, gates):
         gm = float(np.polyfit(offset[near], current[near], 1)[0])
 
         low, high = mean(OUTPUT_LOW, "out"), mean(OUTPUT_HIGH, "out")
+        if max(abs(low), abs(high)) > 0.5 * sink:
+            raise MeasureError(f"the {label} range amplifier drives {max(abs(low), abs(high)) * 1e6:.3g} uA "
+                               "into its held output at zero input, so the over-voltage path is still on")
         ramp = mean(OUTPUT_RAMP, "out")
         r1 = OUTPUT_STEP[0] / (low - high)
         c_amp = (0.5 * (low + high) - ramp) / (OUTPUT_STEP[0] / OUTPUT_STEP[1])
@@ -283,6 +286,7 @@ def amplifier_points(simulator, vdd, range_high, gates):
         grid = np.round(np.arange(-0.15, 0.1501, 0.01), 3)
         coarse = np.interp(grid, offset, current)
         points.append({"vg": gates[slot], "isense": sense, "drain": drain, "it": sink,
+                       "v_sense": mean(SETTLED, "sense_v"), "v_bias": mean(SETTLED, "bias_v"),
                        "source": source, "gm1": gm, "balance_offset": balance, "r1": r1,
                        "c_amp": c_amp, "c_in": c_in,
                        "transfer": {"offset_v": grid.tolist(), "current_a": coarse.tolist()},
@@ -375,26 +379,6 @@ def measure(workdir):
     points["segment_fit"] = {"worst_error_high": high_error, "worst_error_low_range": low_error,
                              "vsg_min": float(vsg.min()), "vsg_max": float(vsg.max())}
 
-    # output conductance and capacitances at each load
-    parameters["vsd_ref"] = vdd - VOUT
-    lambdas = {"high": [], "low": []}
-    capacitances = {"high": [], "low": []}
-    load_points = {}
-    for label, ramps in (("high", high_ramps), ("low", low_ramps)):
-        for load, vg in zip(LOADS[label], gates[label]):
-            name = f"{label}_{load * 1e6:g}ua"
-            drain = drain_at(ramps[0], vg)
-            conductance = (drain_at(ramps[1], vg) - drain_at(ramps[2], vg)) / (2 * VOUT_STEP)
-            lambdas[label].append(conductance / drain)
-            caps = pass_capacitances(simulator, vg, 1 if label == "high" else 0, name)
-            capacitances[label].append(caps)
-            load_points[name] = {"vg": vg, "load": load, "pass_drain": drain, "gds": conductance,
-                                 "lambda": conductance / drain, **caps}
-    parameters["lambda"] = float(np.mean(lambdas["high"]))
-    for label in ("high", "low"):
-        for key in ("c_gs", "c_gd", "c_db"):
-            parameters[f"{key}_{label}"] = float(np.mean([caps[key] for caps in capacitances[label]]))
-
     # error amplifier with the replica on its sense port
     amplifier = {label: amplifier_points(simulator, vdd, 1 if label == "high" else 0, gates[label])
                  for label in ("high", "low")}
@@ -405,13 +389,36 @@ def measure(workdir):
     every = high + low
     tails = np.array([p["it"] for p in every])
     gms = np.array([p["gm1"] for p in every])
-    conductances = np.array([1 / p["r1"] for p in every])
+    resistances = np.array([p["r1"] for p in every])
     parameters["gm_per_it"] = through_origin(tails, gms)
-    parameters["r1_it"] = 1 / through_origin(tails, conductances)
+
+    # R1 spans decades between the loads, so R1 * It is fitted on a log scale
+    parameters["r1_it"] = float(np.exp(np.mean(np.log(resistances * tails))))
     parameters["c_amp"] = float(np.mean([p["c_amp"] for p in every]))
     parameters["c_in"] = float(np.mean([p["c_in"] for p in every]))
     segment_zero = [p["drain"] / segments for p in high] + [p["drain"] for p in low]
     parameters["replica"] = float(np.mean([p["isense"] / drain for p, drain in zip(every, segment_zero)]))
+
+    # output conductance at each load, and capacitances at the amplifier's sense and bias levels
+    parameters["vsd_ref"] = vdd - VOUT
+    lambdas = {"high": [], "low": []}
+    capacitances = {"high": [], "low": []}
+    load_points = {}
+    for label, ramps in (("high", high_ramps), ("low", low_ramps)):
+        for load, vg, point in zip(LOADS[label], gates[label], amplifier[label]):
+            name = f"{label}_{load * 1e6:g}ua"
+            drain = drain_at(ramps[0], vg)
+            conductance = (drain_at(ramps[1], vg) - drain_at(ramps[2], vg)) / (2 * VOUT_STEP)
+            lambdas[label].append(conductance / drain)
+            caps = pass_capacitances(simulator, vg, 1 if label == "high" else 0, name,
+                                     point["v_sense"], point["v_bias"])
+            capacitances[label].append(caps)
+            load_points[name] = {"vg": vg, "load": load, "pass_drain": drain, "gds": conductance,
+                                 "lambda": conductance / drain, **caps}
+    parameters["lambda"] = float(np.mean(lambdas["high"]))
+    for label in ("high", "low"):
+        for key in ("c_gs", "c_gd", "c_db"):
+            parameters[f"{key}_{label}"] = float(np.mean([caps[key] for caps in capacitances[label]]))
 
     up_ratio, i_ov, v_ov, w_ov = fit_transfer([(*p["_sweep"], p["it"], p["gm1"]) for p in every])
     parameters.update({"up_ratio": up_ratio, "i_ov": i_ov, "v_ov": v_ov, "w_ov": w_ov})
@@ -423,7 +430,7 @@ def measure(workdir):
         "it_against_isense_high": worst_relative_error(
             [it0_high + k_sense * p["isense"] for p in high], [p["it"] for p in high]),
         "gm_per_it": worst_relative_error(parameters["gm_per_it"] * tails, gms),
-        "r1_it": worst_relative_error(parameters["r1_it"] / tails, [p["r1"] for p in every]),
+        "r1_it_worst_factor": float(np.exp(np.max(np.abs(np.log(resistances * tails / parameters["r1_it"]))))),
         "transfer_of_full_scale": transfer_error,
         "segment_high": high_error,
         "segment_low_range": low_error,

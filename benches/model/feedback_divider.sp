@@ -1,8 +1,7 @@
 * feedback_divider.sp  string resistances and fb capacitances of the divider
 * ==========================================================================
-* vout and fb are held at their regulated levels. The first AC run drives
-* vout and reads the current into the held fb, the second drives fb.
 
+* vout and fb held at their regulated levels, each driven in turn
 vout    vout       0      dc 1.2 ac 1
 vfb     fb         0      dc 0.6 ac 0
 vbottom bottom     0      0

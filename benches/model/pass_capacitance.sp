@@ -1,18 +1,18 @@
 * pass_capacitance.sp  gate and drain capacitances of the pass device
 * ==========================================================================
-* Gate and vout are held at one load point, vout AC-grounded in the first
-* run and the gate in the second. Range controls, sense and bias as in
-* pass_device.sp.
 
+* range controls at their settled levels
 vrqh    request_h  0      {range_high * vdd}
 vrql    request_l  0      {(1 - range_high) * vdd}
 vhdh    hard_h     0      {range_high * vdd}
 vhdl    hard_l     0      {(1 - range_high) * vdd}
 vbld    bleed_h    0      {range_high * vdd}
-vsense  sense      0      0.7
-vbias   ibias_n    0      {vdd - 0.65}
+* sense and ibias_n at the levels of the amplifier bench at this load
+vsense  sense      0      {v_sense}
+vbias   ibias_n    0      {v_bias}
 vsup    vin        0      {vdd}
 
+* gate driven with vout AC-grounded, then the other way round
 vgate   gate       0      dc {vg} ac 1
 vout    vout       0      dc 1.2 ac 0
 

@@ -8,8 +8,9 @@ vhdh    hard_h     0      {range_high * vdd}
 vhdl    hard_l     0      {(1 - range_high) * vdd}
 vbld    bleed_h    0      {range_high * vdd}
 
-* The sense port is held near the amplifier's sense diode level. It moves
-* only the replica current, which the amplifier bench measures in place.
+* Sense and ibias_n are held near their levels in the core. Sense moves only
+* the replica current, which the amplifier bench measures in place, and
+* ibias_n only the segment pull-up, idle while the segment gates sit at vin.
 vsense  sense      0      0.7
 vbias   ibias_n    0      {vdd - 0.65}
 vsup    vin        0      {vdd}

@@ -1,9 +1,7 @@
 * range_buffer.sp  segment hand-over times after RANGE edges
 * ==========================================================================
-* The whole core less the loop: gate and amplifier output held at the 1 mA
-* gate voltage, vout at 1.2 V. RANGE falls at 2 us and rises at 42 us with
-* 10 ns edges through the pin's 1 kohm.
 
+* core without its loop, gate and amplifier output held at the 1 mA level
 vsup    vin        0      {vdd}
 vref    ref        0      0.6
 vfb     fb         0      0.6
@@ -11,6 +9,7 @@ vout    vout       0      1.2
 vgate   gate       0      {vg}
 vamp    amp_out    0      {vg}
 
+* RANGE falls at 2 us and rises at 42 us, 10 ns edges
 vrange  rsrc       0      pwl(0 {vdd} 2u {vdd} 2.01u 0 42u 0 42.01u {vdd})
 rrange  rsrc       range  1k
 

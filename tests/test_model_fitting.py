@@ -1,0 +1,114 @@
+# ==========================================================================
+# test_model_fitting.py  known-answer tests of the model parameter fits
+# ==========================================================================
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from measure.fitting import (amplifier_current, fit_segment, fit_transfer, levenberg_marquardt,
+                             segment_current, through_origin, worst_relative_error)
+from measure.model_params import Simulator, crossing, window_mean
+
+THERMAL_VOLTAGE = 0.025852
+
+
+def test_levenberg_marquardt_finds_exponential_decay():
+    time = np.linspace(0, 5, 40)
+    data = 3.0 * np.exp(-time / 1.7)
+    result = levenberg_marquardt(lambda p: p[0] * np.exp(-time / p[1]) - data, [1.0, 1.0])
+    assert result == pytest.approx([3.0, 1.7], rel=1e-6)
+
+
+# --------------------------------------------------------------------------
+# Pass segment
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("i_spec, v_th, n_slope", [(38e-6, 0.58, 1.35), (12e-6, 0.75, 1.6)])
+def test_segment_fit_recovers_its_parameters(i_spec, v_th, n_slope):
+    vsg = np.linspace(0.45, 1.2, 120)
+    current = segment_current(vsg, i_spec, v_th, n_slope, THERMAL_VOLTAGE)
+    fitted = fit_segment(vsg, current, THERMAL_VOLTAGE)
+    assert fitted == pytest.approx((i_spec, v_th, n_slope), rel=1e-4)
+
+
+def test_segment_fit_refuses_negative_current():
+    vsg = np.linspace(0.5, 1.0, 10)
+    current = np.full(10, 1e-6)
+    current[3] = -1e-9
+    with pytest.raises(MeasureError):
+        fit_segment(vsg, current, THERMAL_VOLTAGE)
+
+
+# --------------------------------------------------------------------------
+# Error amplifier
+# --------------------------------------------------------------------------
+
+def test_amplifier_current_limits():
+    offset = np.array([-1.0, 0.0, 1.0])
+    current = amplifier_current(offset, 10e-6, 100e-6, 1.3, 0.0, 0.02, 1e-3)
+    assert current == pytest.approx([-10e-6, 0.0, 13e-6], abs=1e-10)
+
+
+def test_amplifier_slope_at_zero_is_gm():
+    step = 1e-6
+    current = amplifier_current(np.array([-step, step]), 10e-6, 100e-6, 1.3, 0.0, 0.02, 1e-3)
+    assert (current[1] - current[0]) / (2 * step) == pytest.approx(100e-6, rel=1e-6)
+
+
+def test_transfer_fit_recovers_shared_parameters():
+    offset = np.linspace(-0.15, 0.15, 301)
+    truth = (1.25, 36e-6, 0.021, 0.8e-3)
+    sweeps = []
+    for tail, gm in ((9e-6, 90e-6), (18e-6, 160e-6), (5e-6, 60e-6)):
+        sweeps.append((offset, amplifier_current(offset, tail, gm, *truth), tail, gm))
+    fitted = fit_transfer(sweeps)
+    assert fitted[0] == pytest.approx(truth[0], rel=1e-3)
+    assert fitted[1] == pytest.approx(truth[1], rel=1e-3)
+    assert fitted[2] == pytest.approx(truth[2], abs=1e-4)
+    assert fitted[3] == pytest.approx(truth[3], rel=0.05)
+
+
+def test_transfer_fit_needs_the_over_voltage_path():
+    offset = np.linspace(-0.15, 0.15, 31)
+    current = amplifier_current(offset, 10e-6, 100e-6, 0.9, 0.0, 0.02, 1e-3)
+    with pytest.raises(MeasureError):
+        fit_transfer([(offset, current, 10e-6, 100e-6)])
+
+
+# --------------------------------------------------------------------------
+# Helpers
+# --------------------------------------------------------------------------
+
+def test_through_origin_and_worst_error():
+    x = np.array([1.0, 2.0, 4.0])
+    assert through_origin(x, 3 * x) == pytest.approx(3.0)
+    assert worst_relative_error([1.1, 2.0], [1.0, 2.0]) == pytest.approx(0.1)
+
+
+# --------------------------------------------------------------------------
+# Reading the block runs
+# --------------------------------------------------------------------------
+
+def test_crossing_interpolates_between_samples():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([0.0, 0.0, 1.0, 1.0])
+    assert crossing(time, values, 0.25, 0.5, rising=True) == pytest.approx(1.25)
+    with pytest.raises(MeasureError):
+        crossing(time, values, 0.25, 0.5, rising=False)
+
+
+def test_window_mean_needs_samples():
+    time = np.linspace(0, 1e-6, 11)
+    assert window_mean(time, time * 2, 0.0, 1e-6) == pytest.approx(1e-6)
+    with pytest.raises(MeasureError):
+        window_mean(time, time, 0.01e-6, 0.05e-6)
+
+
+def test_single_row_of_ac_data(tmp_path):
+    (tmp_path / "one.dat").write_text(" 1.0e+06  2.0e-06 -3.0e-06  1.0e+06  4.0e-06  5.0e-06\n")
+    simulator = Simulator(str(tmp_path), "header.spice", "cells.spice")
+    data = simulator.data("one.dat", ["gate", "vout"], complex_values=True)
+    assert data["gate"][0] == pytest.approx(2e-6 - 3e-6j)
+    assert data["vout"][0] == pytest.approx(4e-6 + 5e-6j)
+    with pytest.raises(MeasureError):
+        simulator.data("one.dat", ["gate"], complex_values=True)
