@@ -63,7 +63,7 @@ class Simulator:
         self.workdir = os.path.abspath(workdir)
         self.header = os.path.abspath(header)
         self.netlist = os.path.abspath(netlist)
-        self.root = os.path.abspath(os.getcwd())
+        self.root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
     def run(self, name, deck, **parameters):
         top = os.path.join(self.workdir, f"{name}.sp")
@@ -190,11 +190,11 @@ def output_capacitor(simulator):
 # Pass device
 # --------------------------------------------------------------------------
 
-def pass_sweep(simulator, vdd, range_high):
+def pass_sweep(simulator, range_high):
     """Drain, replica and vout-pin currents on the three gate ramps of one range."""
     label = "high" if range_high else "low"
     simulator.run(f"pass_{label}", "pass_device", range_high=range_high)
-    data = simulator.data("pass_sweep.dat", ["supply", "sense", "vout", "gate", "out"])
+    data = simulator.data("pass_sweep.dat", ["supply", "sense", "pin", "gate", "vout"])
     os.replace(os.path.join(simulator.workdir, "pass_sweep.dat"),
                os.path.join(simulator.workdir, f"pass_sweep_{label}.dat"))
     time = data["x"]
@@ -204,9 +204,8 @@ def pass_sweep(simulator, vdd, range_high):
         inside = (time >= start) & (time <= stop)
         order = np.argsort(data["gate"][inside])
         ramps.append({"gate": data["gate"][inside][order], "drain": drain[inside][order],
-                      "pin": data["vout"][inside][order]})
-    off = PASS_OFF
-    bleed = window_mean(time, drain - data["vout"], *off)
+                      "pin": data["pin"][inside][order]})
+    bleed = window_mean(time, drain - data["pin"], *PASS_OFF)
     return ramps, bleed
 
 
@@ -235,7 +234,7 @@ def pass_capacitances(simulator, vg, range_high, label, v_sense, v_bias):
 # Error amplifier
 # --------------------------------------------------------------------------
 
-def amplifier_points(simulator, vdd, range_high, gates):
+def amplifier_points(simulator, range_high, gates):
     label = "high" if range_high else "low"
     slots = len(gates)
     padded = list(gates) + [gates[-1]] * (3 - slots)
@@ -348,8 +347,8 @@ def measure(workdir):
     divider_current = VOUT / (parameters["r_top"] + parameters["r_bottom"])
 
     # pass device sweeps
-    high_ramps, bleed = pass_sweep(simulator, vdd, 1)
-    low_ramps, _ = pass_sweep(simulator, vdd, 0)
+    high_ramps, bleed = pass_sweep(simulator, 1)
+    low_ramps, _ = pass_sweep(simulator, 0)
     parameters["r_bleed"] = VOUT / bleed
     gates = {"high": [gate_for_pin_current(high_ramps[0], load + divider_current) for load in LOADS["high"]],
              "low": [gate_for_pin_current(low_ramps[0], load + divider_current) for load in LOADS["low"]]}
@@ -380,7 +379,7 @@ def measure(workdir):
                              "vsg_min": float(vsg.min()), "vsg_max": float(vsg.max())}
 
     # error amplifier with the replica on its sense port
-    amplifier = {label: amplifier_points(simulator, vdd, 1 if label == "high" else 0, gates[label])
+    amplifier = {label: amplifier_points(simulator, 1 if label == "high" else 0, gates[label])
                  for label in ("high", "low")}
     high, low = amplifier["high"], amplifier["low"]
     k_sense, it0_high = np.polyfit([p["isense"] for p in high], [p["it"] for p in high], 1)
