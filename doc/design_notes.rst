@@ -1023,21 +1023,6 @@ failures still stopped. The power-up operating point of every bench now
 runs on 100 ns steps instead of 20 ns. The four loop cases at typical gave
 the same phase margins to the last digit in 85 s instead of 155 s
 (``signoff sim signoff/brimreg.toml loop --corner typical -j 2``).
-9.1 Rebound after the step that follows RANGE rising
-----------------------------------------------------
-
-The range_change waveform at slow_cold, plotted for the datasheet, shows
-the output rising to 1.2477 V at 181.5 us, 1.5 us after the 1 to 10 mA
-step that is drawn 20 us after RANGE rises. It stays above the 1.236 V
-edge of the accuracy window for 0.46 us, after the 128 mV undershoot that
-step_after_range reports. Typical and fast_hot stay at or below 1.2001 V
-after the same step, and the plain load_step bench stays at or below
-1.2001 V at every corner. The figures come from ``signoff sim
-signoff/brimreg.toml range_change --corner slow_cold -j 2`` on commit
-eb8a9f0, whose printed figures equal those of the CI run of a9f0c99. No
-row bounds the overshoot after a load step, so nothing gates it. The cause
-was not investigated.
-=======
 9. Model
 ========
 
@@ -1087,5 +1072,21 @@ gate. tau_fall is therefore taken when that gate is a threshold (the fitted
 v_th) below vin, 5.8 us at typical. The request_h and hard_h times are kept
 beside it in the run's points.
 
-9. Datasheet curves
-============
+
+10. Datasheet curves
+====================
+
+10.1 Rebound after the step that follows RANGE rising
+-----------------------------------------------------
+
+The range_change waveform at slow_cold, plotted for the datasheet, shows
+the output rising to 1.2477 V at 181.5 us, 1.5 us after the 1 to 10 mA
+step that is drawn 20 us after RANGE rises. It stays above the 1.236 V
+edge of the accuracy window for 0.46 us, after the 128 mV undershoot that
+step_after_range reports. Typical and fast_hot stay at or below 1.2001 V
+after the same step, and the plain load_step bench stays at or below
+1.2001 V at every corner. The figures come from ``signoff sim
+signoff/brimreg.toml range_change --corner slow_cold -j 2`` on commit
+eb8a9f0, whose printed figures equal those of the CI run of a9f0c99. No
+row bounds the overshoot after a load step, so nothing gates it. The cause
+was not investigated.
