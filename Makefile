@@ -16,7 +16,7 @@ LEAVES   := bias_reference error_amplifier pass_device feedback_divider \
             miller_network output_capacitor range_buffer
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout extract rules pictures typ corners crossings datasheet test clean
+.PHONY: all netlists layout extract rules pictures typ corners crossings model datasheet test clean
 
 all: netlists
 
@@ -113,7 +113,27 @@ datasheet:
 	$(PYTHON) scripts/datasheet_plots.py "$(RUN_LABEL)" --run $(SIGNOFF_RUN)
 	$(PYTHON) scripts/datasheet_tables.py "$(RUN_LABEL)" --run $(SIGNOFF_RUN)
 
-test: netlists rules
+# --------------------------------------------------------------------------
+# Verilog-A model
+# --------------------------------------------------------------------------
+# The model bench measures the parameters at each corner on the transistor
+# netlists, then the long records replay thousands of load steps on them.
+
+MODEL_CORNERS := typical,slow_cold,fast_hot
+MODEL_RUN     := build/model/run
+MODEL_LABEL    = make model on $(shell git describe --always --dirty)
+
+build/model/brimreg.osdi: model/brimreg.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+model: netlists layout build/model/brimreg.osdi
+	signoff sim $(CONFIG) model load_step --corner $(MODEL_CORNERS) --out $(MODEL_RUN)
+	$(PYTHON) -m measure.long_record $(MODEL_RUN) --corners $(MODEL_CORNERS) \
+	    --out build/model/records
+	$(PYTHON) scripts/model_report.py $(MODEL_RUN) build/model/records "$(MODEL_LABEL)"
+
+test: netlists rules build/model/brimreg.osdi
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -1023,6 +1023,7 @@ failures still stopped. The power-up operating point of every bench now
 runs on 100 ns steps instead of 20 ns. The four loop cases at typical gave
 the same phase margins to the last digit in 85 s instead of 155 s
 (``signoff sim signoff/brimreg.toml loop --corner typical -j 2``).
+
 9. Model
 ========
 
@@ -1071,7 +1072,6 @@ segments go on conducting while their pull-up raises the shared segment
 gate. tau_fall is therefore taken when that gate is a threshold (the fitted
 v_th) below vin, 5.8 us at typical. The request_h and hard_h times are kept
 beside it in the run's points.
-
 
 10. Datasheet curves
 ====================

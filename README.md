@@ -97,6 +97,7 @@ The following conditions of use are part of the pin table.
 | Condition | Limit |
 |---|---|
 | Minimum load on VOUT | 50 uA, guaranteed by the SoC |
+| Load before RANGE falls | at most 1 mA, the low range's rating |
 | Wait from RANGE rising until more than 1 mA is drawn | at least 20 us |
 | External capacitance on VOUT (island decoupling) | at most 300 pF |
 
@@ -124,9 +125,12 @@ rule code. Other targets:
 | `make rules` | the project's own LU.b and wide-metal spacing check on the GDS |
 | `make pictures` | `doc/layout_<block>.png` from the GDS |
 | `make crossings` | the shortest benches once at the crossing corners, outside CI |
+| `make model` | compiles the Verilog-A model, measures its parameters and its agreement at each corner, and replays the long load-step records |
 | `make datasheet` | `doc/plots/` and the generated parts of `doc/datasheet.rst` from `build/signoff/brimreg` |
 
-The model target is not built yet (see `signoff/pending`).
+brimreg contains no synthesisable logic. RANGE drives the transistor-level
+range buffer, and there is no clock or register, so the project has no
+Icarus reset test, OpenROAD flow or logic fault.
 
 ## 5. Sign-off
 
@@ -163,12 +167,13 @@ wide-metal spacing rules on the GDS with the project's own script.
 
 | Folder | Contents |
 |---|---|
-| `schematics/` | leaf schematics, and the scripts that type out the regular ones |
+| `schematics/` | leaf schematics |
 | `netlist/` | hand-written SPICE top level |
 | `layout/` | Magic scripts of the drawn blocks |
 | `scripts/` | netlisting, results table, GDS and picture helpers |
 | `benches/` | ngspice decks, one per bench |
-| `measure/` | Python measurement code run after the decks |
+| `measure/` | Python measurement code run after the decks, and the model bench |
+| `model/` | Verilog-A model of the loop |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | design review, design notes and the draft datasheet |
-| `tests/` | tests of the measurement and datasheet code |
+| `doc/` | datasheet, design review and design notes |
+| `tests/` | tests of the measurement, model record and datasheet code |
