@@ -18,10 +18,13 @@ meas tran before avg v(vout) from=35u to=40u
 meas tran lowest min v(vout) from=40u to=60u
 meas tran loaded avg v(vout) from=55u to=60u
 meas tran highest max v(vout) from=60u to=80u
+meas tran released min v(vout) from=60u to=80u
 let undershoot_mv = (before - lowest) * 1000
 let overshoot_mv = (highest - loaded) * 1000
+let release_dip_mv = (loaded - released) * 1000
 echo "undershoot_mv = $&undershoot_mv"
 echo "overshoot_mv = $&overshoot_mv"
+echo "release_dip_mv = $&release_dip_mv"
 wrdata load_step.dat v(vout) v(setting)
 .endc
 .end

@@ -316,6 +316,50 @@ def range_times(simulator, vdd, vg, v_th):
 
 
 # --------------------------------------------------------------------------
+# Over-voltage pull-up
+# --------------------------------------------------------------------------
+# Times of overvoltage.sp: fb steps to +30 mV and to -20 mV, then ramps at
+# 1 mV/us up through the trip and down through the release.
+OV_STEP_ON, OV_STEP_OFF = 10.01e-6, 20.01e-6
+OV_RAMP_UP, OV_RAMP_DOWN = (35e-6, 75e-6), (75e-6, 115e-6)
+LN2 = np.log(2.0)
+
+
+def overvoltage(simulator, vdd, vg):
+    """Current, trip, release and the two delays of the over-voltage path.
+
+    The path switches as a comparator with hysteresis after a delay, so
+    the delays are read from the steps and the thresholds from the ramps,
+    each ramp crossing moved back by its delay. The model's lag reaches
+    half way in ln 2 times its time constant.
+    """
+    simulator.run("overvoltage", "overvoltage", vdd=vdd, vg=vg)
+    data = simulator.data("overvoltage.dat", ["out", "fb"])
+    time, out, fb = data["x"], data["out"], data["fb"]
+
+    linear_on = window_mean(time, out, OV_STEP_ON + 0.15e-6, OV_STEP_ON + 0.3e-6)
+    full_on = window_mean(time, out, OV_STEP_OFF - 1e-6, OV_STEP_OFF - 0.05e-6)
+    i_ov = full_on - linear_on
+    if i_ov <= 0:
+        raise MeasureError("the over-voltage path did not switch on at +30 mV")
+    still_on = window_mean(time, out, OV_STEP_OFF + 0.15e-6, OV_STEP_OFF + 0.3e-6)
+    off = window_mean(time, out, OV_RAMP_UP[0] - 6e-6, OV_RAMP_UP[0] - 1e-6)
+    on_delay = crossing(time, out, linear_on + i_ov / 2, OV_STEP_ON + 0.15e-6, rising=True) - OV_STEP_ON
+    off_delay = crossing(time, out, (still_on + off) / 2, OV_STEP_OFF + 0.15e-6, rising=False) - OV_STEP_OFF
+
+    middle = off + i_ov / 2
+    trip_time = crossing(time, out, middle, OV_RAMP_UP[0], rising=True) - on_delay
+    release_time = crossing(time, out, middle, OV_RAMP_DOWN[0], rising=False) - off_delay
+    v_trip = float(np.interp(trip_time, time, fb)) - REFERENCE
+    v_release = float(np.interp(release_time, time, fb)) - REFERENCE
+    if not v_release < v_trip:
+        raise MeasureError(f"over-voltage release {v_release * 1e3:.2f} mV is not below its trip")
+    return ({"i_ov": i_ov, "v_trip": v_trip, "v_release": v_release,
+             "tau_ov_on": on_delay / LN2, "tau_ov_off": off_delay / LN2},
+            {"ov_on_delay_s": on_delay, "ov_off_delay_s": off_delay, "ov_gate": vg})
+
+
+# --------------------------------------------------------------------------
 # All blocks at one corner
 # --------------------------------------------------------------------------
 
@@ -420,7 +464,12 @@ def measure(workdir):
             parameters[f"{key}_{label}"] = float(np.mean([caps[key] for caps in capacitances[label]]))
 
     up_ratio, i_ov, v_ov, w_ov = fit_transfer([(*p["_sweep"], p["it"], p["gm1"]) for p in every])
-    parameters.update({"up_ratio": up_ratio, "i_ov": i_ov, "v_ov": v_ov, "w_ov": w_ov})
+    parameters.update({"up_ratio": up_ratio, "w_ov": w_ov})
+
+    # the over-voltage path at the 1 mA gate voltage of the high range
+    switching, switching_points = overvoltage(simulator, vdd, gates["high"][1])
+    parameters.update(switching)
+    points["overvoltage"] = {**switching_points, "transfer_fit_i_ov": i_ov, "transfer_fit_v_ov": v_ov}
     transfer_error = max(
         float(np.max(np.abs(amplifier_current(p["_sweep"][0], p["it"], p["gm1"], up_ratio, i_ov, v_ov, w_ov)
                             - p["_sweep"][1]))) / (p["it"] + i_ov)

@@ -10,7 +10,7 @@
 module brimreg_loop(vin, vss, vout, vref, range, fb_tap, fb_in);
     inout vin, vss, vout, vref, range, fb_tap, fb_in;
     electrical vin, vss, vout, vref, range, fb_tap, fb_in;
-    electrical gate, mid, seg;
+    electrical gate, mid, seg, overvoltage;
 
     // ----------------------------------------------------------------------
     // Parameters, all measured by block simulations at the corner
@@ -24,8 +24,11 @@ module brimreg_loop(vin, vss, vout, vref, range, fb_tap, fb_in);
     parameter real r1_it     = 200     from (0:inf);
     parameter real up_ratio  = 1.0     from (0:inf);
     parameter real i_ov      = 0       from [0:inf);
-    parameter real v_ov      = 10e-3;
-    parameter real w_ov      = 3e-3    from (0:inf);
+    parameter real v_trip    = 10e-3;
+    parameter real v_release = 0;
+    parameter real w_ov      = 0.5e-3  from (0:inf);
+    parameter real tau_ov_on  = 0.8e-6 from (0:inf);
+    parameter real tau_ov_off = 1.7e-6 from (0:inf);
     parameter real c_amp     = 0.5e-12 from [0:inf);
     parameter real c_in      = 1e-12   from [0:inf);
 
@@ -60,7 +63,8 @@ module brimreg_loop(vin, vss, vout, vref, range, fb_tap, fb_in);
 
     real ut, level, tau, share;
     real vsg, vsd, forward, reverse, i_segment, i_pass, i_sense;
-    real it, gm1, r1, vd, i_linear, i_up, i_overvoltage;
+    real it, gm1, r1, vd, i_linear, i_up;
+    real threshold, switched, tau_ov;
 
     analog function real softplus;
         input x;
@@ -119,9 +123,20 @@ module brimreg_loop(vin, vss, vout, vref, range, fb_tap, fb_in);
             i_linear = i_up * tanh(gm1 * vd / i_up);
         else
             i_linear = it * tanh(gm1 * vd / it);
-        i_overvoltage = i_ov * 0.5 * (1 + tanh((vd - v_ov) / w_ov));
+        // ------------------------------------------------------------------
+        // Over-voltage pull-up
+        // ------------------------------------------------------------------
+        // A comparator with hysteresis: the node overvoltage holds its state
+        // from 0 to 1 on a fixed 1 pF, and the threshold falls from the trip
+        // to the release as it switches on. Each way it follows through a
+        // lag, because the comparator runs on well under a microampere.
+        threshold = v_release + (v_trip - v_release) * (1 - V(overvoltage, vss));
+        switched  = 0.5 * (1 + tanh((vd - threshold) / w_ov));
+        tau_ov    = (switched > V(overvoltage, vss)) ? tau_ov_on : tau_ov_off;
+        I(overvoltage, vss) <+ 1e-12 / tau_ov * (V(overvoltage, vss) - switched);
+        I(overvoltage, vss) <+ 1e-12 * ddt(V(overvoltage, vss));
 
-        I(gate, vss) <+ -(i_linear + i_overvoltage);
+        I(gate, vss) <+ -(i_linear + i_ov * V(overvoltage, vss));
         I(gate, vss) <+ V(gate, vss) / r1;
 
         // The output swings between the rails. These clamps only keep the
