@@ -225,8 +225,39 @@ passed in the CI run of commit a9f0c99.
 6. Model and agreement
 ======================
 
-The Verilog-A model of the loop and its agreement with the extracted
-transistors will be described here once the model is built.
+The Verilog-A model (``model/brimreg.va``, compiled with OpenVAF) describes
+the loop by its equations. The error amplifier is a transconductance gm1
+into R1 and C1, with a tail It = It0(RANGE) + k Isense that sets gm1, R1
+and the slew limit of both directions, and an over-voltage pull-up that
+switches as a comparator with hysteresis after a delay each way. The pass
+device is one EKV law per segment with its output conductance and gate
+capacitances, and RANGE sets the number of segments and the tail through
+the hand-over time of the range buffer. The Miller network, the divider
+with its fb capacitances, the output capacitor and the bleed complete it.
+The model is continuous in time only.
+
+Every parameter is measured at each corner by block simulations of the same
+netlists, with the drawn core extracted, in the sign-off's model bench. The
+bench then reads the loop's unity-gain frequency at 10 mA in the high range
+through Tian's probe at the same position on the model and on the
+transistors. The row model_agreement bounds the difference at 20 %. The
+tables below come from ``make model``, which runs the model bench and the
+load_step bench at the three corners and then replays the long records on
+each corner's parameters.
+
+.. include:: datasheet_model.rst
+
+.. figure:: plots/long_record.png
+
+   Long load-step record on the model. Left, the share of time that the
+   output spends at each level over the whole record at each corner.
+   Right, an excerpt at typical with the load.
+
+The model follows the transistors closely on the 1 to 10 mA step. The dip
+that follows a load release is the over-voltage pull-up staying on after
+the output has come back, which the model represents only by a lag and
+hysteresis, so its figures after a release are an estimate that the
+first-step columns above compare with the transistors.
 
 7. Logic
 ========

@@ -1027,8 +1027,21 @@ the same phase margins to the last digit in 85 s instead of 155 s
 9. Model
 ========
 
-Failures met while building the block runs of ``measure.model_params``,
-which measure the Verilog-A model's parameters at each corner.
+The Verilog-A model (``model/brimreg.va``) holds the loop as its
+equations. The amplifier's output current saturates at its tail It =
+It0(RANGE) + k Isense, and gm1 and 1/R1 are proportional to It. Each pass
+segment follows an EKV law of its gate voltage, and RANGE sets the segment
+count and the tail through a lag. The Miller network, divider, fb
+capacitances, output capacitor and bleed are plain elements. The
+over-voltage pull-up is a lagged comparator with hysteresis. The model bench (``python3 -m
+measure.model``, bench ``model`` of the sign-off) runs at every corner. It
+measures every parameter by block runs of the same netlists (``measure.
+model_params``, decks in ``benches/model/``), compiles the model with
+OpenVAF into its run folder, and runs ``benches/loop.sp`` at 10 mA in the
+high range twice, once on the transistors and once with the model in place
+of ``brimreg_core``, so Tian's probe sits at the same place in both.
+
+The failures met while building the block runs are listed below.
 
 9.1 Sweeps cost one power-up per point
 --------------------------------------
