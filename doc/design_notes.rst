@@ -706,7 +706,9 @@ threshold, a hard transmission gate (20 um halves) is ramped on over 3 to
 5 us, which keeps the aux pole above 20 MHz for the high range. When
 RANGE falls the hard gate is ramped off and a 0.05 uA pull-up lifts aux
 out of its active range over about 5 us, so the aux current fades at a
-rate the loop can follow.
+rate the loop can follow. Section 7.1 adds a finish path and a hold in the
+pass device, so that the hard gate also waits until aux has reached the
+gate level.
 
 The range buffer's outputs are listed below.
 
@@ -947,26 +949,138 @@ startup (us)           16.41          13.95          17.06          20 max
 startup_overshoot (mV) 48.76          0.15           0.04           60 max
 bias_startup (us)      10.33          10.13          10.28          12 max
 pass_dropout (mA)      13.24          26.77          16.75          10 min
-range_change (mV)      60.3           23.2           25.0           36 max
-step_after_range (mV)  69.3           90.4           109.3          150 max
+range_change (mV)      22.49          23.2           25.0           36 max
+step_after_range (mV)  69.30          90.4           109.3          150 max
 ====================== ============== ============== ============== =========
 
-Every row holds at the crossings except range_change at slow_cold_bcs. No
-block stopped working. With bcs passives the bias currents are higher and
-the MIM capacitors smaller, so the range buffer's timer closes the hard
-gate about a third sooner than at slow_cold, while the slow amplifier of
-ss at -40 C still lags aux by about 0.14 V. The hard gate then forces the
-two together and the output rises 60 mV with RANGE rising at 1 mA. With
-the timer charge at 0.1 uA (the commit before) the same case gave 79.0 mV,
-and 0.067 uA gave 44.5 mV in a run of the same deck outside the sign-off,
-at the cost of a later hand-over at slow_cold. A hard gate that closes only
-once the gate net has reached aux, instead of after a fixed time, is the
-fix that the case asks for. It is not built, and the case stays open in
-``signoff/pending``.
+On that commit every row held at the crossings except range_change at
+slow_cold_bcs, where RANGE rising at 1 mA gave 60.3 mV. No block stopped
+working. With bcs passives the bias currents are higher and the MIM
+capacitors smaller, so the range buffer's timer starts the hard switch
+about a third sooner than at slow_cold, while aux still sits about 0.12 V
+above the gate net. The hard switch then forced the two together. With the
+timer charge at 0.1 uA (the commit before) the same case gave 79.0 mV, and
+0.067 uA gave 44.5 mV in a run of the same deck outside the sign-off, at
+the cost of a later hand-over at slow_cold. The third attempt of section
+7.1 brings the case to 22.49 mV. The range_change and step_after_range
+cells at slow_cold_bcs are from that attempt, and the other cells were not
+run again.
 
 The first crossing run, on commit 25193ed with the first cut's range
 buffer, gave range_change 162.0, 250.6 and 243.6 mV and start-up overshoot
 55.13 mV at slow_cold_bcs. The other rows moved by less than 3 %.
+
+7.1 Third attempt: a hard switch that waits for aux (pass_device)
+-----------------------------------------------------------------
+
+At slow_cold_bcs the soft path all but stops before aux reaches the gate
+level. Near 0.8 V both soft transistors are below threshold, and a DC check
+at 0.82 V on aux and 0.70 V on the gate net found 18 nA through the pair.
+The loop meanwhile holds the gate net well below aux, because the nine
+segments on aux already carry most of the load and segment 0 makes up the
+rest. With the hard switch kept off, aux came within 30 mV of the gate net
+only 18 us after RANGE rose at 1 mA, against 9 us for the timer. A
+comparator alone would therefore have held the hand-over past the 20 us
+wait, so the attempt adds a finish path as well. The additions sit in the
+pass device, which keeps its ports, so the range buffer, the top level and
+the benches are unchanged.
+
+Finish path
+  A 0.04 uA reference from ibias_n is mirrored into a PMOS diode on aux
+  (MFD) and copied 1:1 from aux into the gate net (MFC). It is enabled in
+  the high range from the time hard_l has fallen a PMOS threshold below
+  VIN, about 1.3 us after the timer at slow_cold_bcs, until hard_h has
+  risen. aux then keeps moving at a rate set by a bias current where the
+  soft path stalls. At typical and fast_hot aux has arrived before the
+  timer, and the path carries only its reference.
+
+Arrival comparator
+  A copy of an aux segment and a copy of segment 0 (MCA and MCG, 2/2 um,
+  1/555 of a segment) are compared through a 1:2 NMOS mirror. arrived_l
+  falls once the aux copy carries half the current of the gate copy, which
+  is about 20 mV at -40 C in weak inversion. In the low range aux is at VIN
+  and the comparator draws nothing.
+
+Hold
+  While arrived_l is high and hard_h low, an NMOS (MHC) clamps hard_l an
+  NMOS threshold below VIN against the 0.13 uA ramp sink of the range
+  buffer. At slow_cold_bcs hard_l then waits at about 0.75 V, below the
+  point where the finish path is enabled and above the point where the
+  hard PMOS conducts. Once aux has arrived, hard_l resumes its own ramp and
+  the hard switch closes on a difference of about 20 mV instead of
+  0.12 V. MHQ turns the hold off while hard_h is high, so a power-up or a
+  supply dip in the high range keeps the hard switch on.
+
+The hold has no time-out of its own. hard_h, which would release it,
+rises only slowly while hard_l is clamped, so the timer is no longer a hard
+upper bound on the hand-over. A comparator that never trips would leave the
+hard switch open, and the finish path, which keeps pulling aux onto the gate
+level, is what rules that out. The comparator copies are 2/2 um for
+matching, and aux on the gate level gives a twofold margin on the trip
+current.
+
+Steps that failed on the way, each run with the range_change deck outside
+the sign-off at the corner settings of ``signoff sim`` unless named:
+
+Stronger NMOS half of the soft path
+  A 2/2 um NMOS in place of the 0.45/10 um one closed the final gap at
+  slow_cold_bcs, but it conducts hardest at the low gate levels of the
+  low range, so aux fell early and the 1 mA edge gave +43.1 mV. fast_hot
+  gave 46.3 mV.
+
+Finish path from RANGE rising
+  Enabled by the request alone, the finish path also sped up aux in its
+  active range at fast_hot. The over-voltage comparator tripped, and
+  range_change gave 358.5 mV.
+
+Comparator on the hard PMOS gate
+  Gating the hard PMOS's gate directly with the comparator left a power-up
+  in the high range with the hard switch open, because aux never settles
+  on the gate net without it. The output cycled, and range_change gave
+  102.6 mV at fast_hot. With hard_h overriding the comparator, the
+  release stepped the hard PMOS's gate by 1.26 V at once, and its overlap
+  capacitance kicked the gate net by 35 mV (39.6 mV at slow_cold_bcs). The
+  hold on hard_l replaced it, because hard_l then continues on its own
+  ramp.
+
+Hold node charged to VIN
+  With MHQ on the VIN side of the clamp, the node between them sat at VIN
+  while the clamp was off. The 1 to 10 mA step tripped the comparator,
+  the clamp dumped that node into hard_l (+28 mV), the hard PMOS weakened,
+  and step_after_range at slow_cold rose from 128.1 to 144.5 mV. MHS now
+  ties the node to hard_l once hard_h has risen, which gave 131.0 mV.
+
+Reference left on in the high range
+  Without MFE3 the finish path stayed on through the high range, and its
+  reference, drawn from aux, came out of the gate net. The regulation
+  bench at typical (``signoff sim``) read up to 1.20114 V in the high
+  range, against 1.20010 V before. MFE3 now turns the reference off once hard_h has risen.
+
+The figures of the third attempt are given below, each from ``signoff sim
+signoff/brimreg.toml BENCH --corner CORNER -j 2`` on the netlists of ``make
+netlists``, with the drawn blocks extracted. The figures of the CI run of
+commit a9f0c99 are in brackets.
+
+======================= ============== ============== ============== ==============
+Figure                  typical        slow_cold      fast_hot       Limit
+======================= ============== ============== ============== ==============
+range_change (mV)       21.68 (21.68)  16.95 (16.95)  32.14 (32.51)  36
+step_after_range (mV)   84.19 (83.75)  131.1 (128.1)  89.04 (88.89)  150
+startup (us)            14.56 (14.56)  19.48 (19.48)  11.62 (11.62)  20
+startup_overshoot (mV)  51.82 (52.1)   48.13 (48.07)  17.58 (17.57)  60
+function (V)            1.2001         1.2001         1.2000         1.164 to 1.236
+iq_high (uA)            70.40 (70.39)                                100
+iq_low (uA)             26.74 (26.74)                                30
+======================= ============== ============== ============== ==============
+
+At slow_cold_bcs, ``signoff sim crossings/brimreg_crossings.toml
+range_change --corner slow_cold_bcs -j 2`` gave 22.49 mV (RANGE rising at
+50 uA) and step_after_range 69.30 mV. The 1 mA edge that gave 60.3 mV now
+rises by 16.8 mV. Both edges peak while the loop follows aux through the
+finish path, not when the hard switch closes. step_after_range at slow_cold
+lost 3 mV, because the gates of MHQ, MHS and MFE3 load hard_h, whose ramp
+reaches 0.80 V instead of 0.86 V when the step comes.
+REGULATION_PLACEHOLDER
 
 8. CI run time on the drawn core
 ================================

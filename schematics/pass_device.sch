@@ -264,3 +264,234 @@ N 4000 330 4000 600 {}
 N 4000 600 4250 600 {}
 N 4250 200 4250 270 {}
 N 4250 330 4250 600 {}
+T {Finish path} -60 700 0 0 0.3 0.3 {}
+L 4 -60 738 83 738 {}
+T {carries aux onto the gate level on a bias
+current once the hard switch drive has started} -60 755 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -60 820 0 0 {name=l23 lab=vin}
+N -60 820 20 820 {}
+N 20 820 20 870 {}
+N 20 870 20 900 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MFB l=2u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MFB  0.6u / 2u
+0.04 uA reference from ibias_n} 160 875 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l24 lab=ibias_n}
+N 20 930 20 980 {}
+N 20 980 20 1020 {}
+C {devices/lab_wire.sym} 20 980 0 0 {name=l25 lab=finish_b}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1050 0 0 {name=MFE1 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MFE1  0.45u / 0.45u
+on once hard_l has fallen} 160 1025 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -20 1050 0 0 {name=l26 lab=hard_l}
+N 20 1050 60 1050 {}
+C {devices/lab_pin.sym} 60 1050 0 1 {name=l27 lab=vin}
+N 20 1080 20 1120 {}
+N 20 1120 20 1170 {}
+C {devices/lab_wire.sym} 20 1120 0 0 {name=l28 lab=finish_c}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MFE2 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MFE2  0.45u / 0.45u
+high range only} 160 1175 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l29 lab=request_l}
+N 20 1200 60 1200 {}
+C {devices/lab_pin.sym} 60 1200 0 1 {name=l30 lab=vin}
+N 20 1230 20 1275 {}
+N 20 1275 20 1320 {}
+C {devices/lab_wire.sym} 20 1275 0 0 {name=l31 lab=finish_d}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1350 0 0 {name=MFE3 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MFE3  0.45u / 0.45u
+off once hard_h has risen, so the
+reference leaves the gate net afterwards} 160 1325 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -20 1350 0 0 {name=l32 lab=hard_h}
+N 20 1350 60 1350 {}
+C {devices/lab_pin.sym} 60 1350 0 1 {name=l33 lab=vin}
+N 20 1380 20 1430 {}
+N 20 1430 20 1470 {}
+N -20 1430 20 1430 {}
+N -20 1430 -20 1500 {}
+C {devices/lab_wire.sym} 20 1430 0 0 {name=l34 lab=finish_n}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1500 0 0 {name=MFN l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MFN  1u / 2u
+reference diode} 160 1475 0 0 0.15 0.15 {}
+N 20 1500 20 1530 {}
+N 20 1530 20 1570 {}
+N 20 1430 380 1430 {}
+N 380 1430 380 1500 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1500 0 0 {name=MFK l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MFK  1u / 2u
+sinks the reference from finish_g} 560 1475 0 0 0.15 0.15 {}
+N 420 1500 420 1530 {}
+N 420 1530 420 1570 {}
+C {devices/lab_pin.sym} -60 1570 0 0 {name=l35 lab=vss}
+N -60 1570 20 1570 {}
+N 20 1570 420 1570 {}
+C {devices/lab_pin.sym} 340 980 0 0 {name=l36 lab=aux}
+N 340 980 420 980 {}
+N 420 980 820 980 {}
+N 820 980 1420 980 {}
+N 420 980 420 1020 {}
+N 420 1020 420 1050 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1050 0 0 {name=MFD l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MFD  1u / 2u
+diode on aux, well on aux} 560 1025 0 0 0.15 0.15 {}
+N 420 1080 420 1150 {}
+N 420 1150 420 1180 {}
+N 420 1180 420 1470 {}
+N 380 1050 380 1150 {}
+N 380 1150 420 1150 {}
+N 420 1150 780 1150 {}
+N 780 1150 780 1050 {}
+N 820 980 820 1020 {}
+N 820 1020 820 1050 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 1050 0 0 {name=MFC l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MFC  1u / 2u
+copies the reference from aux into
+the gate net where the soft path stalls} 960 1025 0 0 0.15 0.15 {}
+N 820 1080 820 1110 {}
+C {devices/lab_pin.sym} 820 1110 0 1 {name=l37 lab=gate}
+N 1420 980 1420 1020 {}
+N 1420 1020 1420 1050 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1050 0 0 {name=MFU l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MFU  0.45u / 0.45u
+ties finish_g to aux in the low range} 1560 1025 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1380 1050 0 0 {name=l38 lab=request_h}
+N 1420 1080 1420 1180 {}
+N 420 1180 1420 1180 {}
+C {devices/lab_wire.sym} 780 1150 0 0 {name=l39 lab=finish_g}
+T {Arrival comparator} 1740 700 0 0 0.3 0.3 {}
+L 4 1740 738 1974 738 {}
+T {arrived_l falls once the aux copy carries half
+the gate copy current, about 20 mV at -40 C} 1740 755 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1740 820 0 0 {name=l40 lab=vin}
+N 1740 820 1820 820 {}
+N 1820 820 2320 820 {}
+N 1820 820 1820 870 {}
+N 1820 870 1820 900 {}
+N 2320 820 2320 870 {}
+N 2320 870 2320 900 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 900 0 0 {name=MCA l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MCA  2u / 2u
+aux copy, 1/555 of a segment,
+long for matching} 1960 875 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1780 900 0 0 {name=l41 lab=aux}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 900 0 0 {name=MCG l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MCG  2u / 2u
+gate copy, same size} 2460 875 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2280 900 0 0 {name=l42 lab=gate}
+N 1820 930 1820 1100 {}
+N 1820 1100 1820 1170 {}
+N 1780 1100 1820 1100 {}
+N 1780 1100 1780 1200 {}
+N 1820 1100 2200 1100 {}
+N 2200 1100 2200 1200 {}
+N 2200 1200 2280 1200 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1200 0 0 {name=MCD l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MCD  1u / 2u
+diode of the aux copy} 1960 1175 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1200 0 0 {name=MCM l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MCM  2u / 2u
+twice the diode} 2460 1175 0 0 0.15 0.15 {}
+N 2320 930 2320 1050 {}
+N 2320 1050 2320 1170 {}
+N 2320 1050 2420 1050 {}
+C {devices/lab_pin.sym} 2420 1050 0 1 {name=l43 lab=arrived_l}
+C {devices/lab_wire.sym} 2200 1100 0 0 {name=l44 lab=aux_copy}
+N 1820 1200 1820 1230 {}
+N 1820 1230 1820 1280 {}
+N 2320 1200 2320 1230 {}
+N 2320 1230 2320 1280 {}
+C {devices/lab_pin.sym} 1740 1280 0 0 {name=l45 lab=vss}
+N 1740 1280 1820 1280 {}
+N 1820 1280 2320 1280 {}
+T {Hard switch hold} 2840 700 0 0 0.3 0.3 {}
+L 4 2840 738 3048 738 {}
+T {keeps hard_l an NMOS threshold below VIN
+until aux has arrived} 2840 755 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2920 820 0 0 {name=l46 lab=vin}
+N 2920 820 2920 870 {}
+N 2920 870 2920 900 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 900 0 0 {name=MHQ l=10u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MHQ  0.45u / 10u
+off once hard_h has risen, so a power-up
+or a dip in the high range keeps the hard
+switch on, long for little leakage} 3060 875 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2880 900 0 0 {name=l47 lab=hard_h}
+N 2920 930 2920 980 {}
+N 2920 980 2920 1020 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 1050 0 0 {name=MHC l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MHC  0.45u / 0.45u
+clamps hard_l against the 0.13 uA
+ramp sink of the range buffer} 3060 1025 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2880 1050 0 0 {name=l48 lab=arrived_l}
+N 2920 1050 2980 1050 {}
+C {devices/lab_pin.sym} 2980 1050 0 1 {name=l49 lab=vss}
+N 2920 1080 2920 1130 {}
+C {devices/lab_pin.sym} 2920 1130 0 1 {name=l50 lab=hard_l}
+N 2920 980 3520 980 {}
+N 3520 980 3520 1020 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 1050 0 0 {name=MHS l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MHS  0.45u / 0.45u
+empties hold into hard_l once hard_h
+has risen, so a load step that trips the
+comparator does not kick hard_l} 3660 1025 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 3480 1050 0 0 {name=l51 lab=hard_h}
+N 3520 1050 3580 1050 {}
+C {devices/lab_pin.sym} 3580 1050 0 1 {name=l52 lab=vss}
+N 3520 1080 3520 1130 {}
+N 2920 1130 3520 1130 {}
+C {devices/lab_wire.sym} 2920 980 0 0 {name=l53 lab=hold}
+N 4250 600 4500 600 {}
+C {sg13g2_pr/cap_cpara.sym} 4500 300 0 0 {name=CF1 model=cparasitic C=5f spiceprefix=X}
+T {CF1  5f
+finish reference} 4515 345 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 4500 200 0 1 {name=l54 lab=finish_b}
+N 4500 200 4500 270 {}
+N 4500 330 4500 600 {}
+N 4500 600 4750 600 {}
+C {sg13g2_pr/cap_cpara.sym} 4750 300 0 0 {name=CF2 model=cparasitic C=5f spiceprefix=X}
+T {CF2  5f
+finish enable} 4765 345 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 4750 200 0 1 {name=l55 lab=finish_c}
+N 4750 200 4750 270 {}
+N 4750 330 4750 600 {}
+N 4750 600 5000 600 {}
+C {sg13g2_pr/cap_cpara.sym} 5000 300 0 0 {name=CF3 model=cparasitic C=5f spiceprefix=X}
+T {CF3  5f
+finish enable} 5015 345 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 5000 200 0 1 {name=l56 lab=finish_d}
+N 5000 200 5000 270 {}
+N 5000 330 5000 600 {}
+N 5000 600 5250 600 {}
+C {sg13g2_pr/cap_cpara.sym} 5250 300 0 0 {name=CF4 model=cparasitic C=5f spiceprefix=X}
+T {CF4  5f
+finish diode} 5265 345 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 5250 200 0 1 {name=l57 lab=finish_n}
+N 5250 200 5250 270 {}
+N 5250 330 5250 600 {}
+N 5250 600 5500 600 {}
+C {sg13g2_pr/cap_cpara.sym} 5500 300 0 0 {name=CF5 model=cparasitic C=5f spiceprefix=X}
+T {CF5  5f
+finish mirror gates} 5515 345 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 5500 200 0 1 {name=l58 lab=finish_g}
+N 5500 200 5500 270 {}
+N 5500 330 5500 600 {}
+N 5500 600 5750 600 {}
+C {sg13g2_pr/cap_cpara.sym} 5750 300 0 0 {name=CC1 model=cparasitic C=5f spiceprefix=X}
+T {CC1  5f
+to the hold clamp} 5765 345 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 5750 200 0 1 {name=l59 lab=arrived_l}
+N 5750 200 5750 270 {}
+N 5750 330 5750 600 {}
+N 5750 600 6000 600 {}
+C {sg13g2_pr/cap_cpara.sym} 6000 300 0 0 {name=CC2 model=cparasitic C=5f spiceprefix=X}
+T {CC2  5f
+comparator diode} 6015 345 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 6000 200 0 1 {name=l60 lab=aux_copy}
+N 6000 200 6000 270 {}
+N 6000 330 6000 600 {}
+N 6000 600 6250 600 {}
+C {sg13g2_pr/cap_cpara.sym} 6250 300 0 0 {name=CH1 model=cparasitic C=5f spiceprefix=X}
+T {CH1  5f
+hold stack} 6265 345 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 6250 200 0 1 {name=l61 lab=hold}
+N 6250 200 6250 270 {}
+N 6250 330 6250 600 {}
