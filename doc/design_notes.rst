@@ -946,14 +946,20 @@ Row (bench)            slow_cold_bcs  fast_hot_low   slow_hot_low   Limit
 function (V)           1.2001         1.2000         1.2001         1.164 to 1.236
 phase_margin (deg)     74.23          73.17          77.26          45 min
 startup (us)           16.41          13.95          17.06          20 max
-startup_overshoot (mV) 48.76          0.15           0.04           60 max
+startup_overshoot (mV) 48.97          0.15           0.00           60 max
 bias_startup (us)      10.33          10.13          10.28          12 max
 pass_dropout (mA)      13.24          26.77          16.75          10 min
-range_change (mV)      22.49          23.2           25.0           36 max
-step_after_range (mV)  69.30          90.4           109.3          150 max
+range_change (mV)      22.49          23.06          24.85          36 max
+step_after_range (mV)  69.30          90.56          109.5          150 max
 ====================== ============== ============== ============== =========
 
-On that commit every row held at the crossings except range_change at
+The startup and range_change rows were run again on the pass device of
+section 7.1 (commit bed8817, ``signoff sim crossings/brimreg_crossings.toml
+range_change startup --corner slow_cold_bcs,fast_hot_low,slow_hot_low -j 2``)
+and the table gives that run. The other rows are from commit ac01980 and
+were not run again.
+
+On commit ac01980 every row held at the crossings except range_change at
 slow_cold_bcs, where RANGE rising at 1 mA gave 60.3 mV. No block stopped
 working. With bcs passives the bias currents are higher and the MIM
 capacitors smaller, so the range buffer's timer starts the hard switch
@@ -962,9 +968,7 @@ above the gate net. The hard switch then forced the two together. With the
 timer charge at 0.1 uA (the commit before) the same case gave 79.0 mV, and
 0.067 uA gave 44.5 mV in a run of the same deck outside the sign-off, at
 the cost of a later hand-over at slow_cold. The third attempt of section
-7.1 brings the case to 22.49 mV. The range_change and step_after_range
-cells at slow_cold_bcs are from that attempt, and the other cells were not
-run again.
+7.1 brings the case to 22.49 mV.
 
 The first crossing run, on commit 25193ed with the first cut's range
 buffer, gave range_change 162.0, 250.6 and 243.6 mV and start-up overshoot
@@ -1080,7 +1084,10 @@ rises by 16.8 mV. Both edges peak while the loop follows aux through the
 finish path, not when the hard switch closes. step_after_range at slow_cold
 lost 3 mV, because the gates of MHQ, MHS and MFE3 load hard_h, whose ramp
 reaches 0.80 V instead of 0.86 V when the step comes.
-REGULATION_PLACEHOLDER
+The regulation bench at typical (``signoff sim signoff/brimreg.toml
+regulation --corner typical --samples 0``) reads 1.20002 to 1.20010 V
+over its thirteen settings, as before the attempt, and load_step at
+slow_cold gives an undershoot of 79.83 mV against 79.7 mV before.
 
 8. CI run time on the drawn core
 ================================
