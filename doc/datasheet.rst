@@ -1,5 +1,5 @@
 .. ==========================================================================
-.. datasheet.rst  brimreg capless LDO, draft datasheet
+.. datasheet.rst  brimreg capless LDO datasheet
 .. ==========================================================================
 
 =================
@@ -163,6 +163,13 @@ bench, where a resistor sets the load. RANGE is driven through 1 kohm, and
 its edges in the range_change bench take 10 ns. Every operating point is
 reached by a 40 us power-up with the supplies ramped over 10 us.
 
+The shortest benches were also run once, outside CI, at three crossings of
+the specification's ranges: slow_cold_bcs (ss, -40 C, 1.62 V, bcs
+passives), fast_hot_low (ff, 105 C, 1.62 V) and slow_hot_low (ss, 105 C,
+1.62 V). Every row held there. The worst range_change was 24.85 mV at
+slow_hot_low, and the worst start-up 17.06 us at slow_hot_low (brimreg
+design notes, section 7, with the commits and commands of those runs).
+
 4. Typical curves
 =================
 
@@ -269,7 +276,7 @@ reset test, OpenROAD flow or logic fault.
 8. Open items
 =============
 
-The design is not signed off. The items that are still open are listed in
+The design is not signed off. The one item that is still open is listed in
 the following table.
 
 .. list-table::
@@ -278,26 +285,6 @@ the following table.
 
    * - Item
      - State
-   * - model_agreement
-     - not run, because the Verilog-A model and its bench do not exist yet
-   * - range_change at the slow_cold_bcs crossing
-     - 60.3 mV against 36 mV with RANGE rising at 1 mA (ss, -40 C,
-       1.62 V, bcs passives), because the range buffer's timer closes the
-       strong gate before the slow loop has brought the segment gate net to
-       the main gate level. The row holds at the three sign-off corners and
-       at the other two crossings. This run is outside CI (brimreg design
-       notes, section 7).
-   * - model
-     - no Verilog-A model and no make model target, so the long load-step
-       sequences and the long-record plot are not made
-   * - second circuit fault
-     - the planted fault that moves a figure of the model comes with the
-       model
-   * - datasheet
-     - this document is a draft. Section 6 waits for the model, and the
-       load step and RANGE change curves come from signoff sim runs of
-       single benches until the datasheet is made from a whole sign-off
-       run.
    * - standby range
      - the third, sub-milliamp standby range is later work and is not
        built
