@@ -12,6 +12,10 @@ PYTHON   ?= python3
 CONFIG   := signoff/brimreg.toml
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
+# signoff takes every core unless JOBS is given (make model JOBS=2)
+JOBS     ?=
+SIGNOFF_J = $(if $(JOBS),-j $(JOBS))
+
 LEAVES   := bias_reference error_amplifier pass_device feedback_divider \
             miller_network output_capacitor range_buffer
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
@@ -83,10 +87,10 @@ BENCHES  := regulate regulation loop loop_cext startup bias_startup dropout \
             pass_dropout psrr noise load_step quiescent range_change
 
 typ: netlists
-	signoff sim $(CONFIG) $(BENCHES) --corner typical --out build/typ
+	signoff sim $(CONFIG) $(BENCHES) --corner typical --out build/typ $(SIGNOFF_J)
 
 corners: netlists
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) $(SIGNOFF_J)
 
 # The crossings run once, outside CI, from a configuration kept out of
 # signoff/ so that CI does not pick it up.
@@ -95,7 +99,7 @@ CROSSING_BENCHES := regulate bias_startup pass_dropout loop startup range_change
 
 crossings: netlists
 	signoff sim crossings/brimreg_crossings.toml $(CROSSING_BENCHES) \
-	    --corner $(CROSSINGS) --out build/crossings
+	    --corner $(CROSSINGS) --out build/crossings $(SIGNOFF_J)
 
 # --------------------------------------------------------------------------
 # Datasheet
@@ -128,7 +132,7 @@ build/model/brimreg.osdi: model/brimreg.va
 	openvaf $< -o $@
 
 model: netlists layout build/model/brimreg.osdi
-	signoff sim $(CONFIG) model load_step --corner $(MODEL_CORNERS) --out $(MODEL_RUN)
+	signoff sim $(CONFIG) model load_step --corner $(MODEL_CORNERS) --out $(MODEL_RUN) $(SIGNOFF_J)
 	$(PYTHON) -m measure.long_record $(MODEL_RUN) --corners $(MODEL_CORNERS) \
 	    --out build/model/records
 	$(PYTHON) scripts/model_report.py $(MODEL_RUN) build/model/records "$(MODEL_LABEL)"
