@@ -57,7 +57,7 @@ set devices {
     MKS   n  2     0.45  1   pullup_g        bias_absent  vss             vss
     MAP   p  0.3   40    1   bias_absent     ibias_p      vin             vin
     MAN   n  2     1     1   bias_absent     ibias_p      vss             vss
-    MOT   p  15    2     3   over_tail       ibias_n      vin             vin
+    MOT   p  30    2     6   over_tail       ibias_n      vin             vin
     MOA   p  18    2     9   over_a          fb           over_tail       over_tail
     MOB   p  16    2     8   over_b          ref          over_tail       over_tail
     MODA  n  1     8     1   over_a          over_a       vss             vss
@@ -65,8 +65,10 @@ set devices {
     MODB  n  1     8     1   over_b          over_b       vss             vss
     MOCB  n  1     8     1   over_b          over_a       vss             vss
     MOX   n  8     1     4   over_g          over_b       vss             vss
-    MOK   p  5     2     1   over_g          ibias_n      vin             vin
-    MOP   p  2     1     1   gate            over_g       vin             vin
+    MOK   p  60    2     12  over_g          ibias_n      vin             vin
+    MOP   p  2     3     1   pull_h          over_g       vin             vin
+    MOPS  p  4     0.45  1   gate            range_l      pull_h          vin
+    MOPL  p  2     8     1   gate            over_g       vin             vin
 }
 
 # pull-up gate capacitor: top plate, bottom plate, side (um)
@@ -83,14 +85,15 @@ set capacitor {C6 pullup_g vss 12}
 set rows {
     {p vin {dummy:MT3:1 MT3:3 MT1:3 MT3:3 MT2:3 MT3:3 MPB:3 MT3:3 MT2:3 MT3:3 MT1:3 MT3:3 dummy:MT3:1}}
     {p vin {dummy:MT3:1 MT1:3 MT3:3 MT2:3 MT3:3 MT1:3 MRT:3 MT1:3 MT3:3 MT2:3 MT3:3 MT2:3 dummy:MT3:1}}
-    {p vin {dummy:MSP:1 MSP:4 MTS:4 MTS:4 MSP:4 MSP:4 MTS:4 MTS:4 MSP:4 dummy:MSP:1 MOT:3 MOK:1 MBCN:1}}
+    {p vin {dummy:MSP:1 MSP:4 MTS:4 MTS:4 MSP:4 MSP:4 MTS:4 MTS:4 MSP:4 dummy:MSP:1 MOT:6 MBCN:1}}
     {p vin {dummy:MTPL:1 MTPL:1 MTPR:1 MTPL:1 MTPR:1 MTPR:1 MTPL:1 MTPR:1 MTPL:1 dummy:MTPL:1 MDCP:1}}
     {p vin {dummy:MCPL:1 MCPL:2 MCPR:2 MCPL:2 MCPR:2 MCPR:2 MCPL:2 MCPR:2 MCPL:2 dummy:MCPL:1}}
-    {p vin {MSWT:8 MSWB:8 MPU:8 MOP:1 MHP:1 MAP:1}}
+    {p vin {MSWT:8 MSWB:8 MPU:8 MOP:1 MOPS:1 MOPL:1 MHP:1 MAP:1 MOK:12}}
     {p tail {dummy:M1:1 M1:4 M2:4 M1:4 M2:4 M1:4 M2:4 M1:4 M2:4 M1:4 M2:4 dummy:M1:1}}
     {p tail {dummy:M1:1 M2:4 M1:4 M2:4 M1:4 M2:4 M1:4 M2:4 M1:4 M2:4 M1:4 dummy:M1:1}}
     {p over_tail {dummy:MOA:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 dummy:MOA:1}}
     {p release_s {MRI:1}}
+    {n vss {dummy:MODA:1 MODA:1 MOCA:1 MOCB:1 MODB:1 dummy:MODA:1 MOX:4}}
     {n vss {dummy:MS1L:1 MS1L:5 MS1R:5 MS1L:5 dummy:MS1L:1}}
     {n vss {dummy:MS1L:1 MS1R:5 MS1L:5 MS1R:5 dummy:MS1L:1}}
     {n vss {dummy:MS1L:1 MS2L:5 MS2R:5 MS2L:5 dummy:MS1L:1}}
@@ -103,7 +106,6 @@ set rows {
     {n vss {dummy:MSD:1 MSD:2 MSN:2 MSSL:2 MSSR:2 MSSR:2 MSSL:2 MSN:2 MSD:2 dummy:MSD:1}}
     {n vss {dummy:MCNL:1 MCNL:1 MCNR:1 MCNL:1 MCNR:1 MCNR:1 MCNL:1 MCNR:1 MCNL:1 dummy:MCNL:1 MSWL:4 MSWR:4 MSBL:4 MSBR:4}}
     {n vss {MNB:3 MRK:2 MHK:1 MBCP:1 MDCN:1 MKS:1 MAN:1 MHN:1 MHS:1}}
-    {n vss {dummy:MODA:1 MODA:1 MOCA:1 MOCB:1 MODB:1 dummy:MODA:1 MOX:4}}
 }
 
 # --------------------------------------------------------------------------
@@ -394,13 +396,35 @@ rect via6 [expr {$t + 2.5}] [expr {$y - 1.0}] [expr {$t + 4.5}] [expr {$y + 1.0}
 rect metal7 [expr {$cap_cx - 2.0}] [expr {$y - 2.0}] [expr {$t + 5.0}] [expr {$y + 2.0}]
 dict set reach $cap_top [expr {$y - 1.0}]
 
+# Inner nets keep their trunks between their own straps, because a trunk
+# over the whole height couples every neighbour into nets that swing rail
+# to rail (over_g).
+set ports {vin vss ref fb gate ibias_n ibias_p sense range_h range_l boost_h boost_l}
+set span {}
+foreach strap $straps {
+    lassign $strap net y
+    if {[dict exists $span $net]} {
+        lassign [dict get $span $net] low high
+        dict set span $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+    } else {
+        dict set span $net [list $y $y]
+    }
+}
 set top 1.0
 dict for {net offset} $trunks {
     set t [expr {$field_x + $offset}]
-    set bottom [expr {[dict exists $reach $net] ? [dict get $reach $net] : $floor - 1.0}]
-    rect metal4 [expr {$t - 0.5}] $bottom [expr {$t + 0.5}] $top
+    if {[lsearch -exact $ports $net] >= 0} {
+        set bottom [expr {[dict exists $reach $net] ? [dict get $reach $net] : $floor - 1.0}]
+        set high $top
+    } else {
+        lassign [dict get $span $net] low high
+        set bottom [expr {[dict exists $reach $net] ? min([dict get $reach $net], $low) : $low}]
+        set bottom [expr {$bottom - 0.5}]
+        set high [expr {$high + 0.5}]
+    }
+    rect metal4 [expr {$t - 0.5}] $bottom [expr {$t + 0.5}] $high
 }
-foreach net {vin vss ref fb gate ibias_n ibias_p sense range_h range_l boost_h boost_l} number {1 2 3 4 5 6 7 8 9 10 11 12} {
+foreach net $ports number {1 2 3 4 5 6 7 8 9 10 11 12} {
     set t [expr {$field_x + [trunk $net]}]
     box values [expr {$t - 0.5}] [expr {$top - 1.0}] [expr {$t + 0.5}] $top
     label $net c metal4

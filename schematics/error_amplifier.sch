@@ -379,8 +379,8 @@ N 2320 -330 2110 -330 {}
 N 2110 -330 2110 -200 {}
 N 2110 -200 2130 -200 {}
 T {Over-voltage comparator, trips 7.5 mV above ref} 2560 -1120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2740 -900 0 0 {name=MOT l=2u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {comparator tail, 1 uA} 2770 -960 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2740 -900 0 0 {name=MOT l=2u w=30u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {comparator tail, 2 uA, sets both switching delays} 2770 -960 0 0 0.15 0.15 {}
 N 2760 -900 2760 -930 {}
 N 2760 -930 2760 -1000 {}
 C {devices/lab_pin.sym} 2720 -900 0 0 {name=l84 lab=ibias_n}
@@ -439,23 +439,40 @@ N 2740 -340 2960 -340 {}
 N 2780 -200 2780 -280 {}
 N 2780 -280 2560 -280 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3150 -200 0 0 {name=MOX l=1u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {turns the pull-up on, 5 uA} 3180 -150 0 0 0.15 0.15 {}
+T {turns the pull-up on, sinks more than the keeper} 3180 -150 0 0 0.15 0.15 {}
 N 3170 -200 3170 -170 {}
 N 3170 -170 3170 100 {}
 N 3130 -200 3100 -200 {}
 N 3100 -200 3100 -320 {}
 N 3100 -320 2960 -320 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3150 -900 0 0 {name=MOK l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {holds it off, 0.33 uA} 3180 -960 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3150 -900 0 0 {name=MOK l=2u w=60u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {keeper, 4 uA, so over_g lets go within 50 ns} 3180 -960 0 0 0.15 0.15 {}
 N 3170 -900 3170 -930 {}
 N 3170 -930 3170 -1000 {}
 C {devices/lab_pin.sym} 3130 -900 0 0 {name=l90 lab=ibias_n}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3320 -900 0 0 {name=MOP l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {over-voltage pull-up, 25 to 37 uA, a stronger one sets up a limit cycle} 3350 -800 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3320 -900 0 0 {name=MOP l=3u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {over-voltage pull-up, high range, l=3u to keep each trip small} 3350 -860 0 0 0.15 0.15 {}
 N 3340 -900 3340 -930 {}
 N 3340 -930 3340 -1000 {}
-N 3340 -870 3340 -830 {}
-C {devices/lab_pin.sym} 3340 -830 0 1 {name=l91 lab=gate}
+N 3340 -870 3340 -730 {}
+C {devices/lab_wire.sym} 3340 -800 0 0 {name=l91 lab=pull_h}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3320 -700 0 0 {name=MOPS l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {high-range share, opened by range_l} 3350 -640 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 3300 -700 0 0 {name=l93 lab=range_l}
+N 3340 -700 3420 -700 {}
+C {devices/lab_pin.sym} 3420 -700 0 1 {name=l94 lab=vin}
+N 3340 -670 3340 -600 {}
+C {devices/lab_pin.sym} 3340 -600 0 1 {name=l95 lab=gate}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3440 -900 0 0 {name=MOPL l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {low-range pull-up, weak because segment 0 alone holds the gate} 3470 -800 0 0 0.15 0.15 {}
+N 3460 -900 3460 -930 {}
+N 3460 -930 3460 -1000 {}
+N 3460 -870 3460 -600 {}
+C {devices/lab_pin.sym} 3460 -600 0 1 {name=l96 lab=gate}
+N 3420 -900 3400 -900 {}
+N 3400 -900 3400 -950 {}
+N 3400 -950 3260 -950 {}
+N 3260 -950 3260 -900 {}
 N 3170 -870 3170 -600 {}
 N 3170 -600 3170 -230 {}
 C {devices/lab_wire.sym} 3170 -600 0 0 {name=l92 lab=over_g}
