@@ -379,6 +379,127 @@ high range, 10 mA   90.0             90.0
 The trial was not kept, because the transient rows (startup, supply_ramp,
 dropout, load_step) and psrr_10k were not run on it.
 
+4.11 Output dip after the load returns
+--------------------------------------
+
+When the load falls from 10 mA to 1 mA (load_step bench, 1 us edges), the
+amplifier cannot slew the gate as fast as the load falls, so the output
+overshoots by about 80 mV and the over-voltage comparator trips. With the
+drawn amplifier extracted, the pull-up then stayed on for about 0.6 us
+after fb had fallen back through the release point. The gate was driven well above its 1 mA level
+and the output fell to 0.858 V at typical (release_dip_mv 342.2). In the low
+range a 1 mA to 50 uA step fell to 0.672 V. No row of the specification
+bounds this dip. The change below holds it to 150 mV in the high range at
+every corner and keeps the low range above 1.05 V at typical.
+
+At 1 mA the pass device runs in weak inversion, so about 80 mV of gate
+moves its current tenfold. A few tens of millivolts of excess gate voltage
+for a few hundred nanoseconds are enough to drain the 100 pF output by
+several hundred millivolts. The same amplifier on its schematic gave only
+103 mV, which pointed at the layout. The extraction put 123 fF of wiring on
+over_g, which the 0.33 uA keeper had to charge before MOP let go, and 30 fF
+of it coupled over_g to bias_cn. Each trip kicked bias_cn down by 0.1 to
+0.2 V and starved the cascode sink of the gate leg, which lifted the gate
+further. The Metal4 trunks of inner nets ran over the whole block, and the
+strap of MOK ran across the full width of the row it shared with the
+adaptive tail, next to the strap of bias_cn.
+
+The fix has four parts.
+
+- Trunks of inner nets now stop at their own highest and lowest straps.
+- MOK moved into the row of MOP, and the comparator's NMOS row moved up
+  beside its input pair. over_g now carries 77 fF of wiring and nothing
+  towards bias_cn.
+- The comparator tail (MOT) doubled to 2 uA and the keeper (MOK) grew to
+  4 uA (60/2 um, 12 fingers), so over_g swings back to VIN in about 0.1 us.
+  MOX (8/1 um) still sinks far more than 4 uA once over_b is high.
+- The pull-up is weaker and split by range. MOP (2/3 um) reaches the gate
+  through MOPS, which range_l turns on in the high range, and MOPL
+  (2/8 um) acts in both ranges. The low range needs the weaker pull-up
+  because segment 0 alone holds the gate there, so each trip moves it
+  several times further.
+
+The table below lists the steps that led there. Every figure is from the
+extracted amplifier. The high-range figures are release_dip_mv, and the
+low-range figure is the lowest output after a 1 mA to 50 uA step at
+typical. Rows marked "deck" come from an ngspice copy of the load_step
+deck with the internal nodes saved and the corner's model sections, supply
+and temperature typed in. The low-range deck powers up with RANGE low and
+1 mA, steps to 50 uA at 50 us with a 1 us edge and runs to 80 us. Neither
+deck is committed. The other rows come from ``signoff sim
+signoff/brimreg.toml load_step --corner typical,slow_cold,fast_hot -j 3``.
+
+============================================== ======= ========= ======== ========= ======
+Variant                                        typical slow_cold fast_hot low range  Source
+                                               (mV)    (mV)      (mV)     (V)
+============================================== ======= ========= ======== ========= ======
+before the fix                                 342.2   not run   not run  0.672     signoff sim, deck
+amplifier from its schematic                   103.1   not run   not run  not run   deck
+wiring on over_g removed from the extraction   132.4   not run   not run  not run   deck
+only over_g to bias_cn removed                 299.7   not run   not run  not run   deck
+short trunks                                   213.5   not run   not run  not run   deck
+short trunks, 2 uA tail, 4 uA keeper           113.4   80.4      177.7    1.059     deck
+and MOK and the NMOS row moved                 141.5   not run   112.2    0.836     deck
+and MOP 2/3 um                                 62.6    not run   35.3     1.030     deck
+and MOX 4/1 um                                 not run not run   not run  1.052     deck
+and MOP split by range (kept)                  85.5    53.0      82.8     1.110     signoff sim, deck
+============================================== ======= ========= ======== ========= ======
+
+The dip does not fall steadily down the table, because each trip can set
+off a second one after the output recovers, and whether it does depends on
+small changes of timing. Moving the wiring alone raised the typical dip
+from 113.4 to 141.5 mV while it lowered the fast_hot one from 177.7 to
+112.2 mV, and removing the coupling to bias_cn alone was not enough. An
+earlier version of the change (2 uA tail, 4 uA keeper, MOX halved to
+4/1 um and the same range split with MOP at 2/1 um) gave 119.6 mV at
+typical with the short trunks (deck). It was dropped for the weaker MOP of
+the table, which gave lower dips.
+
+In the kept circuit the pull-up stays on for about 0.15 us after fb falls
+back through the release point, against about 0.6 us before (typical,
+deck). The output still trips the comparator twice on the way down, but
+each trip now moves the gate by a few tens of millivolts at most. The model
+bench's over-voltage run (``signoff sim signoff/brimreg.toml model --corner
+typical -j 1``) measured the path at 9.1 uA with the gate held at 1.12 V,
+a trip at 9.0 mV and a release at 4.1 mV of fb above ref, and delays of
+0.24 us on and 0.43 us off for steps to +30 mV and back to -20 mV.
+
+The other rows at typical are listed below, before the change (CI run of
+section 2 of the README) and after it. The figures after it come from
+``signoff sim signoff/brimreg.toml BENCH --corner typical -j N`` with N of
+3 or less on the tree of commit c97e0f2, regulation with ``--samples 0``.
+
+==================== ======== ======== =====
+Row                  before   after    Unit
+==================== ======== ======== =====
+undershoot           83.86    83.89    mV
+phase_margin         75.94    76.07    deg
+phase_margin_island  52.48    52.56    deg
+startup              14.56    14.34    us
+startup_overshoot    52.1     4.89     mV
+function_typical     1.2      1.2001   V
+vout_low             1.2      1.2000   V
+vout_high            1.2      1.2001   V
+dropout              270.5    271.2    mV
+supply_ramp          1.209    1.2088   V
+range_change         21.68    21.63    mV
+step_after_range     83.75    83.78    mV
+iq_high              70.39    71.41    uA
+iq_low               26.74    27.76    uA
+model_agreement      not run  8.27     %
+==================== ======== ======== =====
+
+The extra 1 uA of comparator tail is the only new standing current, and
+the keeper draws its 4 uA only while MOX is on. ``signoff run
+signoff/error_amplifier.toml -j 1`` ended SIGNOFF PASS (DRC, LVS, gm of
+43.0 uS at fast_hot), ``make rules`` passed and the tests passed. The loop
+and loop_cext benches at slow_cold and fast_hot (``--corner
+slow_cold,fast_hot -j 3``) gave phase margins of 78.14 and 73.04 degrees
+(78.01 and 72.98 in the CI run) and island margins of 57.44 and 46.78
+degrees (57.35 and 46.76). The other rows at slow_cold and fast_hot, the
+low-range dip at those corners, the mismatch samples, the noise and psrr
+benches and the crossings were not run for this change.
+
 5. RANGE hand-over (range_buffer)
 =================================
 

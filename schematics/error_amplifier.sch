@@ -446,7 +446,7 @@ N 3130 -200 3100 -200 {}
 N 3100 -200 3100 -320 {}
 N 3100 -320 2960 -320 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3150 -900 0 0 {name=MOK l=2u w=60u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {keeper, 4 uA, so over_g lets go within 50 ns} 3180 -960 0 0 0.15 0.15 {}
+T {keeper, 4 uA, swings over_g back in 0.1 us} 3180 -960 0 0 0.15 0.15 {}
 N 3170 -900 3170 -930 {}
 N 3170 -930 3170 -1000 {}
 C {devices/lab_pin.sym} 3130 -900 0 0 {name=l90 lab=ibias_n}
@@ -464,7 +464,7 @@ C {devices/lab_pin.sym} 3420 -700 0 1 {name=l94 lab=vin}
 N 3340 -670 3340 -600 {}
 C {devices/lab_pin.sym} 3340 -600 0 1 {name=l95 lab=gate}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3440 -900 0 0 {name=MOPL l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {low-range pull-up, weak because segment 0 alone holds the gate} 3470 -800 0 0 0.15 0.15 {}
+T {pull-up in both ranges, weak because segment 0 alone holds the gate in the low range} 3470 -800 0 0 0.15 0.15 {}
 N 3460 -900 3460 -930 {}
 N 3460 -930 3460 -1000 {}
 N 3460 -870 3460 -600 {}
