@@ -223,8 +223,10 @@ The comparator has its own PMOS pair on fb and ref (9 and 8 fingers of
 2/2 um, wells on its tail) with a 1 uA tail, diode loads cross-coupled with
 equal devices, and an output device that pulls the gate of the pull-up MOP
 down against a 0.33 uA keeper. The 9 to 8 pair sets the trip at 7.5 mV
-above ref and the release at 2.5 mV (typical, DC sweep of fb). Three
-versions came before it.
+above ref and the release at 2.5 mV (typical, DC sweep of fb). The tail,
+keeper and pull-up were changed again after the load-release dip of
+section 4.11, which gives the sizes now in place. Three versions came
+before this one.
 
 - A plain 4 to 3 mirror load into an NMOS switch gave about 0.1 uA of net
   current near the trip, so the switch turned on only after the output had
@@ -252,7 +254,8 @@ in that cycle, and the bench reported -5 degrees. A 4/0.45 um MOP (110 to
 sources 25 to 37 uA with its gate at ground (typical, slow_cold, fast_hot),
 far less than the few hundred microamps first planned. It still lifts the
 gate fast enough for the dip at 0.2 V/us, and the power-up settles by 24 us
-at fast_hot with 300 pF.
+at fast_hot with 300 pF. Section 4.11 later weakened MOP to 2/3 um and
+split it by range.
 
 4.7 Figures of the second cut
 -----------------------------

@@ -378,7 +378,7 @@ C {devices/lab_wire.sym} 2320 -330 0 0 {name=l83 lab=bias_absent}
 N 2320 -330 2110 -330 {}
 N 2110 -330 2110 -200 {}
 N 2110 -200 2130 -200 {}
-T {Over-voltage comparator, trips 7.5 mV above ref} 2560 -1120 0 0 0.3 0.3 {}
+T {Over-voltage comparator, trips about 9 mV above ref} 2560 -1120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2740 -900 0 0 {name=MOT l=2u w=30u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {comparator tail, 2 uA, sets both switching delays} 2770 -960 0 0 0.15 0.15 {}
 N 2760 -900 2760 -930 {}
