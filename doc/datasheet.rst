@@ -186,8 +186,9 @@ reports.
 
 The error amplifier, bias reference and Miller network are drawn in Magic
 on the kit's device generators. The pass device, divider, output capacitor
-and range buffer are not drawn yet. The sizes of the drawn blocks, taken
-from the bounding boxes of their GDS, are given in the following table.
+and range buffer are not drawn yet. The sizes of the drawn blocks, read
+from the bounding boxes of the GDS that ``make layout`` writes, are given
+in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -199,7 +200,7 @@ from the bounding boxes of their GDS, are given in the following table.
      - Area (mm2)
    * - error_amplifier
      - 187.5
-     - 414.8
+     - 416.8
      - 0.078
    * - bias_reference
      - 202.8

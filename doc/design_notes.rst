@@ -1331,6 +1331,34 @@ gate. tau_fall is therefore taken when that gate is a threshold (the fitted
 v_th) below vin, 5.8 us at typical. The request_h and hard_h times are kept
 beside it in the run's points.
 
+9.5 Over-voltage pull-up as a comparator
+----------------------------------------
+
+The first model added the over-voltage current as a smooth step of the
+input with no memory. On the long records it let go as soon as fb came
+back below the trip, so the model's output after a load release showed
+none of the dip that the transistors showed. The pull-up is now a
+comparator with hysteresis whose state lags by one time constant when it
+turns on and another when it turns off. ``benches/model/overvoltage.sp``
+holds the gate and steps fb to +30 mV and to -20 mV for the delays, then
+ramps it at 1 mV/us through the trip and back through the release. On
+commit 420a588, before the change of section 4.11, the run at typical
+(``signoff sim signoff/brimreg.toml model --corner typical``) read 37.0 uA,
+a trip at 9.0 mV and a release at 1.1 mV, and delays of 0.57 us on and
+1.16 us off. The unity-gain error was unchanged at 8.4 %.
+
+After the change of section 4.11 the pull-up switches on within 0.18 us at
+fast_hot, and ``make model`` stopped there with "over-voltage release
+4.94 mV is not below its trip". The current had been taken as the
+difference between the end of the +30 mV step and a window 0.15 to 0.3 us
+after it, which the faster path had already entered. The current came out
+as 4.6 uA, and half of it was crossed by the amplifier's own slope on both
+ramps. The current is now read from the largest jump on the rising ramp,
+less the amplifier's slope across it, and each delay is read at half that
+jump. On the data of that run the three corners give 15.1, 10.8 and
+15.1 uA (typical, slow_cold, fast_hot), trips at 9.07, 7.86 and 9.32 mV
+and releases at 4.14, 2.31 and 6.34 mV.
+
 10. Datasheet curves
 ====================
 

@@ -119,6 +119,13 @@ def window_mean(time, values, start, stop):
     return float(np.mean(values[inside]))
 
 
+def largest_jump(time, values, start, stop, span):
+    """Time within start..stop at which values rise most from -span to +span."""
+    grid = np.arange(start + 3 * span, stop - span, 20e-9)
+    rise = np.interp(grid + span, time, values) - np.interp(grid - span, time, values)
+    return float(grid[int(np.argmax(rise))])
+
+
 def crossing(time, values, level, after, rising):
     """First time after 'after' at which values pass level in the given sense."""
     inside = time > after
@@ -322,6 +329,7 @@ def range_times(simulator, vdd, vg, v_th):
 # 1 mV/us up through the trip and down through the release.
 OV_STEP_ON, OV_STEP_OFF = 10.01e-6, 20.01e-6
 OV_RAMP_UP, OV_RAMP_DOWN = (35e-6, 75e-6), (75e-6, 115e-6)
+OV_JUMP_SPAN = 1e-6
 LN2 = np.log(2.0)
 
 
@@ -329,23 +337,28 @@ def overvoltage(simulator, vdd, vg):
     """Current, trip, release and the two delays of the over-voltage path.
 
     The path switches as a comparator with hysteresis after a delay, so
-    the delays are read from the steps and the thresholds from the ramps,
-    each ramp crossing moved back by its delay. The model's lag reaches
-    half way in ln 2 times its time constant.
+    the current is read from its jump on the slow ramp, the delays from the
+    steps and the thresholds from the ramps, each ramp crossing moved back
+    by its delay. The model's lag reaches half way in ln 2 times its time
+    constant.
     """
     simulator.run("overvoltage", "overvoltage", vdd=vdd, vg=vg)
     data = simulator.data("overvoltage.dat", ["out", "fb"])
     time, out, fb = data["x"], data["out"], data["fb"]
 
-    linear_on = window_mean(time, out, OV_STEP_ON + 0.15e-6, OV_STEP_ON + 0.3e-6)
-    full_on = window_mean(time, out, OV_STEP_OFF - 1e-6, OV_STEP_OFF - 0.05e-6)
-    i_ov = full_on - linear_on
+    # jump on the rising ramp, less the amplifier's own slope across it
+    jump_time = largest_jump(time, out, *OV_RAMP_UP, OV_JUMP_SPAN)
+    before = float(np.interp(jump_time - OV_JUMP_SPAN, time, out))
+    after = float(np.interp(jump_time + OV_JUMP_SPAN, time, out))
+    slope = (before - float(np.interp(jump_time - 3 * OV_JUMP_SPAN, time, out))) / (2 * OV_JUMP_SPAN)
+    i_ov = after - before - slope * 2 * OV_JUMP_SPAN
     if i_ov <= 0:
-        raise MeasureError("the over-voltage path did not switch on at +30 mV")
-    still_on = window_mean(time, out, OV_STEP_OFF + 0.15e-6, OV_STEP_OFF + 0.3e-6)
+        raise MeasureError("the over-voltage path did not switch on during the rising ramp")
+
+    full_on = window_mean(time, out, OV_STEP_OFF - 1e-6, OV_STEP_OFF - 0.05e-6)
     off = window_mean(time, out, OV_RAMP_UP[0] - 6e-6, OV_RAMP_UP[0] - 1e-6)
-    on_delay = crossing(time, out, linear_on + i_ov / 2, OV_STEP_ON + 0.15e-6, rising=True) - OV_STEP_ON
-    off_delay = crossing(time, out, (still_on + off) / 2, OV_STEP_OFF + 0.15e-6, rising=False) - OV_STEP_OFF
+    on_delay = crossing(time, out, full_on - i_ov / 2, OV_STEP_ON, rising=True) - OV_STEP_ON
+    off_delay = crossing(time, out, off + i_ov / 2, OV_STEP_OFF, rising=False) - OV_STEP_OFF
 
     middle = off + i_ov / 2
     trip_time = crossing(time, out, middle, OV_RAMP_UP[0], rising=True) - on_delay
