@@ -495,3 +495,52 @@ hold stack} 6265 345 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 6250 200 0 1 {name=l61 lab=hold}
 N 6250 200 6250 270 {}
 N 6250 330 6250 600 {}
+T {Hard switch rise} 4300 700 0 0 0.3 0.3 {}
+L 4 4300 738 4506 738 {}
+T {lifts hard_h once aux has arrived, so the hand-over
+ends well inside the 20 us wait at slow_cold} 4300 755 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 4240 820 0 0 {name=l62 lab=vin}
+N 4240 820 4320 820 {}
+N 4320 820 4320 870 {}
+N 4320 870 4320 900 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4300 900 0 0 {name=MHR1 l=2u w=7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MHR1  7u / 2u
+0.5 uA, hard_h to VIN in about 1 us.
+Kept out of the range buffer, whose own
+source must stay below its inverter's
+sink while hard_l is held} 4460 875 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 4280 900 0 0 {name=l63 lab=ibias_n}
+N 4320 930 4320 980 {}
+N 4320 980 4320 1020 {}
+C {devices/lab_wire.sym} 4320 980 0 0 {name=l64 lab=rise_b}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4300 1050 0 0 {name=MHR2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MHR2  1u / 0.45u
+on once hard_l has fallen} 4460 1025 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 4280 1050 0 0 {name=l65 lab=hard_l}
+N 4320 1050 4360 1050 {}
+C {devices/lab_pin.sym} 4360 1050 0 1 {name=l66 lab=vin}
+N 4320 1080 4320 1120 {}
+N 4320 1120 4320 1170 {}
+C {devices/lab_wire.sym} 4320 1120 0 0 {name=l67 lab=rise_c}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4300 1200 0 0 {name=MHR3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MHR3  1u / 0.45u
+on once aux has arrived} 4460 1175 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 4280 1200 0 0 {name=l68 lab=arrived_l}
+N 4320 1200 4360 1200 {}
+C {devices/lab_pin.sym} 4360 1200 0 1 {name=l69 lab=vin}
+N 4320 1230 4320 1280 {}
+C {devices/lab_pin.sym} 4320 1280 0 1 {name=l70 lab=hard_h}
+N 6250 600 6500 600 {}
+C {sg13g2_pr/cap_cpara.sym} 6500 300 0 0 {name=CR1 model=cparasitic C=5f spiceprefix=X}
+T {CR1  5f
+rise source} 6515 345 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 6500 200 0 1 {name=l71 lab=rise_b}
+N 6500 200 6500 270 {}
+N 6500 330 6500 600 {}
+N 6500 600 6750 600 {}
+C {sg13g2_pr/cap_cpara.sym} 6750 300 0 0 {name=CR2 model=cparasitic C=5f spiceprefix=X}
+T {CR2  5f
+rise enable} 6765 345 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 6750 200 0 1 {name=l72 lab=rise_c}
+N 6750 200 6750 270 {}
+N 6750 330 6750 600 {}

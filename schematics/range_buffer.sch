@@ -197,12 +197,10 @@ C {sg13g2_pr/cap_cmim.sym} 5400 150 0 1 {name=CH model=cap_cmim w=12u l=12u m=1 
 T {CH  12u x 12u
 slew capacitor} 5415 192 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 5540 0 0 0 {name=l37 lab=hard_l}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5800 -420 0 0 {name=MH9 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {MH9  8u / 2u
-0.55 uA, hard NMOS half on within
-about 1 us of aux arriving, so the
-hand-over ends well before the
-20 us wait at slow_cold} 5830 -368 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5800 -420 0 0 {name=MH9 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MH9  1u / 2u
+0.07 uA, hard NMOS half on over
+about 4 us} 5830 -368 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5800 -250 0 0 {name=MH7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {MH7  1u / 0.45u
 hard_h inverter} 5830 -198 0 0 0.15 0.15 {}
