@@ -1213,14 +1213,87 @@ beside it in the run's points.
 10.1 Rebound after the step that follows RANGE rising
 -----------------------------------------------------
 
-The range_change waveform at slow_cold, plotted for the datasheet, shows
-the output rising to 1.2477 V at 181.5 us, 1.5 us after the 1 to 10 mA
-step that is drawn 20 us after RANGE rises. It stays above the 1.236 V
-edge of the accuracy window for 0.46 us, after the 128 mV undershoot that
-step_after_range reports. Typical and fast_hot stay at or below 1.2001 V
-after the same step, and the plain load_step bench stays at or below
-1.2001 V at every corner. The figures come from ``signoff sim
-signoff/brimreg.toml range_change --corner slow_cold -j 2`` on commit
-eb8a9f0, whose printed figures equal those of the CI run of a9f0c99. No
-row bounds the overshoot after a load step, so nothing gates it. The cause
-was not investigated.
+On commit 959f0ec, ``signoff sim signoff/brimreg.toml range_change --corner
+slow_cold,typical,fast_hot -j 3`` showed the output at slow_cold rising to
+1.2512 V at 181.48 us, after the 131.1 mV undershoot of the 1 to 10 mA
+step that comes 20 us after RANGE rises. It stayed above the 1.236 V edge
+of the accuracy window for 0.56 us. Typical and fast_hot stayed at or below
+1.2001 V after the same step. No row bounds the overshoot after a load
+step, so nothing gated it.
+
+The cause was found in a probe copy of the run folder's deck that also
+wrote the gate net, aux, hard_h and hard_l. At slow_cold the timer passes
+its threshold 12.75 us after RANGE rises and aux reaches the gate net at
+15.5 us, so hard_l leaves its hold and hard_h starts its ramp on the range
+buffer's 0.07 uA into CHH at about 0.18 V/us. At the step hard_l was at
+0 V but hard_h only at 0.79 V, and it came within 0.1 V of VIN at
+184.2 us. With the gate net at 0.81 V the NMOS half of the hard switch was
+off, and the PMOS half is weak at -40 C. During the step the gate net fell
+to 0.31 V while aux lagged at 0.61 V, and that lag in the loop made the
+output overshoot after the undershoot.
+
+A first fix widened MH9 in the range buffer from 1/2 um to 8/2 um (commit
+2f746bd). It removed the rebound at slow_cold, but ``signoff sim
+crossings/brimreg_crossings.toml range_change startup --corner
+slow_cold_bcs,fast_hot_low,slow_hot_low -j 3`` gave range_change 67.2 mV at
+slow_cold_bcs (RANGE rising at 1 mA, 1.2672 V). While the hold keeps hard_l
+an NMOS threshold below VIN, both transistors of the hard_h inverter
+conduct, and the 0.55 uA source beat the inverter's 0.17 uA sink. hard_h
+rose at 10.5 us, before aux arrived at 11.3 us, turned the hold off
+through MHQ, and the hard switch closed on the full difference between aux
+and the gate net. The range buffer's ramp must therefore stay slow for as
+long as hard_l is held.
+
+The fix (commit df3c4e8) keeps MH9 at 1/2 um and adds a rise path to the
+pass device. MHR1 (7/2 um, about 0.5 uA from ibias_n) feeds hard_h through
+MHR2, on once hard_l has fallen, and MHR3, on once arrived_l has fallen.
+hard_h then reaches VIN about 1 us after aux has arrived, and the rise
+path is off in the low range, where arrived_l is high, and once hard_l
+rises after RANGE falls. The gate net now falls from 0.81 to 0.57 V during
+the step at slow_cold, and aux stays within 11.3 mV of it (299.6 mV
+before the fix).
+
+The times of the hand-over after RANGE rises at 1 mA, from probe copies of
+the decks of the runs below, are given in the following table. The timer
+time is timer_h passing mid-rail, arrival is aux within 20 mV of the gate
+net, and the end is hard_h within 0.1 V of VIN.
+
+============================ ========= ========= ========= =============
+Time after RANGE rises (us)  typical   slow_cold fast_hot  slow_cold_bcs
+============================ ========= ========= ========= =============
+timer                        9.14      12.75     6.42      8.42
+aux arrived                  5.34      15.50     2.97      11.38
+hard_h at VIN, fix           11.71     16.76     8.13      12.19
+hard_h at VIN, before        18.07     24.16     13.47
+============================ ========= ========= ========= =============
+
+The slow_cold_bcs times come from a probe copy with the same devices under
+other names, whose printed figures equal those of the crossing run, and
+the times before the fix come from a probe copy of the run on commit
+959f0ec. The fast_hot_low and slow_hot_low crossings were not probed.
+
+The figures of the fix are given below, from ``signoff sim
+signoff/brimreg.toml range_change --corner slow_cold,typical,fast_hot -j 3``
+and the crossing command above, both on commit df3c4e8 with the drawn
+blocks extracted. The rebound columns are read from each run's
+range_change.dat after 180 us. The figures before the fix come from the
+run on commit 959f0ec above and, for the crossings, from section 7.1.
+
+============================ ========= ========= ========= ============= ============ ============ ======
+Figure                       typical   slow_cold fast_hot  slow_cold_bcs fast_hot_low slow_hot_low Limit
+============================ ========= ========= ========= ============= ============ ============ ======
+highest after the step (V)   1.2001    1.2001    1.2000    1.2001        1.2000       1.2001       1.236
+range_change (mV)            21.67     16.94     32.02     22.44         23.14        24.98        36
+step_after_range (mV)        84.09     81.55     89.05     69.42         90.57        109.6        150
+step_after_range before (mV) 84.19     131.1     89.04     69.30         90.56        109.5        150
+============================ ========= ========= ========= ============= ============ ============ ======
+
+The crossing run also gave startup at most 17.06 us and startup_overshoot
+at most 47.32 mV. ``signoff sim signoff/brimreg.toml startup load_step loop
+regulation quiescent --corner typical --samples 0 -j 3`` on the same commit
+gave startup 14.54 us, startup_overshoot 47.85 mV, undershoot 84.00 mV,
+phase margin at least 75.93 deg, regulation 1.20002 to 1.20010 V, iq_high
+70.40 uA and iq_low 26.74 uA. ``signoff sim signoff/brimreg.toml startup
+load_step --corner slow_cold,fast_hot -j 3`` gave startup 19.46 us at
+slow_cold, startup_overshoot at most 46.17 mV and undershoot 79.82 and
+88.92 mV. The datasheet's RANGE change curve was not redrawn.
