@@ -293,9 +293,3 @@ the following table.
 The stretch row psrr_100k misses its 20 dB at every corner of the run in
 section 3. It gates nothing, and the attempt to meet it is recorded in the
 brimreg design notes, section 4.8.
-
-The RANGE change curve at slow_cold shows the output rising to about
-1.248 V for 0.46 us after the 1 to 10 mA step that follows RANGE rising,
-above the 1.236 V edge of the accuracy window. No row bounds the overshoot
-after a load step, so nothing gates it, and its cause is not known yet
-(brimreg design notes, section 10.1).

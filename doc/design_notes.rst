@@ -774,7 +774,7 @@ The quiescent bench gave iq_high 70.7 uA and iq_low 27.0 uA at typical,
 and 84.7 and 34.3 uA at fast_hot, where iq_low is not bound.
 
 5.8 Return to the first cut's range buffer
------------------------------------------
+------------------------------------------
 
 The sequencer of sections 5.1 to 5.7 was taken out again, and the range
 buffer and pass device are those of the first cut, with the amplifier's
@@ -814,7 +814,7 @@ The third attempt must therefore keep the output below the comparator's
 trip point of about 7.5 mV above regulation during the hand-over.
 
 5.9 Third attempt: one auxiliary segment joined softly
----------------------------------------------------
+------------------------------------------------------
 
 The third attempt gives up the per-segment sequence. Segments 1 to 9 share
 one gate net (aux), so the pass device is segment 0 plus one auxiliary
@@ -957,7 +957,7 @@ reported the short. The output port now sits at the right end of the
 capacitor row, and no wire crosses Rz.
 
 6.2 Amplifier bench current sources held near zero by optran
--------------------------------------------------------------
+------------------------------------------------------------
 
 The error amplifier's own bench takes its 1 uA bias inputs from ideal
 current sources. With the ramped operating point of ``brimreg.toml``
