@@ -24,6 +24,10 @@ xload  vout  setting load_sink
 
 xdut   vin 0 vout vref range brimreg
 
+* 1 Tohm on every node, because without it a mismatch sample can stop with
+* "timestep too small" at vin while RANGE falls
+.option rshunt=1e12
+
 .control
 tran 50n 195u
 

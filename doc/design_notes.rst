@@ -1269,6 +1269,27 @@ runs on 100 ns steps instead of 20 ns. The four loop cases at typical gave
 the same phase margins to the last digit in 85 s instead of 155 s
 (``signoff sim signoff/brimreg.toml loop --corner typical -j 2``).
 
+8.1 A mismatch sample lost while RANGE fell
+-------------------------------------------
+
+The CI run of commit d187f2f (``bash .ci/run`` in a fresh clone with an
+empty HOME) ended SIGNOFF FAIL for brimreg, because the regulation run of
+typical sample 5 stopped with "timestep too small" at vin, 33 ns into the
+falling RANGE edge at 115 us. The other 92 runs finished. Run again by
+hand from its run folder, the sample stopped at the same instant. With
+``.option rshunt=1e12`` in the deck it finished in 95 s with all thirteen
+settings read. A gmin of 1e-15 did not help. The option now stands in
+``benches/regulation.sp``. The 1 Tohm shunts carry at most 2 pA each.
+
+The same run took 51 minutes, against the 30 minutes that CI aims at. The
+regulation bench alone took 30 minutes, with 115 to 203 s for each of its
+93 runs on eight busy cores. One run alone on an idle machine took 95 to
+100 s, against about 40 s measured for the same deck when it was
+introduced, and the nominal run at typical took the same time on commit
+420a588, before the changes of sections 4.11, 7.1 and 10.1. The slower
+runs therefore do not come from those changes. Whether the machine or an
+earlier change is the cause was not found.
+
 9. Model
 ========
 
