@@ -1380,6 +1380,20 @@ jump. On the data of that run the three corners give 15.1, 10.8 and
 15.1 uA (typical, slow_cold, fast_hot), trips at 9.07, 7.86 and 9.32 mV
 and releases at 4.14, 2.31 and 6.34 mV.
 
+9.6 Long records stopped by the comparator's lag
+-------------------------------------------------
+
+With the parameters of the pull-up of section 4.11 (15.1 uA, 9.07 mV trip,
+4.14 mV release, 0.34 and 0.62 us lags at typical), the long record at
+typical stopped at 1.71 ms with "timestep too small" on the model's
+implicit equation, in ``make model`` on a fresh clone of commit 812f7aa.
+The state node chose its on or off time constant by a hard comparison of
+the state with its target, so its derivative jumped as the two crossed.
+The choice is now a tanh blend of the two rates over 0.02 of the state's
+swing. The three records then finished in 31 s (typical) and 51 s
+(slow_cold and fast_hot together) on the model bench's parameters of that
+run.
+
 10. Datasheet curves
 ====================
 

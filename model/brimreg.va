@@ -64,7 +64,7 @@ module brimreg_loop(vin, vss, vout, vref, range, fb_tap, fb_in);
     real ut, level, tau, share;
     real vsg, vsd, forward, reverse, i_segment, i_pass, i_sense;
     real it, gm1, r1, vd, i_linear, i_up;
-    real threshold, switched, tau_ov;
+    real threshold, switched, towards_on, rate_ov;
 
     analog function real softplus;
         input x;
@@ -132,8 +132,11 @@ module brimreg_loop(vin, vss, vout, vref, range, fb_tap, fb_in);
         // lag, because the comparator runs on well under a microampere.
         threshold = v_release + (v_trip - v_release) * (1 - V(overvoltage, vss));
         switched  = 0.5 * (1 + tanh((vd - threshold) / w_ov));
-        tau_ov    = (switched > V(overvoltage, vss)) ? tau_ov_on : tau_ov_off;
-        I(overvoltage, vss) <+ 1e-12 / tau_ov * (V(overvoltage, vss) - switched);
+        // The lag changes from its off to its on time constant smoothly,
+        // because a hard choice of the two stops the long records.
+        towards_on = 0.5 * (1 + tanh((switched - V(overvoltage, vss)) / 0.02));
+        rate_ov    = towards_on / tau_ov_on + (1 - towards_on) / tau_ov_off;
+        I(overvoltage, vss) <+ 1e-12 * rate_ov * (V(overvoltage, vss) - switched);
         I(overvoltage, vss) <+ 1e-12 * ddt(V(overvoltage, vss));
 
         I(gate, vss) <+ -(i_linear + i_ov * V(overvoltage, vss));
