@@ -13,8 +13,9 @@ rsup   vsrc  vin   0.5
 vref   vrsrc 0     0.6
 rref   vrsrc vref  1k
 
-* RANGE follows the supply through the driver, low from 115 us
-vhigh  high  0     pwl(0 1 115u 1 115.1u 0)
+* RANGE follows the supply through the driver, low from 115 us. The 1 us
+* fall keeps mismatch samples from stopping with "timestep too small" at vin.
+vhigh  high  0     pwl(0 1 115u 1 116u 0)
 brange rsrc  0     v = v(vsrc) * v(high)
 rrange rsrc  range 1k
 
@@ -23,10 +24,6 @@ vset   setting 0   pwl(0 50u 70u 50u 71u 10m 105u 10m 106u 1m 160u 1m 161u 50u)
 xload  vout  setting load_sink
 
 xdut   vin 0 vout vref range brimreg
-
-* 1 Tohm on every node, because without it a mismatch sample can stop with
-* "timestep too small" at vin while RANGE falls
-.option rshunt=1e12
 
 .control
 tran 50n 195u

@@ -216,7 +216,7 @@ are interdigitated with dummies, the rppd strips are unit strips with
 dummies, and the Miller capacitor is a 3 by 4 array of cap_cmim units of at
 most 30 um. The sign-off configuration of each block requires zero errors
 in the kit's DRC deck and an LVS match against its schematic, and all three
-passed in the CI run of commit a9f0c99.
+passed in the CI run of commit 812f7aa.
 
 .. figure:: layout_error_amplifier.png
 
@@ -261,11 +261,14 @@ each corner's parameters.
    output spends at each level over the whole record at each corner.
    Right, an excerpt at typical with the load.
 
-The model follows the transistors closely on the 1 to 10 mA step. The dip
-that follows a load release is the over-voltage pull-up staying on after
-the output has come back, which the model represents only by a lag and
-hysteresis, so its figures after a release are an estimate that the
-first-step columns above compare with the transistors.
+The model follows the transistors within 7 % on the 1 to 10 mA step, but
+gives about a quarter of their overshoot when the load returns to 1 mA, so
+its overshoot figures are optimistic. The cause was not investigated. Its
+worst undershoot in the records follows a 1 mA to 50 uA release in the low
+range, where the model's over-voltage pull-up is the one measured in the
+high range. The transistors pull up with a weaker device in the low range
+(brimreg design notes, section 4.11), and their own low-range release
+bottoms at 1.110 V at typical, so that figure of the model is pessimistic.
 
 7. Logic
 ========
@@ -277,7 +280,7 @@ reset test, OpenROAD flow or logic fault.
 8. Open items
 =============
 
-The design is not signed off. The one item that is still open is listed in
+The design is not signed off. The items that are still open are listed in
 the following table.
 
 .. list-table::
@@ -286,6 +289,11 @@ the following table.
 
    * - Item
      - State
+   * - vout_low_mismatch, vout_high_mismatch
+     - no figure in the run of section 3, because mismatch sample 21 at
+       typical stopped with "timestep too small" while RANGE fell. The
+       regulation bench now lets RANGE fall over 1 us, and has not yet been
+       through a whole sign-off run (brimreg design notes, section 8.1).
    * - standby range
      - the third, sub-milliamp standby range is later work and is not
        built

@@ -1277,9 +1277,17 @@ empty HOME) ended SIGNOFF FAIL for brimreg, because the regulation run of
 typical sample 5 stopped with "timestep too small" at vin, 33 ns into the
 falling RANGE edge at 115 us. The other 92 runs finished. Run again by
 hand from its run folder, the sample stopped at the same instant. With
-``.option rshunt=1e12`` in the deck it finished in 95 s with all thirteen
-settings read. A gmin of 1e-15 did not help. The option now stands in
-``benches/regulation.sp``. The 1 Tohm shunts carry at most 2 pA each.
+``.option rshunt=1e12`` in the deck it finished, and a gmin of 1e-15 did not
+help. The CI run of commit 812f7aa, which carried the shunts, then lost
+typical sample 21 in the same way, 37 ns into the same edge, so the shunts
+only moved the failure. On that sample's run folder, run again by hand, the
+trapezoidal method and a RANGE fall of 1 us instead of 0.1 us both finished
+with all thirteen settings read in 117 s, and a time step of 20 ns finished
+in 224 s. A run at 10 ns was stopped before it ended. The deck
+now lets RANGE fall over 1 us, and the shunts are gone again. The edge is
+no figure of this bench, and the range_change bench keeps its 10 ns edges.
+The circuit event that stalls the time step in the 0.1 us fall was not
+found.
 
 The same run took 51 minutes, against the 30 minutes that CI aims at. The
 regulation bench alone took 30 minutes, with 115 to 203 s for each of its

@@ -68,7 +68,7 @@ def read_figures(values_csv):
 
 def view_text(netlists):
     if netlists == {"schematic"}:
-        return "on the schematic"
+        return "with every row labelled schematic in signoff's values.csv"
     return "with the drawn blocks' extracted netlists (" + ", ".join(sorted(netlists)) + ")"
 
 

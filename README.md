@@ -37,11 +37,16 @@ reasons. The error amplifier, bias reference and Miller network are
 simulated from their extracted layouts and the other blocks from their
 schematics. `scripts/results_table.py --schematic` adds a second table
 that sets the schematic figures of phase_margin, psrr_10k, noise and
-undershoot beside the extracted ones. The CI run that made the table took 19 minutes
-on eight cores, against a budget of 30 (design notes, section 8).
+undershoot beside the extracted ones. The CI run that made the table took
+65 minutes on eight cores, against the 30 that CI aims at, for 19 of which
+it shared the machine with a `make model` run (design notes, section 8.1).
+That run ended SIGNOFF FAIL, because one of the 93 regulation runs (typical,
+mismatch sample 21) stopped with "timestep too small" while RANGE fell, so
+the two mismatch rows have no figure. The regulation bench has since been
+changed, and that change has not yet been through a whole CI run.
 
 <!-- results:begin -->
-Figures are the worst over every case at each corner, from the CI run of commit a9f0c99 on 2026-12-25 (`bash .ci/run` in a fresh clone with an empty HOME, 19 minutes), with the error amplifier, bias reference and Miller network extracted and the other blocks from their schematics (signoff's values.csv labels every row schematic).
+Figures are the worst over every case at each corner, from the CI run of commit 812f7aa on 2026-12-25 (`bash .ci/run` in a fresh clone with an empty HOME, 65 minutes, ending SIGNOFF FAIL), in which the error amplifier, bias reference and Miller network were extracted and the other blocks simulated from their schematics, with every row labelled schematic in signoff's values.csv.
 
 | Row | Limit | Unit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
@@ -49,35 +54,26 @@ Figures are the worst over every case at each corner, from the CI run of commit 
 | function | at least 1.164, at most 1.236 | V | 1.2 | 1.2 | 1.2 | met |
 | vout_low | at least 1.164 | V | 1.2 | 1.2 | 1.2 | met |
 | vout_high | at most 1.236 | V | 1.2 | 1.2 | 1.2 | met |
-| vout_low_mismatch | at least 1.164 | V | 1.196 | 1.196 | 1.196 | met |
-| vout_high_mismatch | at most 1.236 | V | 1.205 | 1.205 | 1.205 | met |
-| phase_margin | at least 45 | deg | 75.94 | 78.01 | 72.98 | met |
-| startup | at most 20 | us | 14.56 | 19.48 | 11.62 | met |
+| vout_low_mismatch | at least 1.164 | V | not run | not run | not run | no figure |
+| vout_high_mismatch | at most 1.236 | V | not run | not run | not run | no figure |
+| phase_margin | at least 45 | deg | 76.06 | 78.13 | 73.03 | met |
+| startup | at most 20 | us | 14.33 | 19.31 | 11.4 | met |
 | bias_startup | at most 12 | us | 10.29 | 10.46 | 10.2 | met |
-| dropout | at most 350 | mV | 270.5 | 331.6 | 207.9 | met |
-| psrr_10k | at least 35 | dB | 38.75 | 38.28 | 39.29 | met |
-| psrr_100k | at least 20 | dB | 18.83 | 18.37 | 19.35 | missed (stretch) |
+| dropout | at most 350 | mV | 271.2 | 332.5 | 208.3 | met |
+| psrr_10k | at least 35 | dB | 38.73 | 38.26 | 39.27 | met |
+| psrr_100k | at least 20 | dB | 18.81 | 18.35 | 19.33 | missed (stretch) |
 | noise | at most 100 | uVrms | 24.59 | 21.89 | 27.28 | met |
 | noise_stretch | at most 60 | uVrms | 24.59 | 21.89 | 27.28 | met (stretch) |
-| undershoot | at most 150 | mV | 83.86 | 79.71 | 88.77 | met |
-| iq_high | at most 100 | uA | 70.39 | - | - | met |
-| iq_low | at most 30 | uA | 26.74 | - | - | met |
-| model_agreement | at most 20 | % | not run | not run | not run | no figure |
-| range_change | at most 36 | mV | 21.68 | 16.95 | 32.51 | met |
-| step_after_range | at most 150 | mV | 83.75 | 128.1 | 88.89 | met |
-| startup_overshoot | at most 60 | mV | 52.1 | 48.07 | 17.57 | met |
-| supply_ramp | at most 1.236 | V | 1.209 | 1.201 | 1.209 | met |
+| undershoot | at most 150 | mV | 84.02 | 79.78 | 89.26 | met |
+| iq_high | at most 100 | uA | 71.42 | - | - | met |
+| iq_low | at most 30 | uA | 27.76 | - | - | met |
+| model_agreement | at most 20 | % | 8.259 | 10.22 | 6.683 | met |
+| range_change | at most 36 | mV | 21.64 | 16.95 | 25.68 | met |
+| step_after_range | at most 150 | mV | 84.11 | 81.52 | 89.39 | met |
+| startup_overshoot | at most 60 | mV | 3.587 | 1.256 | 23.89 | met |
+| supply_ramp | at most 1.236 | V | 1.209 | 1.201 | 1.208 | met |
 | pass_dropout | at least 10 | mA | 19.92 | 13.25 | 26.77 | met |
-| phase_margin_island | at least 45 | deg | 52.48 | 57.35 | 46.76 | met |
-
-The rows below set the schematic figures from `signoff sim signoff/brimreg.toml loop psrr noise load_step --schematic --samples 0 -j 8` on the same commit beside the run's own.
-
-| Row | Unit | typical schematic | typical extracted | slow_cold schematic | slow_cold extracted | fast_hot schematic | fast_hot extracted |
-|---|---|---|---|---|---|---|---|
-| phase_margin | deg | 77.49 | 75.94 | 79.49 | 78.01 | 74.64 | 72.98 |
-| psrr_10k | dB | 38.68 | 38.75 | 38.19 | 38.28 | 39.23 | 39.29 |
-| noise | uVrms | 24.65 | 24.59 | 21.94 | 21.89 | 27.36 | 27.28 |
-| undershoot | mV | 82.19 | 83.86 | 78.2 | 79.71 | 86.91 | 88.77 |
+| phase_margin_island | at least 45 | deg | 52.55 | 57.43 | 46.76 | met |
 <!-- results:end -->
 
 ## 3. Pins
@@ -116,17 +112,21 @@ writes the GDS of the drawn blocks from fresh Magic sessions, runs the
 project's own layout rules on it and runs the tests of the measurement and
 rule code. Other targets:
 
-| Target | What it does |
-|---|---|
-| `make typ` | every bench of the sign-off at the typical corner |
-| `make corners` | the whole sign-off run over every corner and mismatch |
-| `make layout` | GDS of the drawn blocks, from their Magic scripts |
-| `make extract` | extracted netlists of the drawn blocks |
-| `make rules` | the project's own LU.b and wide-metal spacing check on the GDS |
-| `make pictures` | `doc/layout_<block>.png` from the GDS |
-| `make crossings` | the shortest benches once at the crossing corners, outside CI |
-| `make model` | compiles the Verilog-A model, measures its parameters and its agreement at each corner, and replays the long load-step records |
-| `make datasheet` | `doc/plots/` and the generated parts of `doc/datasheet.rst` from `build/signoff/brimreg` |
+| Target | What it does | Time on 8 cores |
+|---|---|---|
+| `make test` | netlists, GDS and the project's layout rules, the model's OpenVAF build and the tests of the measurement, model record and datasheet code | about 1 minute from a fresh clone, 6 s once built |
+| `make typ` | every bench of the sign-off at the typical corner | not timed |
+| `make corners` | the whole sign-off run over every corner and mismatch | 61 minutes (the sign-off part of the CI run of 812f7aa) |
+| `make layout` | GDS of the drawn blocks, from their Magic scripts | part of `make test` |
+| `make extract` | extracted netlists of the drawn blocks | 22 s |
+| `make rules` | the project's own LU.b and wide-metal spacing check on the GDS | part of `make test` |
+| `make pictures` | `doc/layout_<block>.png` from the GDS | not timed |
+| `make crossings` | the shortest benches once at the crossing corners, outside CI | not timed as a whole |
+| `make model` | compiles the Verilog-A model, measures its parameters and its agreement at each corner, and replays the long load-step records | 19 minutes with `JOBS=3` beside a CI run (commit 6b8b69f) |
+| `make datasheet` | `doc/plots/` and the generated parts of `doc/datasheet.rst` from `build/signoff/brimreg` | 11 s |
+
+`make typ`, `make corners`, `make crossings` and `make model` take every
+core unless `JOBS` limits them (`make model JOBS=4`).
 
 brimreg contains no synthesisable logic. RANGE drives the transistor-level
 range buffer, and there is no clock or register, so the project has no
