@@ -1287,7 +1287,11 @@ in 224 s. A run at 10 ns was stopped before it ended. The deck
 now lets RANGE fall over 1 us, and the shunts are gone again. The edge is
 no figure of this bench, and the range_change bench keeps its 10 ns edges.
 The circuit event that stalls the time step in the 0.1 us fall was not
-found.
+found. With the 1 us fall, all 93 runs of ``signoff sim signoff/brimreg.toml
+regulation --corner typical,slow_cold,fast_hot --samples 30 -j 8`` on
+commit 22e4908 finished in 28 minutes. vout_low_mismatch gave 1.1949,
+1.1950 and 1.1946 V and vout_high_mismatch 1.2062, 1.2063 and 1.2059 V
+(typical, slow_cold, fast_hot). A whole CI run with this deck was not made.
 
 The same run took 51 minutes, against the 30 minutes that CI aims at. The
 regulation bench alone took 30 minutes, with 115 to 203 s for each of its

@@ -43,7 +43,9 @@ it shared the machine with a `make model` run (design notes, section 8.1).
 That run ended SIGNOFF FAIL, because one of the 93 regulation runs (typical,
 mismatch sample 21) stopped with "timestep too small" while RANGE fell, so
 the two mismatch rows have no figure. The regulation bench has since been
-changed, and that change has not yet been through a whole CI run.
+changed. Its 93 runs alone then all finished, with vout_low_mismatch at
+1.1946 V and vout_high_mismatch at 1.2063 V at worst, but the change has
+not yet been through a whole CI run.
 
 <!-- results:begin -->
 Figures are the worst over every case at each corner, from the CI run of commit 812f7aa on 2026-12-25 (`bash .ci/run` in a fresh clone with an empty HOME, 65 minutes, ending SIGNOFF FAIL), in which the error amplifier, bias reference and Miller network were extracted and the other blocks simulated from their schematics, with every row labelled schematic in signoff's values.csv.
@@ -114,7 +116,7 @@ rule code. Other targets:
 
 | Target | What it does | Time on 8 cores |
 |---|---|---|
-| `make test` | netlists, GDS and the project's layout rules, the model's OpenVAF build and the tests of the measurement, model record and datasheet code | about 1 minute from a fresh clone, 6 s once built |
+| `make test` | netlists, GDS and the project's layout rules, the model's OpenVAF build and the tests of the measurement, model record and datasheet code | 28 s from a fresh clone, 6 s once built |
 | `make typ` | every bench of the sign-off at the typical corner | not timed |
 | `make corners` | the whole sign-off run over every corner and mismatch | 61 minutes (the sign-off part of the CI run of 812f7aa) |
 | `make layout` | GDS of the drawn blocks, from their Magic scripts | part of `make test` |
