@@ -346,12 +346,10 @@ def overvoltage(simulator, vdd, vg):
     data = simulator.data("overvoltage.dat", ["out", "fb"])
     time, out, fb = data["x"], data["out"], data["fb"]
 
-    # jump on the rising ramp, less the amplifier's own slope across it
+    # jump on the rising ramp, less the amplifier's own rise over the same span before it
     jump_time = largest_jump(time, out, *OV_RAMP_UP, OV_JUMP_SPAN)
-    before = float(np.interp(jump_time - OV_JUMP_SPAN, time, out))
-    after = float(np.interp(jump_time + OV_JUMP_SPAN, time, out))
-    slope = (before - float(np.interp(jump_time - 3 * OV_JUMP_SPAN, time, out))) / (2 * OV_JUMP_SPAN)
-    i_ov = after - before - slope * 2 * OV_JUMP_SPAN
+    earlier, before, after = np.interp(jump_time + np.array([-3, -1, 1]) * OV_JUMP_SPAN, time, out)
+    i_ov = float((after - before) - (before - earlier))
     if i_ov <= 0:
         raise MeasureError("the over-voltage path did not switch on during the rising ramp")
 
