@@ -83,13 +83,13 @@ pictures: layout
 # Benches and sign-off
 # --------------------------------------------------------------------------
 
-BENCHES  := regulate regulation loop loop_cext startup bias_startup dropout \
-            pass_dropout psrr noise load_step quiescent range_change
+BENCHES  := regulate regulation loop loop_cext startup supply_ramp bias_startup dropout \
+            pass_dropout psrr noise load_step quiescent range_change model
 
-typ: netlists
+typ: netlists layout
 	signoff sim $(CONFIG) $(BENCHES) --corner typical --out build/typ $(SIGNOFF_J)
 
-corners: netlists
+corners: netlists layout
 	signoff run $(CONFIG) $(SIGNOFF_J)
 
 # The crossings run once, outside CI, from a configuration kept out of
@@ -97,7 +97,7 @@ corners: netlists
 CROSSINGS := slow_cold_bcs,fast_hot_low,slow_hot_low
 CROSSING_BENCHES := regulate bias_startup pass_dropout loop startup range_change
 
-crossings: netlists
+crossings: netlists layout
 	signoff sim crossings/brimreg_crossings.toml $(CROSSING_BENCHES) \
 	    --corner $(CROSSINGS) --out build/crossings $(SIGNOFF_J)
 
