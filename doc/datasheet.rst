@@ -166,9 +166,9 @@ reached by a 40 us power-up with the supplies ramped over 10 us.
 The shortest benches were also run once, outside CI, at three crossings of
 the specification's ranges: slow_cold_bcs (ss, -40 C, 1.62 V, bcs
 passives), fast_hot_low (ff, 105 C, 1.62 V) and slow_hot_low (ss, 105 C,
-1.62 V). Every row held there. The worst range_change was 24.85 mV at
-slow_hot_low, and the worst start-up 17.06 us at slow_hot_low (brimreg
-design notes, section 7, with the commits and commands of those runs).
+1.62 V). In ``make crossings`` on commit e57405e every row held there. The
+worst range_change was 25.03 mV and the worst start-up 16.82 us, both at
+slow_hot_low (brimreg design notes, section 7).
 
 4. Typical curves
 =================
@@ -216,7 +216,7 @@ are interdigitated with dummies, the rppd strips are unit strips with
 dummies, and the Miller capacitor is a 3 by 4 array of cap_cmim units of at
 most 30 um. The sign-off configuration of each block requires zero errors
 in the kit's DRC deck and an LVS match against its schematic, and all three
-passed in the CI run of commit 812f7aa.
+ended SIGNOFF PASS in the CI run of commit e57405e.
 
 .. figure:: layout_error_amplifier.png
 
@@ -280,8 +280,9 @@ reset test, OpenROAD flow or logic fault.
 8. Open items
 =============
 
-The design is not signed off. The items that are still open are listed in
-the following table.
+In the CI run of commit e57405e, brimreg and each drawn block ended SIGNOFF
+PASS. The one item still open in ``signoff/pending`` is given in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -289,11 +290,6 @@ the following table.
 
    * - Item
      - State
-   * - vout_low_mismatch, vout_high_mismatch
-     - no figure in the run of section 3, because mismatch sample 21 at
-       typical stopped with "timestep too small" while RANGE fell. The
-       regulation bench now lets RANGE fall over 1 us, and has not yet been
-       through a whole sign-off run (brimreg design notes, section 8.1).
    * - standby range
      - the third, sub-milliamp standby range is later work and is not
        built

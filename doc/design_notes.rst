@@ -1098,6 +1098,24 @@ The first crossing run, on commit 25193ed with the first cut's range
 buffer, gave range_change 162.0, 250.6 and 243.6 mV and start-up overshoot
 55.13 mV at slow_cold_bcs. The other rows moved by less than 3 %.
 
+``make crossings`` was run again on commit e57405e, whose circuit is the
+one signed off in its CI run, in 4 minutes on eight cores. Every row held
+at every crossing and no block stopped working. Its worst figures are given
+in the following table.
+
+====================== ============== ============== ============== =========
+Row (bench)            slow_cold_bcs  fast_hot_low   slow_hot_low   Limit
+====================== ============== ============== ============== =========
+function (V)           1.2001         1.2000         1.2001         1.164 to 1.236
+phase_margin (deg)     74.40          73.21          77.34          45 min
+startup (us)           16.21          13.78          16.82          20 max
+startup_overshoot (mV) 34.37          0.05           0.01           60 max
+bias_startup (us)      10.33          10.13          10.47          12 max
+pass_dropout (mA)      13.24          26.77          16.75          10 min
+range_change (mV)      22.46          23.20          25.03          36 max
+step_after_range (mV)  69.36          90.89          109.8          150 max
+====================== ============== ============== ============== =========
+
 7.1 Third attempt: a hard switch that waits for aux (pass_device)
 -----------------------------------------------------------------
 
@@ -1291,7 +1309,11 @@ found. With the 1 us fall, all 93 runs of ``signoff sim signoff/brimreg.toml
 regulation --corner typical,slow_cold,fast_hot --samples 30 -j 8`` on
 commit 22e4908 finished in 28 minutes. vout_low_mismatch gave 1.1949,
 1.1950 and 1.1946 V and vout_high_mismatch 1.2062, 1.2063 and 1.2059 V
-(typical, slow_cold, fast_hot). A whole CI run with this deck was not made.
+(typical, slow_cold, fast_hot). The CI run of commit e57405e (``bash
+.ci/run`` in a fresh clone with an empty HOME), which carries the same deck,
+finished all 93 runs and ended SIGNOFF PASS for brimreg with the same
+figures: vout_low_mismatch 1.1949, 1.1950 and 1.1946 V and
+vout_high_mismatch 1.2062, 1.2063 and 1.2059 V.
 
 The same run took 51 minutes, against the 30 minutes that CI aims at. The
 regulation bench alone took 30 minutes, with 115 to 203 s for each of its
@@ -1300,7 +1322,12 @@ regulation bench alone took 30 minutes, with 115 to 203 s for each of its
 introduced, and the nominal run at typical took the same time on commit
 420a588, before the changes of sections 4.11, 7.1 and 10.1. The slower
 runs therefore do not come from those changes. Whether the machine or an
-earlier change is the cause was not found.
+earlier change is the cause was not found. In the CI run of commit
+e57405e, on another machine of the same size, the 93 regulation runs took
+48 to 65 s each (median 53 s, read from the times of each run folder's
+deck and log), and the whole CI run took 22 minutes. That commit differs
+from 22e4908 only in the model bench and the documents, so the slow runs
+above came from the machine they ran on.
 
 9. Model
 ========

@@ -31,24 +31,20 @@ VREF ────────► (-) error_amplifier ──── gate ──►
 ## 2. Results
 
 The table is typed out by `scripts/results_table.py` from the last whole
-sign-off run, and names that run. Only SIGNOFF PASS is signed off, and this
-design is not: rows still open are listed in `signoff/pending` with their
-reasons. The error amplifier, bias reference and Miller network are
-simulated from their extracted layouts and the other blocks from their
-schematics. `scripts/results_table.py --schematic` adds a second table
-that sets the schematic figures of phase_margin, psrr_10k, noise and
-undershoot beside the extracted ones. The CI run that made the table took
-65 minutes on eight cores, against the 30 that CI aims at, for 19 of which
-it shared the machine with a `make model` run (design notes, section 8.1).
-That run ended SIGNOFF FAIL, because one of the 93 regulation runs (typical,
-mismatch sample 21) stopped with "timestep too small" while RANGE fell, so
-the two mismatch rows have no figure. The regulation bench has since been
-changed. Its 93 runs alone then all finished, with vout_low_mismatch at
-1.1946 V and vout_high_mismatch at 1.2063 V at worst, but the change has
-not yet been through a whole CI run.
+sign-off run, and names that run. Only SIGNOFF PASS is signed off. In that
+run brimreg and the three drawn blocks each ended SIGNOFF PASS, with the
+standby range as the only open item in `signoff/pending`. The error
+amplifier, bias reference and Miller network are simulated from their
+extracted layouts and the other blocks from their schematics. signoff's
+own table labels every figure "schematic", so the View column of the
+datasheet's characteristics is read from the run's case folders instead.
+The stretch row psrr_100k is printed as missed and gates nothing.
+`scripts/results_table.py --schematic` adds a second table that sets the
+schematic figures of phase_margin, psrr_10k, noise and undershoot beside
+the extracted ones.
 
 <!-- results:begin -->
-Figures are the worst over every case at each corner, from the CI run of commit 812f7aa on 2026-12-25 (`bash .ci/run` in a fresh clone with an empty HOME, 65 minutes, ending SIGNOFF FAIL), in which the error amplifier, bias reference and Miller network were extracted and the other blocks simulated from their schematics, with every row labelled schematic in signoff's values.csv.
+Figures are the worst over every case at each corner, from the CI run of commit e57405e on 2026-12-25 (`bash .ci/run` in a fresh clone with an empty HOME, 22 minutes on eight cores, every configuration ending SIGNOFF PASS), in which the error amplifier, bias reference and Miller network were extracted and the other blocks simulated from their schematics, with every row labelled schematic in signoff's values.csv.
 
 | Row | Limit | Unit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
@@ -56,8 +52,8 @@ Figures are the worst over every case at each corner, from the CI run of commit 
 | function | at least 1.164, at most 1.236 | V | 1.2 | 1.2 | 1.2 | met |
 | vout_low | at least 1.164 | V | 1.2 | 1.2 | 1.2 | met |
 | vout_high | at most 1.236 | V | 1.2 | 1.2 | 1.2 | met |
-| vout_low_mismatch | at least 1.164 | V | not run | not run | not run | no figure |
-| vout_high_mismatch | at most 1.236 | V | not run | not run | not run | no figure |
+| vout_low_mismatch | at least 1.164 | V | 1.195 | 1.195 | 1.195 | met |
+| vout_high_mismatch | at most 1.236 | V | 1.206 | 1.206 | 1.206 | met |
 | phase_margin | at least 45 | deg | 76.06 | 78.13 | 73.03 | met |
 | startup | at most 20 | us | 14.33 | 19.31 | 11.4 | met |
 | bias_startup | at most 12 | us | 10.29 | 10.46 | 10.2 | met |
@@ -117,14 +113,14 @@ rule code. Other targets:
 | Target | What it does | Time on 8 cores |
 |---|---|---|
 | `make test` | netlists, GDS and the project's layout rules, the model's OpenVAF build and the tests of the measurement, model record and datasheet code | 28 s from a fresh clone, 6 s once built |
-| `make typ` | every bench of the sign-off at the typical corner | not timed |
-| `make corners` | the whole sign-off run over every corner and mismatch | 61 minutes (the sign-off part of the CI run of 812f7aa) |
+| `make typ` | every bench of the sign-off at the typical corner, with its mismatch samples | 7 minutes from a fresh clone |
+| `make corners` | the whole sign-off run of brimreg over every corner and mismatch, with its faults | 20 minutes (the brimreg part of the CI run of e57405e) |
 | `make layout` | GDS of the drawn blocks, from their Magic scripts | part of `make test` |
 | `make extract` | extracted netlists of the drawn blocks | 22 s |
 | `make rules` | the project's own LU.b and wide-metal spacing check on the GDS | part of `make test` |
-| `make pictures` | `doc/layout_<block>.png` from the GDS | not timed |
-| `make crossings` | the shortest benches once at the crossing corners, outside CI | not timed as a whole |
-| `make model` | compiles the Verilog-A model, measures its parameters and its agreement at each corner, and replays the long load-step records | 19 minutes with `JOBS=3` beside a CI run (commit 6b8b69f) |
+| `make pictures` | `doc/layout_<block>.png` from the GDS | 1 s once the GDS is written |
+| `make crossings` | the shortest benches once at the crossing corners, outside CI | 4 minutes (commit e57405e) |
+| `make model` | compiles the Verilog-A model, measures its parameters and its agreement at each corner, and replays the long load-step records | 4 minutes with `JOBS=6` beside one single-core run (commit e57405e) |
 | `make datasheet` | `doc/plots/` and the generated parts of `doc/datasheet.rst` from `build/signoff/brimreg` | 11 s |
 
 `make typ`, `make corners`, `make crossings` and `make model` take every
@@ -145,6 +141,21 @@ has its own configuration (`signoff/error_amplifier.toml`,
 `signoff/bias_reference.toml`, `signoff/miller_network.toml`) with DRC, LVS,
 extraction and one row of its own bench, and CI runs every configuration in
 `signoff/`.
+
+The planted faults below are patches in `tests/cases/` that the sign-off
+applies to a copy of the project. Each must make its check fail, and each
+was caught in the CI run of commit e57405e.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `divider_unit_short` | the upper divider string is wired one unit short, so the output settles near 1.125 V | spec:function in `signoff/brimreg.toml` |
+| `bleed_length_decimal` | the bleed resistor is 6.3 um long instead of 63 um | spec:iq_high in `signoff/brimreg.toml` |
+| `bias_pair_ring_missing` | the substrate-tie ring around the bias reference's 1:8 pair is left out | the project's LU.b check (`make rules`), in `signoff/bias_reference.toml` |
+
+`bleed_length_decimal` also moves a parameter of the model. On a patched
+copy, `signoff sim signoff/brimreg.toml model --corner typical -j 1` (not a
+sign-off) measured a bleed resistance of 5.01 kohm, against 33.3 kohm on
+the product in `make model` on e57405e.
 
 ## 6. Layout
 
