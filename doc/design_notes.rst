@@ -1315,7 +1315,8 @@ finished all 93 runs and ended SIGNOFF PASS for brimreg with the same
 figures: vout_low_mismatch 1.1949, 1.1950 and 1.1946 V and
 vout_high_mismatch 1.2062, 1.2063 and 1.2059 V.
 
-The same run took 51 minutes, against the 30 minutes that CI aims at. The
+The CI run of commit d187f2f took 51 minutes, against the 30 minutes that
+CI aims at. The
 regulation bench alone took 30 minutes, with 115 to 203 s for each of its
 93 runs on eight busy cores. One run alone on an idle machine took 95 to
 100 s, against about 40 s measured for the same deck when it was
@@ -1323,11 +1324,11 @@ introduced, and the nominal run at typical took the same time on commit
 420a588, before the changes of sections 4.11, 7.1 and 10.1. The slower
 runs therefore do not come from those changes. Whether the machine or an
 earlier change is the cause was not found. In the CI run of commit
-e57405e, on another machine of the same size, the 93 regulation runs took
-48 to 65 s each (median 53 s, read from the times of each run folder's
-deck and log), and the whole CI run took 22 minutes. That commit differs
-from 22e4908 only in the model bench and the documents, so the slow runs
-above came from the machine they ran on.
+e57405e, the 93 regulation runs took 48 to 65 s each (median 53 s, read
+from the times of each run folder's deck and log), and the whole CI run
+took 22 minutes on eight cores. That commit differs from 22e4908 only in
+the model bench and the documents, so the circuit and the deck were the
+same, and the slower runs above are put down to the machine they ran on.
 
 9. Model
 ========
