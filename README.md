@@ -112,7 +112,7 @@ rule code. Other targets:
 
 | Target | What it does | Time on 8 cores |
 |---|---|---|
-| `make test` | netlists, GDS and the project's layout rules, the model's OpenVAF build and the tests of the measurement, model record and datasheet code | 28 s from a fresh clone, 6 s once built |
+| `make test` | netlists, GDS and the project's layout rules, the model's OpenVAF build and the tests of the measurement, model record and datasheet code | 11 s from a fresh clone of 65a744d, 6 s once built |
 | `make typ` | every bench of the sign-off at the typical corner, with its mismatch samples | 7 minutes from a fresh clone |
 | `make corners` | the whole sign-off run of brimreg over every corner and mismatch, with its faults | 20 minutes (the brimreg part of the CI run of e57405e) |
 | `make layout` | GDS of the drawn blocks, from their Magic scripts | part of `make test` |
