@@ -4,7 +4,8 @@
 * into the output source is the amplifier's transconductance. The bias
 * inputs take the reference's 1 uA from ideal sources.
 
-xdut vin 0 ref fb gate ibias_n ibias_p sense 0 vin 0 vin error_amplifier
+xdut vin 0 ref fb gate ibias_n ibias_p sense 0 vin 0 vin vout error_amplifier
+vout vout 0 1.2
 vsupply vin 0 {vdd}
 vref ref 0 0.6
 vfb fb 0 dc 0.6 ac 1

@@ -19,9 +19,10 @@ C {devices/iopin.sym} -1200 -660 0 0 {name=p9 lab=range_h}
 C {devices/iopin.sym} -1200 -630 0 0 {name=p10 lab=range_l}
 C {devices/iopin.sym} -1200 -600 0 0 {name=p11 lab=boost_h}
 C {devices/iopin.sym} -1200 -570 0 0 {name=p12 lab=boost_l}
-N -900 -1000 3500 -1000 {}
+C {devices/iopin.sym} -1200 -540 0 0 {name=p13 lab=vout}
+N -900 -1000 5500 -1000 {}
 C {devices/lab_pin.sym} -900 -1000 0 0 {name=l1 lab=vin}
-N -900 100 3500 100 {}
+N -900 100 5500 100 {}
 C {devices/lab_pin.sym} -900 100 0 0 {name=l2 lab=vss}
 T {Bias lines and cascode bias} -900 -1120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -800 -900 0 0 {name=MPB l=2u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -378,104 +379,223 @@ C {devices/lab_wire.sym} 2320 -330 0 0 {name=l83 lab=bias_absent}
 N 2320 -330 2110 -330 {}
 N 2110 -330 2110 -200 {}
 N 2110 -200 2130 -200 {}
-T {Over-voltage comparator, trips about 9 mV above ref} 2560 -1120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2740 -900 0 0 {name=MOT l=2u w=30u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {comparator tail, 2 uA, sets both switching delays} 2770 -960 0 0 0.15 0.15 {}
+T {Over-voltage enable, on about 5 mV above ref} 2560 -1120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2740 -900 0 0 {name=MOT l=2u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 2760 -900 2760 -930 {}
 N 2760 -930 2760 -1000 {}
-C {devices/lab_pin.sym} 2720 -900 0 0 {name=l84 lab=ibias_n}
+C {devices/lab_pin.sym} 2720 -900 0 0 {name=lo1 lab=ibias_n}
+N 2760 -870 2760 -700 {}
+T {tail, 1 uA} 2770 -960 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2540 -600 0 0 {name=MOA l=2u w=18u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {fb input, 9 to 8 sets the trip} 2390 -540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2980 -600 0 1 {name=MOB l=2u w=16u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {fb input} 2390 -540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2980 -600 0 1 {name=MOB l=2u w=18u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {ref input} 3010 -540 0 0 0.15 0.15 {}
 N 2560 -600 2560 -630 {}
 N 2560 -630 2560 -700 {}
 N 2960 -600 2960 -630 {}
 N 2960 -630 2960 -700 {}
-N 2760 -870 2760 -700 {}
 N 2560 -700 2760 -700 {}
 N 2760 -700 2960 -700 {}
-C {devices/lab_wire.sym} 2760 -700 0 0 {name=l85 lab=over_tail}
-C {devices/lab_pin.sym} 2520 -600 0 0 {name=l86 lab=fb}
-C {devices/lab_pin.sym} 3000 -600 0 1 {name=l87 lab=ref}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2540 -200 0 0 {name=MODA l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {long load, divides its mismatch by 4} 2400 -120 0 0 0.15 0.15 {}
+C {devices/lab_wire.sym} 2760 -700 0 0 {name=lo2 lab=over_tail}
+C {devices/lab_pin.sym} 2520 -600 0 0 {name=lo3 lab=fb}
+C {devices/lab_pin.sym} 3000 -600 0 1 {name=lo4 lab=ref}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2540 -200 0 0 {name=MODA l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 2560 -200 2560 -170 {}
 N 2560 -170 2560 100 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2720 -200 0 1 {name=MOCA l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {cross-coupled} 2600 -100 0 0 0.15 0.15 {}
-N 2700 -200 2700 -170 {}
-N 2700 -170 2700 100 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -200 0 0 {name=MOCB l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {cross-coupled} 2830 -100 0 0 0.15 0.15 {}
-N 2820 -200 2820 -170 {}
-N 2820 -170 2820 100 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2980 -200 0 1 {name=MODB l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {long load} 2990 -120 0 0 0.15 0.15 {}
-N 2960 -200 2960 -170 {}
-N 2960 -170 2960 100 {}
 N 2560 -570 2560 -300 {}
-N 2560 -300 2560 -280 {}
-N 2560 -280 2560 -230 {}
-C {devices/lab_wire.sym} 2560 -300 0 0 {name=l88 lab=over_a}
-N 2560 -300 2700 -300 {}
-N 2700 -300 2700 -230 {}
+N 2560 -300 2560 -230 {}
 N 2520 -200 2500 -200 {}
 N 2500 -200 2500 -300 {}
 N 2500 -300 2560 -300 {}
+C {devices/lab_wire.sym} 2560 -300 0 0 {name=lo5 lab=over_a}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2720 -200 0 1 {name=MOSA l=10u w=3u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2700 -200 2700 -170 {}
+N 2700 -170 2700 100 {}
+C {devices/lab_pin.sym} 2740 -200 0 1 {name=lo6 lab=ibias_p}
+N 2560 -300 2700 -300 {}
+N 2700 -300 2700 -230 {}
+T {dead zone, half the tail} 2590 -100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -200 0 0 {name=MOSB l=10u w=3u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2820 -200 2820 -170 {}
+N 2820 -170 2820 100 {}
+C {devices/lab_pin.sym} 2780 -200 0 0 {name=lo7 lab=ibias_p}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2980 -200 0 1 {name=MODB l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2960 -200 2960 -170 {}
+N 2960 -170 2960 100 {}
 N 2960 -570 2960 -340 {}
 N 2960 -340 2960 -320 {}
 N 2960 -320 2960 -300 {}
 N 2960 -300 2960 -260 {}
 N 2960 -260 2960 -230 {}
-C {devices/lab_wire.sym} 2960 -340 0 0 {name=l89 lab=over_b}
+C {devices/lab_wire.sym} 2960 -340 0 0 {name=lo8 lab=over_b}
 N 2820 -230 2820 -260 {}
 N 2820 -260 2960 -260 {}
 N 3000 -200 3040 -200 {}
 N 3040 -200 3040 -300 {}
 N 3040 -300 2960 -300 {}
-N 2740 -200 2740 -340 {}
-N 2740 -340 2960 -340 {}
-N 2780 -200 2780 -280 {}
-N 2780 -280 2560 -280 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3150 -200 0 0 {name=MOX l=1u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {turns the pull-up on, sinks more than the keeper} 3180 -150 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3150 -200 0 0 {name=MOX l=4u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 3170 -200 3170 -170 {}
 N 3170 -170 3170 100 {}
 N 3130 -200 3100 -200 {}
 N 3100 -200 3100 -320 {}
 N 3100 -320 2960 -320 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3150 -900 0 0 {name=MOK l=2u w=60u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {keeper, 4 uA, swings over_g back in 0.1 us} 3180 -960 0 0 0.15 0.15 {}
+T {off at rest, x8 past the dead zone} 3180 -150 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3150 -900 0 0 {name=MOK l=2u w=7.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 3170 -900 3170 -930 {}
 N 3170 -930 3170 -1000 {}
-C {devices/lab_pin.sym} 3130 -900 0 0 {name=l90 lab=ibias_n}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3320 -900 0 0 {name=MOP l=3u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {over-voltage pull-up, high range, l=3u to keep each trip small} 3350 -860 0 0 0.15 0.15 {}
-N 3340 -900 3340 -930 {}
-N 3340 -930 3340 -1000 {}
-N 3340 -870 3340 -730 {}
-C {devices/lab_wire.sym} 3340 -800 0 0 {name=l91 lab=pull_h}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3320 -700 0 0 {name=MOPS l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {high-range share, opened by range_l} 3350 -640 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 3300 -700 0 0 {name=l93 lab=range_l}
-N 3340 -700 3420 -700 {}
-C {devices/lab_pin.sym} 3420 -700 0 1 {name=l94 lab=vin}
-N 3340 -670 3340 -600 {}
-C {devices/lab_pin.sym} 3340 -600 0 1 {name=l95 lab=gate}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3440 -900 0 0 {name=MOPL l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {pull-up in both ranges, weak because segment 0 alone holds the gate in the low range} 3470 -800 0 0 0.15 0.15 {}
-N 3460 -900 3460 -930 {}
-N 3460 -930 3460 -1000 {}
-N 3460 -870 3460 -600 {}
-C {devices/lab_pin.sym} 3460 -600 0 1 {name=l96 lab=gate}
-N 3420 -900 3400 -900 {}
-N 3400 -900 3400 -950 {}
-N 3400 -950 3260 -950 {}
-N 3260 -950 3260 -900 {}
+C {devices/lab_pin.sym} 3130 -900 0 0 {name=lo9 lab=ibias_n}
+T {keeper, 0.5 uA} 3180 -960 0 0 0.15 0.15 {}
 N 3170 -870 3170 -600 {}
 N 3170 -600 3170 -230 {}
-C {devices/lab_wire.sym} 3170 -600 0 0 {name=l92 lab=over_g}
-N 3300 -900 3260 -900 {}
-N 3260 -900 3260 -600 {}
-N 3260 -600 3170 -600 {}
+C {devices/lab_wire.sym} 3170 -600 0 0 {name=lo10 lab=over_g}
+T {Rising-output slope path, gated by the enable} 3450 -1120 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 3500 -420 0 0 {name=CD1 model=cap_cmim w=27.86e-6 l=27.86e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3600 -420 0 0 {name=CD2 model=cap_cmim w=27.86e-6 l=27.86e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3500 -390 0 0 {name=lo11 lab=vout}
+C {devices/lab_pin.sym} 3600 -390 0 0 {name=lo12 lab=vout}
+T {2.3 pF from VOUT} 3440 -340 0 0 0.15 0.15 {}
+N 3500 -450 3500 -500 {}
+N 3600 -450 3600 -500 {}
+N 3500 -500 3600 -500 {}
+N 3600 -500 3660 -500 {}
+N 3660 -500 3720 -500 {}
+N 3720 -500 3820 -500 {}
+C {devices/lab_wire.sym} 3720 -500 0 0 {name=lo13 lab=dv}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3700 -900 0 0 {name=MDB l=2u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 3720 -900 3720 -930 {}
+N 3720 -930 3720 -1000 {}
+C {devices/lab_pin.sym} 3680 -900 0 0 {name=lo14 lab=ibias_n}
+N 3720 -870 3720 -500 {}
+T {0.1 uA keeps dv alive} 3730 -960 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3700 -200 0 0 {name=MDD l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3720 -200 3720 -170 {}
+N 3720 -170 3720 100 {}
+N 3720 -230 3720 -500 {}
+N 3680 -200 3660 -200 {}
+N 3660 -200 3660 -500 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3860 -200 0 0 {name=MDM l=0.5u w=5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3880 -200 3880 -170 {}
+N 3880 -170 3880 100 {}
+N 3840 -200 3820 -200 {}
+N 3820 -200 3820 -500 {}
+T {x5} 3890 -150 0 0 0.15 0.15 {}
+N 3880 -230 3880 -650 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3860 -900 0 0 {name=MDS l=2u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 3880 -900 3880 -930 {}
+N 3880 -930 3880 -1000 {}
+C {devices/lab_pin.sym} 3840 -900 0 0 {name=lo15 lab=ibias_n}
+N 3880 -870 3880 -650 {}
+T {1 uA, twice the rest current} 3890 -960 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 -900 0 0 {name=MDP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 4020 -900 4020 -930 {}
+N 4020 -930 4020 -1000 {}
+N 4020 -870 4020 -650 {}
+N 3980 -900 3960 -900 {}
+N 3960 -900 3960 -650 {}
+N 3880 -650 3960 -650 {}
+N 3960 -650 4020 -650 {}
+N 4020 -650 4100 -650 {}
+C {devices/lab_wire.sym} 4020 -650 0 0 {name=lo16 lab=dm}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4140 -900 0 0 {name=MDQ l=0.5u w=60u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 4160 -900 4160 -930 {}
+N 4160 -930 4160 -1000 {}
+N 4120 -900 4100 -900 {}
+N 4100 -900 4100 -650 {}
+T {x30 into the gate} 4170 -960 0 0 0.15 0.15 {}
+N 4160 -870 4160 -730 {}
+C {devices/lab_wire.sym} 4160 -790 0 0 {name=lo17 lab=dq}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4140 -700 0 0 {name=MDW l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4120 -700 0 0 {name=lo18 lab=over_g}
+N 4160 -700 4240 -700 {}
+C {devices/lab_pin.sym} 4240 -700 0 1 {name=lo19 lab=vin}
+N 4160 -670 4160 -600 {}
+C {devices/lab_pin.sym} 4160 -600 0 1 {name=lo20 lab=gate}
+T {enable} 4170 -640 0 0 0.15 0.15 {}
+T {Falling-output and input slope path} 4450 -1120 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 4500 -420 0 0 {name=CU model=cap_cmim w=27.86e-6 l=27.86e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4500 -390 0 0 {name=lo21 lab=vout}
+C {sg13g2_pr/cap_cmim.sym} 4600 -420 0 0 {name=CF model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4600 -390 0 0 {name=lo22 lab=vin}
+T {1.16 pF from VOUT, 0.6 pF from VIN} 4440 -340 0 0 0.15 0.15 {}
+N 4500 -450 4500 -500 {}
+N 4600 -450 4600 -500 {}
+N 4500 -500 4600 -500 {}
+N 4600 -500 4660 -500 {}
+N 4660 -500 4720 -500 {}
+N 4720 -500 4820 -500 {}
+C {devices/lab_wire.sym} 4720 -500 0 0 {name=lo23 lab=du}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4700 -900 0 0 {name=MUB l=2u w=7.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 4720 -900 4720 -930 {}
+N 4720 -930 4720 -1000 {}
+C {devices/lab_pin.sym} 4680 -900 0 0 {name=lo24 lab=ibias_n}
+N 4720 -870 4720 -500 {}
+T {0.5 uA} 4730 -960 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4700 -200 0 0 {name=MUD l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 4720 -200 4720 -170 {}
+N 4720 -170 4720 100 {}
+N 4720 -230 4720 -500 {}
+N 4680 -200 4660 -200 {}
+N 4660 -200 4660 -500 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4860 -200 0 0 {name=MUM l=0.5u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 4880 -200 4880 -170 {}
+N 4880 -170 4880 100 {}
+N 4840 -200 4820 -200 {}
+N 4820 -200 4820 -500 {}
+T {x2} 4890 -150 0 0 0.15 0.15 {}
+N 4880 -230 4880 -650 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4860 -900 0 0 {name=MUS l=2u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 4880 -900 4880 -930 {}
+N 4880 -930 4880 -1000 {}
+C {devices/lab_pin.sym} 4840 -900 0 0 {name=lo25 lab=ibias_n}
+N 4880 -870 4880 -650 {}
+T {0.8 uA, below the rest sink} 4890 -960 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5000 -200 0 0 {name=MUP l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 5020 -200 5020 -170 {}
+N 5020 -170 5020 100 {}
+N 5020 -230 5020 -650 {}
+N 4980 -200 4960 -200 {}
+N 4960 -200 4960 -650 {}
+N 4880 -650 4960 -650 {}
+N 4960 -650 5020 -650 {}
+N 5020 -650 5100 -650 {}
+C {devices/lab_wire.sym} 5020 -650 0 0 {name=lo26 lab=um}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5140 -200 0 0 {name=MUQ l=0.5u w=30u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 5160 -200 5160 -170 {}
+N 5160 -170 5160 100 {}
+N 5120 -200 5100 -200 {}
+N 5100 -200 5100 -650 {}
+T {x15 out of the gate} 5170 -150 0 0 0.15 0.15 {}
+N 5160 -230 5160 -400 {}
+C {devices/lab_pin.sym} 5160 -400 0 1 {name=lo27 lab=gate}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5300 -900 0 0 {name=MURB l=2u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 5320 -900 5320 -930 {}
+N 5320 -930 5320 -1000 {}
+C {devices/lab_pin.sym} 5280 -900 0 0 {name=lo900 lab=ibias_n}
+N 5320 -870 5320 -350 {}
+C {devices/lab_wire.sym} 5320 -350 0 0 {name=lo901 lab=uc2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5300 -200 0 0 {name=MUR2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 5320 -350 5320 -230 {}
+N 5280 -200 5260 -200 {}
+N 5260 -200 5260 -350 {}
+N 5260 -350 5320 -350 {}
+N 5320 -200 5380 -200 {}
+C {devices/lab_pin.sym} 5380 -200 0 1 {name=lo902 lab=vss}
+N 5320 -170 5320 -60 {}
+C {devices/lab_wire.sym} 5320 -60 0 0 {name=lo903 lab=uc1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5300 20 0 0 {name=MUR1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 5320 -60 5320 -10 {}
+N 5280 20 5260 20 {}
+N 5260 20 5260 -60 {}
+N 5260 -60 5320 -60 {}
+N 5320 20 5320 50 {}
+N 5320 50 5320 100 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4840 -560 0 1 {name=MUC l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 4820 -590 4820 -620 {}
+C {devices/lab_pin.sym} 4820 -620 0 0 {name=lo904 lab=vin}
+N 4820 -530 4820 -500 {}
+N 4820 -560 4780 -560 {}
+C {devices/lab_pin.sym} 4780 -560 0 0 {name=lo905 lab=vss}
+N 4860 -560 4900 -560 {}
+C {devices/lab_pin.sym} 4900 -560 0 1 {name=lo906 lab=uc2}
+T {catches du about 0.2 V below its bias after a collapse} 4880 -600 0 0 0.15 0.15 {}
+T {two diodes, 0.1 uA} 5340 -960 0 0 0.15 0.15 {}

@@ -24,7 +24,7 @@ vfb     fb         0      pwl(0 0.6 10u 0.6 10.01u 0.63 20u 0.63 20.01u 0.58 30u
 visense sense_pass sense  0
 
 xbias   vin 0 ibias_n ibias_p bias_reference
-xamp    vin 0 ref fb amp_out ibias_n ibias_p sense range_h range_l boost_h boost_l
+xamp    vin 0 ref fb amp_out ibias_n ibias_p sense range_h range_l boost_h boost_l vout
 +       error_amplifier
 xpass   vin_pass 0 gate vout sense_pass bleed_h ibias_n request_h request_l hard_h hard_l
 +       pass_device

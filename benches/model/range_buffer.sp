@@ -14,7 +14,7 @@ vrange  rsrc       0      pwl(0 {vdd} 2u {vdd} 2.01u 0 42u 0 42.01u {vdd})
 rrange  rsrc       range  1k
 
 xbias   vin 0 ibias_n ibias_p bias_reference
-xamp    vin 0 ref fb amp_out ibias_n ibias_p sense range_h range_l boost_h boost_l
+xamp    vin 0 ref fb amp_out ibias_n ibias_p sense range_h range_l boost_h boost_l vout
 +       error_amplifier
 xpass   vin 0 gate vout sense bleed_h ibias_n request_h request_l hard_h hard_l
 +       pass_device

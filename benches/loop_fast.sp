@@ -1,0 +1,63 @@
+* loop_fast.sp  loop gain at 50 uA with the fast path held on
+.include netlist/brimreg.spice
+.include benches/load_sink.spice
+
+vsup   vsrc  0     {vdd}
+rsup   vsrc  vin   0.5
+vref   vrsrc 0     0.6
+rref   vrsrc vref  1k
+vrange rsrc  0     {range_high * vdd}
+rrange rsrc  range 1k
+vset   setting 0  50u
+xload  vout  setting load_sink
+
+* island decoupling with its ESR; 1 fF stands for none
+cisland vout  cesr {max(cext, 1f)}
+resr    cesr  0    0.2
+
+xcore  vin 0 vout vref range fb_tap fb_in gate brimreg_leaves
+vinj   fb_in fb_tap dc 0 ac 0
+iinj   0     fb_tap dc 0 ac 0
+
+* gate sink that the amplifier must answer with fb above ref, set through
+* a voltage, because optran holds a plain current source at zero
+ghold  gate  0     hold 0  1
+vhold  hold  0     dc 0
+vtarget target 0   {hold_mv * 1m}
+
+.control
+* hold current by bisection until fb sits hold_mv above ref; shell
+* variables, because every op starts a new plot
+op
+let target = v(target)
+set target = $&target
+set low = 0
+set high = 40e-6
+repeat 11
+  let middle = ($low + $high) / 2
+  set middle = $&middle
+  alter vhold dc = $middle
+  op
+  if v(fb_in) - v(vref) < $target
+    set low = $middle
+  else
+    set high = $middle
+  end
+end
+let middle = ($low + $high) / 2
+set middle = $&middle
+alter vhold dc = $middle
+op
+let hold_ua = $middle * 1e6
+let fb_excess_mv = (v(fb_in) - v(vref)) * 1000
+echo "hold_ua = $&hold_ua"
+echo "fb_excess_mv = $&fb_excess_mv"
+alter @vinj[acmag] = 1
+ac dec 40 10 1g
+wrdata loop_voltage.dat v(fb_in) v(fb_tap)
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 40 10 1g
+wrdata loop_current.dat i(vinj)
+.endc
+.end
