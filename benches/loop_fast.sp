@@ -11,9 +11,10 @@ rrange rsrc  range 1k
 vset   setting 0  50u
 xload  vout  setting load_sink
 
-* island decoupling with its ESR; 1 fF stands for none
+* island decoupling with its ESR; without it, 1 fF through 1 Gohm stands in,
+* because 1 fF on 0.2 ohm stalls the transient operating point
 cisland vout  cesr {max(cext, 1f)}
-resr    cesr  0    0.2
+resr    cesr  0    {cext > 0 ? 0.2 : 1g}
 
 xcore  vin 0 vout vref range fb_tap fb_in gate brimreg_leaves
 vinj   fb_in fb_tap dc 0 ac 0
@@ -26,29 +27,32 @@ vhold  hold  0     dc 0
 vtarget target 0   {hold_mv * 1m}
 
 .control
-* hold current by bisection until fb sits hold_mv above ref; shell
-* variables, because every op starts a new plot
+* hold current by secant steps from below until fb sits hold_mv above
+* ref, because a sink beyond what the amplifier can answer leaves no
+* operating point; shell variables, because every op starts a new plot
 op
 let target = v(target)
 set target = $&target
-set low = 0
-set high = 40e-6
-repeat 11
-  let middle = ($low + $high) / 2
-  set middle = $&middle
-  alter vhold dc = $middle
+let excess = v(fb_in) - v(vref)
+set last_excess = $&excess
+set last_hold = 0
+set hold = 0.5e-6
+repeat 8
+  alter vhold dc = $hold
   op
-  if v(fb_in) - v(vref) < $target
-    set low = $middle
-  else
-    set high = $middle
+  let excess = v(fb_in) - v(vref)
+  let slope = (excess - $last_excess) / ($hold - $last_hold)
+  let next = $hold + 0.97 * ($target - excess) / slope
+  if abs($target - excess) > 0.02m
+    set last_excess = $&excess
+    set last_hold = $hold
+    set hold = $&next
   end
 end
-let middle = ($low + $high) / 2
-set middle = $&middle
-alter vhold dc = $middle
+alter vhold dc = $hold
 op
-let hold_ua = $middle * 1e6
+
+let hold_ua = $hold * 1e6
 let fb_excess_mv = (v(fb_in) - v(vref)) * 1000
 echo "hold_ua = $&hold_ua"
 echo "fb_excess_mv = $&fb_excess_mv"

@@ -496,12 +496,12 @@ N 3880 -650 3960 -650 {}
 N 3960 -650 4020 -650 {}
 N 4020 -650 4100 -650 {}
 C {devices/lab_wire.sym} 4020 -650 0 0 {name=lo16 lab=dm}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4140 -900 0 0 {name=MDQ l=0.5u w=60u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4140 -900 0 0 {name=MDQ l=0.5u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 4160 -900 4160 -930 {}
 N 4160 -930 4160 -1000 {}
 N 4120 -900 4100 -900 {}
 N 4100 -900 4100 -650 {}
-T {x30 into the gate} 4170 -960 0 0 0.15 0.15 {}
+T {x10 into the gate in both ranges} 4170 -960 0 0 0.15 0.15 {}
 N 4160 -870 4160 -730 {}
 C {devices/lab_wire.sym} 4160 -790 0 0 {name=lo17 lab=dq}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4140 -700 0 0 {name=MDW l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -560,11 +560,19 @@ N 4960 -650 5020 -650 {}
 N 5020 -650 5100 -650 {}
 C {devices/lab_wire.sym} 5020 -650 0 0 {name=lo26 lab=um}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5140 -200 0 0 {name=MUQ l=0.5u w=30u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 5160 -200 5160 -170 {}
-N 5160 -170 5160 100 {}
+N 5160 -200 5200 -200 {}
+C {devices/lab_pin.sym} 5200 -200 0 1 {name=lo914 lab=vss}
+N 5160 -170 5160 -60 {}
+C {devices/lab_wire.sym} 5160 -60 0 0 {name=lo915 lab=uq}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5140 20 0 0 {name=MUSW l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5120 20 0 0 {name=lo916 lab=range_h}
+N 5160 -60 5160 -10 {}
+N 5160 20 5160 50 {}
+N 5160 50 5160 100 {}
+T {high range only} 5180 60 0 0 0.15 0.15 {}
 N 5120 -200 5100 -200 {}
 N 5100 -200 5100 -650 {}
-T {x15 out of the gate} 5170 -150 0 0 0.15 0.15 {}
+T {x15 out of the gate, high range} 5170 -150 0 0 0.15 0.15 {}
 N 5160 -230 5160 -400 {}
 C {devices/lab_pin.sym} 5160 -400 0 1 {name=lo27 lab=gate}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5300 -900 0 0 {name=MURB l=2u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -599,3 +607,20 @@ N 4860 -560 4900 -560 {}
 C {devices/lab_pin.sym} 4900 -560 0 1 {name=lo906 lab=uc2}
 T {catches du about 0.2 V below its bias after a collapse} 4880 -600 0 0 0.15 0.15 {}
 T {two diodes, 0.1 uA} 5340 -960 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4300 -900 0 0 {name=MDQH l=0.5u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 4280 -900 4260 -900 {}
+N 4260 -900 4260 -820 {}
+N 4260 -820 4100 -820 {}
+N 4320 -870 4320 -790 {}
+N 4320 -790 4160 -790 {}
+N 4320 -900 4370 -900 {}
+C {devices/lab_pin.sym} 4370 -900 0 1 {name=lo910 lab=vin}
+N 4320 -930 4320 -960 {}
+C {devices/lab_wire.sym} 4320 -960 0 0 {name=lo911 lab=dqs}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4300 -1060 0 0 {name=MDSW l=0.45u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4280 -1060 0 0 {name=lo912 lab=range_l}
+N 4320 -1060 4320 -1090 {}
+N 4320 -1090 4320 -1120 {}
+C {devices/lab_pin.sym} 4320 -1120 0 1 {name=lo913 lab=vin}
+N 4320 -1030 4320 -960 {}
+T {x20 more in the high range only, because segment 0 alone makes the low-range loop through this path ring} 4340 -1010 0 0 0.15 0.15 {}
