@@ -77,36 +77,72 @@ set capacitor {C6 pullup_g vss 12}
 # --------------------------------------------------------------------------
 # Rows, top to bottom
 # --------------------------------------------------------------------------
+# A row is KIND WELL PLACE UNITS, then optionally the order of its straps
+# above the units (gates) and below them (sources and drains), top first.
+# Nets left out of an order follow in the order they are met, a dash keeps
+# a level empty, and a net named twice gets a second strap as a shield.
+# Contacts on the well net go straight to the ring's rails.
+#
 # Each row is one tie ring around its units. A unit is DEVICE:FINGERS, or
 # dummy:DEVICE:FINGERS for a dummy with that device's finger size and every
 # terminal on the ring's net. Rows of the same kind and well net that
-# follow each other sit 1 um apart and share one NWell.
+# follow each other sit 1 um apart and share one NWell. Main rows start at
+# the left edge under the trunk field. Input rows stand right of the field,
+# against the input channel, so that no trunk runs over them.
 
 set rows {
-    {p vin {dummy:MT3:1 MT3:3 MT1:3 MT3:3 MT2:3 MT3:3 MPB:3 MT3:3 MT2:3 MT3:3 MT1:3 MT3:3 dummy:MT3:1}}
-    {p vin {dummy:MT3:1 MT1:3 MT3:3 MT2:3 MT3:3 MT1:3 MRT:3 MT1:3 MT3:3 MT2:3 MT3:3 MT2:3 dummy:MT3:1}}
-    {p vin {dummy:MSP:1 MSP:4 MTS:4 MTS:4 MSP:4 MSP:4 MTS:4 MTS:4 MSP:4 dummy:MSP:1 MOT:6 MBCN:1}}
-    {p vin {dummy:MTPL:1 MTPL:1 MTPR:1 MTPL:1 MTPR:1 MTPR:1 MTPL:1 MTPR:1 MTPL:1 dummy:MTPL:1 MDCP:1}}
-    {p vin {dummy:MCPL:1 MCPL:2 MCPR:2 MCPL:2 MCPR:2 MCPR:2 MCPL:2 MCPR:2 MCPL:2 dummy:MCPL:1}}
-    {p vin {MSWT:8 MSWB:8 MPU:8 MOP:1 MOPS:1 MOPL:1 MHP:1 MAP:1 MOK:12}}
-    {p tail {dummy:M1:1 M1:4 M2:4 M1:4 M2:4 M1:4 M2:4 M1:4 M2:4 M1:4 M2:4 dummy:M1:1}}
-    {p tail {dummy:M1:1 M2:4 M1:4 M2:4 M1:4 M2:4 M1:4 M2:4 M1:4 M2:4 M1:4 dummy:M1:1}}
-    {p over_tail {dummy:MOA:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 dummy:MOA:1}}
-    {p release_s {MRI:1}}
-    {n vss {dummy:MODA:1 MODA:1 MOCA:1 MOCB:1 MODB:1 dummy:MODA:1 MOX:4}}
-    {n vss {dummy:MS1L:1 MS1L:5 MS1R:5 MS1L:5 dummy:MS1L:1}}
-    {n vss {dummy:MS1L:1 MS1R:5 MS1L:5 MS1R:5 dummy:MS1L:1}}
-    {n vss {dummy:MS1L:1 MS2L:5 MS2R:5 MS2L:5 dummy:MS1L:1}}
-    {n vss {dummy:MS1L:1 MS2R:5 MS2L:5 MS2R:5 dummy:MS1L:1}}
-    {n vss {dummy:MS1L:1 MS3L:5 MS3R:5 MS3L:5 dummy:MS1L:1}}
-    {n vss {dummy:MS1L:1 MS3R:5 MS3L:5 MS3R:5 dummy:MS1L:1}}
-    {n vss {dummy:MS1L:1 MS3L:5 MS3R:5 MS3L:5 dummy:MS1L:1}}
-    {n vss {dummy:MS1L:1 MS3R:5 MS3L:5 MS3R:5 dummy:MS1L:1}}
-    {n vss {dummy:MSD:1 MSD:2 MSN:2 MSSL:2 MSSR:2 MSSR:2 MSSL:2 MSN:2 MSD:2 dummy:MSD:1}}
-    {n vss {dummy:MSD:1 MSD:2 MSN:2 MSSL:2 MSSR:2 MSSR:2 MSSL:2 MSN:2 MSD:2 dummy:MSD:1}}
-    {n vss {dummy:MCNL:1 MCNL:1 MCNR:1 MCNL:1 MCNR:1 MCNR:1 MCNL:1 MCNR:1 MCNL:1 dummy:MCNL:1 MSWL:4 MSWR:4 MSBL:4 MSBR:4}}
-    {n vss {MNB:3 MRK:2 MHK:1 MBCP:1 MDCN:1 MKS:1 MAN:1 MHN:1 MHS:1}}
+    {p vin       main  {dummy:MTPL:1 MTPL:1 MTPR:1 MTPL:1 MTPR:1 MTPR:1 MTPL:1 MTPR:1 MTPL:1 dummy:MTPL:1 MDCP:1}}
+    {p vin       main  {dummy:MCPL:1 MCPL:2 MCPR:2 MCPL:2 MCPR:2 MCPR:2 MCPL:2 MCPR:2 MCPL:2 dummy:MCPL:1}}
+    {p vin       main  {MSWT:8 MSWB:8 MPU:8 MHP:1 MAP:1}}
+    {p vin       main  {dummy:MT3:1 MT3:3 MT1:3 MT3:3 MT2:3 MT3:3 MPB:3 MT3:3 MT2:3 MT3:3 MT1:3 MT3:3 dummy:MT3:1}}
+    {p vin       main  {dummy:MT3:1 MT1:3 MT3:3 MT2:3 MT3:3 MT1:3 MRT:3 MT1:3 MT3:3 MT2:3 MT3:3 MT2:3 dummy:MT3:1}}
+    {p vin       main  {dummy:MSP:1 MSP:4 MTS:4 MTS:4 MSP:4 MSP:4 MTS:4 MTS:4 MSP:4 dummy:MSP:1 MBCN:1}}
+    {p release_s input {MRI:1}}
+    {p vin       main  {MOT:6 MOK:12 MOP:1 MOPS:1 MOPL:1}}
+    {p over_tail input {dummy:MOA:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 dummy:MOA:1}
+        {fb - - ref}}
+    {p tail      input {dummy:M1:1 M1:4 M2:4 M1:4 M2:4 M1:4 M2:4 M1:4 M2:4 M1:4 M2:4 dummy:M1:1}
+        {fb - - ref} {fold_l - - fold_r}}
+    {p tail      input {dummy:M1:1 M2:4 M1:4 M2:4 M1:4 M2:4 M1:4 M2:4 M1:4 M2:4 M1:4 dummy:M1:1}
+        {ref - - fb} {fold_r - - fold_l}}
+    {n vss       main  {dummy:MCNL:1 MCNL:1 MCNR:1 MCNL:1 MCNR:1 MCNR:1 MCNL:1 MCNR:1 MCNL:1 dummy:MCNL:1 MSWL:4 MSWR:4 MSBL:4 MSBR:4}
+        {} {fold_l - - fold_r - gate - mirror}}
+    {n vss       main  {dummy:MODA:1 MODA:1 MOCA:1 MOCB:1 MODB:1 dummy:MODA:1 MOX:4}}
+    {n vss       main  {dummy:MS1L:1 MS1L:5 MS1R:5 MS1L:5 dummy:MS1L:1} {} {fold_l - - fold_r -}}
+    {n vss       main  {dummy:MS1L:1 MS1R:5 MS1L:5 MS1R:5 dummy:MS1L:1} {} {fold_r - - fold_l -}}
+    {n vss       main  {dummy:MS1L:1 MS2L:5 MS2R:5 MS2L:5 dummy:MS1L:1} {} {fold_l - - fold_r -}}
+    {n vss       main  {dummy:MS1L:1 MS2R:5 MS2L:5 MS2R:5 dummy:MS1L:1} {} {fold_r - - fold_l -}}
+    {n vss       main  {dummy:MS1L:1 MS3L:5 MS3R:5 MS3L:5 dummy:MS1L:1} {} {fold_l - - fold_r -}}
+    {n vss       main  {dummy:MS1L:1 MS3R:5 MS3L:5 MS3R:5 dummy:MS1L:1} {} {fold_r - - fold_l -}}
+    {n vss       main  {dummy:MS1L:1 MS3L:5 MS3R:5 MS3L:5 dummy:MS1L:1} {} {fold_l - - fold_r -}}
+    {n vss       main  {dummy:MS1L:1 MS3R:5 MS3L:5 MS3R:5 dummy:MS1L:1} {} {fold_r - - fold_l -}}
+    {n vss       main  {dummy:MSD:1 MSD:2 MSN:2 MSSL:2 MSSR:2 MSSR:2 MSSL:2 MSN:2 MSD:2 dummy:MSD:1} {} {fold_l - - fold_r -}}
+    {n vss       main  {dummy:MSD:1 MSD:2 MSN:2 MSSL:2 MSSR:2 MSSR:2 MSSL:2 MSN:2 MSD:2 dummy:MSD:1} {} {fold_r - - fold_l -}}
+    {n vss       main  {MNB:3 MRK:2 MHK:1 MBCP:1 MDCN:1 MKS:1 MAN:1 MHN:1 MHS:1}}
 }
+
+# --------------------------------------------------------------------------
+# Trunk order, left to right
+# --------------------------------------------------------------------------
+# The field holds the Metal4 trunks over the main rows, and the input
+# channel at the right holds fb and ref on either side of a ground shield,
+# with nothing else beside them down to the pair. Nets that
+# leave the input rows sit at the field's right end. A net named again is a
+# shield: it runs as far as its neighbours. Nets not listed here are added
+# at the field's right end, and listed nets that no row uses are skipped.
+
+set field {
+    gate vin over_g ibias_n range_l boost_l tail_switch boost_switch top_l
+    top_r mirror bias_cp bias_cn sense_p sense ibias_p range_h boost_h
+    pullup_n bias_absent sink_switch_l sink_switch_r boost_switch_l
+    boost_switch_r vss fold_l vss fold_r vss tail pullup_g release_s
+    over_tail over_b over_a
+}
+set channel {fb vss ref}
+set ports   {vin vss ref fb gate ibias_n ibias_p sense range_h range_l boost_h boost_l}
+
+set field_pitch   2.0
+set channel_pitch 3.0
 
 # --------------------------------------------------------------------------
 # Helpers
@@ -142,12 +178,19 @@ proc place {inst device x y args} {
     return [list $bbox $made]
 }
 
-proc trunk {net} {
-    global trunks
-    if {![dict exists $trunks $net]} {
-        dict set trunks $net [expr {[dict size $trunks] * 2.0}]
+# Width of a generated MOS cell, used to stand input rows against the
+# channel before they are placed. Every input unit is checked against it.
+proc unit_width {kind l nf} {
+    expr {$nf * ($l + 0.38) + ($kind eq "p" ? 1.54 : 0.84)}
+}
+
+proc row_width {kind units} {
+    set gap [expr {$kind eq "p" ? 0.3 : 1.0}]
+    set width [expr {-$gap}]
+    foreach unit $units {
+        set width [expr {$width + [unit_width $kind [dict get $unit l] [dict get $unit fingers]] + $gap}]
     }
-    return [dict get $trunks $net]
+    return $width
 }
 
 proc ring {kind x1 y1 x2 y2} {
@@ -165,11 +208,23 @@ proc ring {kind x1 y1 x2 y2} {
     }
 }
 
-# a ring's side tied up to the Metal3 strap that crosses it
-proc tie {x y} {
-    rect via1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 1.05}] [expr {$y + 0.25}]
-    rect via2 [expr {$x + 0.6}] [expr {$y - 0.15}] [expr {$x + 0.9}] [expr {$y + 0.15}]
+# Metal3 rail over a ring's band, tied down with cuts along its length
+proc rail {x1 y x2} {
+    rect metal2 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    rect metal3 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    rect via1 [expr {$x1 + 0.1}] [expr {$y - 0.25}] [expr {$x2 - 0.1}] [expr {$y + 0.25}]
+    rect via2 [expr {$x1 + 0.1}] [expr {$y - 0.25}] [expr {$x2 - 0.1}] [expr {$y + 0.25}]
+}
+
+# a Metal2 riser landing on a Metal3 strap through two cuts
+proc drop {x y} {
+    rect via2 [expr {$x - 0.35}] [expr {$y - 0.15}] [expr {$x + 0.35}] [expr {$y + 0.15}]
+}
+
+# a strap landing on its trunk through four cuts
+proc land {t y} {
+    rect metal3 [expr {$t - 0.5}] [expr {$y - 0.47}] [expr {$t + 0.5}] [expr {$y + 0.47}]
+    rect via3 [expr {$t - 0.4}] [expr {$y - 0.4}] [expr {$t + 0.4}] [expr {$y + 0.4}]
 }
 
 # --------------------------------------------------------------------------
@@ -208,65 +263,160 @@ proc unit_of {token well} {
         source [lindex $nets 2]]
 }
 
+# Listed nets come first where the row has them, then the rest as met. A
+# dash keeps a level empty, and the well net listed is a shield.
+proc arrange {nets order well} {
+    set levels {}
+    foreach net $order {
+        if {$net eq "-" || $net eq $well || [lsearch -exact $nets $net] >= 0} { lappend levels $net }
+    }
+    foreach net $nets {
+        if {[lsearch -exact $levels $net] < 0} { lappend levels $net }
+    }
+    return $levels
+}
+
+# Gate and channel strap levels of a row, top first in each. Contacts on
+# the well net go to the ring's rails and need no level.
+proc row_levels {units well above below} {
+    set gate_nets {}
+    set channel_nets {}
+    foreach unit $units {
+        set net [dict get $unit gate]
+        if {$net ne $well && [lsearch -exact $gate_nets $net] < 0} { lappend gate_nets $net }
+        foreach key {source drain} {
+            set net [dict get $unit $key]
+            if {$net ne $well && [lsearch -exact $channel_nets $net] < 0} { lappend channel_nets $net }
+        }
+    }
+    return [list [arrange $gate_nets $above $well] [arrange $channel_nets $below $well]]
+}
+
+# --------------------------------------------------------------------------
+# Trunk positions
+# --------------------------------------------------------------------------
+# A net gets a trunk when it is a port or has straps in more than one row.
+
+set rows_of {}
+set column_width 0.0
+foreach spec $rows {
+    lassign $spec kind well where tokens above below
+    set units {}
+    foreach token $tokens { lappend units [unit_of $token $well] }
+    lassign [row_levels $units $well $above $below] gate_levels channel_levels
+    foreach net [lsort -unique [concat $gate_levels $channel_levels $well]] {
+        if {$net ne "-"} { dict lappend rows_of $net $spec }
+    }
+    if {$where eq "input"} {
+        set column_width [expr {max($column_width, [row_width $kind $units])}]
+    }
+}
+lassign $capacitor cap_name cap_top cap_bottom cap_side
+foreach net [list $cap_top $cap_bottom] { dict lappend rows_of $net capacitor }
+
+proc wants_trunk {net} {
+    global rows_of ports
+    expr {[lsearch -exact $ports $net] >= 0 || \
+        ([dict exists $rows_of $net] && [llength [dict get $rows_of $net]] > 1)}
+}
+
+set order {}
+foreach net $field {
+    if {[wants_trunk $net]} { lappend order $net }
+}
+dict for {net -} $rows_of {
+    if {[lsearch -exact $order $net] < 0 && [lsearch -exact $channel $net] < 0 && [wants_trunk $net]} {
+        lappend order $net
+    }
+}
+
+# trunks as {net x group}, in drawing order
+set trunks {}
+set x 0.0
+foreach net $order {
+    lappend trunks [list $net $x field]
+    set x [expr {$x + $field_pitch}]
+}
+set field_right [expr {$x - $field_pitch + 0.5}]
+set column_left [expr {$field_right + 1.0 + 2.9}]
+set column_right [expr {$column_left + $column_width}]
+set x [expr {$column_right + 4.0}]
+foreach net $channel {
+    lappend trunks [list $net $x channel]
+    set x [expr {$x + $channel_pitch}]
+}
+
+proc trunks_of {net} {
+    global trunks
+    set xs {}
+    foreach trunk $trunks {
+        lassign $trunk name x
+        if {$name eq $net} { lappend xs $x }
+    }
+    return $xs
+}
+
 # --------------------------------------------------------------------------
 # Rows
 # --------------------------------------------------------------------------
 # Sources sit on even contact columns and drains on odd ones. Each row's
 # gate nets get Metal3 straps above it and its source and drain nets
-# straps below it; every strap runs right to its net's Metal4 trunk.
+# straps below it, and the ring's top and bottom bands carry rails of its
+# well net. Straps run from their contacts to their net's nearest trunk.
 
-set trunks {}
 set straps {}
 set cursor 0.0
 set count 0
 set previous ""
+set first_n_rail ""
 
 foreach spec $rows {
-    lassign $spec kind well tokens
+    lassign $spec kind well where tokens above below
     if {$count > 0} {
         set cursor [expr {$previous eq "$kind $well" ? $ring_y1 - 1.0 : $ring_y1 - 4.7}]
     }
     set units {}
     foreach token $tokens { lappend units [unit_of $token $well] }
-
-    # strap nets
-    set gate_nets {}
-    set channel_nets [list $well]
+    lassign [row_levels $units $well $above $below] gate_levels channel_levels
     set widest 0.0
-    foreach unit $units {
-        if {[lsearch -exact $gate_nets [dict get $unit gate]] < 0} {
-            lappend gate_nets [dict get $unit gate]
-        }
-        foreach key {source drain} {
-            set net [dict get $unit $key]
-            if {[lsearch -exact $channel_nets $net] < 0} { lappend channel_nets $net }
-        }
-        set widest [expr {max($widest, [dict get $unit w])}]
-    }
+    foreach unit $units { set widest [expr {max($widest, [dict get $unit w])}] }
 
     # vertical plan, all gates on one line
     set ring_y2 $cursor
     set first_gate_strap [expr {$ring_y2 - 2.1}]
-    set last_gate_strap [expr {$first_gate_strap - ([llength $gate_nets] - 1) * 1.0}]
+    set last_gate_strap [expr {$first_gate_strap - ([llength $gate_levels] - 1) * 1.0}]
     set gate_y [expr {$last_gate_strap - 1.6}]
     set lowest [expr {$gate_y - 0.22 - $widest}]
     set first_channel [expr {$lowest - 1.0}]
-    set last_channel [expr {$first_channel - ([llength $channel_nets] - 1) * 1.0}]
+    set last_channel [expr {$first_channel - ([llength $channel_levels] - 1) * 1.0}]
     set ring_y1 [expr {$last_channel - 1.6}]
 
-    set levels {}
-    foreach net $gate_nets i [lsearch -all $gate_nets *] {
-        dict set levels gate:$net [expr {$first_gate_strap - $i * 1.0}]
+    set top_rail [expr {$ring_y2 - 0.3}]
+    set bottom_rail [expr {$ring_y1 + 0.3}]
+
+    # the first strap of a net takes its contacts, and every strap is kept
+    set levels [dict create gate:$well $top_rail $well $bottom_rail]
+    set row_straps {}
+    foreach net $gate_levels i [lsearch -all $gate_levels *] {
+        set y [expr {$first_gate_strap - $i * 1.0}]
+        if {$net eq "-"} continue
+        if {![dict exists $levels gate:$net]} { dict set levels gate:$net $y }
+        lappend row_straps [list gate:$net $y]
     }
-    foreach net $channel_nets i [lsearch -all $channel_nets *] {
-        dict set levels $net [expr {$first_channel - $i * 1.0}]
+    foreach net $channel_levels i [lsearch -all $channel_levels *] {
+        set y [expr {$first_channel - $i * 1.0}]
+        if {$net eq "-"} continue
+        if {![dict exists $levels $net]} { dict set levels $net $y }
+        lappend row_straps [list $net $y]
     }
+    set reach {}
 
     # units left to right
-    set x 0.0
     set margin [expr {$kind eq "p" ? 0.62 : 0.18}]
     set model [expr {$kind eq "p" ? "sg13_hv_pmos" : "sg13_hv_nmos"}]
     set gap [expr {$kind eq "p" ? 0.3 : 1.0}]
+    set x [expr {$where eq "input" ? $column_right - [row_width $kind $units] : 0.0}]
+    set row_x1 $x
     foreach unit $units {
         incr count
         set name [dict get $unit name]
@@ -278,6 +428,9 @@ foreach spec $rows {
         lassign [place $inst $model $x [expr {$bottom - $margin}] \
             w $w l $l nf $nf m 1 guard 0 topc 1 botc 0] bbox made
         lassign $bbox x1 y1 x2 y2
+        if {$where eq "input" && abs(($x2 - $x1) - [unit_width $kind $l $nf]) > 1e-3} {
+            fail "$inst is [expr {$x2 - $x1}] um wide, not [unit_width $kind $l $nf]"
+        }
         if {![dict get $unit dummy]} {
             dict set table $name fingers [expr {[dict get $table $name fingers] + $nf}]
             dict set table $name drawn_w \
@@ -292,7 +445,8 @@ foreach spec $rows {
             set net [dict get $unit [expr {$i % 2 ? "drain" : "source"}]]
             set y [dict get $levels $net]
             rect metal2 [expr {$column - 0.1}] [expr {$y - 0.2}] [expr {$column + 0.1}] [expr {$bottom + 0.2}]
-            rect via2 [expr {$column - 0.1}] [expr {$y - 0.15}] [expr {$column + 0.1}] [expr {$y + 0.15}]
+            drop $column $y
+            dict lappend reach $net $column
             # a narrow finger's contact column is under the Metal1 area rule
             if {$w < 1.0} {
                 rect metal1 [expr {$column - 0.1}] [expr {$bottom - 0.4}] [expr {$column + 0.1}] [expr {$bottom + 0.1}]
@@ -308,27 +462,48 @@ foreach spec $rows {
         }
         set last_column [expr {$first_column + $nf * $pitch}]
         rect metal2 [expr {$first_column + 0.3}] [expr {$gate_y + 0.5}] [expr {$last_column - 0.3}] [expr {$gate_y + 1.0}]
-        set y [dict get $levels gate:[dict get $unit gate]]
+        set gate_net [dict get $unit gate]
+        set y [dict get $levels gate:$gate_net]
         rect metal2 [expr {$centre - 0.1}] [expr {$gate_y + 0.5}] [expr {$centre + 0.1}] [expr {$y + 0.2}]
-        rect via2 [expr {$centre - 0.1}] [expr {$y - 0.15}] [expr {$centre + 0.1}] [expr {$y + 0.15}]
+        drop $centre $y
+        dict lappend reach gate:$gate_net $centre
 
         set x [expr {$x2 + $gap}]
     }
 
-    # tie ring and well
-    set ring_x1 -2.2
+    # tie ring, rails and well
+    set ring_x1 [expr {$row_x1 - 2.2}]
     set ring_x2 [expr {$x - $gap + 1.6}]
     set tap [expr {$kind eq "p" ? "hvns" : "hvps"}]
     ring $tap $ring_x1 $ring_y1 $ring_x2 $ring_y2
-    tie [expr {$ring_x2 - 0.3}] [dict get $levels $well]
+    rail $ring_x1 $top_rail $ring_x2
+    rail $ring_x1 $bottom_rail $ring_x2
+
+    # only the bottom rail reaches out to a trunk beyond the ring
+    lappend straps [list $well $top_rail $ring_x1 $ring_x2 0]
+    lappend straps [list $well $bottom_rail $ring_x1 $ring_x2]
+    if {$kind eq "n" && $first_n_rail eq ""} {
+        set first_n_rail [list $top_rail $ring_x2]
+    }
     if {$kind eq "p"} {
         set top [expr {$previous eq "$kind $well" ? $ring_y2 + 1.0 : $ring_y2 + 0.7}]
         rect nwell [expr {$ring_x1 - 0.7}] [expr {$ring_y1 - 0.7}] [expr {$ring_x2 + 0.7}] $top
+        puts "well $well $ring_x1 $ring_y1 $ring_x2 $ring_y2"
     }
 
-    foreach {key y} $levels {
+    # straps span their contacts, and shields span the row
+    foreach strap $row_straps {
+        lassign $strap key y
         set net [lindex [split $key :] end]
-        lappend straps [list $net $y [expr {$ring_x1 + 1.5}] [expr {$ring_x2 + 1.0}]]
+        if {[dict exists $reach $key] && [dict get $levels $key] == $y} {
+            set xs [dict get $reach $key]
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.35}]
+            set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.35}]
+        } else {
+            set x1 [expr {$ring_x1 + 1.0}]
+            set x2 [expr {$ring_x2 - 1.0}]
+        }
+        lappend straps [list $net $y $x1 $x2]
     }
     set previous "$kind $well"
 }
@@ -347,88 +522,140 @@ dict for {name device} $table {
 }
 
 # --------------------------------------------------------------------------
-# Trunks, straps and ports
+# Shield tie
 # --------------------------------------------------------------------------
-# The Metal4 trunks run over the rows from the left, port trunks first, so
-# a strap reaches past its row's ring only where its trunk lies further
-# right.
+# The channel's ground shields reach no ground strap of their own, so the
+# top rail of the first NMOS row runs on to them.
 
-foreach net {vin vss ref fb gate ibias_n ibias_p sense range_h range_l boost_h boost_l} {
-    trunk $net
+if {[llength [lsearch -all -exact $channel vss]] > 0} {
+    lassign $first_n_rail y x1
+    set x2 [expr {[lindex [lindex $trunks end] 1] + 0.5}]
+    rect metal3 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    lappend straps [list vss $y $x1 $x2]
 }
-set field_x 0.0
-set reach {}
+
+# --------------------------------------------------------------------------
+# Straps and landings
+# --------------------------------------------------------------------------
+# A strap reaches its net's nearest trunk and lands on every trunk of its
+# net that it crosses. A top rail lands only where a trunk crosses it.
+
+set landings {}
 foreach strap $straps {
-    lassign $strap net y x1 x2
-    set t [expr {$field_x + [trunk $net]}]
-    rect metal3 $x1 [expr {$y - 0.25}] [expr {max($x2, $t + 0.5)}] [expr {$y + 0.25}]
-    rect via3 [expr {$t - 0.15}] [expr {$y - 0.15}] [expr {$t + 0.15}] [expr {$y + 0.15}]
+    lassign $strap net y x1 x2 reaches
+    set nearest ""
+    foreach t [expr {$reaches ne "0" ? [trunks_of $net] : {}}] {
+        set distance [expr {$t < $x1 ? $x1 - $t : ($t > $x2 ? $t - $x2 : 0.0)}]
+        if {$nearest eq "" || $distance < $best} {
+            set nearest $t
+            set best $distance
+        }
+    }
+    if {$nearest ne ""} {
+        set x1 [expr {min($x1, $nearest - 0.5)}]
+        set x2 [expr {max($x2, $nearest + 0.5)}]
+    }
+    rect metal3 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    foreach trunk $trunks i [lsearch -all $trunks *] {
+        lassign $trunk name t
+        if {$name ne $net || $t - 0.5 < $x1 || $t + 0.5 > $x2} continue
+        land $t $y
+        dict lappend landings $i [expr {$y - 0.5}] [expr {$y + 0.5}]
+    }
 }
 
 # --------------------------------------------------------------------------
 # Pull-up gate capacitor, below the rows
 # --------------------------------------------------------------------------
-# The bottom plate reaches its trunk through a Metal5 tab below the MIM,
-# and the top plate climbs to TopMetal2 and comes down beside the cap.
+# The bottom plate reaches a ground trunk under the cap through a Metal5
+# tab, and the top plate climbs to TopMetal2 and comes down beside the cap.
 
-lassign $capacitor cap_name cap_top cap_bottom cap_side
+proc trunk_index {net t} {
+    global trunks
+    return [lsearch -exact -index 1 -real $trunks $t]
+}
+
+set t [lindex [trunks_of $cap_top] 0]
 set cap_y [expr {$floor - 8.0 - $cap_side}]
-lassign [place $cap_name cap_cmim $field_x $cap_y w $cap_side l $cap_side] cap_box
+lassign [place $cap_name cap_cmim [expr {$t - 4.0 - $cap_side}] $cap_y w $cap_side l $cap_side] cap_box
 lassign $cap_box cx1 cy1 cx2 cy2
 set cap_cx [expr {($cx1 + $cx2) / 2.0}]
 set cap_cy [expr {($cy1 + $cy2) / 2.0}]
-
-set t [expr {$field_x + [trunk $cap_bottom]}]
-set tab_y [expr {$cy1 - 2.0}]
-rect metal5 [expr {$t - 1.0}] [expr {$tab_y - 1.0}] [expr {$t + 1.0}] [expr {$cy1 + 0.5}]
-rect via4 [expr {$t - 0.25}] [expr {$tab_y - 0.25}] [expr {$t + 0.25}] [expr {$tab_y + 0.25}]
-dict set reach $cap_bottom [expr {$tab_y - 1.0}]
-
-set t [expr {$field_x + [trunk $cap_top]}]
 if {$t < $cx2 + 2.0} { fail "the $cap_top trunk runs over $cap_name" }
+
 set y $cap_cy
 rect via6 [expr {$cap_cx - 1.5}] [expr {$y - 1.5}] [expr {$cap_cx + 1.5}] [expr {$y + 1.5}]
-rect via4 [expr {$t - 0.25}] [expr {$y - 0.25}] [expr {$t + 0.25}] [expr {$y + 0.25}]
+rect via4 [expr {$t - 0.4}] [expr {$y - 0.4}] [expr {$t + 0.4}] [expr {$y + 0.4}]
 rect metal5 [expr {$t - 0.5}] [expr {$y - 0.5}] [expr {$t + 1.5}] [expr {$y + 0.5}]
 rect via5 [expr {$t + 0.55}] [expr {$y - 0.45}] [expr {$t + 1.45}] [expr {$y + 0.45}]
 rect metal6 $t [expr {$y - 1.5}] [expr {$t + 5.0}] [expr {$y + 1.5}]
 rect via6 [expr {$t + 2.5}] [expr {$y - 1.0}] [expr {$t + 4.5}] [expr {$y + 1.0}]
 rect metal7 [expr {$cap_cx - 2.0}] [expr {$y - 2.0}] [expr {$t + 5.0}] [expr {$y + 2.0}]
-dict set reach $cap_top [expr {$y - 1.0}]
+dict lappend landings [trunk_index $cap_top $t] [expr {$y - 1.0}]
 
-# Inner nets keep their trunks between their own straps, because a trunk
-# over the whole height couples every neighbour into nets that swing rail
-# to rail (over_g).
-set ports {vin vss ref fb gate ibias_n ibias_p sense range_h range_l boost_h boost_l}
-set span {}
-foreach strap $straps {
-    lassign $strap net y
-    if {[dict exists $span $net]} {
-        lassign [dict get $span $net] low high
-        dict set span $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
-    } else {
-        dict set span $net [list $y $y]
-    }
+set tab ""
+foreach candidate [trunks_of $cap_bottom] {
+    if {$candidate < $cx1 + 1.0 || $candidate > $cx2 - 1.0} continue
+    if {$tab eq "" || abs($candidate - $cap_cx) < abs($tab - $cap_cx)} { set tab $candidate }
 }
+if {$tab eq ""} { fail "no $cap_bottom trunk runs under $cap_name" }
+set tab_y [expr {$cy1 - 2.0}]
+rect metal5 [expr {$tab - 1.0}] [expr {$tab_y - 1.0}] [expr {$tab + 1.0}] [expr {$cy1 + 0.5}]
+rect via4 [expr {$tab - 0.4}] [expr {$tab_y - 0.4}] [expr {$tab + 0.4}] [expr {$tab_y + 0.4}]
+dict lappend landings [trunk_index $cap_bottom $tab] [expr {$tab_y - 1.0}]
+
+# --------------------------------------------------------------------------
+# Trunks and ports
+# --------------------------------------------------------------------------
+# A port's first trunk runs from its lowest landing up to the block's top
+# edge, an inner net's between its own landings, and a shield as far as its
+# neighbours and its own landings.
+
 set top 1.0
-dict for {net offset} $trunks {
-    set t [expr {$field_x + $offset}]
-    if {[lsearch -exact $ports $net] >= 0} {
-        set bottom [expr {[dict exists $reach $net] ? [dict get $reach $net] : $floor - 1.0}]
-        set high $top
-    } else {
-        lassign [dict get $span $net] low high
-        set bottom [expr {[dict exists $reach $net] ? min([dict get $reach $net], $low) : $low}]
-        set bottom [expr {$bottom - 0.5}]
-        set high [expr {$high + 0.5}]
+set spans {}
+set seen {}
+foreach trunk $trunks i [lsearch -all $trunks *] {
+    lassign $trunk net t
+    if {![dict exists $landings $i]} {
+        if {[lsearch -exact $seen $net] < 0} { fail "the $net trunk has no landing" }
+        continue
     }
-    rect metal4 [expr {$t - 0.5}] $bottom [expr {$t + 0.5}] $high
+    set ys [dict get $landings $i]
+    set low [tcl::mathfunc::min {*}$ys]
+    set high [tcl::mathfunc::max {*}$ys]
+    if {[lsearch -exact $seen $net] < 0} {
+        if {[lsearch -exact $ports $net] >= 0} { set high $top }
+        dict set spans $i [list $low $high]
+    }
+    lappend seen $net
 }
-foreach net $ports number {1 2 3 4 5 6 7 8 9 10 11 12} {
-    set t [expr {$field_x + [trunk $net]}]
+set seen {}
+foreach trunk $trunks i [lsearch -all $trunks *] {
+    lassign $trunk net t
+    if {[lsearch -exact $seen $net] >= 0} {
+        set ys [expr {[dict exists $landings $i] ? [dict get $landings $i] : {}}]
+        foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+            set other [lindex $trunks $j]
+            if {[lindex $other 2] eq [lindex $trunk 2] && [dict exists $spans $j]} {
+                lappend ys {*}[dict get $spans $j]
+            }
+        }
+        if {[llength $ys] == 0} { fail "the $net shield at $t has no neighbour" }
+        dict set spans $i [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+    }
+    lappend seen $net
+}
+dict for {i span} $spans {
+    lassign [lindex $trunks $i] net t
+    lassign $span low high
+    rect metal4 [expr {$t - 0.5}] $low [expr {$t + 0.5}] $high
+}
+
+foreach net $ports number [lsearch -all $ports *] {
+    set t [lindex [trunks_of $net] 0]
     box values [expr {$t - 0.5}] [expr {$top - 1.0}] [expr {$t + 0.5}] $top
     label $net c metal4
-    port make $number
+    port make [expr {$number + 1}]
 }
 
 select top cell
