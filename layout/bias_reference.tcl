@@ -53,15 +53,20 @@ proc mos {inst device x y w l nf} {
         gate [expr {$bottom + $w + 0.22}] left $x1 right $x2 top $y2 base $y1]
 }
 
+# width of a generated MOS cell, as the kit's generator draws it
+proc unit_width {kind l nf} {
+    expr {$nf * ($l + 0.38) + ($kind eq "p" ? 1.54 : 0.84)}
+}
+
 proc strap {y x1 x2} {
     rect metal3 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
 }
 
-# contact column down to a Metal3 strap
+# contact column down to a Metal3 strap, landing on two cuts
 proc drop {x bottom y} {
     rect metal2 [expr {$x - 0.1}] [expr {$y - 0.2}] [expr {$x + 0.1}] [expr {$bottom + 0.2}]
     rect metal1 [expr {$x - 0.1}] [expr {$bottom - 0.4}] [expr {$x + 0.1}] [expr {$bottom + 0.1}]
-    rect via2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    rect via2 [expr {$x - 0.35}] [expr {$y - 0.15}] [expr {$x + 0.35}] [expr {$y + 0.15}]
 }
 
 # gate pads joined by a Metal2 strip above them, led to the net's trunk
@@ -76,9 +81,9 @@ proc gates {device net} {
     set x1 [expr {[lindex $columns 0] + 0.3}]
     set y [expr {$gate + 0.75}]
     set t [trunk $net]
-    rect metal2 $x1 [expr {$y - 0.25}] [expr {$t - 1.25}] [expr {$y + 0.25}]
-    rect via2 [expr {$t - 1.65}] [expr {$y - 0.15}] [expr {$t - 1.35}] [expr {$y + 0.15}]
-    strap $y [expr {$t - 1.75}] [expr {$t + 0.5}]
+    rect metal2 $x1 [expr {$y - 0.25}] [expr {$t - 1.1}] [expr {$y + 0.25}]
+    rect via2 [expr {$t - 1.85}] [expr {$y - 0.15}] [expr {$t - 1.15}] [expr {$y + 0.15}]
+    strap $y [expr {$t - 1.95}] [expr {$t + 0.5}]
     land $net $y
 }
 
@@ -87,10 +92,11 @@ proc trunk {net} {
     return [dict get $trunks $net]
 }
 
-# Metal3 to the net's Metal4 trunk
+# Metal3 to the net's Metal4 trunk through four cuts
 proc land {net y} {
     set t [trunk $net]
-    rect via3 [expr {$t - 0.15}] [expr {$y - 0.15}] [expr {$t + 0.15}] [expr {$y + 0.15}]
+    rect metal3 [expr {$t - 0.5}] [expr {$y - 0.47}] [expr {$t + 0.5}] [expr {$y + 0.47}]
+    rect via3 [expr {$t - 0.4}] [expr {$y - 0.4}] [expr {$t + 0.4}] [expr {$y + 0.4}]
 }
 
 # one strap a net, every listed column dropped onto it
@@ -127,11 +133,31 @@ proc ring {kind x1 y1 x2 y2} {
     }
 }
 
-# a ring's side tied up to the Metal3 strap that crosses it
-proc tie {x y} {
-    rect via1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 1.05}] [expr {$y + 0.25}]
-    rect via2 [expr {$x + 0.6}] [expr {$y - 0.15}] [expr {$x + 0.9}] [expr {$y + 0.15}]
+# Tie ring with Metal3 rails over its top and bottom bands, cut down to
+# the ring along their whole length and run on to the net's trunk.
+proc tie_ring {kind net x1 y1 x2 y2} {
+    ring $kind $x1 $y1 $x2 $y2
+    foreach y [list [expr {$y1 + 0.3}] [expr {$y2 - 0.3}]] {
+        rect metal2 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+        rect metal3 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+        rect via1 [expr {$x1 + 0.1}] [expr {$y - 0.25}] [expr {$x2 - 0.1}] [expr {$y + 0.25}]
+        rect via2 [expr {$x1 + 0.1}] [expr {$y - 0.25}] [expr {$x2 - 0.1}] [expr {$y + 0.25}]
+        strap $y $x2 [expr {[trunk $net] + 0.5}]
+        land $net $y
+    }
+}
+
+# End dummy of one finger with every terminal on its ring's net. Its
+# contact columns drop to the net's strap, and a Metal2 jumper joins its
+# gate pad to the first column, below the gate strip of the row.
+proc dummy {inst device x y w l strap_y} {
+    set unit [mos $inst $device $x $y $w $l 1]
+    lassign [dict get $unit columns] first second
+    set bottom [dict get $unit bottom]
+    set gate [dict get $unit gate]
+    foreach column [list $first $second] { drop $column $bottom $strap_y }
+    rect metal2 [expr {$first - 0.1}] [expr {$bottom + $w - 0.5}] [expr {$first + 0.4}] [expr {$gate + 0.1}]
+    return $unit
 }
 
 # --------------------------------------------------------------------------
@@ -140,7 +166,7 @@ proc tie {x y} {
 # Every net that leaves a row runs on its own vertical Metal4 trunk at the
 # right, so rows need only horizontal Metal3 straps and Metal2 drops.
 
-set trunk_x 174.0
+set trunk_x 188.0
 set trunks {}
 foreach net {vss vin pgate ngate startup ibias_p ibias_n} {
     dict set trunks $net $trunk_x
@@ -148,21 +174,24 @@ foreach net {vss vin pgate ngate startup ibias_p ibias_n} {
 }
 
 # --------------------------------------------------------------------------
-# PMOS mirror, one 12-finger device
+# PMOS mirror, one 12-finger device between end dummies
 # --------------------------------------------------------------------------
 # Sources on the even columns, drain columns C A B B A C between them:
 # M1 (A) and M2 (B) share a centroid and M5 (C) sits outside. Each is
 # 4 fingers of 4 um.
 
-set mp [mos MP sg13_hv_pmos 0 0 4 8 12]
+set p_dummy [unit_width p 8 1]
+set mp [mos MP sg13_hv_pmos [expr {$p_dummy + 0.3}] 0 4 8 12]
 gates $mp pgate
 set p_top [expr {[dict get $mp gate] + 1.0}]
 set p_straps [straps $mp {ngate {3 9} pgate {5 7} ibias_p {1 11} vin {0 2 4 6 8 10 12}} \
     [expr {[dict get $mp bottom] - 1.0}]]
-set mp_right [dict get $mp right]
+set y_vin [dict get $p_straps vin]
+dummy MPD1 sg13_hv_pmos 0 0 4 8 $y_vin
+set right_dummy [dummy MPD2 sg13_hv_pmos [expr {[dict get $mp right] + 0.3}] 0 4 8 $y_vin]
+set mp_right [dict get $right_dummy right]
 
 # start-up pull-up, gate on vss
-set y_vin [dict get $p_straps vin]
 set gate7 [expr {$y_vin - 1.75}]
 set m7 [mos M7 sg13_hv_pmos 0 [expr {$gate7 - 0.52 - 0.62}] 0.3 80 1]
 gates $m7 vss
@@ -175,24 +204,22 @@ set ring_x2 [expr {$mp_right + 1.6}]
 set ring_y1 [expr {$p_bottom - 1.6}]
 set ring_y2 [expr {$p_top + 1.6}]
 rect nwell [expr {$ring_x1 - 0.7}] [expr {$ring_y1 - 0.7}] [expr {$ring_x2 + 0.7}] [expr {$ring_y2 + 0.7}]
-ring hvns $ring_x1 $ring_y1 $ring_x2 $ring_y2
+tie_ring hvns vin $ring_x1 $ring_y1 $ring_x2 $ring_y2
 foreach {net y} [concat $p_straps $m7_straps] {
     strap $y [expr {$ring_x1 + 1.5}] [expr {[trunk $net] + 0.5}]
     land $net $y
 }
-foreach y [list [dict get $p_straps vin] [dict get $m7_straps vin]] {
-    tie [expr {$ring_x2 - 0.3}] $y
-}
 set p_floor [expr {$ring_y1 - 0.7}]
 
 # --------------------------------------------------------------------------
-# NMOS 1:8 pair, nine 4-finger units
+# NMOS 1:8 pair, nine 4-finger units between end dummies
 # --------------------------------------------------------------------------
 # M3 in the middle, four M4 units on each side; each unit is 4 x 8 um.
 
 set n1_gate_top [expr {$p_floor - 4.0}]
 set unit_base [expr {$n1_gate_top - 1.0 - 0.22 - 8.0 - 0.18}]
-set x 0.0
+set n_dummy [unit_width n 4 1]
+set x [expr {$n_dummy + 0.46}]
 set units {}
 for {set u 0} {$u < 9} {incr u} {
     set name [expr {$u == 4 ? "M3" : "M4_$u"}]
@@ -222,6 +249,10 @@ foreach unit $units u {0 1 2 3 4 5 6 7 8} {
     foreach i {0 2 4} { drop [lindex $c $i] $n1_bottom [dict get $n1_straps $d] }
     foreach i {1 3} { drop [lindex $c $i] $n1_bottom [dict get $n1_straps $s] }
 }
+dummy M4D1 sg13_hv_nmos 0 $unit_base 8 4 [dict get $n1_straps vss]
+set right_dummy [dummy M4D2 sg13_hv_nmos [expr {[dict get $last right] + 0.46 + 0.27}] $unit_base 8 4 \
+    [dict get $n1_straps vss]]
+set n1_right [dict get $right_dummy right]
 
 # --------------------------------------------------------------------------
 # Resistor, four 31.8 um rppd strips in series, a dummy at each side
@@ -251,7 +282,7 @@ proc link {a b end} {
 proc riser {strip y} {
     lassign [pad $strip top] x top
     rect metal2 [expr {$x - 0.15}] [expr {$top - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via2 [expr {$x - 0.35}] [expr {$y - 0.15}] [expr {$x + 0.35}] [expr {$y + 0.15}]
 }
 link [lindex $strips 1] [lindex $strips 2] bottom
 link [lindex $strips 2] [lindex $strips 3] top
@@ -269,15 +300,13 @@ set ring_x1 -2.2
 set ring_x2 [expr {$n1_right + 1.6}]
 set ring_y1 [expr {[dict get $n1_straps ngate] - 1.6}]
 set ring_y2 [expr {$n1_gate_top + 1.6}]
-ring hvps $ring_x1 $ring_y1 $ring_x2 $ring_y2
+tie_ring hvps vss $ring_x1 $ring_y1 $ring_x2 $ring_y2
 foreach {net y} $n1_straps {
     set left [expr {$net eq "rtop" || $net eq "vss" ? $r_left : $ring_x1 + 1.5}]
     set right [expr {$net eq "rtop" ? $n1_right : [trunk $net] + 0.5}]
     strap $y $left $right
     if {$net ne "rtop"} { land $net $y }
 }
-tie [expr {$ring_x2 - 0.3}] [dict get $n1_straps vss]
-tie [expr {$ring_x1 + 0.3}] [dict get $n1_straps vss]
 set n1_floor $ring_y1
 
 # --------------------------------------------------------------------------
@@ -311,12 +340,11 @@ set ring_x1 -2.2
 set ring_x2 [expr {[dict get $m9 right] + 1.6}]
 set ring_y1 [expr {[dict get $n2_straps vss] - 1.6}]
 set ring_y2 [expr {$n2_gate_top + 1.6}]
-ring hvps $ring_x1 $ring_y1 $ring_x2 $ring_y2
+tie_ring hvps vss $ring_x1 $ring_y1 $ring_x2 $ring_y2
 foreach {net y} $n2_straps {
     strap $y [expr {$ring_x1 + 1.5}] [expr {[trunk $net] + 0.5}]
     land $net $y
 }
-tie [expr {$ring_x2 - 0.3}] [dict get $n2_straps vss]
 set n2_floor [expr {min($ring_y1, [lindex [lindex $strips 0] 1] - 1.0)}]
 
 # --------------------------------------------------------------------------
