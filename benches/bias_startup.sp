@@ -18,7 +18,7 @@ rfb    vrsrc fb      37.5k
 xrange vin 0 vin amp_n amp_p load_out range_h range_l boost_h boost_l request_h request_l hard_h hard_l
 +      bleed_h range_buffer
 xamp   vin 0 vref fb gate amp_n amp_p sense range_h range_l boost_h boost_l error_amplifier
-xmill  gate load_out miller_network
+xmill  gate load_out 0 miller_network
 vload  load_out 0 1.2
 
 .control

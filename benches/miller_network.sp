@@ -4,7 +4,7 @@
 * reactance gives Cc, and the real part of the impedance is Rz at every
 * frequency because the resistor is in series with the array.
 
-xdut 0 gate miller_network
+xdut 0 gate 0 miller_network
 vdrive gate 0 dc 0 ac 1
 
 .control

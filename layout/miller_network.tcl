@@ -114,6 +114,28 @@ rect metal7 [expr {$x - 2.0}] [expr {$first_cy - 2.0}] [expr {$x + 2.0}] [expr {
 set bus_left [expr {$x - 2.0}]
 
 # --------------------------------------------------------------------------
+# Substrate tie around Rz
+# --------------------------------------------------------------------------
+# The ring holds the substrate under both rsil pieces at vss, 2 um clear
+# of the strips, and carries the vss port.
+
+set tie_x1 [expr {$f_x1 - 2.6}]
+set tie_x2 [expr {$n_x2 + 2.6}]
+set tie_y1 [expr {$n_y1 - 2.6}]
+set tie_y2 [expr {$n_y2 + 2.6}]
+set band 0.6
+foreach side [list \
+    [list $tie_x1 $tie_y1 $tie_x2 [expr {$tie_y1 + $band}]] \
+    [list $tie_x1 [expr {$tie_y2 - $band}] $tie_x2 $tie_y2] \
+    [list $tie_x1 $tie_y1 [expr {$tie_x1 + $band}] $tie_y2] \
+    [list [expr {$tie_x2 - $band}] $tie_y1 $tie_x2 $tie_y2]] {
+    lassign $side a b c d
+    rect metal1 $a $b $c $d
+    rect psd $a $b $c $d
+    rect psc [expr {$a + 0.07}] [expr {$b + 0.07}] [expr {$c - 0.07}] [expr {$d - 0.07}]
+}
+
+# --------------------------------------------------------------------------
 # Ports
 # --------------------------------------------------------------------------
 
@@ -123,6 +145,9 @@ port make 2
 box values [expr {$right / 2.0 - 1.0}] 1.0 [expr {$right / 2.0 + 1.0}] 2.0
 label vout c metal5
 port make 1
+box values [expr {$tie_x1 + 1.0}] $tie_y1 [expr {$tie_x1 + 3.0}] [expr {$tie_y1 + $band}]
+label vss c metal1
+port make 3
 
 select top cell
 writeall force

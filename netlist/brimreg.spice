@@ -15,7 +15,7 @@ xamp   vin vss vref fb_in gate ibias_n ibias_p sense range_h range_l boost_h boo
 xpass  vin vss gate vout sense bleed_h ibias_n request_h request_l hard_h hard_l
 +      pass_device
 xdiv   vout fb_tap vss                                                 feedback_divider
-xmill  vout gate                                                       miller_network
+xmill  vout gate vss                                                   miller_network
 xcout  vout vss                                                        output_capacitor
 xrange vin vss range ibias_n ibias_p vout range_h range_l boost_h boost_l request_h
 +      request_l hard_h hard_l bleed_h range_buffer

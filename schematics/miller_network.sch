@@ -9,6 +9,8 @@ T {miller_network.sch  Miller capacitor with nulling resistor} -300 -450 0 0 0.4
 T {==================================================} -300 -410 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 960 -80 0 0 {name=p1 lab=vout}
 C {devices/iopin.sym} -420 20 0 1 {name=p2 lab=gate}
+C {devices/iopin.sym} -420 100 0 1 {name=p3 lab=vss}
+T {Rz bodies on vss, the substrate tie beside the strips} -360 80 0 0 0.2 0.2 {}
 T {Cc, 12 x 1.17 pF, 14 pF} 0 -320 0 0 0.25 0.25 {}
 T {27.86 um units: the kit's Magic generator stops at 30 um, and 12 units keep 14 pF within 0.1 %.} 0 -290 0 0 0.2 0.2 {}
 T {Bottom plates face vout, so their substrate capacitance lands on the low-impedance output.} 0 -270 0 0 0.2 0.2 {}
@@ -53,9 +55,9 @@ N 0 -80 960 -80 {lab=vout}
 T {UGF beta gm1 / 2 pi Cc, 0.57 MHz at 100 uS} 400 -40 0 0 0.2 0.2 {}
 T {Rz, two straight 100 um rsil pieces} -360 -380 0 0 0.25 0.25 {}
 T {2.78 kohm, zero near 6 MHz, above 1/gm2} -360 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} -200 -150 0 0 {name=R1 w=0.5e-6 l=100e-6 model=rsil body=vout spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} -200 -150 0 0 {name=R1 w=0.5e-6 l=100e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 N -200 -180 -200 -220 {lab=mid}
-C {sg13g2_pr/rsil.sym} -200 -10 0 0 {name=R2 w=0.5e-6 l=100e-6 model=rsil body=vout spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} -200 -10 0 0 {name=R2 w=0.5e-6 l=100e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 N -200 -120 -200 -40 {lab=rz_mid}
 N -200 20 -420 20 {lab=gate}
 T {The rsil bodies are tied to vout because the block has no ground pin.} -360 80 0 0 0.2 0.2 {}

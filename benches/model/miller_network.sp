@@ -2,7 +2,7 @@
 * ==========================================================================
 
 vgate   gate       0      dc 0 ac 1
-xmill   0 gate miller_network
+xmill   0 gate 0 miller_network
 
 .control
 ac dec 10 1k 100meg
