@@ -584,13 +584,13 @@ set cap_cy [expr {($cy1 + $cy2) / 2.0}]
 if {$t < $cx2 + 2.0} { fail "the $cap_top trunk runs over $cap_name" }
 
 set y $cap_cy
-rect via6 [expr {$cap_cx - 1.5}] [expr {$y - 1.5}] [expr {$cap_cx + 1.5}] [expr {$y + 1.5}]
+rect via6 [expr {$cap_cx - 1.95}] [expr {$y - 1.95}] [expr {$cap_cx + 1.95}] [expr {$y + 1.95}]
 rect via4 [expr {$t - 0.4}] [expr {$y - 0.4}] [expr {$t + 0.4}] [expr {$y + 0.4}]
-rect metal5 [expr {$t - 0.5}] [expr {$y - 0.5}] [expr {$t + 1.5}] [expr {$y + 0.5}]
-rect via5 [expr {$t + 0.55}] [expr {$y - 0.45}] [expr {$t + 1.45}] [expr {$y + 0.45}]
-rect metal6 $t [expr {$y - 1.5}] [expr {$t + 5.0}] [expr {$y + 1.5}]
-rect via6 [expr {$t + 2.5}] [expr {$y - 1.0}] [expr {$t + 4.5}] [expr {$y + 1.0}]
-rect metal7 [expr {$cap_cx - 2.0}] [expr {$y - 2.0}] [expr {$t + 5.0}] [expr {$y + 2.0}]
+rect metal5 [expr {$t - 0.5}] [expr {$y - 1.0}] [expr {$t + 2.5}] [expr {$y + 1.0}]
+rect via5 [expr {$t + 0.9}] [expr {$y - 0.75}] [expr {$t + 2.4}] [expr {$y + 0.75}]
+rect metal6 [expr {$t + 0.4}] [expr {$y - 2.5}] [expr {$t + 7.5}] [expr {$y + 2.5}]
+rect via6 [expr {$t + 3.3}] [expr {$y - 1.95}] [expr {$t + 7.2}] [expr {$y + 1.95}]
+rect metal7 [expr {$cap_cx - 2.5}] [expr {$y - 2.5}] [expr {$t + 7.5}] [expr {$y + 2.5}]
 dict lappend landings [trunk_index $cap_top $t] [expr {$y - 1.0}]
 
 set tab ""

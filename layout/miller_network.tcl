@@ -66,9 +66,9 @@ for {set row 0} {$row < $rows} {incr row} {
     set cy [expr {$row * $pitch + $side / 2.0}]
     for {set column 0} {$column < $columns} {incr column} {
         set cx [expr {$column * $pitch + $side / 2.0}]
-        rect via6 [expr {$cx - 1.5}] [expr {$cy - 1.5}] [expr {$cx + 1.5}] [expr {$cy + 1.5}]
+        rect via6 [expr {$cx - 1.95}] [expr {$cy - 1.95}] [expr {$cx + 1.95}] [expr {$cy + 1.95}]
     }
-    rect metal7 $bus_left [expr {$cy - 2.0}] [expr {$right - 12.0}] [expr {$cy + 2.0}]
+    rect metal7 $bus_left [expr {$cy - 2.45}] [expr {$right - 12.0}] [expr {$cy + 2.45}]
 }
 set first_cy [expr {$side / 2.0}]
 set last_cy  [expr {($rows - 1) * $pitch + $side / 2.0}]
@@ -97,21 +97,19 @@ rect metal2 [expr {$f_cx - 0.4}] [expr {$pad_top - 0.4}] [expr {$f_cx + 0.4}] [e
 # R1 top to the comb, a via staircase from Metal2 up to TopMetal2
 set y [expr {$pad_top + 3.0}]
 rect metal2 [expr {$n_cx - 0.4}] [expr {$pad_top - 0.4}] [expr {$n_cx + 0.4}] [expr {$y + 0.5}]
-rect via2   [expr {$n_cx - 0.25}] [expr {$y - 0.25}] [expr {$n_cx + 0.25}] [expr {$y + 0.25}]
+rect via2   [expr {$n_cx - 0.35}] [expr {$y - 0.35}] [expr {$n_cx + 0.35}] [expr {$y + 0.35}]
 rect metal3 [expr {$n_cx - 0.4}] [expr {$y - 0.4}] [expr {$n_cx + 2.4}] [expr {$y + 0.4}]
 set x [expr {$n_cx + 2.0}]
-rect via3   [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+rect via3   [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
 rect metal4 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 2.4}] [expr {$y + 0.4}]
 set x [expr {$x + 2.0}]
-rect via4   [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-rect metal5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 1.5}] [expr {$y + 0.5}]
-set x [expr {$x + 1.0}]
-rect via5   [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
-rect metal6 [expr {$x - 1.0}] [expr {$y - 1.5}] [expr {$x + 4.0}] [expr {$y + 1.5}]
-set x [expr {$x + 2.5}]
-rect via6   [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
-rect metal7 [expr {$x - 2.0}] [expr {$first_cy - 2.0}] [expr {$x + 2.0}] [expr {$y + 2.0}]
-set bus_left [expr {$x - 2.0}]
+rect via4   [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
+rect metal5 [expr {$x - 0.5}] [expr {$y - 1.0}] [expr {$x + 2.5}] [expr {$y + 1.0}]
+rect via5   [expr {$x + 0.9}] [expr {$y - 0.75}] [expr {$x + 2.4}] [expr {$y + 0.75}]
+rect metal6 [expr {$x + 0.4}] [expr {$y - 2.5}] [expr {$x + 7.5}] [expr {$y + 2.5}]
+rect via6   [expr {$x + 3.3}] [expr {$y - 1.95}] [expr {$x + 7.2}] [expr {$y + 1.95}]
+set x [expr {$x + 5.25}]
+rect metal7 [expr {$x - 2.45}] [expr {$first_cy - 2.45}] [expr {$x + 2.45}] [expr {$y + 2.45}]
 
 # --------------------------------------------------------------------------
 # Substrate tie around Rz
