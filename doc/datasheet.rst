@@ -199,22 +199,27 @@ in the following table.
      - Height (um)
      - Area (mm2)
    * - error_amplifier
-     - 187.5
-     - 416.8
-     - 0.078
+     - 207.5
+     - 434.0
+     - 0.090
    * - bias_reference
-     - 202.8
+     - 216.8
      - 72.6
-     - 0.015
+     - 0.016
    * - miller_network
-     - 109.4
+     - 111.8
      - 119.2
      - 0.013
 
 The input pair is common-centroid with dummy fingers, the mirrors and sinks
 are interdigitated with dummies, the rppd strips are unit strips with
 dummies, and the Miller capacitor is a 3 by 4 array of cap_cmim units of at
-most 30 um. The sign-off configuration of each block requires zero errors
+most 30 um. In the error amplifier the input pair, the comparator's input
+pair and the release device stand beside the trunk field, so that no trunk
+runs over them, and fb and ref come down a channel of their own on either
+side of a ground shield. Every tie ring carries rails that are cut down to
+it along its length, every landing has two or more cuts, and a substrate
+tie ring on the Miller network's vss pin surrounds Rz. The sign-off configuration of each block requires zero errors
 in the kit's DRC deck and an LVS match against its schematic, and all three
 ended SIGNOFF PASS in the CI run of commit e57405e.
 
