@@ -124,11 +124,11 @@ set rows {
 # --------------------------------------------------------------------------
 # Trunk order, left to right
 # --------------------------------------------------------------------------
-# The field holds the Metal4 trunks over the main rows, and the input
-# channel at the right holds fb and ref on either side of a ground shield,
-# with nothing else beside them down to the pair. Nets that
-# leave the input rows sit at the field's right end. A net named again is a
-# shield: it runs as far as its neighbours. Nets not listed here are added
+# The field holds the Metal4 trunks over the main rows. The input channel
+# at the right holds fb and ref on either side of a ground shield, with
+# nothing else beside them on their way down to the pair. Nets that leave
+# the input rows sit at the field's right end. A net named again is a
+# shield and runs as far as its neighbours. Nets not listed here are added
 # at the field's right end, and listed nets that no row uses are skipped.
 
 set field {
@@ -527,7 +527,7 @@ dict for {name device} $table {
 # The channel's ground shields reach no ground strap of their own, so the
 # top rail of the first NMOS row runs on to them.
 
-if {[llength [lsearch -all -exact $channel vss]] > 0} {
+if {[lsearch -exact $channel vss] >= 0} {
     lassign $first_n_rail y x1
     set x2 [expr {[lindex [lindex $trunks end] 1] + 0.5}]
     rect metal3 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
