@@ -217,11 +217,13 @@ dummies, and the Miller capacitor is a 3 by 4 array of cap_cmim units of at
 most 30 um. In the error amplifier the input pair, the comparator's input
 pair and the release device stand beside the trunk field, so that no trunk
 runs over them, and fb and ref come down a channel of their own on either
-side of a ground shield. Every tie ring carries rails that are cut down to
-it along its length, every landing has two or more cuts, and a substrate
-tie ring on the Miller network's vss pin surrounds Rz. The sign-off configuration of each block requires zero errors
-in the kit's DRC deck and an LVS match against its schematic, and all three
-ended SIGNOFF PASS in the CI run of commit e57405e.
+side of a ground shield. The tie rings of the amplifier and the bias
+reference carry rails that are cut down to them along their length, every
+landing has two or more cuts, and a substrate tie ring on the Miller
+network's vss pin surrounds Rz. The sign-off configuration of each block
+requires zero errors in the kit's DRC deck and an LVS match against its
+schematic, and all three ended SIGNOFF PASS in the CI run of commit
+e57405e.
 
 .. figure:: layout_error_amplifier.png
 

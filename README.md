@@ -174,11 +174,11 @@ interdigitated with dummies, the rppd strips are unit strips with dummies
 and the Miller capacitor is twelve cap_cmim units of at most 30 um. The
 amplifier's input pair sits right above its NMOS cascodes and beside the
 trunk field, and fb and ref reach it down a shielded channel of their own.
-Tie rings are cut down to their rails along their length, and every
-landing has two or more cuts. Every script reads back each device's size
-and stops if the generator changed it. Besides the kit's DRC in the
-sign-off, `make rules` checks LU.b and the wide-metal spacing rules on the
-GDS with the project's own script.
+The tie rings around the MOS rows are cut down to their rails along their
+length, and every landing has two or more cuts. Every script reads back
+each device's size and stops if the generator changed it. Besides the kit's
+DRC in the sign-off, `make rules` checks LU.b and the wide-metal spacing
+rules on the GDS with the project's own script.
 
 ## 7. Layout of the repository
 
