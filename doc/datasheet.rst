@@ -70,7 +70,9 @@ The leaf blocks are listed in the following table.
      - PMOS-input folded cascode with fb on the non-inverting input, an
        adaptive tail fed by the sense current, range and boost legs, a gate
        pull-up that holds the pass device off until the tail conducts, and
-       an over-voltage comparator that lifts the gate when fb exceeds ref
+       two slope paths: one lifts the gate while the output rises and fb
+       is above ref, the other pulls it down while the output or the input
+       falls in the high range
    * - pass_device
      - ten sg13_hv PMOS segments of 250 um at L = 0.45 um, segment 0
        always on, the 1/1000 sense replica and the minimum-load bleed of the
@@ -214,7 +216,7 @@ in the following table.
 The input pair is common-centroid with dummy fingers, the mirrors and sinks
 are interdigitated with dummies, the rppd strips are unit strips with
 dummies, and the Miller capacitor is a 3 by 4 array of cap_cmim units of at
-most 30 um. In the error amplifier the input pair, the comparator's input
+most 30 um. In the error amplifier the input pair, the enable's input
 pair and the release device stand beside the trunk field, so that no trunk
 runs over them, and fb and ref come down a channel of their own on either
 side of a ground shield. The tie rings of the amplifier and the bias

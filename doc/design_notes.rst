@@ -1050,6 +1050,83 @@ fast_hot. An earlier schematic of the amplifier read 59 degrees there,
 because its ramped operating point ended with the output at 1.05 V, not
 regulated, and the margin was taken around that state.
 
+6.7 Redrawn wiring of the drawn core
+------------------------------------
+
+The wiring of the error amplifier was redrawn after the extraction of the
+CI run of commit e57405e. There fb ran about 395 um of Metal4 beside the
+gate trunk, the pair's rows sat far from their NMOS cascodes so that fold_l
+and fold_r ran 236 um side by side, trunks passed over five or six units on
+one side of the pair and none on the other, and every tie ring, strap and
+trunk was joined by a single cut.
+
+The input pair, the enable's input pair and MRI now stand right of the
+trunk field, so that no trunk passes over them and every unit of the pair
+sees the same metal above it. The pair's rows are the last PMOS rows and
+the NMOS cascode row is the first NMOS row. fb and ref come down a channel
+of their own at the block's right edge, 3 um apart on either side of a
+ground shield, and end at the pair. The gate trunk is at the far left of
+the field. Contacts on a ring's net drop onto Metal3 rails over the ring's
+top and bottom bands, which are cut down to the ring along their whole
+length. Straps run only from their contacts to their net's nearest trunk
+and land on it through four cuts, and every contact column lands on its
+strap through two. The fold straps lie 3 um apart and change sides from row
+to row, as fb and ref do in the pair's two rows.
+
+The extracted capacitances before and after the redraw are compared in the
+following table. A net's total is the sum of every capacitance on it, with
+every other net taken as ground. The redrawn column is the redrawn script
+with the device list of the latching comparator, extracted by ``signoff
+run signoff/error_amplifier.toml -j 2``. Section 11.6 gives the figures of
+the block with the slope paths added.
+
+==================  =======  =======  ====
+Net or pair         e57405e  Redrawn  Unit
+==================  =======  =======  ====
+fb                  227.6    134.9    fF
+ref                 225.6    136.1    fF
+gate                133.2    68.2     fF
+fold_l              438.3    197.7    fF
+fold_r              424.4    192.2    fF
+tail                399.2    348.6    fF
+gate to fb          20.4     none     fF
+gate to ref         0.94     none     fF
+fold_l to fold_r    83.5     18.1     fF
+fb to ref           54.8     10.8     fF
+==================  =======  =======  ====
+
+Most of what remains on fb and ref is the pair's own gate wiring over the
+tail well, 77 fF on each. The extracted wiring of the whole block fell from
+4.08 to 2.91 pF. On that redrawn core ``signoff sim signoff/brimreg.toml
+loop loop_cext --corner fast_hot -j 2`` gave phase margins of 73.98, 78.18,
+87.60 and 92.27 degrees and island margins of 47.50, 52.78, 72.81 and 89.62
+degrees (50 uA low, 50 uA high, full load low, full load high), against
+73.03, 77.00, 86.24 and 90.66 and 46.76, 51.80, 71.59 and 88.03 degrees in
+the CI run of e57405e.
+
+The bias reference's PMOS mirror and 1:8 row gained one-finger end dummies
+with every terminal on their ring's net, which LVS drops as in the
+amplifier. The Miller network gained a substrate tie ring 2 um around both
+rsil pieces, on a new vss pin, and the rsil bodies moved from vout to vss.
+
+6.8 Well junctions missing from the extraction
+----------------------------------------------
+
+The kit's Magic extraction draws no junction between an n-well and the
+substrate. Its extract section marks the n-well capacitance as values still
+to be found, n-well appears only as a plate under metal and poly, and the
+extracted netlists hold no diode and no area capacitance for any well. The
+pair's well on tail (4753 um2, 329 um of edge in the redrawn block) should
+add about 0.31 pF at 1.1 V, the enable's well on over_tail about 0.12 pF
+and the replica's well on release_s about 0.02 pF, from the kit's only
+n-well junction model (ddnwpsub, fitted for the isolation box, so a stand-in
+only). One ngspice run of that model at the tail's size at tt and 1.1 V
+gave 310.4 fF. The row stands in signoff/pending with a reason that starts
+with 'tool:'. No deck of the project's own adds the junctions yet, so the
+loop and psrr figures of the extracted core lack them. Both are common-mode
+nodes of their pairs, which moves the loop and the rejection far less than
+the same charge on fb or gate would, but that was not simulated.
+
 7. Crossing runs
 ================
 
@@ -1524,3 +1601,137 @@ phase margin at least 75.93 deg, regulation 1.20002 to 1.20010 V, iq_high
 load_step --corner slow_cold,fast_hot -j 3`` gave startup 19.46 us at
 slow_cold, startup_overshoot at most 46.17 mV and undershoot 79.82 and
 88.92 mV. The datasheet's RANGE change curve was not redrawn.
+
+11. Transients within the ratings
+=================================
+
+11.1 Enable and slope paths
+---------------------------
+
+The latching over-voltage comparator of section 4.5 is gone. Three small
+circuits in the error amplifier take its place, and none of them draws
+current from the gate net or the tail while the output is still.
+
+- The enable is a PMOS pair on fb and ref (18/2 um each, 1 uA tail) with
+  diode loads. A sink of half the tail on each load (MOSA, MOSB) holds the
+  mirror MOX off at rest. Past about 5 mV of fb above ref MOX sinks eight
+  times the excess against a 0.5 uA keeper and pulls over_g low.
+- The rising-output path senses the output's slope through 2.3 pF (CD1,
+  CD2) into a diode node held at 0.1 uA. Its mirror has a dead zone of
+  0.1 uA of capacitor current (about 43 mV/us), and past it the path sources
+  ten times five the excess into the gate, thirty times five in the high
+  range, through a switch that the enable closes.
+- The falling-output path senses the output through 1.16 pF (CU) and the
+  input through 0.6 pF (CF) into a diode node held at 0.5 uA. When the
+  capacitors draw more than 0.1 uA out of it, the mirror's excess sinks
+  gate current, fifteen times two the excess, limited to about 12 uA, in
+  the high range only. A follower (MUC) from a two-diode replica catches
+  the node about 0.2 V below its bias after a collapse of the supply.
+
+A path driven by the output's slope can only push the gate while the output
+still moves. When the pass current matches the load, the output stops and
+the push stops, so the path cannot carry the gate past the level that the
+new load needs. A path driven by the level of fb keeps pushing for as long
+as the output stays high, which it does while the charge already stored in
+the output capacitor drains, and so it overshoots the gate. That difference
+is the reason for the change, as the attempts below show.
+
+11.2 Attempts at the load release
+---------------------------------
+
+Each attempt below replaced the over-voltage group in a trial netlist of
+the amplifier typed out in build/ and not committed. The figures come from
+``signoff sim`` of the load_release bench at typical on the schematic of
+the amplifier, with the bias reference and the Miller network extracted.
+The first pair of figures is the high range (10 mA to 50 uA), the second
+the low range (1 mA to 50 uA).
+
+============================================ =============== ===============
+Trial                                        High range      Low range
+                                             peak / lowest   peak / lowest
+============================================ =============== ===============
+latching comparator (before)                 72.0 / 1.0645   47.1 / 1.1397
+no over-voltage path at all                  214.7 / 1.1997  133.0 / 1.1998
+proportional pull-up, about 140 uS           164.5 / 1.1793  126.4 / 1.1999
+level-switched 12 uA source                  90.3 / 1.1487   67.5 / 1.1820
+level-switched, limited by a pass replica    94.3 / 1.1862   67.9 / 1.1817
+slope path, 2.3 pF, gain 100, enabled        109.6 / 1.2001  79.9 / 1.2000
+slope path, fast mirrors, gain 150           61.8 / 1.1870   33.0 / 1.1869
+============================================ =============== ===============
+
+Peaks are in mV above the level before and lowest outputs in V. The
+proportional pull-up fades as fb returns, but at 20 mV of fb above ref it
+already doubled the loop's transconductance, and the loop_fast bench gave
+25.0 degrees with 300 pF at 50 uA in the high range (typical). Its release
+still peaked at 164 mV. The level-switched source turned on while the load
+was still ramping, cut the pass current below the load, and the output
+fell 100 mV in 0.1 us before it rebounded. With a faster enable the same
+source took the output to 1.36 V on the rebound. Only the slope path kept
+the lowest output at the level before, and with short mirrors (L = 0.5 um)
+it also met the peak.
+
+11.3 Failures of the slope paths
+--------------------------------
+
+The falling path first sensed the output through a PMOS diode node on VIN.
+That node follows VIN, so a rising input drew current through its capacitor
+exactly as a falling output does, and the path pulled the gate down while
+the input rose. The line_step bench at typical gave 168 to 189 mV on the
+rising edge. The node is now an NMOS diode node on vss, and the VIN
+capacitor (CF) was added to the same node on purpose, so that a falling
+input now reads as a falling output.
+
+With the large shares of both paths in both ranges, the operating point of
+the loop bench stopped with "timestep too small" in the low range at
+fast_hot, at 50 uA and at 1 mA, and so did loop_fast and loop_cext in some
+low-range cases. Segment 0 alone loads the gate net in the low range, so
+each path's own loop through the pass device is several times faster there
+than in the high range and rings with the mirrors' delay. The large shares
+(MDQH, and MUQ through MUSW) now act in the high range only, and the low
+range keeps a tenfold rising path. The low range needs no falling path,
+because its step from 50 uA to 1 mA undershoots by 82 to 95 mV.
+
+The startup bench drops the input from 1.62 V to 0 V in 0.2 us between its
+two ramps. CF and CU dragged the falling path's node far below its bias,
+and its 0.5 uA bias needed microseconds to bring it back, while the mirror
+pulled the gate down with its full 12 uA. The second ramp then overshot by
+68.3 mV at slow_cold in the low range at 50 uA, against 1.3 mV before. The
+follower MUC from a replica of two diodes now catches the node about 0.2 V
+below its bias. The same case then gave 45.7 mV.
+
+Two traps of the tools cost time on the way. The loop_fast bench first
+held the gate with a plain current source, and optran left it at zero, so
+40 uA appeared to move fb by only 1.5 mV. The hold is now a transconductor
+driven by a voltage source, which optran ramps like the supplies. Its case
+without island decoupling first used 1 fF on the 0.2 ohm ESR, a time
+constant of 0.2 fs, which stalled optran. That case now uses 1 Gohm.
+
+The supply_ramp deck stops with "timestep too small" at 87 us in one case
+at typical when the amplifier comes from its schematic, and it does so with
+the latching comparator of e57405e too (its full-load high-range case). The
+extracted amplifier of the CI runs has never stopped there. Sign-off runs
+on the extracted amplifier only.
+
+11.4 Input steps
+----------------
+
+The line_step bench steps the input from 1.62 to 1.98 V and back with 1 us
+edges at 50 uA and at full load in both ranges. It sets the input levels
+itself, so the corner's supply does not enter it. The three attempts are
+listed below with the largest excursion of the four cases at typical.
+
+1. The falling path on a PMOS diode node on VIN (section 11.3): 197 mV.
+   The rising edge made it worse, as explained there.
+2. The rising path alone, enabled past 5 mV: 197 mV, now on the falling
+   edge in the low range at 50 uA, where the gate must fall with the input
+   and only the low range's tail pulls it. The rising edge stayed between
+   41 and 48 mV.
+3. The feed-forward capacitor CF from VIN into the falling path's node,
+   which sinks gate current while the input falls: 47.9 mV at typical
+   (trial netlist, rising edge in the high range at 50 uA) and 141 mV at
+   slow_cold in the low range at 50 uA, where the falling path is now off.
+
+The row is still missed, so it stands in signoff/pending with its best
+figure. A falling input in the low range at 50 uA is the worst case: the
+gate must follow the input down against 14 pF of Miller capacitance with a
+5 uA tail, and the loop's unity-gain frequency there is 0.2 to 0.3 MHz.

@@ -233,3 +233,132 @@ table in the project's words.
      - None needed against 78 degrees of margin. It is watched whenever the
        compensation is retuned.
      - phase_margin row at slow_cold, full_load 0
+
+5. Review of the signed-off design
+==================================
+
+The CI run of commit e57405e was read again with a set of cases that the
+benches of that time did not contain: load releases to minimum load, steps
+up from minimum load and input steps, all with 1 us edges, on the same
+extracted core at the three corners. The drawn amplifier was read from its
+script, its GDS and its extracted netlist. The findings are listed in the
+following table in the project's words. The revised plan was then read by
+one more reviewer, whose findings DR29 to DR34 follow in the same table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR20
+     - serious
+     - 10 mA to 50 uA in the high range and 1 mA to 50 uA in the low
+       range. The output peaked at 1.280 to 1.312 V and then fell to
+       1.013 to 1.054 V, because the over-voltage comparator let go
+       0.43 us after fb had returned while only the minimum current
+       drained the output.
+     - The latching comparator is gone. An enable past a dead zone gates
+       a path whose current follows the output's rising slope, so it stops
+       as soon as the output stops rising (design notes, section 11).
+     - release_overshoot and release_lowest project rows, both ranges,
+       every corner
+   * - DR21
+     - serious
+     - 50 uA to 10 mA in 1 us, high range. Undershoot of 154 to 179 mV
+       against the 150 mV allowed from 1 mA, with the tail at its base
+       value when the step starts.
+     - A one-sided path that sinks gate current in proportion to the
+       output's falling slope, off at rest and on no bias line of the
+       tail or its replica.
+     - step_from_minimum project row, both ranges, every corner
+   * - DR22
+     - serious
+     - 1.62 to 1.98 V and back in 1 us at 10 mA moved the output by +55
+       and -80 mV. No bench stepped the input.
+     - A feed-forward capacitor from VIN into the falling path, and the
+       rising path on the output's slope. Still short of the 36 mV budget
+       after three attempts (design notes, section 11.4).
+     - line_step bench and project row, open in signoff/pending with its
+       best figure; psrr_100k
+   * - DR23
+     - serious
+     - fb ran beside the gate trunk for about 395 um, 20.4 fF from gate to
+       fb and 228 fF on fb.
+     - fb and ref reach the pair down a shielded channel of their own and
+       end there, far from the gate trunk.
+     - phase_margin and phase_margin_island on the extracted core; the
+       capacitance table of design notes, section 6.7
+   * - DR24
+     - medium
+     - fold_l and fold_r ran 236 um side by side, 438 and 424 fF.
+     - The pair's rows are the last PMOS rows and the cascode row the
+       first NMOS row.
+     - phase_margin on the extracted core; section 6.7
+   * - DR25
+     - medium
+     - The fold trunks passed over one unit of M2 and none of M1, and the
+       pair's n-well had no junction in the extracted netlist.
+     - The pair stands clear of the trunk field. The kit's extraction
+       draws no well junction at all, which stands in signoff/pending as
+       a tool row.
+     - vout mismatch rows; section 6.7
+   * - DR26
+     - medium
+     - Single cuts at every landing, rings joined at one end, no end
+       dummies on the bias mirror and its 1:8 row.
+     - Multi-cut landings, ring rails cut down along their length, end
+       dummies, and a substrate tie ring around the Miller network's Rz.
+     - make rules, LVS of the three drawn blocks, vout mismatch rows
+   * - DR27
+     - medium
+     - The model gave about a quarter of the transistors' overshoot on a
+       release.
+     - The model carries the enable and both slope paths with parameters
+       measured at the corner.
+     - model_steps project row, every corner
+   * - DR28
+     - serious
+     - The metal of the power path reaches no bench.
+     - A 1.0 ohm budget measured from the drawn geometry.
+     - power_path bench, with the drawing of the power path (later work)
+   * - DR29
+     - serious
+     - A capacitor from the output into the tail mirror cuts the tail and
+       the start-up replica on every rising output.
+     - No path touches the tail or its replica's bias line. The falling
+       path acts on the gate net only and is off for a rising output.
+     - startup and startup_overshoot at every corner
+   * - DR30
+     - serious
+     - A capacitor from VIN to the gate carries nothing below the output
+       pole.
+     - The VIN capacitor drives a diode node whose mirrored current sinks
+       gate current, which is the feed-forward current the gate needs.
+     - line_step; psrr_100k; phase_margin_island
+   * - DR31
+     - serious
+     - The input-step budget was taken at 10 mA, its mildest case.
+     - The line_step row covers 50 uA and full load in both ranges.
+     - line_step row, every case
+   * - DR32
+     - serious
+     - A power path sized by current density alone gives about 12 ohm.
+     - Straps and vias sized from the 1.0 ohm budget.
+     - power_path bench (later work, with DR28)
+   * - DR33
+     - serious
+     - Drawn range buffer and pass device lose their 5 fF loads.
+     - Each load the circuit needs becomes a kit device.
+     - regulation and range_change on the extracted blocks (later work)
+   * - DR34
+     - medium
+     - A proportional over-voltage path adds to gm1 while it acts.
+     - The new paths carry current only while the output moves, and the
+       enable alone has no path to the gate. The loop is measured with fb
+       held 20 mV above ref, with and without 300 pF, at 50 uA in both
+       ranges.
+     - phase_margin_fast project row, every corner

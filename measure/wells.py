@@ -1,0 +1,142 @@
+# ==========================================================================
+# wells.py  loop and rejection with the amplifier's well junctions
+# ==========================================================================
+# The kit's Magic extraction draws no junction between an n-well and the
+# substrate. This bench adds one kit junction for each n-well of the drawn
+# error amplifier that is not on vin, sized from the wells that the layout
+# script lists, and runs the island loop and the psrr deck on that netlist.
+import math
+import os
+import re
+import sys
+
+import klayout.db as db
+import numpy as np
+
+from . import MeasureError
+from .data import read_wrdata, report
+from .loop import tian_loop_gain, unity_gain, value_at
+from .model import environment, run_deck, bench_body
+
+WELLS      = "build/layout/error_amplifier.wells"
+CELL       = "error_amplifier"
+JUNCTION   = "ddnwpsub"
+LOOP_DECK  = "benches/loop_cext.sp"
+PSRR_DECK  = "benches/psrr.sp"
+
+# island cases at 50 uA, the lowest margins of the loop rows
+LOOP_CASES = [{"range_high": 0, "full_load": 0, "cext": 300e-12},
+              {"range_high": 1, "full_load": 0, "cext": 300e-12}]
+
+
+# --------------------------------------------------------------------------
+# Wells
+# --------------------------------------------------------------------------
+
+def read_wells(path=WELLS):
+    """Area (um2) and perimeter (um) of the merged n-well of every net."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no well list {path}; run make layout first")
+    regions = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if len(fields) != 5:
+                raise MeasureError(f"{path}:{number}: expected a net and four coordinates")
+            net, *corners = fields
+            x1, y1, x2, y2 = (round(float(value) * 1000) for value in corners)
+            regions.setdefault(net, db.Region()).insert(db.Box(x1, y1, x2, y2))
+    wells = {}
+    for net, region in regions.items():
+        merged = region.merged()
+        wells[net] = (merged.area() / 1e6, merged.perimeter() / 1e3)
+    return wells
+
+
+def equivalent_rectangle(area, perimeter):
+    """Width and length with the well's area and perimeter."""
+    half = perimeter / 4
+    root = half * half - area
+    if root < 0:
+        raise MeasureError(f"a well of {area:.1f} um2 cannot have only {perimeter:.1f} um of edge")
+    return half + math.sqrt(root), half - math.sqrt(root)
+
+
+def junction_lines(wells):
+    lines = []
+    for net, (area, perimeter) in sorted(wells.items()):
+        if net == "vin":
+            continue
+        length, width = equivalent_rectangle(area, perimeter)
+        lines.append(f"xwell_{net} {net} vss {JUNCTION} w={width:.3f}u l={length:.3f}u")
+    if not lines:
+        raise MeasureError("the well list holds no well off vin")
+    return lines
+
+
+def with_junctions(netlist, lines):
+    """The cells netlist with the junctions inside the amplifier's subcircuit."""
+    pattern = re.compile(rf"(?im)^\.ends\s+{CELL}\s*$")
+    if not re.search(rf"(?im)^\.subckt\s+{CELL}\b", netlist) or not pattern.search(netlist):
+        raise MeasureError(f"the cells netlist holds no subcircuit {CELL}")
+    return pattern.sub(lambda match: "\n".join(lines) + "\n" + match.group(0), netlist, count=1)
+
+
+# --------------------------------------------------------------------------
+# Runs
+# --------------------------------------------------------------------------
+
+def deck(title, netlist_path, settings, bench):
+    header = environment("SIGNOFF_HEADER")
+    return f"* {title}\n.include {header}\n.include {netlist_path}\n" + bench_body(bench, settings)
+
+
+def probe_margin(folder, prefix):
+    voltage = read_wrdata(os.path.join(folder, f"{prefix}_voltage.dat"), ["fb_in", "fb_tap"],
+                          complex_values=True)
+    current = read_wrdata(os.path.join(folder, f"{prefix}_current.dat"), ["i_vinj"],
+                          complex_values=True)
+    gain = tian_loop_gain(voltage["fb_in"], voltage["fb_tap"], -current["i_vinj"])
+    return unity_gain(voltage["x"], gain)
+
+
+def rejection(folder, frequency):
+    data = read_wrdata(os.path.join(folder, "psrr.dat"), ["vout"], complex_values=True)
+    return value_at(data["x"], -20 * np.log10(np.abs(data["vout"])), frequency)
+
+
+def main():
+    try:
+        folder = environment("SIGNOFF_DIR")
+        with open(environment("SIGNOFF_NETLIST")) as handle:
+            netlist = handle.read()
+        wells = read_wells()
+        lines = junction_lines(wells)
+        netlist_path = os.path.abspath(os.path.join(folder, "cells_wells.spice"))
+        with open(netlist_path, "w") as handle:
+            handle.write(with_junctions(netlist, lines))
+
+        figures = {}
+        for case in LOOP_CASES:
+            name = "low" if case["range_high"] == 0 else "high"
+            case_folder = os.path.join(folder, f"loop_{name}")
+            run_deck(case_folder, "loop", deck(f"island loop with well junctions, {name} range",
+                                               netlist_path, case, LOOP_DECK))
+            ugf, margin = probe_margin(case_folder, "loop")
+            figures[f"pm_{name}_deg"] = margin
+            figures[f"ugf_{name}_khz"] = ugf / 1e3
+
+        psrr_folder = os.path.join(folder, "psrr")
+        run_deck(psrr_folder, "psrr", deck("rejection with well junctions", netlist_path, {}, PSRR_DECK))
+        figures["psrr_10k_db"] = rejection(psrr_folder, 10e3)
+        figures["psrr_100k_db"] = rejection(psrr_folder, 100e3)
+    except MeasureError as error:
+        sys.exit(f"wells: {error}")
+
+    figures["pm_deg"] = min(figures["pm_low_deg"], figures["pm_high_deg"])
+    tail_area, tail_perimeter = wells.get("tail", (0.0, 0.0))
+    report(tail_well_um2=tail_area, tail_edge_um=tail_perimeter, **figures)
+
+
+if __name__ == "__main__":
+    main()
