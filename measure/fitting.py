@@ -93,22 +93,20 @@ def fit_segment(vsg, current, thermal_voltage):
 # Error amplifier
 # --------------------------------------------------------------------------
 
-def amplifier_current(input_offset, tail, gm, up_ratio, i_ov, v_ov, w_ov):
+def amplifier_current(input_offset, tail, gm, up_ratio):
     """Output current of the amplifier into a held gate (sourcing positive).
 
     The main stage sinks at most the tail current and sources at most
-    up_ratio times it, with the small-signal slope gm at zero input. The
-    over-voltage path adds i_ov through a tanh step at v_ov.
+    up_ratio times it, with the small-signal slope gm at zero input.
     """
     input_offset = np.asarray(input_offset, dtype=float)
     sink = tail * np.tanh(gm * input_offset / tail)
     source = up_ratio * tail * np.tanh(gm * input_offset / (up_ratio * tail))
-    main = np.where(input_offset < 0, sink, source)
-    return main + i_ov * 0.5 * (1 + np.tanh((input_offset - v_ov) / w_ov))
+    return np.where(input_offset < 0, sink, source)
 
 
-def fit_transfer(sweeps):
-    """up_ratio, i_ov, v_ov and w_ov shared by every load point.
+def fit_source_ratio(sweeps):
+    """up_ratio shared by every load point.
 
     sweeps holds (input offset, current, tail, gm) for each point. The
     residuals are scaled by each point's tail so that every point weighs
@@ -116,27 +114,58 @@ def fit_transfer(sweeps):
     """
     if not sweeps:
         raise MeasureError("no DC transfer to fit")
-    top = max(float(np.max(current) - tail) for _, current, tail, _ in sweeps)
-    if top <= 0:
-        raise MeasureError("the amplifier sources no more than its tail, so no over-voltage path is seen")
-    scale = np.array([1.0, 1e-5, 1e-2, 1e-3])
+
+    def residual(parameters):
+        up_ratio = parameters[0]
+        if up_ratio <= 0:
+            return np.full(sum(offset.size for offset, *_ in sweeps), 1e3)
+        return np.concatenate([(amplifier_current(offset, tail, gm, up_ratio) - current) / tail
+                               for offset, current, tail, gm in sweeps])
+
+    return float(levenberg_marquardt(residual, [1.0])[0])
+
+
+# --------------------------------------------------------------------------
+# Slope paths
+# --------------------------------------------------------------------------
+
+def smooth_ramp(x, width):
+    """Zero below the origin, x above it, rounded over about width."""
+    x = np.asarray(x, dtype=float) / width
+    return width * np.where(x > 30, x, np.log1p(np.exp(np.minimum(x, 30))))
+
+
+def slope_current(slope, gain, dead_zone, width, limit=np.inf):
+    """Path current against the slope that drives it, with an optional limit."""
+    current = gain * smooth_ramp(np.asarray(slope, dtype=float) - dead_zone, width)
+    if np.isfinite(limit):
+        current = limit - smooth_ramp(limit - current, gain * width)
+    return current
+
+
+def fit_slope_path(slopes, currents, limit=np.inf):
+    """gain, dead zone and rounding width of a path from settled currents.
+
+    The slopes must straddle the dead zone, two of them beyond it at least.
+    """
+    slopes, currents = np.asarray(slopes, dtype=float), np.asarray(currents, dtype=float)
+    beyond = currents > 0.1 * currents.max()
+    if np.count_nonzero(beyond) < 2 or currents.max() <= 0:
+        raise MeasureError("fewer than two slopes drive the path beyond its dead zone")
+    gain, offset = np.polyfit(slopes[beyond][:2], currents[beyond][:2], 1)
+    if gain <= 0:
+        raise MeasureError("the path current does not grow with the slope")
+    dead_zone = -offset / gain
+    scale = np.array([gain, max(abs(dead_zone), 1e3), max(abs(dead_zone), 1e3) * 0.2])
 
     def residual(normalised):
-        up_ratio, i_ov, v_ov, w_ov = normalised * scale
-        if up_ratio <= 0 or w_ov <= 0:
-            return np.full(sum(offset.size for offset, *_ in sweeps), 1e3)
-        parts = []
-        for offset, current, tail, gm in sweeps:
-            model = amplifier_current(offset, tail, gm, up_ratio, i_ov, v_ov, w_ov)
-            parts.append((model - current) / tail)
-        return np.concatenate(parts)
+        gain, dead_zone, width = normalised * scale
+        if gain <= 0 or width <= 0:
+            return np.full(slopes.size, 1e3)
+        return (slope_current(slopes, gain, dead_zone, width, limit) - currents) / currents.max()
 
-    # the over-voltage step is placed where the current first passes half its height
-    offset, current, tail, gm = sweeps[0]
-    half = np.argmax(current > 0.5 * (np.max(current) + 0.0))
-    start = np.array([1.0, top, float(offset[half]), 3e-3]) / scale
-    result = levenberg_marquardt(residual, start) * scale
-    return tuple(float(value) for value in result)
+    fitted = levenberg_marquardt(residual, np.array([1.0, dead_zone / scale[1], 1.0])) * scale
+    return tuple(float(value) for value in fitted)
 
 
 def through_origin(x, y):

@@ -6,10 +6,14 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
 
 from . import MeasureError
 from .data import read_wrdata, report
 from .loop import tian_loop_gain, unity_gain
+from .waveform import average
 
 MODEL_SOURCE = "model/brimreg.va"
 MODEL_MODULE = "brimreg_loop"
@@ -18,6 +22,13 @@ TOP_NETLIST  = "netlist/brimreg.spice"
 
 # operating point of the comparison: 10 mA in the high range
 COMPARED = {"range_high": 1, "full_load": 1}
+
+# load steps of the comparison, high range
+STEP_DECK     = "benches/load_step.sp"
+RELEASE_DECK  = "benches/load_release.sp"
+STEP_SETTINGS = {"range_high": 1}
+ALLOWANCE_SHARE = 0.2
+ALLOWANCE_FLOOR = 10.0        # mV
 
 
 # --------------------------------------------------------------------------
@@ -153,6 +164,54 @@ def compare(folder, parameters):
             "ugf_error_pct": error}
 
 
+def step_figures(step_folder, release_folder):
+    """Undershoot, overshoot and release dip in mV, in the windows of the two decks."""
+    step = read_wrdata(os.path.join(step_folder, "load_step.dat"), ["vout", "setting"])
+    time, vout = step["x"], step["vout"]
+    before = average(time, vout, 35e-6, 40e-6)
+    loaded = average(time, vout, 55e-6, 60e-6)
+    rising = (time >= 40e-6) & (time <= 60e-6)
+    falling = (time >= 60e-6) & (time <= 80e-6)
+
+    release = read_wrdata(os.path.join(release_folder, "load_release.dat"), ["vout", "setting"])
+    release_time, release_vout = release["x"], release["vout"]
+    level = average(release_time, release_vout, 35e-6, 40e-6)
+    after = (release_time >= 60e-6) & (release_time <= 100e-6)
+    return {"undershoot": (before - vout[rising].min()) * 1e3,
+            "overshoot": (vout[falling].max() - loaded) * 1e3,
+            "release_dip": (level - release_vout[after].min()) * 1e3}
+
+
+def compare_steps(folder, osdi, parameters):
+    runs = []
+    for view in ("transistors", "model"):
+        for name, deck in (("load_step", STEP_DECK), ("load_release", RELEASE_DECK)):
+            title = f"{name} on the {view}, high range"
+            if view == "model":
+                text = model_deck(title, osdi, parameters, STEP_SETTINGS, deck=deck)
+            else:
+                text = transistor_deck(title, STEP_SETTINGS, deck=deck)
+            runs.append((os.path.join(folder, f"{name}_{view}"), name, text))
+
+    # two runs at a time, one thread each
+    with ThreadPoolExecutor(2) as pool:
+        list(pool.map(lambda run: run_deck(*run), runs))
+
+    transistors = step_figures(runs[0][0], runs[1][0])
+    model = step_figures(runs[2][0], runs[3][0])
+    figures = {}
+    ratios = []
+    for name in ("undershoot", "overshoot", "release_dip"):
+        allowance = max(ALLOWANCE_SHARE * abs(transistors[name]), ALLOWANCE_FLOOR)
+        difference = model[name] - transistors[name]
+        figures[f"{name}_transistor_mv"] = transistors[name]
+        figures[f"{name}_model_mv"] = model[name]
+        figures[f"{name}_difference_mv"] = difference
+        ratios.append(abs(difference) / allowance)
+    figures["steps_ratio"] = max(ratios)
+    return figures
+
+
 def main():
     from . import model_params
 
@@ -163,6 +222,7 @@ def main():
         with open(os.path.join(folder, "model_parameters.json"), "w") as handle:
             json.dump(measured, handle, indent=1, sort_keys=True)
         figures = compare(folder, parameters)
+        figures.update(compare_steps(folder, compile_model(os.path.join(folder, "model")), parameters))
         with open(os.path.join(folder, "model_agreement.json"), "w") as handle:
             json.dump(figures, handle, indent=1, sort_keys=True)
     except MeasureError as error:

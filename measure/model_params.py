@@ -11,7 +11,7 @@ import numpy as np
 
 from . import MeasureError
 from .data import read_wrdata, report
-from .fitting import (amplifier_current, fit_segment, fit_transfer, segment_current,
+from .fitting import (amplifier_current, fit_segment, fit_slope_path, fit_source_ratio, segment_current,
                       through_origin, worst_relative_error)
 
 # --------------------------------------------------------------------------
@@ -117,13 +117,6 @@ def window_mean(time, values, start, stop):
     if np.count_nonzero(inside) < 2:
         raise MeasureError(f"fewer than two samples between {start * 1e6:.2f} and {stop * 1e6:.2f} us")
     return float(np.mean(values[inside]))
-
-
-def largest_jump(time, values, start, stop, span):
-    """Time within start..stop at which values rise most from -span to +span."""
-    grid = np.arange(start + 3 * span, stop - span, 20e-9)
-    rise = np.interp(grid + span, time, values) - np.interp(grid - span, time, values)
-    return float(grid[int(np.argmax(rise))])
 
 
 def crossing(time, values, level, after, rising):
@@ -323,51 +316,142 @@ def range_times(simulator, vdd, vg, v_th):
 
 
 # --------------------------------------------------------------------------
-# Over-voltage pull-up
+# Slope paths and over-voltage enable
 # --------------------------------------------------------------------------
-# Times of overvoltage.sp: fb steps to +30 mV and to -20 mV, then ramps at
-# 1 mV/us up through the trip and down through the release.
-OV_STEP_ON, OV_STEP_OFF = 10.01e-6, 20.01e-6
-OV_RAMP_UP, OV_RAMP_DOWN = (35e-6, 75e-6), (75e-6, 115e-6)
-OV_JUMP_SPAN = 1e-6
-LN2 = np.log(2.0)
+# Ramps of slope_up.sp and slope_down.sp as (start, stop, volts) of the
+# swept pin. Each path's current is read against the level held before its
+# ramp, the slope from the ramp and the capacitance from the jump in the
+# pin's current where the ramp ends.
+UP_RAMPS     = [(10e-6, 25e-6, 0.3), (48e-6, 54e-6, 0.3), (77e-6, 80e-6, 0.3), (103e-6, 104.5e-6, 0.3)]
+DOWN_RAMPS   = [(10e-6, 18e-6, -0.4), (30e-6, 34e-6, -0.4), (46e-6, 48e-6, -0.4),
+                (60e-6, 61.5e-6, -0.6), (76e-6, 76.6e-6, -0.6)]
+INPUT_RAMPS  = [(91e-6, 92.5e-6, -0.3), (108e-6, 108.75e-6, -0.3), (124e-6, 124.375e-6, -0.3)]
+ENABLE_HELD  = (140e-6, 146e-6)
+ENABLE_RAMP  = (155e-6, 161e-6)
+ENABLE_STEP  = 185e-6
+ENABLE_SLOPE = 5e3
+SETTLED_SHARE = 0.05
 
 
-def overvoltage(simulator, vdd, vg):
-    """Current, trip, release and the two delays of the over-voltage path.
+def ramp_response(time, current, start, stop):
+    """Path current at the ramp's end against the level before it, and how far it had settled."""
+    before = window_mean(time, current, start - 1e-6, start - 0.05e-6)
+    span = stop - start
+    end = float(np.interp(stop - 0.02 * span, time, current))
+    earlier = float(np.interp(stop - 0.22 * span, time, current))
+    return end - before, abs(end - earlier) <= SETTLED_SHARE * max(abs(end - before), 1e-9)
 
-    The path switches as a comparator with hysteresis after a delay, so
-    the current is read from its jump on the slow ramp, the delays from the
-    steps and the thresholds from the ramps, each ramp crossing moved back
-    by its delay. The model's lag reaches half way in ln 2 times its time
-    constant.
-    """
-    simulator.run("overvoltage", "overvoltage", vdd=vdd, vg=vg)
-    data = simulator.data("overvoltage.dat", ["out", "fb"])
-    time, out, fb = data["x"], data["out"], data["fb"]
 
-    # jump on the rising ramp, less the amplifier's own rise over the same span before it
-    jump_time = largest_jump(time, out, *OV_RAMP_UP, OV_JUMP_SPAN)
-    earlier, before, after = np.interp(jump_time + np.array([-3, -1, 1]) * OV_JUMP_SPAN, time, out)
-    i_ov = float((after - before) - (before - earlier))
-    if i_ov <= 0:
-        raise MeasureError("the over-voltage path did not switch on during the rising ramp")
+def pin_capacitance(time, current, ramps):
+    values = []
+    for start, stop, swing in ramps:
+        slope = swing / (stop - start)
+        during = float(np.interp(stop - 0.02e-6, time, current))
+        after = window_mean(time, current, stop + 0.3e-6, stop + 0.5e-6)
+        values.append((after - during) / slope)
+    return float(np.median(values))
 
-    full_on = window_mean(time, out, OV_STEP_OFF - 1e-6, OV_STEP_OFF - 0.05e-6)
-    off = window_mean(time, out, OV_RAMP_UP[0] - 6e-6, OV_RAMP_UP[0] - 1e-6)
-    on_delay = crossing(time, out, full_on - i_ov / 2, OV_STEP_ON, rising=True) - OV_STEP_ON
-    off_delay = crossing(time, out, off + i_ov / 2, OV_STEP_OFF, rising=False) - OV_STEP_OFF
 
-    middle = off + i_ov / 2
-    trip_time = crossing(time, out, middle, OV_RAMP_UP[0], rising=True) - on_delay
-    release_time = crossing(time, out, middle, OV_RAMP_DOWN[0], rising=False) - off_delay
-    v_trip = float(np.interp(trip_time, time, fb)) - REFERENCE
-    v_release = float(np.interp(release_time, time, fb)) - REFERENCE
-    if not v_release < v_trip:
-        raise MeasureError(f"over-voltage release {v_release * 1e3:.2f} mV is not below its trip")
-    return ({"i_ov": i_ov, "v_trip": v_trip, "v_release": v_release,
-             "tau_ov_on": on_delay / LN2, "tau_ov_off": off_delay / LN2},
-            {"ov_on_delay_s": on_delay, "ov_off_delay_s": off_delay, "ov_gate": vg})
+def rise_time(time, current, start, level, share=1 - np.exp(-1)):
+    """Time from start until current has gone share of the way to level."""
+    before = window_mean(time, current, start - 1e-6, start - 0.05e-6)
+    target = before + share * (level - before)
+    return crossing(time, current, target, start, rising=level > before) - start
+
+
+def slope_up(simulator, vdd, vg, range_high):
+    label = "high" if range_high else "low"
+    name = f"slope_up_{label}"
+    simulator.run(name, "slope_up", vdd=vdd, vg=vg, range_high=range_high)
+    os.replace(os.path.join(simulator.workdir, "slope_up.dat"),
+               os.path.join(simulator.workdir, f"{name}.dat"))
+    data = simulator.data(f"{name}.dat", ["out", "pin", "vout", "fb"])
+    time, out = data["x"], data["out"]
+
+    slopes, currents = [], []
+    for start, stop, swing in UP_RAMPS:
+        current, settled = ramp_response(time, out, start, stop)
+        if settled:
+            slopes.append(swing / (stop - start))
+            currents.append(current)
+    if len(slopes) < 3:
+        raise MeasureError(f"fewer than three rising ramps settle in the {label} range")
+    gain, dead_zone, width = fit_slope_path(slopes, currents)
+
+    # the steepest settled ramp gives the lag
+    start, stop, _ = UP_RAMPS[len(slopes) - 1]
+    lag = rise_time(time, out, start, currents[-1])
+    result = {"gain": gain, "dead_zone": dead_zone, "width": width, "lag": lag,
+              "capacitance": -pin_capacitance(time, data["pin"], UP_RAMPS),
+              "slopes": slopes, "currents": currents}
+    if range_high:
+        result.update(enable(time, out, data["fb"]))
+    return result
+
+
+def enable(time, out, fb):
+    """Threshold, width and lag of the over-voltage enable, from the rising path's current."""
+    grid = np.linspace(0, 1, 301)
+    held = np.interp(ENABLE_HELD[0] + grid * (ENABLE_HELD[1] - ENABLE_HELD[0]), time, out)
+    moving = np.interp(ENABLE_RAMP[0] + grid * (ENABLE_RAMP[1] - ENABLE_RAMP[0]), time, out)
+    offset = np.interp(ENABLE_RAMP[0] + grid * (ENABLE_RAMP[1] - ENABLE_RAMP[0]), time, fb) - REFERENCE
+    path = moving - held
+    if path[-1] <= 0:
+        raise MeasureError("the rising path does not switch on as fb passes ref")
+    share = path / path[-1]
+
+    # the step gives the lag, by which each ramp crossing is moved back
+    step_level = window_mean(time, out, ENABLE_STEP + 3e-6, ENABLE_STEP + 4e-6)
+    lag = rise_time(time, out, ENABLE_STEP, step_level)
+    shift = ENABLE_SLOPE * lag
+
+    def at(level):
+        index = int(np.argmax(share >= level))
+        if index == 0:
+            raise MeasureError(f"the enable never passes {level:.0%} on the fb ramp")
+        return float(np.interp(level, share[index - 1:index + 1], offset[index - 1:index + 1])) - shift
+
+    low, middle, high = at(0.25), at(0.5), at(0.75)
+    return {"threshold": middle, "enable_width": (high - low) / (2 * np.arctanh(0.5)), "enable_lag": lag}
+
+
+def slope_down(simulator, vdd, vg):
+    simulator.run("slope_down", "slope_down", vdd=vdd, vg=vg, range_high=1)
+    data = simulator.data("slope_down.dat", ["out", "pin", "vout", "vin"])
+    time, out = data["x"], -data["out"]
+
+    slopes, currents = [], []
+    for start, stop, swing in DOWN_RAMPS:
+        current, settled = ramp_response(time, out, start, stop)
+        slopes.append(-swing / (stop - start))
+        currents.append(current)
+    limit = float(max(currents))
+    below = [index for index, current in enumerate(currents) if current < 0.7 * limit]
+    if len(below) < 3:
+        raise MeasureError("fewer than three falling ramps stay below the sink limit")
+    gain, dead_zone, width = fit_slope_path(np.array(slopes)[below], np.array(currents)[below])
+
+    # the steepest ramp below the limit gives the lag
+    steepest = below[-1]
+    start, stop, _ = DOWN_RAMPS[steepest]
+    lag = rise_time(time, out, start, currents[steepest])
+
+    # vin ramps, too short to settle, read through the lag at their end
+    input_slopes, input_currents = [], []
+    for start, stop, swing in INPUT_RAMPS:
+        current, _ = ramp_response(time, out, start, stop)
+        input_slopes.append(-swing / (stop - start))
+        input_currents.append(current / (1 - np.exp(-(stop - start) / lag)))
+    usable = [i for i, current in enumerate(input_currents) if 0.1 * limit < current < 0.7 * limit]
+    if not usable:
+        raise MeasureError("no vin ramp drives the falling path between its dead zone and limit")
+    # gain * (weight * input slope - dead_zone) = current, past the rounding
+    weights = [(input_currents[i] / gain + dead_zone) / input_slopes[i] for i in usable]
+    return {"gain": gain, "dead_zone": dead_zone, "width": width, "limit": limit, "lag": lag,
+            "input_weight": float(np.mean(weights)),
+            "capacitance": pin_capacitance(time, data["pin"], DOWN_RAMPS),
+            "slopes": slopes, "currents": currents,
+            "input_slopes": input_slopes, "input_currents": input_currents}
 
 
 # --------------------------------------------------------------------------
@@ -474,17 +558,35 @@ def measure(workdir):
         for key in ("c_gs", "c_gd", "c_db"):
             parameters[f"{key}_{label}"] = float(np.mean([caps[key] for caps in capacitances[label]]))
 
-    up_ratio, i_ov, v_ov, w_ov = fit_transfer([(*p["_sweep"], p["it"], p["gm1"]) for p in every])
-    parameters.update({"up_ratio": up_ratio, "w_ov": w_ov})
-
-    # the over-voltage path at the 1 mA gate voltage of the high range
-    switching, switching_points = overvoltage(simulator, vdd, gates["high"][1])
-    parameters.update(switching)
-    points["overvoltage"] = {**switching_points, "transfer_fit_i_ov": i_ov, "transfer_fit_v_ov": v_ov}
+    up_ratio = fit_source_ratio([(*p["_sweep"], p["it"], p["gm1"]) for p in every])
+    parameters["up_ratio"] = up_ratio
     transfer_error = max(
-        float(np.max(np.abs(amplifier_current(p["_sweep"][0], p["it"], p["gm1"], up_ratio, i_ov, v_ov, w_ov)
-                            - p["_sweep"][1]))) / (p["it"] + i_ov)
+        float(np.max(np.abs(amplifier_current(p["_sweep"][0], p["it"], p["gm1"], up_ratio)
+                            - p["_sweep"][1]))) / p["it"]
         for p in every)
+
+    # slope paths at the 1 mA gate voltage of each range
+    rising = {label: slope_up(simulator, vdd, gates[label][1], label == "high") for label in ("high", "low")}
+    falling = slope_down(simulator, vdd, gates["high"][1])
+    high_rise = rising["high"]
+    parameters.update({
+        "k_up_high":   high_rise["gain"],
+        "k_up_low":    rising["low"]["gain"],
+        "s_up":        high_rise["dead_zone"],
+        "w_up":        high_rise["width"],
+        "tau_up":      high_rise["lag"],
+        "v_enable":    high_rise["threshold"],
+        "w_enable":    high_rise["enable_width"],
+        "tau_enable":  high_rise["enable_lag"],
+        "k_down":      falling["gain"],
+        "s_down":      falling["dead_zone"],
+        "w_down":      falling["width"],
+        "i_max_down":  falling["limit"],
+        "tau_down":    falling["lag"],
+        "input_weight": falling["input_weight"],
+        "c_slope":     high_rise["capacitance"],
+    })
+    points["slope_paths"] = {"rising": rising, "falling": falling}
     points["fit_errors"] = {
         "it_against_isense_high": worst_relative_error(
             [it0_high + k_sense * p["isense"] for p in high], [p["it"] for p in high]),

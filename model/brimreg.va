@@ -10,7 +10,7 @@
 module brimreg_loop(vin, vss, vout, vref, range, fb_tap, fb_in);
     inout vin, vss, vout, vref, range, fb_tap, fb_in;
     electrical vin, vss, vout, vref, range, fb_tap, fb_in;
-    electrical gate, mid, seg, overvoltage;
+    electrical gate, mid, seg, enable, rising, falling;
 
     // ----------------------------------------------------------------------
     // Parameters, all measured by block simulations at the corner
@@ -23,14 +23,25 @@ module brimreg_loop(vin, vss, vout, vref, range, fb_tap, fb_in);
     parameter real gm_per_it = 20      from (0:inf);
     parameter real r1_it     = 200     from (0:inf);
     parameter real up_ratio  = 1.0     from (0:inf);
-    parameter real i_ov      = 0       from [0:inf);
-    parameter real v_trip    = 10e-3;
-    parameter real v_release = 0;
-    parameter real w_ov      = 0.5e-3  from (0:inf);
-    parameter real tau_ov_on  = 0.8e-6 from (0:inf);
-    parameter real tau_ov_off = 1.7e-6 from (0:inf);
     parameter real c_amp     = 0.5e-12 from [0:inf);
     parameter real c_in      = 1e-12   from [0:inf);
+
+    // over-voltage enable and slope paths, slopes in V/s
+    parameter real v_enable     = 5e-3;
+    parameter real w_enable     = 0.5e-3  from (0:inf);
+    parameter real tau_enable   = 0.2e-6  from (0:inf);
+    parameter real k_up_high    = 300e-12 from [0:inf);
+    parameter real k_up_low     = 100e-12 from [0:inf);
+    parameter real s_up         = 40e3;
+    parameter real w_up         = 5e3     from (0:inf);
+    parameter real tau_up       = 0.3e-6  from (0:inf);
+    parameter real k_down       = 30e-12  from [0:inf);
+    parameter real s_down       = 80e3;
+    parameter real w_down       = 10e3    from (0:inf);
+    parameter real i_max_down   = 12e-6   from (0:inf);
+    parameter real input_weight = 0.5     from [0:inf);
+    parameter real tau_down     = 0.3e-6  from (0:inf);
+    parameter real c_slope      = 3.5e-12 from [0:inf);
 
     // pass device, per segment
     parameter real i_spec    = 1e-3    from (0:inf);
@@ -64,12 +75,18 @@ module brimreg_loop(vin, vss, vout, vref, range, fb_tap, fb_in);
     real ut, level, tau, share;
     real vsg, vsd, forward, reverse, i_segment, i_pass, i_sense;
     real it, gm1, r1, vd, i_linear, i_up;
-    real threshold, switched, towards_on, rate_ov;
+    real on, slope_out, slope_in, k_up, drive_up, drive_down, i_rise, i_fall;
 
     analog function real softplus;
         input x;
         real x;
         softplus = (x > 30) ? x : ln(1 + exp(x));
+    endfunction
+
+    analog function real ramp;
+        input x, width;
+        real x, width;
+        ramp = width * softplus(x / width);
     endfunction
 
     analog begin
@@ -124,22 +141,33 @@ module brimreg_loop(vin, vss, vout, vref, range, fb_tap, fb_in);
         else
             i_linear = it * tanh(gm1 * vd / it);
         // ------------------------------------------------------------------
-        // Over-voltage pull-up
+        // Over-voltage enable and slope paths
         // ------------------------------------------------------------------
-        // A comparator with hysteresis: the node overvoltage holds its state
-        // from 0 to 1 on a fixed 1 pF, and the threshold falls from the trip
-        // to the release as it switches on. Each way it follows through a
-        // lag, because the comparator runs on well under a microampere.
-        threshold = v_release + (v_trip - v_release) * (1 - V(overvoltage, vss));
-        switched  = 0.5 * (1 + tanh((vd - threshold) / w_ov));
-        // The lag changes from its off to its on time constant smoothly,
-        // because a hard choice of the two stops the long records.
-        towards_on = 0.5 * (1 + tanh((switched - V(overvoltage, vss)) / 0.02));
-        rate_ov    = towards_on / tau_ov_on + (1 - towards_on) / tau_ov_off;
-        I(overvoltage, vss) <+ 1e-12 * rate_ov * (V(overvoltage, vss) - switched);
-        I(overvoltage, vss) <+ 1e-12 * ddt(V(overvoltage, vss));
+        // enable, rising and falling each hold their value on a fixed 1 pF
+        // and follow their static value through the path's own lag. The
+        // currents are held in microamperes as volts.
+        on = 0.5 * (1 + tanh((vd - v_enable) / w_enable));
+        I(enable, vss) <+ 1e-12 / tau_enable * (V(enable, vss) - on);
+        I(enable, vss) <+ 1e-12 * ddt(V(enable, vss));
 
-        I(gate, vss) <+ -(i_linear + i_ov * V(overvoltage, vss));
+        slope_out = ddt(V(vout, vss));
+        slope_in  = ddt(V(vin, vss));
+        k_up      = k_up_low + (k_up_high - k_up_low) * share;
+
+        drive_up   = k_up * ramp(slope_out - s_up, w_up);
+        drive_down = k_down * ramp(-slope_out - input_weight * slope_in - s_down, w_down);
+        drive_down = i_max_down - ramp(i_max_down - drive_down, k_down * w_down);
+
+        I(rising, vss)  <+ 1e-12 / tau_up * (V(rising, vss) - 1e6 * drive_up);
+        I(rising, vss)  <+ 1e-12 * ddt(V(rising, vss));
+        I(falling, vss) <+ 1e-12 / tau_down * (V(falling, vss) - 1e6 * drive_down);
+        I(falling, vss) <+ 1e-12 * ddt(V(falling, vss));
+
+        i_rise = V(enable, vss) * 1e-6 * V(rising, vss);
+        i_fall = share * 1e-6 * V(falling, vss);
+
+        I(gate, vss) <+ -(i_linear + i_rise - i_fall);
+        I(vout, vss) <+ c_slope * ddt(V(vout, vss));
         I(gate, vss) <+ V(gate, vss) / r1;
 
         // The output swings between the rails. These clamps only keep the

@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.fitting import (amplifier_current, fit_segment, fit_transfer, levenberg_marquardt,
+from measure.fitting import (amplifier_current, fit_segment, fit_slope_path, fit_source_ratio,
+                             levenberg_marquardt, slope_current,
                              segment_current, through_origin, worst_relative_error)
 from measure.model_params import Simulator, crossing, window_mean
 
@@ -45,34 +46,50 @@ def test_segment_fit_refuses_negative_current():
 
 def test_amplifier_current_limits():
     offset = np.array([-1.0, 0.0, 1.0])
-    current = amplifier_current(offset, 10e-6, 100e-6, 1.3, 0.0, 0.02, 1e-3)
+    current = amplifier_current(offset, 10e-6, 100e-6, 1.3)
     assert current == pytest.approx([-10e-6, 0.0, 13e-6], abs=1e-10)
 
 
 def test_amplifier_slope_at_zero_is_gm():
     step = 1e-6
-    current = amplifier_current(np.array([-step, step]), 10e-6, 100e-6, 1.3, 0.0, 0.02, 1e-3)
+    current = amplifier_current(np.array([-step, step]), 10e-6, 100e-6, 1.3)
     assert (current[1] - current[0]) / (2 * step) == pytest.approx(100e-6, rel=1e-6)
 
 
-def test_transfer_fit_recovers_shared_parameters():
+def test_source_ratio_fit_recovers_the_ratio():
     offset = np.linspace(-0.15, 0.15, 301)
-    truth = (1.25, 36e-6, 0.021, 0.8e-3)
     sweeps = []
     for tail, gm in ((9e-6, 90e-6), (18e-6, 160e-6), (5e-6, 60e-6)):
-        sweeps.append((offset, amplifier_current(offset, tail, gm, *truth), tail, gm))
-    fitted = fit_transfer(sweeps)
-    assert fitted[0] == pytest.approx(truth[0], rel=1e-3)
-    assert fitted[1] == pytest.approx(truth[1], rel=1e-3)
-    assert fitted[2] == pytest.approx(truth[2], abs=1e-4)
-    assert fitted[3] == pytest.approx(truth[3], rel=0.05)
+        sweeps.append((offset, amplifier_current(offset, tail, gm, 1.25), tail, gm))
+    assert fit_source_ratio(sweeps) == pytest.approx(1.25, rel=1e-3)
 
 
-def test_transfer_fit_needs_the_over_voltage_path():
-    offset = np.linspace(-0.15, 0.15, 31)
-    current = amplifier_current(offset, 10e-6, 100e-6, 0.9, 0.0, 0.02, 1e-3)
+# --------------------------------------------------------------------------
+# Slope paths
+# --------------------------------------------------------------------------
+
+def test_slope_current_is_a_rounded_ramp():
+    current = slope_current([-1e6, 1e6], 1e-10, 5e4, 1e3)
+    assert current[0] == pytest.approx(0.0, abs=1e-12)
+    assert current[1] == pytest.approx(1e-10 * (1e6 - 5e4), rel=1e-6)
+
+
+def test_slope_current_stops_at_its_limit():
+    current = slope_current([1e8], 3e-11, 8e4, 1e4, limit=12e-6)
+    assert current[0] == pytest.approx(12e-6, rel=1e-6)
+
+
+def test_slope_fit_recovers_gain_and_dead_zone():
+    slopes = np.array([2e4, 5e4, 1e5, 2e5, 4e5])
+    currents = slope_current(slopes, 3e-10, 3e4, 5e3)
+    gain, dead_zone, width = fit_slope_path(slopes, currents)
+    assert gain == pytest.approx(3e-10, rel=1e-3)
+    assert dead_zone == pytest.approx(3e4, rel=1e-2)
+
+
+def test_slope_fit_needs_slopes_beyond_the_dead_zone():
     with pytest.raises(MeasureError):
-        fit_transfer([(offset, current, 10e-6, 100e-6)])
+        fit_slope_path([1e4, 2e4, 3e4], [0.0, 0.0, 1e-9])
 
 
 # --------------------------------------------------------------------------
