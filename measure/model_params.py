@@ -382,7 +382,7 @@ def slope_up(simulator, vdd, vg, range_high):
     start, stop, _ = UP_RAMPS[len(slopes) - 1]
     lag = rise_time(time, out, start, currents[-1])
     result = {"gain": gain, "dead_zone": dead_zone, "width": width, "lag": lag,
-              "capacitance": -pin_capacitance(time, data["pin"], UP_RAMPS),
+              "capacitance": pin_capacitance(time, data["pin"], UP_RAMPS),
               "slopes": slopes, "currents": currents}
     if range_high:
         result.update(enable(time, out, data["fb"]))
