@@ -378,10 +378,14 @@ def slope_up(simulator, vdd, vg, range_high):
         raise MeasureError(f"fewer than three rising ramps settle in the {label} range")
     gain, dead_zone, width = fit_slope_path(slopes, currents)
 
-    # the steepest settled ramp gives the lag
-    start, stop, _ = UP_RAMPS[len(slopes) - 1]
-    lag = rise_time(time, out, start, currents[-1])
-    result = {"gain": gain, "dead_zone": dead_zone, "width": width, "lag": lag,
+    # each settled ramp gives a lag; the diode node's lag falls as its
+    # current grows, so 1/lag = (current + floor) / charge
+    lags = [rise_time(time, out, UP_RAMPS[index][0], currents[index]) for index in range(len(slopes))]
+    slope, intercept = np.polyfit(currents, 1 / np.array(lags), 1)
+    if slope <= 0 or intercept <= 0:
+        raise MeasureError(f"the {label} rising path's lag does not fall with its current as a diode node's does")
+    result = {"gain": gain, "dead_zone": dead_zone, "width": width,
+              "lag_charge": 1 / slope, "lag_floor": intercept / slope, "lags": lags,
               "capacitance": pin_capacitance(time, data["pin"], UP_RAMPS),
               "slopes": slopes, "currents": currents}
     if range_high:
@@ -574,7 +578,8 @@ def measure(workdir):
         "k_up_low":    rising["low"]["gain"],
         "s_up":        high_rise["dead_zone"],
         "w_up":        high_rise["width"],
-        "tau_up":      high_rise["lag"],
+        "lag_charge":  high_rise["lag_charge"],
+        "lag_floor":   high_rise["lag_floor"],
         "v_enable":    high_rise["threshold"],
         "w_enable":    high_rise["enable_width"],
         "tau_enable":  high_rise["enable_lag"],

@@ -34,7 +34,8 @@ module brimreg_loop(vin, vss, vout, vref, range, fb_tap, fb_in);
     parameter real k_up_low     = 100e-12 from [0:inf);
     parameter real s_up         = 40e3;
     parameter real w_up         = 5e3     from (0:inf);
-    parameter real tau_up       = 0.3e-6  from (0:inf);
+    parameter real lag_charge   = 5e-12   from (0:inf);
+    parameter real lag_floor    = 1e-6    from (0:inf);
     parameter real k_down       = 30e-12  from [0:inf);
     parameter real s_down       = 80e3;
     parameter real w_down       = 10e3    from (0:inf);
@@ -76,6 +77,7 @@ module brimreg_loop(vin, vss, vout, vref, range, fb_tap, fb_in);
     real vsg, vsd, forward, reverse, i_segment, i_pass, i_sense;
     real it, gm1, r1, vd, i_linear, i_up;
     real on, slope_out, slope_in, k_up, drive_up, drive_down, i_rise, i_fall;
+    real carried, rate_up;
 
     analog function real softplus;
         input x;
@@ -158,7 +160,12 @@ module brimreg_loop(vin, vss, vout, vref, range, fb_tap, fb_in);
         drive_down = k_down * ramp(-slope_out - input_weight * slope_in - s_down, w_down);
         drive_down = i_max_down - ramp(i_max_down - drive_down, k_down * w_down);
 
-        I(rising, vss)  <+ 1e-12 / tau_up * (V(rising, vss) - 1e6 * drive_up);
+        // The rising path's diode node settles faster the more current it
+        // carries, so its lag is the charge lag_charge over that current.
+        carried   = 0.5 * (V(rising, vss) + 1e6 * drive_up
+                    + sqrt(pow(V(rising, vss) - 1e6 * drive_up, 2) + 1e-4));
+        rate_up   = (1e-6 * carried + lag_floor) / lag_charge;
+        I(rising, vss)  <+ 1e-12 * rate_up * (V(rising, vss) - 1e6 * drive_up);
         I(rising, vss)  <+ 1e-12 * ddt(V(rising, vss));
         I(falling, vss) <+ 1e-12 / tau_down * (V(falling, vss) - 1e6 * drive_down);
         I(falling, vss) <+ 1e-12 * ddt(V(falling, vss));
