@@ -11,68 +11,95 @@ cellname rename (UNNAMED) error_amplifier
 # name  kind  W (um)  L (um)  ng  drain  gate  source  body
 
 set devices {
-    MPB   p  15    2     3   ibias_n         ibias_n      vin             vin
-    MT1   p  75    2     15  tail            ibias_n      vin             vin
-    MSWT  p  40    0.45  8   tail_switch     range_l      vin             vin
-    MT2   p  75    2     15  tail            ibias_n      tail_switch     vin
-    MSWB  p  40    0.45  8   boost_switch    boost_l      vin             vin
-    MT3   p  150   2     30  tail            ibias_n      boost_switch    vin
-    MTS   p  80    2     16  tail            sense_p      vin             vin
-    M1    p  200   2     40  fold_l          fb           tail            tail
-    M2    p  200   2     40  fold_r          ref          tail            tail
-    MNB   n  6     10    3   ibias_p         ibias_p      vss             vss
-    MS1L  n  30    10    15  fold_l          ibias_p      vss             vss
-    MS2L  n  30    10    15  fold_l          ibias_p      sink_switch_l   vss
-    MSWL  n  16    0.45  4   sink_switch_l   range_h      vss             vss
-    MS3L  n  60    10    30  fold_l          ibias_p      boost_switch_l  vss
-    MSBL  n  16    0.45  4   boost_switch_l  boost_h      vss             vss
-    MSSL  n  40    4     8   fold_l          sense        vss             vss
-    MS1R  n  30    10    15  fold_r          ibias_p      vss             vss
-    MS2R  n  30    10    15  fold_r          ibias_p      sink_switch_r   vss
-    MSWR  n  16    0.45  4   sink_switch_r   range_h      vss             vss
-    MS3R  n  60    10    30  fold_r          ibias_p      boost_switch_r  vss
-    MSBR  n  16    0.45  4   boost_switch_r  boost_h      vss             vss
-    MSSR  n  40    4     8   fold_r          sense        vss             vss
-    MCNL  n  20    1     4   mirror          bias_cn      fold_l          vss
-    MCNR  n  20    1     4   gate            bias_cn      fold_r          vss
-    MCPL  p  40    1     8   mirror          bias_cp      top_l           vin
-    MCPR  p  40    1     8   gate            bias_cp      top_r           vin
-    MTPL  p  20    4     4   top_l           mirror       vin             vin
-    MTPR  p  20    4     4   top_r           mirror       vin             vin
-    MBCN  p  2.5   2     1   bias_cn         ibias_n      vin             vin
-    MDCN  n  0.5   18    1   bias_cn         bias_cn      vss             vss
-    MBCP  n  1     10    1   bias_cp         ibias_p      vss             vss
-    MDCP  p  0.5   6     1   bias_cp         bias_cp      vin             vin
-    MSD   n  40    4     8   sense           sense        vss             vss
-    MSN   n  40    4     8   sense_p         sense        vss             vss
-    MSP   p  80    2     16  sense_p         sense_p      vin             vin
-    MPU   p  40    0.45  8   gate            pullup_g     vin             vin
-    MRT   p  15    2     3   release_s       ibias_n      vin             vin
-    MRI   p  5     4     1   pullup_g        ref          release_s       release_s
-    MRK   n  4     10    2   pullup_g        ibias_p      vss             vss
-    MHP   p  1     1     1   pullup_n        pullup_g     vin             vin
-    MHN   n  1     1     1   pullup_n        pullup_g     vss             vss
-    MHK   n  1     10    1   pullup_g        ibias_p      hold            vss
-    MHS   n  1     0.45  1   hold            pullup_n     vss             vss
-    MKS   n  2     0.45  1   pullup_g        bias_absent  vss             vss
-    MAP   p  0.3   40    1   bias_absent     ibias_p      vin             vin
-    MAN   n  2     1     1   bias_absent     ibias_p      vss             vss
-    MOT   p  30    2     6   over_tail       ibias_n      vin             vin
-    MOA   p  18    2     9   over_a          fb           over_tail       over_tail
-    MOB   p  16    2     8   over_b          ref          over_tail       over_tail
-    MODA  n  1     8     1   over_a          over_a       vss             vss
-    MOCA  n  1     8     1   over_a          over_b       vss             vss
-    MODB  n  1     8     1   over_b          over_b       vss             vss
-    MOCB  n  1     8     1   over_b          over_a       vss             vss
-    MOX   n  8     1     4   over_g          over_b       vss             vss
-    MOK   p  60    2     12  over_g          ibias_n      vin             vin
-    MOP   p  2     3     1   pull_h          over_g       vin             vin
-    MOPS  p  4     0.45  1   gate            range_l      pull_h          vin
-    MOPL  p  2     8     1   gate            over_g       vin             vin
+    MPB   p  15   2     3   ibias_n         ibias_n      vin             vin
+    MBCN  p  2.5  2     1   bias_cn         ibias_n      vin             vin
+    MDCN  n  0.5  18    1   bias_cn         bias_cn      vss             vss
+    MDCP  p  0.5  6     1   bias_cp         bias_cp      vin             vin
+    MBCP  n  1    10    1   bias_cp         ibias_p      vss             vss
+    MNB   n  6    10    3   ibias_p         ibias_p      vss             vss
+    MSD   n  40   4     8   sense           sense        vss             vss
+    MSN   n  40   4     8   sense_p         sense        vss             vss
+    MSP   p  80   2     16  sense_p         sense_p      vin             vin
+    MTPL  p  20   4     4   top_l           mirror       vin             vin
+    MCPL  p  40   1     8   mirror          bias_cp      top_l           vin
+    MCNL  n  20   1     4   mirror          bias_cn      fold_l          vss
+    MTPR  p  20   4     4   top_r           mirror       vin             vin
+    MCPR  p  40   1     8   gate            bias_cp      top_r           vin
+    MCNR  n  20   1     4   gate            bias_cn      fold_r          vss
+    MTS   p  80   2     16  tail            sense_p      vin             vin
+    MT1   p  75   2     15  tail            ibias_n      vin             vin
+    MSWT  p  40   0.45  8   tail_switch     range_l      vin             vin
+    MT2   p  75   2     15  tail            ibias_n      tail_switch     vin
+    MSWB  p  40   0.45  8   boost_switch    boost_l      vin             vin
+    MT3   p  150  2     30  tail            ibias_n      boost_switch    vin
+    M1    p  200  2     40  fold_l          fb           tail            tail
+    M2    p  200  2     40  fold_r          ref          tail            tail
+    MS1L  n  30   10    15  fold_l          ibias_p      vss             vss
+    MS2L  n  30   10    15  fold_l          ibias_p      sink_switch_l   vss
+    MSWL  n  16   0.45  4   sink_switch_l   range_h      vss             vss
+    MS3L  n  60   10    30  fold_l          ibias_p      boost_switch_l  vss
+    MSBL  n  16   0.45  4   boost_switch_l  boost_h      vss             vss
+    MSSL  n  40   4     8   fold_l          sense        vss             vss
+    MS1R  n  30   10    15  fold_r          ibias_p      vss             vss
+    MS2R  n  30   10    15  fold_r          ibias_p      sink_switch_r   vss
+    MSWR  n  16   0.45  4   sink_switch_r   range_h      vss             vss
+    MS3R  n  60   10    30  fold_r          ibias_p      boost_switch_r  vss
+    MSBR  n  16   0.45  4   boost_switch_r  boost_h      vss             vss
+    MSSR  n  40   4     8   fold_r          sense        vss             vss
+    MPU   p  40   0.45  8   gate            pullup_g     vin             vin
+    MRT   p  15   2     3   release_s       ibias_n      vin             vin
+    MRI   p  5    4     1   pullup_g        ref          release_s       release_s
+    MRK   n  4    10    2   pullup_g        ibias_p      vss             vss
+    MKS   n  2    0.45  1   pullup_g        bias_absent  vss             vss
+    MHP   p  1    1     1   pullup_n        pullup_g     vin             vin
+    MHN   n  1    1     1   pullup_n        pullup_g     vss             vss
+    MHK   n  1    10    1   pullup_g        ibias_p      hold            vss
+    MHS   n  1    0.45  1   hold            pullup_n     vss             vss
+    MAP   p  0.3  40    1   bias_absent     ibias_p      vin             vin
+    MAN   n  2    1     1   bias_absent     ibias_p      vss             vss
+    MOT   p  15   2     3   over_tail       ibias_n      vin             vin
+    MOA   p  18   2     9   over_a          fb           over_tail       over_tail
+    MOB   p  18   2     9   over_b          ref          over_tail       over_tail
+    MODA  n  2    4     1   over_a          over_a       vss             vss
+    MOSA  n  3    10    3   over_a          ibias_p      vss             vss
+    MOSB  n  3    10    3   over_b          ibias_p      vss             vss
+    MODB  n  2    4     1   over_b          over_b       vss             vss
+    MOX   n  16   4     8   over_g          over_b       vss             vss
+    MOK   p  7.5  2     1   over_g          ibias_n      vin             vin
+    MDB   p  1.5  2     1   dv              ibias_n      vin             vin
+    MDD   n  1    0.5   1   dv              dv           vss             vss
+    MDM   n  5    0.5   5   dm              dv           vss             vss
+    MDS   p  15   2     3   dm              ibias_n      vin             vin
+    MDP   p  2    0.5   1   dm              dm           vin             vin
+    MDQ   p  20   0.5   4   dq              dm           vin             vin
+    MDW   p  2    0.45  1   gate            over_g       dq              vin
+    MUB   p  7.5  2     1   du              ibias_n      vin             vin
+    MUD   n  1    0.5   1   du              du           vss             vss
+    MUM   n  2    0.5   2   um              du           vss             vss
+    MUS   p  12   2     2   um              ibias_n      vin             vin
+    MUP   n  2    0.5   1   um              um           vss             vss
+    MUQ   n  30   0.5   6   gate            um           uq              vss
+    MUSW  n  8    0.45  2   uq              range_h      vss             vss
+    MURB  p  1.5  2     1   uc2             ibias_n      vin             vin
+    MUR2  n  1    0.5   1   uc2             uc2          uc1             vss
+    MUR1  n  1    0.5   1   uc1             uc1          vss             vss
+    MUC   n  1    2     1   vin             uc2          du              vss
+    MDQH  p  40   0.5   8   dq              dm           dqs             vin
+    MDSW  p  16   0.45  4   dqs             range_l      vin             vin
 }
 
-# pull-up gate capacitor: top plate, bottom plate, side (um)
-set capacitor {C6 pullup_g vss 12}
+# --------------------------------------------------------------------------
+# Capacitors, as in the schematic
+# --------------------------------------------------------------------------
+# name  top plate  bottom plate  side (um)
+
+set capacitors {
+    C6   pullup_g  vss   12
+    CF   du        vin   20
+    CU   du        vout  27.86
+    CD2  dv        vout  27.86
+    CD1  dv        vout  27.86
+}
 
 # --------------------------------------------------------------------------
 # Rows, top to bottom
@@ -98,8 +125,10 @@ set rows {
     {p vin       main  {dummy:MT3:1 MT1:3 MT3:3 MT2:3 MT3:3 MT1:3 MRT:3 MT1:3 MT3:3 MT2:3 MT3:3 MT2:3 dummy:MT3:1}}
     {p vin       main  {dummy:MSP:1 MSP:4 MTS:4 MTS:4 MSP:4 MSP:4 MTS:4 MTS:4 MSP:4 dummy:MSP:1 MBCN:1}}
     {p release_s input {MRI:1}}
-    {p vin       main  {MOT:6 MOK:12 MOP:1 MOPS:1 MOPL:1}}
-    {p over_tail input {dummy:MOA:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 MOB:1 MOA:1 dummy:MOA:1}
+    {p vin       main  {MOT:3 MOK:1}}
+    {p vin       main  {MDB:1 MDS:3 MUB:1 MUS:2 MURB:1}}
+    {p vin       main  {dummy:MDQ:1 MDQ:1 MDQH:2 MDQ:1 MDQH:2 MDP:1 MDQH:2 MDQ:1 MDQH:2 MDQ:1 dummy:MDQ:1 MDSW:4 MDW:1}}
+    {p over_tail input {dummy:MOA:1 MOA:1 MOB:1 MOA:1 MOB:1 MOB:1 MOA:1 MOA:1 MOB:1 MOB:1 dummy:MOA:1 MOA:1 MOB:1 MOA:1 MOA:1 MOB:1 MOB:1 MOA:1 MOA:1 MOB:1 dummy:MOA:1}
         {fb - - ref}}
     {p tail      input {dummy:M1:1 M1:4 M2:4 M1:4 M2:4 M1:4 M2:4 M1:4 M2:4 M1:4 M2:4 dummy:M1:1}
         {fb - - ref} {fold_l - - fold_r}}
@@ -107,7 +136,9 @@ set rows {
         {ref - - fb} {fold_r - - fold_l}}
     {n vss       main  {dummy:MCNL:1 MCNL:1 MCNR:1 MCNL:1 MCNR:1 MCNR:1 MCNL:1 MCNR:1 MCNL:1 dummy:MCNL:1 MSWL:4 MSWR:4 MSBL:4 MSBR:4}
         {} {fold_l - - fold_r - gate - mirror}}
-    {n vss       main  {dummy:MODA:1 MODA:1 MOCA:1 MOCB:1 MODB:1 dummy:MODA:1 MOX:4}}
+    {n vss       main  {dummy:MOSA:1 MOSA:1 MOSB:1 MOSB:1 dummy:MOSA:1 MOSA:1 MOSA:1 MOSB:1 dummy:MOSA:1 dummy:MODA:1 MODA:1 MODB:1 dummy:MODA:1 MOX:8}}
+    {n vss       main  {dummy:MDM:1 MDM:2 MDD:1 MDM:3 dummy:MDM:1 dummy:MUM:1 MUM:1 MUD:1 MUM:1 dummy:MUM:1 MUR1:1 MUR2:1 MUC:1}}
+    {n vss       main  {dummy:MUQ:1 MUQ:3 MUP:1 MUQ:3 dummy:MUQ:1 MUSW:2}}
     {n vss       main  {dummy:MS1L:1 MS1L:5 MS1R:5 MS1L:5 dummy:MS1L:1} {} {fold_l - - fold_r -}}
     {n vss       main  {dummy:MS1L:1 MS1R:5 MS1L:5 MS1R:5 dummy:MS1L:1} {} {fold_r - - fold_l -}}
     {n vss       main  {dummy:MS1L:1 MS2L:5 MS2R:5 MS2L:5 dummy:MS1L:1} {} {fold_l - - fold_r -}}
@@ -134,12 +165,13 @@ set rows {
 set field {
     gate vin over_g ibias_n range_l boost_l tail_switch boost_switch top_l
     top_r mirror bias_cp bias_cn sense_p sense ibias_p range_h boost_h
-    pullup_n bias_absent sink_switch_l sink_switch_r boost_switch_l
-    boost_switch_r vss fold_l vss fold_r vss tail pullup_g release_s
+    pullup_n bias_absent du vout um uc2 uc1 dm dv sink_switch_l
+    sink_switch_r boost_switch_l boost_switch_r vss fold_l vss fold_r vss
+    tail pullup_g release_s
     over_tail over_b over_a
 }
 set channel {fb vss ref}
-set ports   {vin vss ref fb gate ibias_n ibias_p sense range_h range_l boost_h boost_l}
+set ports   {vin vss ref fb gate ibias_n ibias_p sense range_h range_l boost_h boost_l vout}
 
 set field_pitch   2.0
 set channel_pitch 3.0
@@ -164,7 +196,8 @@ proc place {inst device x y args} {
     box values $x $y $x $y
     magic::gencell sg13g2::$device $inst {*}$args
     select cell $inst
-    set made [cellname property [instance list celldef] parameters]
+    set definition [instance list celldef]
+    set made [cellname property $definition parameters]
     foreach key {w l nf} {
         if {![dict exists $args $key]} continue
         set asked [dict get $args $key]
@@ -175,6 +208,11 @@ proc place {inst device x y args} {
     }
     set bbox [box values]
     select clear
+
+    # The generator names a cell by a weak hash of its parameters and draws
+    # over any cell already holding that name, so each one is renamed after
+    # its instance before the next is made.
+    cellname rename $definition ${device}_$inst
     return [list $bbox $made]
 }
 
@@ -295,7 +333,8 @@ proc row_levels {units well above below} {
 # --------------------------------------------------------------------------
 # Trunk positions
 # --------------------------------------------------------------------------
-# A net gets a trunk when it is a port or has straps in more than one row.
+# A net gets a trunk when it is a port or has more than one strap level,
+# so a diode whose net stays in one row still has its gate strap joined.
 
 set rows_of {}
 set column_width 0.0
@@ -304,15 +343,20 @@ foreach spec $rows {
     set units {}
     foreach token $tokens { lappend units [unit_of $token $well] }
     lassign [row_levels $units $well $above $below] gate_levels channel_levels
-    foreach net [lsort -unique [concat $gate_levels $channel_levels $well]] {
+    foreach net [lsort -unique $gate_levels] {
+        if {$net ne "-"} { dict lappend rows_of $net gate:$spec }
+    }
+    foreach net [lsort -unique [concat $channel_levels $well]] {
         if {$net ne "-"} { dict lappend rows_of $net $spec }
     }
     if {$where eq "input"} {
         set column_width [expr {max($column_width, [row_width $kind $units])}]
     }
 }
-lassign $capacitor cap_name cap_top cap_bottom cap_side
-foreach net [list $cap_top $cap_bottom] { dict lappend rows_of $net capacitor }
+foreach {name top bottom side} $capacitors {
+    dict set cap_table $name [dict create top $top bottom $bottom side $side]
+    foreach net [list $top $bottom] { dict lappend rows_of $net $name }
+}
 
 proc wants_trunk {net} {
     global rows_of ports
@@ -565,31 +609,115 @@ foreach strap $straps {
 }
 
 # --------------------------------------------------------------------------
-# Pull-up gate capacitor, below the rows
+# Slope capacitors, below the rows
 # --------------------------------------------------------------------------
-# The bottom plate reaches a ground trunk under the cap through a Metal5
-# tab, and the top plate climbs to TopMetal2 and comes down beside the cap.
+# CF, CU, CD2 and CD1 stand left to right from the first vin trunk, tops
+# level. Bottom plates on one net are joined in Metal5 across the gaps, and
+# top plates on one net by a TopMetal2 bar. The dv bar runs high and the du
+# bar low, so only the du climb to its trunk has a bar to keep clear of.
 
 proc trunk_index {net t} {
     global trunks
     return [lsearch -exact -index 1 -real $trunks $t]
 }
 
-set t [lindex [trunks_of $cap_top] 0]
-set cap_y [expr {$floor - 8.0 - $cap_side}]
-lassign [place $cap_name cap_cmim [expr {$t - 4.0 - $cap_side}] $cap_y w $cap_side l $cap_side] cap_box
+# TopMetal2 down to a trunk through Metal5, with the via stack right of it
+proc top_landing {t y} {
+    rect via6   [expr {$t + 3.3}] [expr {$y - 1.95}] [expr {$t + 7.2}] [expr {$y + 1.95}]
+    rect metal6 [expr {$t + 0.4}] [expr {$y - 2.5}]  [expr {$t + 7.5}] [expr {$y + 2.5}]
+    rect via5   [expr {$t + 0.9}] [expr {$y - 0.75}] [expr {$t + 2.4}] [expr {$y + 0.75}]
+    rect metal5 [expr {$t - 0.5}] [expr {$y - 1.0}]  [expr {$t + 2.5}] [expr {$y + 1.0}]
+    rect via4   [expr {$t - 0.4}] [expr {$y - 0.4}]  [expr {$t + 0.4}] [expr {$y + 0.4}]
+}
+
+set slope_caps     {CF CU CD2 CD1}
+set slope_top      [expr {$floor - 19.0}]
+set bottom_landing [expr {$slope_top + 2.0}]
+set plate_landing  [expr {$slope_top + 7.0}]
+set bar_y          [dict create dv [expr {$slope_top - 6.0}] du [expr {$slope_top - 15.0}]]
+
+set x [expr {[lindex [trunks_of vin] 0] - 2.0}]
+set slope_floor $slope_top
+set previous ""
+foreach name $slope_caps {
+    dict with cap_table $name {
+        set body [expr {$side + 1.2}]
+        lassign [place $name cap_cmim $x [expr {$slope_top - $body}] w $side l $side] box
+    }
+    lassign $box cx1 cy1 cx2 cy2
+    if {abs($cy2 - $slope_top) > 1e-3} { fail "$name top edge at $cy2, not $slope_top" }
+    dict set cap_table $name box $box
+    set slope_floor [expr {min($slope_floor, $cy1)}]
+    if {$previous ne "" && [dict get $cap_table $previous bottom] eq [dict get $cap_table $name bottom]} {
+        rect metal5 [expr {$left_x2 - 0.5}] [expr {$slope_top - 5.0}] [expr {$cx1 + 0.5}] [expr {$slope_top - 1.0}]
+    }
+    set left_x2 $cx2
+    set previous $name
+    set x [expr {$cx2 + 4.0}]
+}
+
+# bottom plates up to a trunk that crosses one of them
+foreach net [lsort -unique [lmap name $slope_caps {dict get $cap_table $name bottom}]] {
+    set tab ""
+    foreach name $slope_caps {
+        if {[dict get $cap_table $name bottom] ne $net} continue
+        lassign [dict get $cap_table $name box] cx1 cy1 cx2 cy2
+        foreach t [trunks_of $net] {
+            if {$t > $cx1 + 1.5 && $t < $cx2 - 1.5 && $tab eq ""} { set tab $t }
+        }
+    }
+    if {$tab eq ""} { fail "no $net trunk crosses its slope capacitors" }
+    rect metal5 [expr {$tab - 1.0}] [expr {$slope_top - 1.0}] [expr {$tab + 1.0}] [expr {$bottom_landing + 1.0}]
+    rect via4 [expr {$tab - 0.4}] [expr {$bottom_landing - 0.4}] [expr {$tab + 0.4}] [expr {$bottom_landing + 0.4}]
+    dict lappend landings [trunk_index $net $tab] [expr {$bottom_landing - 1.0}]
+}
+
+# top plates, bar, climb and landing
+set bars {}
+foreach net {dv du} {
+    set t [lindex [trunks_of $net] 0]
+    set y [dict get $bar_y $net]
+    set x1 [expr {$t + 0.4}]
+    set x2 [expr {$t + 7.5}]
+    foreach name $slope_caps {
+        if {[dict get $cap_table $name top] ne $net} continue
+        lassign [dict get $cap_table $name box] cx1 cy1 cx2 cy2
+        set cx [expr {($cx1 + $cx2) / 2.0}]
+        rect via6 [expr {$cx - 1.95}] [expr {$y - 1.95}] [expr {$cx + 1.95}] [expr {$y + 1.95}]
+        set x1 [expr {min($x1, $cx - 2.5)}]
+        set x2 [expr {max($x2, $cx + 2.5)}]
+    }
+    foreach {other ox1 ox2} $bars {
+        if {$t + 7.5 > $ox1 - 2.0 && $t + 0.4 < $ox2 + 2.0} { fail "the $net climb crosses the $other bar" }
+    }
+    rect metal7 $x1 [expr {$y - 2.5}] $x2 [expr {$y + 2.5}]
+    rect metal7 [expr {$t + 0.4}] [expr {$y - 2.5}] [expr {$t + 7.5}] [expr {$plate_landing + 2.5}]
+    top_landing $t $plate_landing
+    dict lappend landings [trunk_index $net $t] [expr {$plate_landing - 1.0}]
+    lappend bars $net $x1 $x2
+}
+
+# --------------------------------------------------------------------------
+# Pull-up gate capacitor, below the slope capacitors
+# --------------------------------------------------------------------------
+# The bottom plate reaches a ground trunk under the cap through a Metal5
+# tab, and the top plate climbs to TopMetal2 and comes down beside the cap.
+
+dict with cap_table C6 {
+    set t [lindex [trunks_of $top] 0]
+    set cap_y [expr {$slope_floor - 8.0 - $side}]
+    lassign [place C6 cap_cmim [expr {$t - 4.0 - $side}] $cap_y w $side l $side] cap_box
+    set cap_top $top
+    set cap_bottom $bottom
+}
 lassign $cap_box cx1 cy1 cx2 cy2
 set cap_cx [expr {($cx1 + $cx2) / 2.0}]
 set cap_cy [expr {($cy1 + $cy2) / 2.0}]
-if {$t < $cx2 + 2.0} { fail "the $cap_top trunk runs over $cap_name" }
+if {$t < $cx2 + 2.0} { fail "the $cap_top trunk runs over C6" }
 
 set y $cap_cy
 rect via6 [expr {$cap_cx - 1.95}] [expr {$y - 1.95}] [expr {$cap_cx + 1.95}] [expr {$y + 1.95}]
-rect via4 [expr {$t - 0.4}] [expr {$y - 0.4}] [expr {$t + 0.4}] [expr {$y + 0.4}]
-rect metal5 [expr {$t - 0.5}] [expr {$y - 1.0}] [expr {$t + 2.5}] [expr {$y + 1.0}]
-rect via5 [expr {$t + 0.9}] [expr {$y - 0.75}] [expr {$t + 2.4}] [expr {$y + 0.75}]
-rect metal6 [expr {$t + 0.4}] [expr {$y - 2.5}] [expr {$t + 7.5}] [expr {$y + 2.5}]
-rect via6 [expr {$t + 3.3}] [expr {$y - 1.95}] [expr {$t + 7.2}] [expr {$y + 1.95}]
+top_landing $t $y
 rect metal7 [expr {$cap_cx - 2.5}] [expr {$y - 2.5}] [expr {$t + 7.5}] [expr {$y + 2.5}]
 dict lappend landings [trunk_index $cap_top $t] [expr {$y - 1.0}]
 
@@ -598,7 +726,7 @@ foreach candidate [trunks_of $cap_bottom] {
     if {$candidate < $cx1 + 1.0 || $candidate > $cx2 - 1.0} continue
     if {$tab eq "" || abs($candidate - $cap_cx) < abs($tab - $cap_cx)} { set tab $candidate }
 }
-if {$tab eq ""} { fail "no $cap_bottom trunk runs under $cap_name" }
+if {$tab eq ""} { fail "no $cap_bottom trunk runs under C6" }
 set tab_y [expr {$cy1 - 2.0}]
 rect metal5 [expr {$tab - 1.0}] [expr {$tab_y - 1.0}] [expr {$tab + 1.0}] [expr {$cy1 + 0.5}]
 rect via4 [expr {$tab - 0.4}] [expr {$tab_y - 0.4}] [expr {$tab + 0.4}] [expr {$tab_y + 0.4}]
