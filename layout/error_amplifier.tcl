@@ -5,6 +5,9 @@
 drc off
 cellname rename (UNNAMED) error_amplifier
 
+# Magic extracts no well junction, so the wells bench adds them from this list
+set well_list [open error_amplifier.wells w]
+
 # --------------------------------------------------------------------------
 # Devices, as in the schematic
 # --------------------------------------------------------------------------
@@ -532,7 +535,7 @@ foreach spec $rows {
     if {$kind eq "p"} {
         set top [expr {$previous eq "$kind $well" ? $ring_y2 + 1.0 : $ring_y2 + 0.7}]
         rect nwell [expr {$ring_x1 - 0.7}] [expr {$ring_y1 - 0.7}] [expr {$ring_x2 + 0.7}] $top
-        puts "well $well $ring_x1 $ring_y1 $ring_x2 $ring_y2"
+        puts $well_list "$well [expr {$ring_x1 - 0.7}] [expr {$ring_y1 - 0.7}] [expr {$ring_x2 + 0.7}] $top"
     }
 
     # straps span their contacts, and shields span the row
@@ -786,6 +789,7 @@ foreach net $ports number [lsearch -all $ports *] {
     port make [expr {$number + 1}]
 }
 
+close $well_list
 select top cell
 writeall force
 quit -noprompt
