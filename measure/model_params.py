@@ -330,6 +330,7 @@ ENABLE_HELD  = (140e-6, 146e-6)
 ENABLE_RAMP  = (155e-6, 161e-6)
 ENABLE_STEP  = 185e-6
 ENABLE_SLOPE = 5e3
+STEEP_RAMP   = (215e-6, 215.3e-6)
 SETTLED_SHARE = 0.05
 
 
@@ -378,13 +379,22 @@ def slope_up(simulator, vdd, vg, range_high):
         raise MeasureError(f"fewer than three rising ramps settle in the {label} range")
     gain, dead_zone, width = fit_slope_path(slopes, currents)
 
-    # each settled ramp gives a lag; the diode node's lag falls as its
-    # current grows, so 1/lag = (current + floor) / charge
-    lags = [rise_time(time, out, UP_RAMPS[index][0], currents[index]) for index in range(len(slopes))]
-    slope, intercept = np.polyfit(currents, 1 / np.array(lags), 1)
+    # each settled ramp beyond the dead zone gives a lag; the diode node's
+    # lag falls as its current grows, so 1/lag = (current + floor) / charge
+    driven = [index for index in range(len(slopes)) if currents[index] > 0.1 * max(currents)]
+    if len(driven) < 2:
+        raise MeasureError(f"fewer than two rising ramps drive the {label} path for its lag")
+    lags = [rise_time(time, out, UP_RAMPS[index][0], currents[index]) for index in driven]
+    slope, intercept = np.polyfit([currents[index] for index in driven], 1 / np.array(lags), 1)
     if slope <= 0 or intercept <= 0:
         raise MeasureError(f"the {label} rising path's lag does not fall with its current as a diode node's does")
-    result = {"gain": gain, "dead_zone": dead_zone, "width": width,
+    # the 1 V/us ramp asks far beyond the path's reach, so its peak is the limit
+    before = window_mean(time, out, STEEP_RAMP[0] - 1e-6, STEEP_RAMP[0] - 0.05e-6)
+    within = (time >= STEEP_RAMP[0]) & (time <= STEEP_RAMP[1] + 2e-6)
+    limit = float(np.max(out[within])) - before
+    if limit < max(currents):
+        raise MeasureError(f"the {label} rising path gives less on the steep ramp than on the slow ones")
+    result = {"gain": gain, "dead_zone": dead_zone, "width": width, "limit": limit,
               "lag_charge": 1 / slope, "lag_floor": intercept / slope, "lags": lags,
               "capacitance": pin_capacitance(time, data["pin"], UP_RAMPS),
               "slopes": slopes, "currents": currents}
@@ -578,6 +588,8 @@ def measure(workdir):
         "k_up_low":    rising["low"]["gain"],
         "s_up":        high_rise["dead_zone"],
         "w_up":        high_rise["width"],
+        "i_max_up_high": high_rise["limit"],
+        "i_max_up_low":  rising["low"]["limit"],
         "lag_charge":  high_rise["lag_charge"],
         "lag_floor":   high_rise["lag_floor"],
         "v_enable":    high_rise["threshold"],

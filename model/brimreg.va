@@ -34,6 +34,8 @@ module brimreg_loop(vin, vss, vout, vref, range, fb_tap, fb_in);
     parameter real k_up_low     = 100e-12 from [0:inf);
     parameter real s_up         = 40e3;
     parameter real w_up         = 5e3     from (0:inf);
+    parameter real i_max_up_high = 100e-6 from (0:inf);
+    parameter real i_max_up_low  = 50e-6  from (0:inf);
     parameter real lag_charge   = 5e-12   from (0:inf);
     parameter real lag_floor    = 1e-6    from (0:inf);
     parameter real k_down       = 30e-12  from [0:inf);
@@ -77,7 +79,7 @@ module brimreg_loop(vin, vss, vout, vref, range, fb_tap, fb_in);
     real vsg, vsd, forward, reverse, i_segment, i_pass, i_sense;
     real it, gm1, r1, vd, i_linear, i_up;
     real on, slope_out, slope_in, k_up, drive_up, drive_down, i_rise, i_fall;
-    real carried, rate_up;
+    real carried, rate_up, i_max_up, target_up;
 
     analog function real softplus;
         input x;
@@ -156,21 +158,26 @@ module brimreg_loop(vin, vss, vout, vref, range, fb_tap, fb_in);
         slope_in  = ddt(V(vin, vss));
         k_up      = k_up_low + (k_up_high - k_up_low) * share;
 
-        drive_up   = k_up * ramp(slope_out - s_up, w_up);
+        i_max_up   = i_max_up_low + (i_max_up_high - i_max_up_low) * share;
         drive_down = k_down * ramp(-slope_out - input_weight * slope_in - s_down, w_down);
         drive_down = i_max_down - ramp(i_max_down - drive_down, k_down * w_down);
 
         // The rising path's diode node settles faster the more current it
-        // carries, so its lag is the charge lag_charge over that current.
-        carried   = 0.5 * (V(rising, vss) + 1e6 * drive_up
-                    + sqrt(pow(V(rising, vss) - 1e6 * drive_up, 2) + 1e-4));
-        rate_up   = (1e-6 * carried + lag_floor) / lag_charge;
-        I(rising, vss)  <+ 1e-12 * rate_up * (V(rising, vss) - 1e6 * drive_up);
+        // carries, so its lag is the charge lag_charge over that current. A
+        // falling output pulls the node down as hard as a rising one lifts
+        // it, so the target keeps its sign down to minus the path's limit,
+        // and only the path's output is cut at zero and at that limit.
+        target_up = k_up * (slope_out - s_up);
+        target_up = ramp(target_up + i_max_up, k_up * w_up) - i_max_up;
+        carried   = ramp(1e-6 * V(rising, vss), k_up * w_up);
+        rate_up   = (carried + lag_floor) / lag_charge;
+        I(rising, vss)  <+ 1e-12 * rate_up * (V(rising, vss) - 1e6 * target_up);
         I(rising, vss)  <+ 1e-12 * ddt(V(rising, vss));
+        drive_up  = i_max_up - ramp(i_max_up - carried, k_up * w_up);
         I(falling, vss) <+ 1e-12 / tau_down * (V(falling, vss) - 1e6 * drive_down);
         I(falling, vss) <+ 1e-12 * ddt(V(falling, vss));
 
-        i_rise = V(enable, vss) * 1e-6 * V(rising, vss);
+        i_rise = V(enable, vss) * drive_up;
         i_fall = share * 1e-6 * V(falling, vss);
 
         I(gate, vss) <+ -(i_linear + i_rise - i_fall);
