@@ -79,7 +79,7 @@ module brimreg_loop(vin, vss, vout, vref, range, fb_tap, fb_in);
     real vsg, vsd, forward, reverse, i_segment, i_pass, i_sense;
     real it, gm1, r1, vd, i_linear, i_up;
     real on, slope_out, slope_in, k_up, drive_up, drive_down, i_rise, i_fall;
-    real carried, rate_up, i_max_up, target_up;
+    real carried, rate_up, i_max_up, target_up, w_smooth;
 
     analog function real softplus;
         input x;
@@ -158,6 +158,10 @@ module brimreg_loop(vin, vss, vout, vref, range, fb_tap, fb_in);
         slope_in  = ddt(V(vin, vss));
         k_up      = k_up_low + (k_up_high - k_up_low) * share;
 
+        // The fitted rounding of the rising path's knee comes out near
+        // 1e-4 V/us, a kink that stalled the transient at fast_hot, so the
+        // bounds of its state round over at least 2 mV/us.
+        w_smooth   = max(w_up, 2e3);
         i_max_up   = i_max_up_low + (i_max_up_high - i_max_up_low) * share;
         drive_down = k_down * ramp(-slope_out - input_weight * slope_in - s_down, w_down);
         drive_down = i_max_down - ramp(i_max_down - drive_down, k_down * w_down);
@@ -168,12 +172,12 @@ module brimreg_loop(vin, vss, vout, vref, range, fb_tap, fb_in);
         // it, so the target keeps its sign down to minus the path's limit,
         // and only the path's output is cut at zero and at that limit.
         target_up = k_up * (slope_out - s_up);
-        target_up = ramp(target_up + i_max_up, k_up * w_up) - i_max_up;
-        carried   = ramp(1e-6 * V(rising, vss), k_up * w_up);
+        target_up = ramp(target_up + i_max_up, k_up * w_smooth) - i_max_up;
+        carried   = ramp(1e-6 * V(rising, vss), k_up * w_smooth);
         rate_up   = (carried + lag_floor) / lag_charge;
         I(rising, vss)  <+ 1e-12 * rate_up * (V(rising, vss) - 1e6 * target_up);
         I(rising, vss)  <+ 1e-12 * ddt(V(rising, vss));
-        drive_up  = i_max_up - ramp(i_max_up - carried, k_up * w_up);
+        drive_up  = i_max_up - ramp(i_max_up - carried, k_up * w_smooth);
         I(falling, vss) <+ 1e-12 / tau_down * (V(falling, vss) - 1e6 * drive_down);
         I(falling, vss) <+ 1e-12 * ddt(V(falling, vss));
 
