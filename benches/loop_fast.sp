@@ -37,16 +37,21 @@ let excess = v(fb_in) - v(vref)
 set last_excess = $&excess
 set last_hold = 0
 set hold = 0.5e-6
+set searching = 1
 repeat 8
-  alter vhold dc = $hold
-  op
-  let excess = v(fb_in) - v(vref)
-  let slope = (excess - $last_excess) / ($hold - $last_hold)
-  let next = $hold + 0.97 * ($target - excess) / slope
-  if abs($target - excess) > 0.02m
-    set last_excess = $&excess
-    set last_hold = $hold
-    set hold = $&next
+  if $searching > 0
+    alter vhold dc = $hold
+    op
+    let excess = v(fb_in) - v(vref)
+    let slope = (excess - $last_excess) / ($hold - $last_hold)
+    let next = $hold + 0.97 * ($target - excess) / slope
+    if abs($target - excess) > 0.02m
+      set last_excess = $&excess
+      set last_hold = $hold
+      set hold = $&next
+    else
+      set searching = 0
+    end
   end
 end
 alter vhold dc = $hold

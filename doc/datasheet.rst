@@ -245,8 +245,10 @@ e57405e.
 The Verilog-A model (``model/brimreg.va``, compiled with OpenVAF) describes
 the loop by its equations. The error amplifier is a transconductance gm1
 into R1 and C1, with a tail It = It0(RANGE) + k Isense that sets gm1, R1
-and the slew limit of both directions, and an over-voltage pull-up that
-switches as a comparator with hysteresis after a delay each way. The pass
+and the slew limit of both directions, an over-voltage enable, and the two
+slope paths, each a gain on the output's slope past a dead zone with its own
+limit and lag. The rising path's lag falls as its current grows, as a diode
+node's does. The pass
 device is one EKV law per segment with its output conductance and gate
 capacitances, and RANGE sets the number of segments and the tail through
 the hand-over time of the range buffer. The Miller network, the divider
@@ -258,6 +260,9 @@ netlists, with the drawn core extracted, in the sign-off's model bench. The
 bench then reads the loop's unity-gain frequency at 10 mA in the high range
 through Tian's probe at the same position on the model and on the
 transistors. The row model_agreement bounds the difference at 20 %. The
+bench also runs the 1 to 10 mA step and back and the 10 mA to 50 uA release
+on both, and the row model_steps bounds each difference at 20 % of the
+transistors' figure or 10 mV, whichever is larger. The
 tables below come from ``make model``, which runs the model bench and the
 load_step bench at the three corners and then replays the long records on
 each corner's parameters.

@@ -1122,10 +1122,14 @@ and the replica's well on release_s about 0.02 pF, from the kit's only
 n-well junction model (ddnwpsub, fitted for the isolation box, so a stand-in
 only). One ngspice run of that model at the tail's size at tt and 1.1 V
 gave 310.4 fF. The row stands in signoff/pending with a reason that starts
-with 'tool:'. No deck of the project's own adds the junctions yet, so the
-loop and psrr figures of the extracted core lack them. Both are common-mode
-nodes of their pairs, which moves the loop and the rejection far less than
-the same charge on fb or gate would, but that was not simulated.
+with 'tool:'.
+
+The layout script lists every n-well rectangle with its net, and the wells
+bench (``measure/wells.py``) merges them per net, adds one ddnwpsub of the
+same area and edge for every well off vin inside the extracted amplifier,
+and runs the island loop at 50 uA in both ranges and the psrr deck again.
+Its rows phase_margin_wells and psrr_10k_wells stand in for the loop and
+rejection figures until the extraction draws the junctions.
 
 7. Crossing runs
 ================
@@ -1619,13 +1623,13 @@ current from the gate net or the tail while the output is still.
 - The rising-output path senses the output's slope through 2.3 pF (CD1,
   CD2) into a diode node held at 0.1 uA. Its mirror has a dead zone of
   0.1 uA of capacitor current (about 43 mV/us), and past it the path sources
-  ten times five the excess into the gate, thirty times five in the high
-  range, through a switch that the enable closes.
+  fifty times the excess into the gate, two hundred times in the high range,
+  through a switch that the enable closes.
 - The falling-output path senses the output through 1.16 pF (CU) and the
   input through 0.6 pF (CF) into a diode node held at 0.5 uA. When the
   capacitors draw more than 0.1 uA out of it, the mirror's excess sinks
-  gate current, fifteen times two the excess, limited to about 12 uA, in
-  the high range only. A follower (MUC) from a two-diode replica catches
+  gate current, forty times the excess, limited to about 16 uA, in the high
+  range only. A follower (MUC) from a two-diode replica catches
   the node about 0.2 V below its bias after a collapse of the supply.
 
 A path driven by the output's slope can only push the gate while the output
@@ -1735,3 +1739,83 @@ The row is still missed, so it stands in signoff/pending with its best
 figure. A falling input in the low range at 50 uA is the worst case: the
 gate must follow the input down against 14 pF of Miller capacitance with a
 5 uA tail, and the loop's unity-gain frequency there is 0.2 to 0.3 MHz.
+
+11.5 Loop with the enable held on
+---------------------------------
+
+The loop_fast bench holds fb 20 mV above ref, four times the enable's
+threshold, by sinking a DC current from the gate net, and then measures the
+loop with Tian's probe at 50 uA in both ranges, with and without the 300 pF
+island decoupling. The sink is found by secant steps from below, because a
+sink beyond what the amplifier can answer leaves no operating point at all.
+With the enable on, neither slope path adds transconductance, since each
+acts on the output's slope through its dead zone and the output is still.
+The held state only steers the input pair, which lowers gm1. On the
+schematic of the amplifier at typical the bench gave 56.86 and 61.06
+degrees with 300 pF and 78.26 and 81.95 degrees without (low and high
+range), at hold currents of 1.19 and 1.90 uA.
+
+11.6 The slope paths drawn
+--------------------------
+
+The enable, the two slope paths and their five capacitors were added to the
+redrawn amplifier of section 6.7. The block is now 221.5 by 551.1 um, and
+``signoff run signoff/error_amplifier.toml -j 2`` ended SIGNOFF PASS with gm
+of 53.3, 65.7 and 43.0 uS (typical, slow_cold, fast_hot). The capacitors
+stand in one row under the transistor rows, so the dv and du trunks run
+several hundred micrometres from their bias devices near the top, far from
+gate, fb and ref but not short. The extracted totals are listed below,
+summed over every capacitance on the net with the MIM capacitors
+themselves left out.
+
+==================  =======  =====
+Net or pair         Total    Unit
+==================  =======  =====
+fb                  137.6    fF
+ref                 140.1    fF
+gate                86.4     fF
+fold_l              201.7    fF
+fold_r              198.2    fF
+tail                352.6    fF
+dv                  85.1     fF
+du                  87.3     fF
+gate to fb          none
+gate to ref         none
+fold_l to fold_r    16.8     fF
+du to gate          0.19     fF
+==================  =======  =====
+
+The kit's generator names each generated cell by a short hash of its
+parameters. Two of the new devices collided, and the generator drew one
+over the other's cell without a message, which failed DRC and LVS. The
+script now renames every generated cell after its instance.
+
+11.7 Model of the slope paths
+-----------------------------
+
+The model's lagged comparator is gone. The enable is a tanh of fb above
+ref with its own lag. The rising path is a gain on the output's slope past
+a dead zone, limited to the current it gave on a 1 V/us ramp, and the
+falling path is a gain on the output's falling slope plus a share of the
+input's, with its own limit and lag. From the pins only the product of each
+path's gain and capacitor can be measured, so the model is written in those
+products (microamperes per V/us) and the dead zones as slopes. The decks
+``benches/model/slope_up.sp`` and ``benches/model/slope_down.sp`` hold the
+gate at the 1 mA level and the pass device's own output at 1.2 V, and ramp
+vout or vin at several slopes.
+
+The first model held the rising path's current through a fixed lag taken
+at its steepest settled ramp (0.36 us at typical) and let it fall to zero
+at that lag when the output stopped. On the 10 mA to 50 uA release it kept
+pushing the gate for tenths of a microsecond after the output peaked, and
+the model's output fell 85 mV where the transistors' fell by nothing, so
+model_steps read 8.5. Two changes in the equations followed what the
+circuit does. The diode node settles faster the more current it carries,
+so the lag is a charge over that current, measured from every settled ramp
+(1/lag against current is a straight line). And a falling output drives the
+node down through the same capacitor, so the path's state follows the
+signed slope down to minus its limit and only its output is cut at zero.
+With both, ``signoff sim`` of the model bench at typical, with the
+amplifier from its schematic, gave model_steps 0.61: undershoot 58.1
+against 66.2 mV, overshoot 48.8 against 48.7 mV, and a release dip of
+0.1 mV against none.

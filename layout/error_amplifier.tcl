@@ -76,10 +76,11 @@ set devices {
     MDP   p  2    0.5   1   dm              dm           vin             vin
     MDQ   p  20   0.5   4   dq              dm           vin             vin
     MDW   p  2    0.45  1   gate            over_g       dq              vin
-    MUB   p  7.5  2     1   du              ibias_n      vin             vin
+    MUB   p  15   2     3   du              ibias_n      vin             vin
     MUD   n  1    0.5   1   du              du           vss             vss
     MUM   n  2    0.5   2   um              du           vss             vss
-    MUS   p  12   2     2   um              ibias_n      vin             vin
+    MUS   p  27   2     3   um              ibias_n      usup            vin
+    MUSV  p  4    0.45  1   usup            range_l      vin             vin
     MUP   n  2    0.5   1   um              um           vss             vss
     MUQ   n  30   0.5   6   gate            um           uq              vss
     MUSW  n  8    0.45  2   uq              range_h      vss             vss
@@ -87,7 +88,7 @@ set devices {
     MUR2  n  1    0.5   1   uc2             uc2          uc1             vss
     MUR1  n  1    0.5   1   uc1             uc1          vss             vss
     MUC   n  1    2     1   vin             uc2          du              vss
-    MDQH  p  40   0.5   8   dq              dm           dqs             vin
+    MDQH  p  80   0.5   16  dq              dm           dqs             vin
     MDSW  p  16   0.45  4   dqs             range_l      vin             vin
 }
 
@@ -129,8 +130,8 @@ set rows {
     {p vin       main  {dummy:MSP:1 MSP:4 MTS:4 MTS:4 MSP:4 MSP:4 MTS:4 MTS:4 MSP:4 dummy:MSP:1 MBCN:1}}
     {p release_s input {MRI:1}}
     {p vin       main  {MOT:3 MOK:1}}
-    {p vin       main  {MDB:1 MDS:3 MUB:1 MUS:2 MURB:1}}
-    {p vin       main  {dummy:MDQ:1 MDQ:1 MDQH:2 MDQ:1 MDQH:2 MDP:1 MDQH:2 MDQ:1 MDQH:2 MDQ:1 dummy:MDQ:1 MDSW:4 MDW:1}}
+    {p vin       main  {MDB:1 MDS:3 MUB:3 MUS:3 MURB:1 MUSV:1}}
+    {p vin       main  {dummy:MDQ:1 MDQ:1 MDQH:4 MDQ:1 MDQH:4 MDP:1 MDQH:4 MDQ:1 MDQH:4 MDQ:1 dummy:MDQ:1 MDSW:4 MDW:1}}
     {p over_tail input {dummy:MOA:1 MOA:1 MOB:1 MOA:1 MOB:1 MOB:1 MOA:1 MOA:1 MOB:1 MOB:1 dummy:MOA:1 MOA:1 MOB:1 MOA:1 MOA:1 MOB:1 MOB:1 MOA:1 MOA:1 MOB:1 dummy:MOA:1}
         {fb - - ref}}
     {p tail      input {dummy:M1:1 M1:4 M2:4 M1:4 M2:4 M1:4 M2:4 M1:4 M2:4 M1:4 M2:4 dummy:M1:1}

@@ -524,12 +524,13 @@ N 4600 -500 4660 -500 {}
 N 4660 -500 4720 -500 {}
 N 4720 -500 4820 -500 {}
 C {devices/lab_wire.sym} 4720 -500 0 0 {name=lo23 lab=du}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4700 -900 0 0 {name=MUB l=2u w=7.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4700 -900 0 0 {name=MUB l=2u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 4720 -900 4720 -930 {}
 N 4720 -930 4720 -1000 {}
+N 4800 -960 4880 -960 {}
 C {devices/lab_pin.sym} 4680 -900 0 0 {name=lo24 lab=ibias_n}
 N 4720 -870 4720 -500 {}
-T {0.5 uA} 4730 -960 0 0 0.15 0.15 {}
+T {1 uA} 4730 -880 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4700 -200 0 0 {name=MUD l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 4720 -200 4720 -170 {}
 N 4720 -170 4720 100 {}
@@ -543,12 +544,22 @@ N 4840 -200 4820 -200 {}
 N 4820 -200 4820 -500 {}
 T {x2} 4890 -150 0 0 0.15 0.15 {}
 N 4880 -230 4880 -650 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4860 -900 0 0 {name=MUS l=2u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 4880 -900 4880 -930 {}
-N 4880 -930 4880 -1000 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4860 -900 0 0 {name=MUS l=2u w=27u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 4880 -900 4930 -900 {}
+C {devices/lab_pin.sym} 4930 -900 0 1 {name=lo921 lab=vin}
+N 4880 -930 4880 -960 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4780 -1060 0 0 {name=MUSV l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4760 -1060 0 0 {name=lo922 lab=range_l}
+N 4800 -1030 4800 -960 {}
+N 4800 -1090 4800 -1120 {}
+C {devices/lab_pin.sym} 4800 -1120 0 1 {name=lo923 lab=vin}
+N 4800 -1060 4850 -1060 {}
+C {devices/lab_pin.sym} 4850 -1060 0 1 {name=lo924 lab=vin}
+C {devices/lab_wire.sym} 4840 -960 0 0 {name=lo925 lab=usup}
+T {mirror share of the falling path, high range only} 4820 -1100 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 4840 -900 0 0 {name=lo25 lab=ibias_n}
 N 4880 -870 4880 -650 {}
-T {0.8 uA, below the rest sink} 4890 -960 0 0 0.15 0.15 {}
+T {1.8 uA, below the rest sink} 4890 -880 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5000 -200 0 0 {name=MUP l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 5020 -200 5020 -170 {}
 N 5020 -170 5020 100 {}
@@ -607,7 +618,7 @@ N 4860 -560 4900 -560 {}
 C {devices/lab_pin.sym} 4900 -560 0 1 {name=lo906 lab=uc2}
 T {catches du about 0.2 V below its bias after a collapse} 4880 -600 0 0 0.15 0.15 {}
 T {two diodes, 0.1 uA} 5340 -960 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4300 -900 0 0 {name=MDQH l=0.5u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4300 -900 0 0 {name=MDQH l=0.5u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 4280 -900 4260 -900 {}
 N 4260 -900 4260 -820 {}
 N 4260 -820 4100 -820 {}
@@ -623,4 +634,4 @@ N 4320 -1060 4320 -1090 {}
 N 4320 -1090 4320 -1120 {}
 C {devices/lab_pin.sym} 4320 -1120 0 1 {name=lo913 lab=vin}
 N 4320 -1030 4320 -960 {}
-T {x20 more in the high range only, because segment 0 alone makes the low-range loop through this path ring} 4340 -1010 0 0 0.15 0.15 {}
+T {x40 more in the high range only, because segment 0 alone makes the low-range loop through this path ring} 4340 -1010 0 0 0.15 0.15 {}

@@ -140,7 +140,12 @@ means that everything that failed is on the pending list. Each drawn block
 has its own configuration (`signoff/error_amplifier.toml`,
 `signoff/bias_reference.toml`, `signoff/miller_network.toml`) with DRC, LVS,
 extraction and one row of its own bench, and CI runs every configuration in
-`signoff/`.
+`signoff/`. Besides the specification's rows, `signoff/brimreg.toml` holds
+project rows for the load release (release_overshoot, release_lowest), the
+step from minimum load (step_from_minimum), input steps (line_step), the
+loop with fb held above ref (phase_margin_fast), the model's step response
+(model_steps) and the loop and rejection with the amplifier's well
+junctions added (phase_margin_wells, psrr_10k_wells).
 
 The planted faults below are patches in `tests/cases/` that the sign-off
 applies to a copy of the project. Each must make its check fail, and each
@@ -174,6 +179,10 @@ interdigitated with dummies, the rppd strips are unit strips with dummies
 and the Miller capacitor is twelve cap_cmim units of at most 30 um. The
 amplifier's input pair sits right above its NMOS cascodes and beside the
 trunk field, and fb and ref reach it down a shielded channel of their own.
+The amplifier's five small cap_cmim units (the slope paths' sense
+capacitors and the start-up release capacitor) stand in one row under its transistor
+rows, and the script lists its n-wells for the wells bench, because the
+kit's extraction draws no well junction.
 The tie rings around the MOS rows are cut down to their rails along their
 length, and every landing has two or more cuts. Every script reads back
 each device's size and stops if the generator changed it. Besides the kit's
