@@ -1623,12 +1623,13 @@ current from the gate net or the tail while the output is still.
 - The rising-output path senses the output's slope through 2.3 pF (CD1,
   CD2) into a diode node held at 0.1 uA. Its mirror has a dead zone of
   0.1 uA of capacitor current (about 43 mV/us), and past it the path sources
-  fifty times the excess into the gate, two hundred times in the high range,
-  through a switch that the enable closes.
+  fifty times the excess into the gate, 250 times in the high range, through
+  a switch that the enable closes.
 - The falling-output path senses the output through 1.16 pF (CU) and the
-  input through 0.6 pF (CF) into a diode node held at 0.5 uA. When the
+  input through 0.6 pF (CF) into a diode node held at 1 uA. When the
   capacitors draw more than 0.1 uA out of it, the mirror's excess sinks
-  gate current, forty times the excess, limited to about 16 uA, in the high
+  gate current, thirty times the excess, limited to about 27 uA. Its mirror
+  share (MUS, 1.8 uA) and its output (MUQ) are switched on in the high
   range only. A follower (MUC) from a two-diode replica catches
   the node about 0.2 V below its bias after a collapse of the supply.
 
@@ -1735,8 +1736,12 @@ listed below with the largest excursion of the four cases at typical.
    (trial netlist, rising edge in the high range at 50 uA) and 141 mV at
    slow_cold in the low range at 50 uA, where the falling path is now off.
 
-The row is still missed, so it stands in signoff/pending with its best
-figure. A falling input in the low range at 50 uA is the worst case: the
+The kept design has the falling path in the high range only (section
+11.3), so the low range is back to the second attempt's figure. The CI run
+of a6d51a2 gave 200.5, 231.7 and 171.7 mV (typical, slow_cold, fast_hot),
+all in the low range at 50 uA on a falling input, and 51.9 to 74.1 mV in
+the high range. The row is still missed, so it stands in signoff/pending
+with its best figure. A falling input in the low range at 50 uA is the worst case: the
 gate must follow the input down against 14 pF of Miller capacitance with a
 5 uA tail, and the loop's unity-gain frequency there is 0.2 to 0.3 MHz.
 
@@ -1819,3 +1824,93 @@ With both, ``signoff sim`` of the model bench at typical, with the
 amplifier from its schematic, gave model_steps 0.61: undershoot 58.1
 against 66.2 mV, overshoot 48.8 against 48.7 mV, and a release dip of
 0.1 mV against none.
+
+11.8 Sizing on the extracted amplifier
+--------------------------------------
+
+The drawn amplifier adds about 85 fF of wiring to each sense node and more
+to the mirror nodes, and it answered more slowly than its schematic. The
+runs below are ``signoff sim signoff/brimreg.toml BENCH --corner
+typical,slow_cold,fast_hot -j 6`` on the extracted core of the working
+tree at each step, the worst case in the high range at fast_hot.
+
+=========================================== =============== ============== =============
+Step                                        release (mV)    step from      range_change
+                                                            minimum (mV)   (mV)
+=========================================== =============== ============== =============
+rising x150, falling x15 at 0.8 uA          95.46           151.4          25.46
+rising x200, falling x20 at 0.8 uA          90.03           152.7          not run
+rising x250, falling x15 at 1.8 uA, its     85.83           115.8          59.91
+bias switched by range
+the same, the 1 uA bias always on           86.66           130.5          25.47
+=========================================== =============== ============== =============
+
+A larger output device of the falling path made the step from minimum load
+worse, because the path's mirror node charges from the mirror share alone
+and the larger gate only slowed it. A larger share sped the node up, but
+it costs quiescent current, and iq_low had 0.4 uA to spare. The share and
+the output are therefore switched on in the high range only, where the
+low range does not need them (section 11.3). Switching the sense node's
+own bias as well left that node to recover for microseconds after RANGE
+rose, and the mirror pulled the gate down during the hand-over, so
+range_change rose to 59.9 mV at fast_hot. That bias now stays on in both
+ranges, and iq_low read 29.30 uA at typical.
+
+The supply_ramp deck at 500 ns of largest step stopped with "timestep too
+small" at 1.08 ms, in the brown-out's recovery through the dropout point,
+at typical and fast_hot at 10 mA in the high range on the extracted
+amplifier. A rerun of the same deck stopped at the same point, and with
+the largest step at 200 ns it finished with a peak of 1.2036 V. The deck
+now steps at most 200 ns.
+
+
+11.9 CI run of a6d51a2
+----------------------
+
+``bash .ci/run`` in a fresh clone of commit a6d51a2 with an empty HOME
+ended SIGNOFF FAIL for brimreg after 2569 s of spec runs (43 minutes for
+brimreg alone), while bias_reference, error_amplifier and miller_network
+ended SIGNOFF PASS and both planted circuit faults were caught. The rows
+that failed are listed below with their cause and the change that
+followed.
+
+- vout_low_mismatch and vout_high_mismatch. Two of the 90 mismatch runs
+  stopped with "timestep too small" at 124 and 129 us, and among the runs
+  that finished the highest output reached 1.316 to 1.330 V in one or two
+  samples at every corner. The falling path's mirror share (1.8 uA) sat
+  only 10 % below its sense mirror's rest current (2.0 uA), in devices of
+  1/0.5 and 2/0.5 um, so in those samples the share won at rest and the
+  path sank up to 27 uA from the gate in the high range. MUD and MUM are
+  now 2/2 and 4/2 um and the share is 1.2 uA, 40 % below the rest current,
+  which limits the path to 18 uA and raises its dead zone to 0.4 uA. Both
+  stopped runs finished when their decks were rerun with a largest step of
+  200 ns (1.1985 and 1.1994 V lowest). On the whole set with the new sizes,
+  though, a largest step of 200 ns stopped 17 of 79 finished or stopped
+  runs at 115.4 us, as RANGE falls at 1 mA, and the highest output over the
+  finished ones was 1.2026 V. The deck's own largest step is its 50 ns
+  print step, so 200 ns had loosened it, and the deck keeps its own. With
+  its own step, ``signoff sim signoff/brimreg.toml regulation --corner
+  typical,slow_cold,fast_hot -j 6`` on the extracted amplifier with the new
+  sizes still stopped 3 of the 90 mismatch runs (typical samples 18 and one
+  other, one at fast_hot) between 124 and 129 us, while the range buffer
+  hands the segments back after RANGE fell at 1 mA. The finished runs gave
+  1.182 to 1.2027 V, with sigma 4.4 mV on the lowest output at slow_cold.
+  The cause of the stops was not found, and the two mismatch rows stand in
+  signoff/pending.
+- model_agreement and model_steps at slow_cold. The line of 1/lag against
+  current crossed zero below the origin there, and the model bench stopped.
+  A floor below zero has no meaning, so the line is then taken through the
+  origin.
+- phase_margin_wells and psrr_10k_wells. The kit's full junction model,
+  with its 500 kohm series resistance, stalled the loop deck's transient
+  operating point in the low range at every corner. The bench now reads the
+  junction's capacitance at the corner with a small deck of its own and
+  adds that capacitance to the amplifier.
+- line_step missed, as listed in signoff/pending (231.7 mV at slow_cold,
+  low range, 50 uA).
+
+The same run gave release_overshoot at most 86.66 mV, release_lowest at
+least 1.1886 V, step_from_minimum at most 130.5 mV, phase_margin_fast at
+least 50.23 degrees, startup at most 19.57 us, startup_overshoot at most
+41.35 mV and range_change at most 25.47 mV, all at fast_hot or slow_cold,
+and supply_ramp at most 1.2090 V.

@@ -77,9 +77,9 @@ set devices {
     MDQ   p  20   0.5   4   dq              dm           vin             vin
     MDW   p  2    0.45  1   gate            over_g       dq              vin
     MUB   p  15   2     3   du              ibias_n      vin             vin
-    MUD   n  1    0.5   1   du              du           vss             vss
-    MUM   n  2    0.5   2   um              du           vss             vss
-    MUS   p  27   2     3   um              ibias_n      usup            vin
+    MUD   n  2    2     1   du              du           vss             vss
+    MUM   n  4    2     2   um              du           vss             vss
+    MUS   p  18   2     3   um              ibias_n      usup            vin
     MUSV  p  4    0.45  1   usup            range_l      vin             vin
     MUP   n  2    0.5   1   um              um           vss             vss
     MUQ   n  30   0.5   6   gate            um           uq              vss

@@ -323,8 +323,8 @@ def range_times(simulator, vdd, vg, v_th):
 # ramp, the slope from the ramp and the capacitance from the jump in the
 # pin's current where the ramp ends.
 UP_RAMPS     = [(10e-6, 25e-6, 0.3), (48e-6, 54e-6, 0.3), (77e-6, 80e-6, 0.3), (103e-6, 104.5e-6, 0.3)]
-DOWN_RAMPS   = [(10e-6, 18e-6, -0.4), (30e-6, 34e-6, -0.4), (46e-6, 48e-6, -0.4),
-                (60e-6, 61.5e-6, -0.6), (76e-6, 76.6e-6, -0.6)]
+DOWN_RAMPS   = [(10e-6, 12e-6, -0.4), (30e-6, 31e-6, -0.4), (46e-6, 46.667e-6, -0.4),
+                (60e-6, 60.75e-6, -0.6), (76e-6, 76.4e-6, -0.6)]
 INPUT_RAMPS  = [(91e-6, 92.5e-6, -0.3), (108e-6, 108.75e-6, -0.3), (124e-6, 124.375e-6, -0.3)]
 ENABLE_HELD  = (140e-6, 146e-6)
 ENABLE_RAMP  = (155e-6, 161e-6)
@@ -385,8 +385,12 @@ def slope_up(simulator, vdd, vg, range_high):
     if len(driven) < 2:
         raise MeasureError(f"fewer than two rising ramps drive the {label} path for its lag")
     lags = [rise_time(time, out, UP_RAMPS[index][0], currents[index]) for index in driven]
-    slope, intercept = np.polyfit([currents[index] for index in driven], 1 / np.array(lags), 1)
-    if slope <= 0 or intercept <= 0:
+    driven_currents = np.array([currents[index] for index in driven])
+    slope, intercept = np.polyfit(driven_currents, 1 / np.array(lags), 1)
+    if intercept < 0:
+        # a floor below zero has no meaning, so the line is taken through the origin
+        slope, intercept = through_origin(driven_currents, 1 / np.array(lags)), 0.0
+    if slope <= 0:
         raise MeasureError(f"the {label} rising path's lag does not fall with its current as a diode node's does")
     # the 1 V/us ramp asks far beyond the path's reach, so its peak is the limit
     before = window_mean(time, out, STEEP_RAMP[0] - 1e-6, STEEP_RAMP[0] - 0.05e-6)

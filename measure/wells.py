@@ -2,9 +2,10 @@
 # wells.py  loop and rejection with the amplifier's well junctions
 # ==========================================================================
 # The kit's Magic extraction draws no junction between an n-well and the
-# substrate. This bench adds one kit junction for each n-well of the drawn
-# error amplifier that is not on vin, sized from the wells that the layout
-# script lists, and runs the island loop and the psrr deck on that netlist.
+# substrate. This bench sizes one kit junction for each n-well of the drawn
+# error amplifier that is not on vin, from the wells that the layout script
+# lists, reads its capacitance at the corner, adds that capacitance inside
+# the extracted amplifier, and runs the island loop and the psrr deck.
 import math
 import os
 import re
@@ -21,6 +22,9 @@ from .model import environment, run_deck, bench_body
 WELLS      = "build/layout/error_amplifier.wells"
 CELL       = "error_amplifier"
 JUNCTION   = "ddnwpsub"
+# The pair wells sit near ref plus a source-gate voltage, so every junction
+# is read at 1.2 V of reverse bias.
+WELL_BIAS  = 1.2
 LOOP_DECK  = "benches/loop_cext.sp"
 PSRR_DECK  = "benches/psrr.sp"
 
@@ -62,16 +66,44 @@ def equivalent_rectangle(area, perimeter):
     return half + math.sqrt(root), half - math.sqrt(root)
 
 
-def junction_lines(wells):
-    lines = []
+def junction_sizes(wells):
+    """Width and length of the kit junction of every well off vin."""
+    sizes = {}
     for net, (area, perimeter) in sorted(wells.items()):
         if net == "vin":
             continue
         length, width = equivalent_rectangle(area, perimeter)
-        lines.append(f"xwell_{net} {net} vss {JUNCTION} w={width:.3f}u l={length:.3f}u")
-    if not lines:
+        sizes[net] = (width, length)
+    if not sizes:
         raise MeasureError("the well list holds no well off vin")
-    return lines
+    return sizes
+
+
+def junction_capacitance(folder, net, width, length):
+    """Capacitance of the kit's n-well junction at the corner and WELL_BIAS.
+
+    The full junction model, with its 500 kohm series resistance, stalled
+    the transient operating point of the loop deck, so only its small-signal
+    capacitance goes into the netlist.
+    """
+    header = environment("SIGNOFF_HEADER")
+    text = (f"* junction of the {net} well\n.include {header}\n"
+            f"xwell well 0 {JUNCTION} w={width:.3f}u l={length:.3f}u\n"
+            f"vbias well 0 dc {WELL_BIAS} ac 1\n"
+            ".control\nac lin 1 100k 100k\n"
+            "let farad = imag(i(vbias)) / (2 * pi * 100k)\n"
+            "echo \"farad = $&farad\"\n.endc\n.end\n")
+    case_folder = os.path.join(folder, f"junction_{net}")
+    run_deck(case_folder, "junction", text)
+    with open(os.path.join(case_folder, "junction.log")) as handle:
+        found = re.findall(r"^farad = (\S+)", handle.read(), re.MULTILINE)
+    if not found:
+        raise MeasureError(f"the {net} junction deck printed no capacitance")
+    return abs(float(found[-1]))
+
+
+def junction_lines(capacitances):
+    return [f"cwell_{net} {net} vss {farad:.6g}" for net, farad in sorted(capacitances.items())]
 
 
 def with_junctions(netlist, lines):
@@ -111,7 +143,9 @@ def main():
         with open(environment("SIGNOFF_NETLIST")) as handle:
             netlist = handle.read()
         wells = read_wells()
-        lines = junction_lines(wells)
+        capacitances = {net: junction_capacitance(folder, net, *size)
+                        for net, size in junction_sizes(wells).items()}
+        lines = junction_lines(capacitances)
         netlist_path = os.path.abspath(os.path.join(folder, "cells_wells.spice"))
         with open(netlist_path, "w") as handle:
             handle.write(with_junctions(netlist, lines))
@@ -134,8 +168,8 @@ def main():
         sys.exit(f"wells: {error}")
 
     figures["pm_deg"] = min(figures["pm_low_deg"], figures["pm_high_deg"])
-    tail_area, tail_perimeter = wells.get("tail", (0.0, 0.0))
-    report(tail_well_um2=tail_area, tail_edge_um=tail_perimeter, **figures)
+    tail_area, _ = wells.get("tail", (0.0, 0.0))
+    report(tail_well_um2=tail_area, tail_junction_ff=capacitances.get("tail", 0.0) * 1e15, **figures)
 
 
 if __name__ == "__main__":

@@ -37,7 +37,7 @@ module brimreg_loop(vin, vss, vout, vref, range, fb_tap, fb_in);
     parameter real i_max_up_high = 100e-6 from (0:inf);
     parameter real i_max_up_low  = 50e-6  from (0:inf);
     parameter real lag_charge   = 5e-12   from (0:inf);
-    parameter real lag_floor    = 1e-6    from (0:inf);
+    parameter real lag_floor    = 1e-6    from [0:inf);
     parameter real k_down       = 30e-12  from [0:inf);
     parameter real s_down       = 80e3;
     parameter real w_down       = 10e3    from (0:inf);

@@ -45,13 +45,17 @@ def test_equivalent_rectangle_keeps_area_and_edge():
 
 
 def test_vin_wells_get_no_junction():
-    lines = wells.junction_lines({"vin": (100.0, 40.0), "tail": (100.0, 40.0)})
-    assert lines == ["xwell_tail tail vss ddnwpsub w=10.000u l=10.000u"]
+    sizes = wells.junction_sizes({"vin": (100.0, 40.0), "tail": (100.0, 40.0)})
+    assert sizes == {"tail": pytest.approx((10.0, 10.0))}
 
 
 def test_only_vin_wells_fail():
     with pytest.raises(MeasureError, match="no well off vin"):
-        wells.junction_lines({"vin": (100.0, 40.0)})
+        wells.junction_sizes({"vin": (100.0, 40.0)})
+
+
+def test_junction_lines_name_their_nets():
+    assert wells.junction_lines({"tail": 3.1e-13}) == ["cwell_tail tail vss 3.1e-13"]
 
 
 def test_junctions_land_inside_the_amplifier():

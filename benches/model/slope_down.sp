@@ -19,15 +19,15 @@ vheld   vout_pass  0      1.2
 bheld   held       0      v = v(vin) + {vg - vdd}
 vamp    amp_out    held   0
 
-* vout falls by 0.4 V at 0.05, 0.1 and 0.2 V/us and by 0.6 V at 0.4 and
-* 1 V/us, and returns at 0.1 V/us, which the rising path leaves alone with
-* fb at ref. Then vin falls by 0.3 V at 0.2, 0.4 and 0.8 V/us and returns
-* at 0.04 V/us.
-vout    vout       0      pwl(0 1.2 10u 1.2 18u 0.8 21u 0.8 25u 1.2
-+                             30u 1.2 34u 0.8 37u 0.8 41u 1.2
-+                             46u 1.2 48u 0.8 51u 0.8 55u 1.2
-+                             60u 1.2 61.5u 0.6 64.5u 0.6 70.5u 1.2
-+                             76u 1.2 76.6u 0.6 79.6u 0.6 85.6u 1.2)
+* vout falls by 0.4 V at 0.2, 0.4 and 0.6 V/us and by 0.6 V at 0.8 and 1.5
+* V/us, past the 0.34 V/us dead zone, and returns at 0.1 V/us, which the
+* rising path leaves alone with fb at ref. Then vin falls by 0.3 V at 0.2,
+* 0.4 and 0.8 V/us and returns at 0.04 V/us.
+vout    vout       0      pwl(0 1.2 10u 1.2 12u 0.8 15u 0.8 19u 1.2
++                             30u 1.2 31u 0.8 34u 0.8 38u 1.2
++                             46u 1.2 46.667u 0.8 49.667u 0.8 53.667u 1.2
++                             60u 1.2 60.75u 0.6 63.75u 0.6 69.75u 1.2
++                             76u 1.2 76.4u 0.6 79.4u 0.6 85.4u 1.2)
 vsup    vin        0      pwl(0 {vdd} 91u {vdd} 92.5u {vdd - 0.3} 95.5u {vdd - 0.3}
 +                             103u {vdd} 108u {vdd} 108.75u {vdd - 0.3} 111.75u {vdd - 0.3}
 +                             119.25u {vdd} 124u {vdd} 124.375u {vdd - 0.3} 127.375u {vdd - 0.3}

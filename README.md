@@ -31,20 +31,21 @@ VREF ────────► (-) error_amplifier ──── gate ──►
 ## 2. Results
 
 The table is typed out by `scripts/results_table.py` from the last whole
-sign-off run, and names that run. Only SIGNOFF PASS is signed off. In that
-run brimreg and the three drawn blocks each ended SIGNOFF PASS, with the
-standby range as the only open item in `signoff/pending`. The error
-amplifier, bias reference and Miller network are simulated from their
-extracted layouts and the other blocks from their schematics. signoff's
-own table labels every figure "schematic", so the View column of the
-datasheet's characteristics is read from the run's case folders instead.
-The stretch row psrr_100k is printed as missed and gates nothing.
-`scripts/results_table.py --schematic` adds a second table that sets the
-schematic figures of phase_margin, psrr_10k, noise and undershoot beside
-the extracted ones.
+sign-off run, and names that run. Only SIGNOFF PASS is signed off, and the
+last run did not sign off brimreg. Its mismatch rows, its model rows and
+its well-junction rows gave no figure, and line_step is missed (it stands
+in `signoff/pending`). The causes and the changes made since are in
+section 11.9 of the design notes. The error amplifier, bias reference and
+Miller network are simulated from their extracted layouts and the other
+blocks from their schematics. signoff's own table labels every figure
+"schematic", so the View column of the datasheet's characteristics is read
+from the run's case folders instead. The stretch row psrr_100k is printed
+as missed and gates nothing. `scripts/results_table.py --schematic` adds a
+second table that sets the schematic figures of phase_margin, psrr_10k,
+noise and undershoot beside the extracted ones.
 
 <!-- results:begin -->
-Figures are the worst over every case at each corner, from the CI run of commit e57405e on 2026-12-25 (`bash .ci/run` in a fresh clone with an empty HOME, 22 minutes on eight cores, every configuration ending SIGNOFF PASS), in which the error amplifier, bias reference and Miller network were extracted and the other blocks simulated from their schematics, with every row labelled schematic in signoff's values.csv.
+Figures are the worst over every case at each corner, from the CI run of commit a6d51a2 on 2026-12-26 (`bash .ci/run` in a fresh clone with an empty HOME, 43 minutes of brimreg spec runs on eight cores, brimreg ending SIGNOFF FAIL and the three drawn blocks SIGNOFF PASS), with every row labelled schematic in signoff's values.csv.
 
 | Row | Limit | Unit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
@@ -52,26 +53,34 @@ Figures are the worst over every case at each corner, from the CI run of commit 
 | function | at least 1.164, at most 1.236 | V | 1.2 | 1.2 | 1.2 | met |
 | vout_low | at least 1.164 | V | 1.2 | 1.2 | 1.2 | met |
 | vout_high | at most 1.236 | V | 1.2 | 1.2 | 1.2 | met |
-| vout_low_mismatch | at least 1.164 | V | 1.195 | 1.195 | 1.195 | met |
-| vout_high_mismatch | at most 1.236 | V | 1.206 | 1.206 | 1.206 | met |
-| phase_margin | at least 45 | deg | 76.06 | 78.13 | 73.03 | met |
-| startup | at most 20 | us | 14.33 | 19.31 | 11.4 | met |
-| bias_startup | at most 12 | us | 10.29 | 10.46 | 10.2 | met |
-| dropout | at most 350 | mV | 271.2 | 332.5 | 208.3 | met |
-| psrr_10k | at least 35 | dB | 38.73 | 38.26 | 39.27 | met |
-| psrr_100k | at least 20 | dB | 18.81 | 18.35 | 19.33 | missed (stretch) |
-| noise | at most 100 | uVrms | 24.59 | 21.89 | 27.28 | met |
-| noise_stretch | at most 60 | uVrms | 24.59 | 21.89 | 27.28 | met (stretch) |
-| undershoot | at most 150 | mV | 84.02 | 79.78 | 89.26 | met |
-| iq_high | at most 100 | uA | 71.42 | - | - | met |
-| iq_low | at most 30 | uA | 27.76 | - | - | met |
-| model_agreement | at most 20 | % | 8.259 | 10.22 | 6.683 | met |
-| range_change | at most 36 | mV | 21.64 | 16.95 | 25.68 | met |
-| step_after_range | at most 150 | mV | 84.11 | 81.52 | 89.39 | met |
-| startup_overshoot | at most 60 | mV | 3.587 | 1.256 | 23.89 | met |
-| supply_ramp | at most 1.236 | V | 1.209 | 1.201 | 1.208 | met |
+| vout_low_mismatch | at least 1.164 | V | not run | not run | not run | no figure |
+| vout_high_mismatch | at most 1.236 | V | not run | not run | not run | no figure |
+| phase_margin | at least 45 | deg | 76.7 | 78.76 | 73.77 | met |
+| startup | at most 20 | us | 14.57 | 19.57 | 11.33 | met |
+| bias_startup | at most 12 | us | 10.3 | 10.47 | 10.21 | met |
+| dropout | at most 350 | mV | 271.9 | 333.3 | 208.6 | met |
+| psrr_10k | at least 35 | dB | 38.63 | 38.14 | 39.21 | met |
+| psrr_100k | at least 20 | dB | 18.7 | 18.23 | 19.27 | missed (stretch) |
+| noise | at most 100 | uVrms | 24.59 | 21.89 | 27.45 | met |
+| noise_stretch | at most 60 | uVrms | 24.59 | 21.89 | 27.45 | met (stretch) |
+| undershoot | at most 150 | mV | 71.57 | 67.4 | 76.8 | met |
+| iq_high | at most 100 | uA | 74.65 | - | - | met |
+| iq_low | at most 30 | uA | 29.3 | - | - | met |
+| model_agreement | at most 20 | % | not run | not run | not run | no figure |
+| model_steps | at most 1 |  | not run | not run | not run | no figure |
+| range_change | at most 36 | mV | 20.83 | 16.44 | 25.47 | met |
+| step_after_range | at most 150 | mV | 71.55 | 69.1 | 76.76 | met |
+| startup_overshoot | at most 60 | mV | 2.922 | 41.35 | 21.23 | met |
+| supply_ramp | at most 1.236 | V | 1.209 | 1.201 | 1.209 | met |
 | pass_dropout | at least 10 | mA | 19.92 | 13.25 | 26.77 | met |
-| phase_margin_island | at least 45 | deg | 52.55 | 57.43 | 46.76 | met |
+| phase_margin_island | at least 45 | deg | 53.17 | 58.04 | 47.45 | met |
+| release_overshoot | at most 90 | mV | 81.17 | 81.71 | 86.66 | met |
+| release_lowest | at least 1.164 | V | 1.195 | 1.199 | 1.189 | met |
+| step_from_minimum | at most 150 | mV | 121.3 | 120.7 | 130.5 | met |
+| line_step | at most 36 | mV | 200.5 | 231.7 | 171.7 | missed |
+| phase_margin_fast | at least 45 | deg | 56.3 | 62.09 | 50.23 | met |
+| phase_margin_wells | at least 45 | deg | not run | not run | not run | no figure |
+| psrr_10k_wells | at least 35 | dB | not run | not run | not run | no figure |
 <!-- results:end -->
 
 ## 3. Pins
