@@ -1900,7 +1900,15 @@ followed.
 - model_agreement and model_steps at slow_cold. The line of 1/lag against
   current crossed zero below the origin there, and the model bench stopped.
   A floor below zero has no meaning, so the line is then taken through the
-  origin.
+  origin. After the falling path's mirror was resized (first item), the
+  model bench at slow_cold stopped again, because only the two steepest
+  output ramps of ``benches/model/slope_down.sp`` now pass the path's dead
+  zone of about 0.34 V/us. A retimed deck with ramps of 0.4 to 1.5 V/us put
+  the slow_cold ramps into the limit (6.8 uA there), and at typical and
+  fast_hot no input ramp fell between the dead zone and the limit, so the
+  bench stopped at all three corners. The retimed deck was not kept, and
+  both model rows stand in signoff/pending until the deck finds each
+  corner's dead zone and limit by itself.
 - phase_margin_wells and psrr_10k_wells. The kit's full junction model,
   with its 500 kohm series resistance, stalled the loop deck's transient
   operating point in the low range at every corner. The bench now reads the
