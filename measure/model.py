@@ -119,9 +119,9 @@ def bench_body(deck, settings, keep_top=True):
     return head + "\n".join(body) + "\n.end\n"
 
 
-def transistor_deck(title, settings, deck=LOOP_DECK):
+def transistor_deck(title, settings, deck=LOOP_DECK, netlist=None):
     header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
+    netlist = netlist or environment("SIGNOFF_NETLIST")
     return (f"* {title}\n.include {header}\n.include {netlist}\n"
             + bench_body(deck, settings))
 
@@ -145,9 +145,7 @@ def loop_ugf(folder):
 # Comparison
 # --------------------------------------------------------------------------
 
-def compare(folder, parameters):
-    osdi = compile_model(os.path.join(folder, "model"))
-
+def compare(folder, osdi, parameters):
     transistor_folder = os.path.join(folder, "loop_transistors")
     run_deck(transistor_folder, "loop",
              transistor_deck("loop gain of the transistors, 10 mA, high range", COMPARED))
@@ -221,8 +219,9 @@ def main():
         parameters = measured["parameters"]
         with open(os.path.join(folder, "model_parameters.json"), "w") as handle:
             json.dump(measured, handle, indent=1, sort_keys=True)
-        figures = compare(folder, parameters)
-        figures.update(compare_steps(folder, compile_model(os.path.join(folder, "model")), parameters))
+        osdi = compile_model(os.path.join(folder, "model"))
+        figures = compare(folder, osdi, parameters)
+        figures.update(compare_steps(folder, osdi, parameters))
         with open(os.path.join(folder, "model_agreement.json"), "w") as handle:
             json.dump(figures, handle, indent=1, sort_keys=True)
     except MeasureError as error:

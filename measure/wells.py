@@ -16,8 +16,8 @@ import numpy as np
 
 from . import MeasureError
 from .data import read_wrdata, report
-from .loop import tian_loop_gain, unity_gain, value_at
-from .model import environment, run_deck, bench_body
+from .loop import value_at
+from .model import environment, loop_ugf, run_deck, transistor_deck
 
 WELLS      = "build/layout/error_amplifier.wells"
 CELL       = "error_amplifier"
@@ -118,20 +118,6 @@ def with_junctions(netlist, lines):
 # Runs
 # --------------------------------------------------------------------------
 
-def deck(title, netlist_path, settings, bench):
-    header = environment("SIGNOFF_HEADER")
-    return f"* {title}\n.include {header}\n.include {netlist_path}\n" + bench_body(bench, settings)
-
-
-def probe_margin(folder, prefix):
-    voltage = read_wrdata(os.path.join(folder, f"{prefix}_voltage.dat"), ["fb_in", "fb_tap"],
-                          complex_values=True)
-    current = read_wrdata(os.path.join(folder, f"{prefix}_current.dat"), ["i_vinj"],
-                          complex_values=True)
-    gain = tian_loop_gain(voltage["fb_in"], voltage["fb_tap"], -current["i_vinj"])
-    return unity_gain(voltage["x"], gain)
-
-
 def rejection(folder, frequency):
     data = read_wrdata(os.path.join(folder, "psrr.dat"), ["vout"], complex_values=True)
     return value_at(data["x"], -20 * np.log10(np.abs(data["vout"])), frequency)
@@ -154,14 +140,15 @@ def main():
         for case in LOOP_CASES:
             name = "low" if case["range_high"] == 0 else "high"
             case_folder = os.path.join(folder, f"loop_{name}")
-            run_deck(case_folder, "loop", deck(f"island loop with well junctions, {name} range",
-                                               netlist_path, case, LOOP_DECK))
-            ugf, margin = probe_margin(case_folder, "loop")
+            run_deck(case_folder, "loop", transistor_deck(
+                f"island loop with well junctions, {name} range", case, LOOP_DECK, netlist_path))
+            ugf, margin = loop_ugf(case_folder)
             figures[f"pm_{name}_deg"] = margin
             figures[f"ugf_{name}_khz"] = ugf / 1e3
 
         psrr_folder = os.path.join(folder, "psrr")
-        run_deck(psrr_folder, "psrr", deck("rejection with well junctions", netlist_path, {}, PSRR_DECK))
+        run_deck(psrr_folder, "psrr", transistor_deck("rejection with well junctions", {}, PSRR_DECK,
+                                                      netlist_path))
         figures["psrr_10k_db"] = rejection(psrr_folder, 10e3)
         figures["psrr_100k_db"] = rejection(psrr_folder, 100e3)
     except MeasureError as error:
