@@ -76,10 +76,10 @@ set devices {
     MDP   p  2    0.5   1   dm              dm           vin             vin
     MDQ   p  20   0.5   4   dq              dm           vin             vin
     MDW   p  2    0.45  1   gate            over_g       dq              vin
-    MUB   p  15   2     3   du              ibias_n      vin             vin
+    MUB   p  7.5  2     3   du              ibias_n      vin             vin
     MUD   n  2    2     1   du              du           vss             vss
-    MUM   n  4    2     2   um              du           vss             vss
-    MUS   p  18   2     3   um              ibias_n      usup            vin
+    MUM   n  12   2     6   um              du           vss             vss
+    MUS   p  35   2     7   um              ibias_n      usup            vin
     MUSV  p  4    0.45  1   usup            range_l      vin             vin
     MUP   n  2    0.5   1   um              um           vss             vss
     MUQ   n  30   0.5   6   gate            um           uq              vss
@@ -130,7 +130,7 @@ set rows {
     {p vin       main  {dummy:MSP:1 MSP:4 MTS:4 MTS:4 MSP:4 MSP:4 MTS:4 MTS:4 MSP:4 dummy:MSP:1 MBCN:1}}
     {p release_s input {MRI:1}}
     {p vin       main  {MOT:3 MOK:1}}
-    {p vin       main  {MDB:1 MDS:3 MUB:3 MUS:3 MURB:1 MUSV:1}}
+    {p vin       main  {MDB:1 MDS:3 MUB:3 MUS:7 MURB:1 MUSV:1}}
     {p vin       main  {dummy:MDQ:1 MDQ:1 MDQH:4 MDQ:1 MDQH:4 MDP:1 MDQH:4 MDQ:1 MDQH:4 MDQ:1 dummy:MDQ:1 MDSW:4 MDW:1}}
     {p over_tail input {dummy:MOA:1 MOA:1 MOB:1 MOA:1 MOB:1 MOB:1 MOA:1 MOA:1 MOB:1 MOB:1 dummy:MOA:1 MOA:1 MOB:1 MOA:1 MOA:1 MOB:1 MOB:1 MOA:1 MOA:1 MOB:1 dummy:MOA:1}
         {fb - - ref}}
@@ -141,7 +141,7 @@ set rows {
     {n vss       main  {dummy:MCNL:1 MCNL:1 MCNR:1 MCNL:1 MCNR:1 MCNR:1 MCNL:1 MCNR:1 MCNL:1 dummy:MCNL:1 MSWL:4 MSWR:4 MSBL:4 MSBR:4}
         {} {fold_l - - fold_r - gate - mirror}}
     {n vss       main  {dummy:MOSA:1 MOSA:1 MOSB:1 MOSB:1 dummy:MOSA:1 MOSA:1 MOSA:1 MOSB:1 dummy:MOSA:1 dummy:MODA:1 MODA:1 MODB:1 dummy:MODA:1 MOX:8}}
-    {n vss       main  {dummy:MDM:1 MDM:2 MDD:1 MDM:3 dummy:MDM:1 dummy:MUM:1 MUM:1 MUD:1 MUM:1 dummy:MUM:1 MUR1:1 MUR2:1 MUC:1}}
+    {n vss       main  {dummy:MDM:1 MDM:2 MDD:1 MDM:3 dummy:MDM:1 dummy:MUM:1 MUM:3 MUD:1 MUM:3 dummy:MUM:1 MUR1:1 MUR2:1 MUC:1}}
     {n vss       main  {dummy:MUQ:1 MUQ:3 MUP:1 MUQ:3 dummy:MUQ:1 MUSW:2}}
     {n vss       main  {dummy:MS1L:1 MS1L:5 MS1R:5 MS1L:5 dummy:MS1L:1} {} {fold_l - - fold_r -}}
     {n vss       main  {dummy:MS1L:1 MS1R:5 MS1L:5 MS1R:5 dummy:MS1L:1} {} {fold_r - - fold_l -}}

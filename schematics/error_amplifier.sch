@@ -524,27 +524,27 @@ N 4600 -500 4660 -500 {}
 N 4660 -500 4720 -500 {}
 N 4720 -500 4820 -500 {}
 C {devices/lab_wire.sym} 4720 -500 0 0 {name=lo23 lab=du}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4700 -900 0 0 {name=MUB l=2u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4700 -900 0 0 {name=MUB l=2u w=7.5u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 4720 -900 4720 -930 {}
 N 4720 -930 4720 -1000 {}
 N 4800 -960 4880 -960 {}
 C {devices/lab_pin.sym} 4680 -900 0 0 {name=lo24 lab=ibias_n}
 N 4720 -870 4720 -500 {}
-T {1 uA} 4730 -880 0 0 0.15 0.15 {}
+T {0.5 uA, small dead zone} 4730 -880 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4700 -200 0 0 {name=MUD l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 4720 -200 4720 -170 {}
 N 4720 -170 4720 100 {}
 N 4720 -230 4720 -500 {}
 N 4680 -200 4660 -200 {}
 N 4660 -200 4660 -500 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4860 -200 0 0 {name=MUM l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4860 -200 0 0 {name=MUM l=2u w=12u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 4880 -200 4880 -170 {}
 N 4880 -170 4880 100 {}
 N 4840 -200 4820 -200 {}
 N 4820 -200 4820 -500 {}
-T {x2, long for matching} 4890 -150 0 0 0.15 0.15 {}
+T {x6, long for matching} 4890 -150 0 0 0.15 0.15 {}
 N 4880 -230 4880 -650 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4860 -900 0 0 {name=MUS l=2u w=18u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4860 -900 0 0 {name=MUS l=2u w=35u ng=7 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 4880 -900 4930 -900 {}
 C {devices/lab_pin.sym} 4930 -900 0 1 {name=lo921 lab=vin}
 N 4880 -930 4880 -960 {}
@@ -559,7 +559,7 @@ C {devices/lab_wire.sym} 4840 -960 0 0 {name=lo925 lab=usup}
 T {mirror share of the falling path, high range only} 4820 -1100 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 4840 -900 0 0 {name=lo25 lab=ibias_n}
 N 4880 -870 4880 -650 {}
-T {1.2 uA, 40 % below the rest sink, for mismatch} 4890 -880 0 0 0.15 0.15 {}
+T {2.33 uA, 22 % below the 3 uA rest sink} 4890 -880 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5000 -200 0 0 {name=MUP l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 5020 -200 5020 -170 {}
 N 5020 -170 5020 100 {}
