@@ -54,8 +54,12 @@ repeat 8
     end
   end
 end
-alter vhold dc = $hold
-op
+
+* the last op of the search already holds fb at its target
+if $searching > 0
+  alter vhold dc = $hold
+  op
+end
 
 let hold_ua = $hold * 1e6
 let fb_excess_mv = (v(fb_in) - v(vref)) * 1000

@@ -101,6 +101,7 @@ set capacitors {
     C6   pullup_g  vss   12
     CF   du        vin   20
     CU   du        vout  27.86
+    CU2  du        vout  27.86
     CD2  dv        vout  27.86
     CD1  dv        vout  27.86
 }
@@ -615,7 +616,7 @@ foreach strap $straps {
 # --------------------------------------------------------------------------
 # Slope capacitors, below the rows
 # --------------------------------------------------------------------------
-# CF, CU, CD2 and CD1 stand left to right from the first vin trunk, tops
+# CF, CU, CU2, CD2 and CD1 stand left to right from the first vin trunk, tops
 # level. Bottom plates on one net are joined in Metal5 across the gaps, and
 # top plates on one net by a TopMetal2 bar. The dv bar runs high and the du
 # bar low, so only the du climb to its trunk has a bar to keep clear of.
@@ -634,7 +635,7 @@ proc top_landing {t y} {
     rect via4   [expr {$t - 0.4}] [expr {$y - 0.4}]  [expr {$t + 0.4}] [expr {$y + 0.4}]
 }
 
-set slope_caps     {CF CU CD2 CD1}
+set slope_caps     {CF CU CU2 CD2 CD1}
 set slope_top      [expr {$floor - 19.0}]
 set bottom_landing [expr {$slope_top + 2.0}]
 set plate_landing  [expr {$slope_top + 7.0}]

@@ -514,9 +514,13 @@ T {enable} 4170 -640 0 0 0.15 0.15 {}
 T {Falling-output and input slope path} 4450 -1120 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 4500 -420 0 0 {name=CU model=cap_cmim w=27.86e-6 l=27.86e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4500 -390 0 0 {name=lo21 lab=vout}
+C {sg13g2_pr/cap_cmim.sym} 4420 -420 0 0 {name=CU2 model=cap_cmim w=27.86e-6 l=27.86e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4420 -390 0 0 {name=lo21b lab=vout}
+N 4420 -450 4420 -500 {}
+N 4420 -500 4500 -500 {}
 C {sg13g2_pr/cap_cmim.sym} 4600 -420 0 0 {name=CF model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4600 -390 0 0 {name=lo22 lab=vin}
-T {1.16 pF from VOUT, 0.6 pF from VIN} 4440 -340 0 0 0.15 0.15 {}
+T {2.3 pF from VOUT, 0.6 pF from VIN} 4400 -340 0 0 0.15 0.15 {}
 N 4500 -450 4500 -500 {}
 N 4600 -450 4600 -500 {}
 N 4500 -500 4600 -500 {}

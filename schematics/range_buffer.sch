@@ -91,13 +91,28 @@ dip leaves the high-range state} 1915 -158 0 0 0.15 0.15 {}
 C {devices/lab_wire.sym} 1800 0 0 0 {name=l11 lab=timer}
 T {Timer threshold} 2260 -690 0 0 0.3 0.3 {}
 L 4 2260 -652 2450 -652 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -420 0 0 {name=MS1 l=2u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {MS1  0.45u / 2u
-threshold inverter, long to limit
-crowbar on the slow ramp} 2330 -368 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 420 0 0 {name=MS2 l=2u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {MS2  0.45u / 2u
-threshold inverter} 2330 472 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -420 0 0 {name=MS1 l=1u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MS1, MS5  0.45u / 1u
+Schmitt stack, two in series to
+limit crowbar on the slow ramp} 2330 -528 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -250 0 0 {name=MS5 l=1u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2410 -250 0 1 {name=l126 lab=vin}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 250 0 0 {name=MS6 l=1u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2410 250 0 1 {name=l127 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 420 0 0 {name=MS2 l=1u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MS2, MS6  0.45u / 1u
+Schmitt stack} 2330 472 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2480 -300 0 0 {name=MS7 l=5u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2540 -300 0 1 {name=l128 lab=vin}
+C {devices/lab_pin.sym} 2500 -240 3 0 {name=l129 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2480 300 0 0 {name=MS8 l=10u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2540 300 0 1 {name=l130 lab=vss}
+C {devices/lab_pin.sym} 2500 240 1 0 {name=l131 lab=vin}
+T {MS7 0.45u / 5u, MS8 0.45u / 10u
+weak feedback, thresholds about
+0.83 and 0.67 V at 1.62 V, so the
+timer no longer rests at the
+inverter's high-gain point} 2330 120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -420 0 0 {name=MS3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {MS3  1u / 0.45u
 timer_h buffer} 2630 -368 0 0 0.15 0.15 {}
@@ -388,16 +403,37 @@ N 1900 -560 1900 -230 {}
 N 1900 -560 2320 -560 {}
 N 1900 -170 1900 0 {}
 N 1900 0 2260 0 {}
-N 2260 -420 2260 0 {}
+N 2260 -420 2260 -250 {}
+N 2260 -250 2260 0 {}
+N 2260 -250 2280 -250 {}
 N 2260 -420 2280 -420 {}
-N 2260 0 2260 420 {}
+N 2260 0 2260 250 {}
+N 2260 250 2260 420 {}
+N 2260 250 2280 250 {}
 N 2260 420 2280 420 {}
 N 2320 -560 2320 -450 {}
 N 2320 -560 2620 -560 {}
 N 2320 -450 2320 -420 {}
-N 2320 -390 2320 0 {}
-N 2320 0 2320 390 {}
-N 2320 0 2450 0 {}
+N 2320 -390 2320 -330 {}
+N 2320 -330 2320 -280 {}
+N 2320 -330 2500 -330 {}
+N 2320 -250 2410 -250 {}
+N 2320 -220 2320 0 {}
+N 2320 0 2320 220 {}
+N 2320 250 2410 250 {}
+N 2320 280 2320 330 {}
+N 2320 330 2320 390 {}
+N 2320 330 2500 330 {}
+N 2320 0 2440 0 {}
+N 2440 0 2450 0 {}
+N 2440 -300 2440 0 {}
+N 2440 0 2440 300 {}
+N 2440 -300 2460 -300 {}
+N 2440 300 2460 300 {}
+N 2500 -300 2540 -300 {}
+N 2500 -270 2500 -240 {}
+N 2500 270 2500 240 {}
+N 2500 300 2540 300 {}
 N 2320 420 2320 450 {}
 N 2320 450 2320 560 {}
 N 2320 560 2620 560 {}
