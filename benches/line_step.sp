@@ -16,7 +16,8 @@ xload  vout  setting load_sink
 xdut   vin 0 vout vref range brimreg
 
 .control
-tran 10n 80u
+* steps of at most 20 ns, as in load_release.sp
+tran 10n 80u 0 20n
 meas tran settled avg v(vout) from=35u to=40u
 meas tran high_rise max v(vout) from=40u to=60u
 meas tran low_rise min v(vout) from=40u to=60u

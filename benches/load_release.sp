@@ -17,7 +17,8 @@ xload  vout  setting load_sink
 xdut   vin 0 vout vref range brimreg
 
 .control
-tran 10n 100u
+* steps of at most 20 ns read the peaks within 1 mV of 10 ns steps
+tran 10n 100u 0 20n
 meas tran before avg v(vout) from=35u to=40u
 meas tran lowest min v(vout) from=40u to=60u
 meas tran loaded avg v(vout) from=55u to=60u

@@ -24,7 +24,7 @@ xdut   vin 0 vout vref range brimreg
 
 .control
 save vout
-tran 100n 2.4m 0 200n
+tran 100n 2.4m 0 500n
 meas tran ramp_fast_peak_v max v(vout) from=0     to=150u
 meas tran dip_peak_v       max v(vout) from=150u  to=250u
 meas tran brownout_peak_v  max v(vout) from=250u  to=1.3m
