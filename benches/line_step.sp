@@ -2,8 +2,9 @@
 .include netlist/brimreg.spice
 .include benches/load_sink.spice
 
-* ramp to 1.62 V, up to 1.98 V at 40 us, back down at 60 us
-vsup   vsrc  0     pwl(0 0 10u 1.62 40u 1.62 41u 1.98 60u 1.98 61u 1.62)
+* powered up at 1.62 V by the transient operating point, up to 1.98 V at
+* 10 us, back down at 30 us
+vsup   vsrc  0     pwl(0 1.62 10u 1.62 11u 1.98 30u 1.98 31u 1.62)
 rsup   vsrc  vin   0.5
 vref   vrsrc 0     0.6
 rref   vrsrc vref  1k
@@ -17,12 +18,12 @@ xdut   vin 0 vout vref range brimreg
 
 .control
 * steps of at most 20 ns, as in load_release.sp
-tran 10n 80u 0 20n
-meas tran settled avg v(vout) from=35u to=40u
-meas tran high_rise max v(vout) from=40u to=60u
-meas tran low_rise min v(vout) from=40u to=60u
-meas tran high_fall max v(vout) from=60u to=80u
-meas tran low_fall min v(vout) from=60u to=80u
+tran 10n 50u 0 20n
+meas tran settled avg v(vout) from=5u to=10u
+meas tran high_rise max v(vout) from=10u to=30u
+meas tran low_rise min v(vout) from=10u to=30u
+meas tran high_fall max v(vout) from=30u to=50u
+meas tran low_fall min v(vout) from=30u to=50u
 let rise_mv = max(abs(high_rise - settled), abs(low_rise - settled)) * 1000
 let fall_mv = max(abs(high_fall - settled), abs(low_fall - settled)) * 1000
 let line_step_mv = max(rise_mv, fall_mv)
