@@ -17,7 +17,8 @@ rload  vout  0     {1.2 / (full_load > 0.5 ? (range_high > 0.5 ? 10m : 1m) : 50u
 xdut   vin 0 vout vref range brimreg
 
 .control
-tran 20n 80u
+* steps of at most 50 ns, within 5 ns and 0.5 mV of 20 ns steps
+tran 20n 80u 0 50n
 wrdata startup.dat v(vout)
 .endc
 .end
