@@ -188,9 +188,9 @@ interdigitated with dummies, the rppd strips are unit strips with dummies
 and the Miller capacitor is twelve cap_cmim units of at most 30 um. The
 amplifier's input pair sits right above its NMOS cascodes and beside the
 trunk field, and fb and ref reach it down a shielded channel of their own.
-The amplifier's five small cap_cmim units (the slope paths' sense
-capacitors and the start-up release capacitor) stand in one row under its transistor
-rows, and the script lists its n-wells for the wells bench, because the
+The amplifier's six small cap_cmim units stand under its transistor rows,
+the slope paths' five sense capacitors in one row and the start-up release
+capacitor below them, and the script lists its n-wells for the wells bench, because the
 kit's extraction draws no well junction.
 The tie rings around the MOS rows are cut down to their rails along their
 length, and every landing has two or more cuts. Every script reads back
