@@ -17,7 +17,7 @@ import sys
 import tomllib
 
 CORNERS = ["typical", "slow_cold", "fast_hot"]
-COMPARED = ["phase_margin", "psrr_10k", "noise", "undershoot"]
+COMPARED = ["phase_margin", "phase_margin_island", "psrr_10k", "psrr_100k", "noise", "undershoot"]
 BEGIN = "<!-- results:begin -->"
 END = "<!-- results:end -->"
 

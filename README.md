@@ -41,8 +41,9 @@ blocks from their schematics. signoff's own table labels every figure
 "schematic", so the View column of the datasheet's characteristics is read
 from the run's case folders instead. The stretch row psrr_100k is printed
 as missed and gates nothing. `scripts/results_table.py --schematic` adds a
-second table that sets the schematic figures of phase_margin, psrr_10k,
-noise and undershoot beside the extracted ones.
+second table that sets the schematic figures of phase_margin,
+phase_margin_island, psrr_10k, psrr_100k, noise and undershoot beside the
+extracted ones.
 
 <!-- results:begin -->
 Figures are the worst over every case at each corner, from the CI run of commit a6d51a2 on 2026-12-26 (`bash .ci/run` in a fresh clone with an empty HOME, 43 minutes of brimreg spec runs on eight cores, brimreg ending SIGNOFF FAIL and the three drawn blocks SIGNOFF PASS), with every row labelled schematic in signoff's values.csv.
