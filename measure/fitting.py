@@ -1,6 +1,8 @@
 # ==========================================================================
 # fitting.py  least-squares fits for the model parameters
 # ==========================================================================
+import math
+
 import numpy as np
 
 from . import MeasureError
@@ -143,6 +145,15 @@ def slope_current(slope, gain, dead_zone, width, limit=np.inf):
     return current
 
 
+def slope_for_current(current, gain, dead_zone, width):
+    """Slope at which an unlimited path gives current, the inverse of slope_current."""
+    scaled = np.asarray(current, dtype=float) / (gain * width)
+    if np.any(scaled <= 0):
+        raise MeasureError("a path gives no slope for a current of zero or less")
+    softplus_inverse = np.where(scaled > 30, scaled, np.log(np.expm1(np.minimum(scaled, 30))))
+    return dead_zone + width * softplus_inverse
+
+
 def fit_slope_path(slopes, currents, limit=np.inf):
     """gain, dead zone and rounding width of a path from settled currents.
 
@@ -155,17 +166,63 @@ def fit_slope_path(slopes, currents, limit=np.inf):
     gain, offset = np.polyfit(slopes[beyond][:2], currents[beyond][:2], 1)
     if gain <= 0:
         raise MeasureError("the path current does not grow with the slope")
-    dead_zone = -offset / gain
-    scale = np.array([gain, max(abs(dead_zone), 1e3), max(abs(dead_zone), 1e3) * 0.2])
+    span = float(slopes.max() - slopes.min())
 
-    def residual(normalised):
-        gain, dead_zone, width = normalised * scale
-        if gain <= 0 or width <= 0:
-            return np.full(slopes.size, 1e3)
-        return (slope_current(slopes, gain, dead_zone, width, limit) - currents) / currents.max()
+    # Gain and width are fitted on log scales, the dead zone in units of the
+    # span. A width below a ten-thousandth of the span no longer shows in the
+    # currents, so it is held there.
+    def unpack(parameters):
+        return (gain * np.exp(np.clip(parameters[0], -5, 5)), parameters[1] * span,
+                span * np.exp(np.clip(parameters[2], -9.2, 5)))
 
-    fitted = levenberg_marquardt(residual, np.array([1.0, dead_zone / scale[1], 1.0])) * scale
-    return tuple(float(value) for value in fitted)
+    def residual(parameters):
+        return (slope_current(slopes, *unpack(parameters), limit) - currents) / currents.max()
+
+    # The cost has a local minimum for each decade of width, so the fit
+    # starts from several widths and keeps the best.
+    best = None
+    for width in (1e-3, 1e-2, 1e-1):
+        fitted = levenberg_marquardt(residual, [0.0, -offset / gain / span, np.log(width)])
+        errors = residual(fitted)
+        if best is None or errors @ errors < best[0]:
+            best = (float(errors @ errors), fitted)
+    return tuple(float(value) for value in unpack(best[1]))
+
+
+def rising_path_response(slopes, step, gain, dead_zone, width, limit, charge, floor):
+    """Current of the model's rising path for slopes sampled every step seconds.
+
+    The state follows the gain times the slope past the dead zone at the
+    rate (carried current + floor) / charge, and only the output is cut at
+    zero and at the limit, as in the Verilog-A model.
+    """
+    rounding = gain * width
+    target = smooth_ramp(gain * (np.asarray(slopes, dtype=float) - dead_zone) + limit, rounding) - limit
+    state = np.empty_like(target)
+    state[0] = target[0]
+    for index in range(1, target.size):
+        scaled = state[index - 1] / rounding
+        carried = state[index - 1] if scaled > 30 else rounding * math.log1p(math.exp(scaled))
+        share = (carried + floor) / charge * step
+        state[index] = (state[index - 1] + share * target[index]) / (1 + share)
+    return limit - smooth_ramp(limit - smooth_ramp(state, rounding), rounding)
+
+
+def fit_rising_lag(ramps, step, gain, dead_zone, width, limit, start):
+    """charge and floor of the rising path's lag from its measured ramps.
+
+    ramps holds (slopes, currents) sampled every step seconds, and start
+    is the (charge, floor) the fit begins from.
+    """
+    def unpack(parameters):
+        return tuple(value * np.exp(np.clip(parameter, -10, 10)) for value, parameter in zip(start, parameters))
+
+    def residual(parameters):
+        path = (gain, dead_zone, width, limit, *unpack(parameters))
+        return np.concatenate([(rising_path_response(slopes, step, *path) - currents) / limit
+                               for slopes, currents in ramps])
+
+    return tuple(float(value) for value in unpack(levenberg_marquardt(residual, [0.0, 0.0])))
 
 
 def through_origin(x, y):

@@ -11,8 +11,8 @@ import numpy as np
 
 from . import MeasureError
 from .data import read_wrdata, report
-from .fitting import (amplifier_current, fit_segment, fit_slope_path, fit_source_ratio, segment_current,
-                      through_origin, worst_relative_error)
+from .fitting import (amplifier_current, fit_rising_lag, fit_segment, fit_slope_path, fit_source_ratio,
+                      segment_current, slope_for_current, through_origin, worst_relative_error)
 
 # --------------------------------------------------------------------------
 # Operating points
@@ -321,26 +321,46 @@ def range_times(simulator, vdd, vg, v_th):
 # Ramps of slope_up.sp and slope_down.sp as (start, stop, volts) of the
 # swept pin. Each path's current is read against the level held before its
 # ramp, the slope from the ramp and the capacitance from the jump in the
-# pin's current where the ramp ends.
+# pin's current where the ramp ends. The vin ramps of slope_down.sp each
+# fill the last third of one of its longer output ramps.
 UP_RAMPS     = [(10e-6, 25e-6, 0.3), (48e-6, 54e-6, 0.3), (77e-6, 80e-6, 0.3), (103e-6, 104.5e-6, 0.3)]
-DOWN_RAMPS   = [(10e-6, 12e-6, -0.4), (30e-6, 31e-6, -0.4), (46e-6, 46.667e-6, -0.4),
-                (60e-6, 60.75e-6, -0.6), (76e-6, 76.4e-6, -0.6)]
-INPUT_RAMPS  = [(91e-6, 92.5e-6, -0.3), (108e-6, 108.75e-6, -0.3), (124e-6, 124.375e-6, -0.3)]
-ENABLE_HELD  = (140e-6, 146e-6)
-ENABLE_RAMP  = (155e-6, 161e-6)
-ENABLE_STEP  = 185e-6
+DOWN_RAMPS   = [(10e-6, 13e-6, -0.06), (15.4e-6, 18.4e-6, -0.075), (20.8e-6, 23.8e-6, -0.094),
+                (26.2e-6, 29.2e-6, -0.117), (31.6e-6, 34.6e-6, -0.146), (37e-6, 40e-6, -0.183),
+                (42.4e-6, 45.4e-6, -0.229), (47.8e-6, 50.8e-6, -0.286), (53.2e-6, 56.2e-6, -0.358),
+                (58.7e-6, 61.7e-6, -0.447), (64.3e-6, 67.3e-6, -0.559), (70e-6, 73e-6, -0.698),
+                (75.8e-6, 78.8e-6, -0.873), (81.8e-6, 84.274e-6, -0.9), (87.3e-6, 89.279e-6, -0.9),
+                (92.3e-6, 93.883e-6, -0.9), (96.9e-6, 98.167e-6, -0.9),
+                (101.2e-6, 102.213e-6, -0.9), (105.3e-6, 106.111e-6, -0.9),
+                (109.2e-6, 109.849e-6, -0.9), (112.9e-6, 113.419e-6, -0.9),
+                (116.5e-6, 116.915e-6, -0.9), (120e-6, 120.332e-6, -0.9)]
+INPUT_RAMPS  = [(12e-6, 13e-6, -0.1), (17.4e-6, 18.4e-6, -0.1), (22.8e-6, 23.8e-6, -0.1),
+                (28.2e-6, 29.2e-6, -0.1), (33.6e-6, 34.6e-6, -0.1), (39e-6, 40e-6, -0.1),
+                (44.4e-6, 45.4e-6, -0.1), (49.8e-6, 50.8e-6, -0.1), (55.2e-6, 56.2e-6, -0.1),
+                (60.7e-6, 61.7e-6, -0.1), (66.3e-6, 67.3e-6, -0.1), (72e-6, 73e-6, -0.1),
+                (77.8e-6, 78.8e-6, -0.1), (83.449e-6, 84.274e-6, -0.1),
+                (88.619e-6, 89.279e-6, -0.1)]
+STEEP_RAMP   = (127.5e-6, 127.8e-6)
+ENABLE_HELD  = (165e-6, 171e-6)
+ENABLE_RAMP  = (180e-6, 186e-6)
+ENABLE_STEP  = 210e-6
 ENABLE_SLOPE = 5e3
-STEEP_RAMP   = (215e-6, 215.3e-6)
 SETTLED_SHARE = 0.05
+BRACKET_SHARE = 0.02
+LINEAR_SHARES = (0.1, 0.7)
+LAG_STEP      = 5e-9
 
 
-def ramp_response(time, current, start, stop):
-    """Path current at the ramp's end against the level before it, and how far it had settled."""
+def ramp_response(time, current, start, stop, floor=SETTLED_SHARE * 1e-9):
+    """Path current at the ramp's end against the level before it, and whether it had settled.
+
+    It has settled when the last fifth of the ramp moved it by less than
+    SETTLED_SHARE of its value or by less than floor.
+    """
     before = window_mean(time, current, start - 1e-6, start - 0.05e-6)
     span = stop - start
     end = float(np.interp(stop - 0.02 * span, time, current))
     earlier = float(np.interp(stop - 0.22 * span, time, current))
-    return end - before, abs(end - earlier) <= SETTLED_SHARE * max(abs(end - before), 1e-9)
+    return end - before, abs(end - earlier) <= max(SETTLED_SHARE * abs(end - before), floor)
 
 
 def pin_capacitance(time, current, ramps):
@@ -377,29 +397,42 @@ def slope_up(simulator, vdd, vg, range_high):
             currents.append(current)
     if len(slopes) < 3:
         raise MeasureError(f"fewer than three rising ramps settle in the {label} range")
-    gain, dead_zone, width = fit_slope_path(slopes, currents)
 
-    # each settled ramp beyond the dead zone gives a lag; the diode node's
-    # lag falls as its current grows, so 1/lag = (current + floor) / charge
-    driven = [index for index in range(len(slopes)) if currents[index] > 0.1 * max(currents)]
-    if len(driven) < 2:
-        raise MeasureError(f"fewer than two rising ramps drive the {label} path for its lag")
-    lags = [rise_time(time, out, UP_RAMPS[index][0], currents[index]) for index in driven]
-    driven_currents = np.array([currents[index] for index in driven])
-    slope, intercept = np.polyfit(driven_currents, 1 / np.array(lags), 1)
-    if intercept < 0:
-        # a floor below zero has no meaning, so the line is taken through the origin
-        slope, intercept = through_origin(driven_currents, 1 / np.array(lags)), 0.0
-    if slope <= 0:
-        raise MeasureError(f"the {label} rising path's lag does not fall with its current as a diode node's does")
     # the 1 V/us ramp asks far beyond the path's reach, so its peak is the limit
     before = window_mean(time, out, STEEP_RAMP[0] - 1e-6, STEEP_RAMP[0] - 0.05e-6)
     within = (time >= STEEP_RAMP[0]) & (time <= STEEP_RAMP[1] + 2e-6)
     limit = float(np.max(out[within])) - before
     if limit < max(currents):
         raise MeasureError(f"the {label} rising path gives less on the steep ramp than on the slow ones")
+
+    # The path rounds off softly into its limit, which the model's sharp
+    # limit cannot follow, so only the ramps below the knee are fitted.
+    linear = [index for index, current in enumerate(currents) if current < LINEAR_SHARES[1] * limit]
+    if len(linear) < 3:
+        raise MeasureError(f"fewer than three settled rising ramps stay below the {label} path's limit")
+    gain, dead_zone, width = fit_slope_path(np.array(slopes)[linear], np.array(currents)[linear])
+
+    # each settled ramp beyond the dead zone gives a rise time
+    driven = [index for index in range(len(slopes)) if currents[index] > 0.1 * max(currents)]
+    if len(driven) < 2:
+        raise MeasureError(f"fewer than two rising ramps drive the {label} path for its lag")
+    lags = [rise_time(time, out, UP_RAMPS[index][0], currents[index]) for index in driven]
+
+    # The diode node settles faster the more current it carries, and the
+    # path gives nothing until the lagged slope has passed the dead zone, so
+    # a rise time is no lag. The model's own equations run on every ramp
+    # instead, and its charge and floor are fitted to the measured currents.
+    ramps = []
+    for start, stop, _ in UP_RAMPS:
+        grid = np.arange(start - 0.5e-6, stop + 1.5e-6, LAG_STEP)
+        held = window_mean(time, out, start - 1e-6, start - 0.05e-6)
+        ramps.append((np.gradient(np.interp(grid, time, data["vout"]), grid),
+                      np.interp(grid, time, out) - held))
+    floor = 0.1 * limit
+    charge, floor = fit_rising_lag(ramps, LAG_STEP, gain, dead_zone, width, limit,
+                                   (float(np.median(lags)) * (float(np.median(currents)) + floor), floor))
     result = {"gain": gain, "dead_zone": dead_zone, "width": width, "limit": limit,
-              "lag_charge": 1 / slope, "lag_floor": intercept / slope, "lags": lags,
+              "lag_charge": charge, "lag_floor": floor, "lags": lags,
               "capacitance": pin_capacitance(time, data["pin"], UP_RAMPS),
               "slopes": slopes, "currents": currents}
     if range_high:
@@ -438,38 +471,68 @@ def slope_down(simulator, vdd, vg):
     data = simulator.data("slope_down.dat", ["out", "pin", "vout", "vin"])
     time, out = data["x"], -data["out"]
 
-    slopes, currents = [], []
-    for start, stop, swing in DOWN_RAMPS:
-        current, settled = ramp_response(time, out, start, stop)
-        slopes.append(-swing / (stop - start))
-        currents.append(current)
-    limit = float(max(currents))
-    below = [index for index, current in enumerate(currents) if current < 0.7 * limit]
-    if len(below) < 3:
-        raise MeasureError("fewer than three falling ramps stay below the sink limit")
-    gain, dead_zone, width = fit_slope_path(np.array(slopes)[below], np.array(currents)[below])
+    # each output ramp is read before vin starts to fall on top of it
+    inputs = [next((index for index, (inner, _, _) in enumerate(INPUT_RAMPS) if start < inner < stop), None)
+              for start, stop, _ in DOWN_RAMPS]
+    quiet = [(start, stop if index is None else INPUT_RAMPS[index][0]) for (start, stop, _), index
+             in zip(DOWN_RAMPS, inputs)]
+    slopes = np.array([-swing / (stop - start) for start, stop, swing in DOWN_RAMPS])
+    currents = np.array([ramp_response(time, out, start, end)[0] for start, end in quiet])
+    limit = float(currents.max())
+    if currents[0] > BRACKET_SHARE * limit:
+        raise MeasureError("the slowest falling ramp already drives the path beyond its dead zone")
+    if currents[-2:].min() < (1 - BRACKET_SHARE) * limit:
+        raise MeasureError("the steepest falling ramps do not hold the path at its limit")
 
-    # the steepest ramp below the limit gives the lag
-    steepest = below[-1]
-    start, stop, _ = DOWN_RAMPS[steepest]
-    lag = rise_time(time, out, start, currents[steepest])
+    # settled ramps below the limit's knee give gain, dead zone and width
+    settled = np.array([ramp_response(time, out, start, end, floor=BRACKET_SHARE * limit)[1]
+                        for start, end in quiet])
+    linear = settled & (currents < LINEAR_SHARES[1] * limit)
+    if np.count_nonzero(linear) < 3:
+        raise MeasureError("fewer than three settled falling ramps stay below the sink limit")
+    gain, dead_zone, width = fit_slope_path(slopes[linear], currents[linear])
 
-    # vin ramps, too short to settle, read through the lag at their end
-    input_slopes, input_currents = [], []
-    for start, stop, swing in INPUT_RAMPS:
-        current, _ = ramp_response(time, out, start, stop)
-        input_slopes.append(-swing / (stop - start))
-        input_currents.append(current / (1 - np.exp(-(stop - start) / lag)))
-    usable = [i for i, current in enumerate(input_currents) if 0.1 * limit < current < 0.7 * limit]
-    if not usable:
+    # The lag acts on the slope ahead of the dead zone, so a ramp's current
+    # reaches 63 % of its settled value only once the lagged slope has
+    # come far enough past the dead zone to give that much.
+    driven = np.flatnonzero(settled & (currents > LINEAR_SHARES[0] * limit)
+                            & (currents < LINEAR_SHARES[1] * limit))
+    if driven.size == 0:
+        raise MeasureError("no settled falling ramp drives the path between its dead zone and limit")
+    share = 1 - np.exp(-1)
+    lags = []
+    for index in driven:
+        lagged = slope_for_current(share * currents[index], gain, dead_zone, width)
+        rise = rise_time(time, out, DOWN_RAMPS[index][0], currents[index], share)
+        lags.append(float(-rise / np.log(1 - lagged / slopes[index])))
+    lag = float(np.median(lags))
+
+    # Each vin ramp rides on a settled output ramp and is read from its own
+    # start, since the output ramp still creeps up over the microsecond
+    # before it. Its end is read through the lag.
+    input_slopes, weights = [], []
+    for ramp, index in enumerate(inputs):
+        if index is None or not settled[ramp]:
+            continue
+        start, stop, swing = INPUT_RAMPS[index]
+        late = stop - 0.02 * (stop - start)
+        held, end = np.interp([start, late], time, out)
+        step = (end - held) / (1 - np.exp(-(late - start) / lag))
+        base = currents[ramp]
+        if base < LINEAR_SHARES[0] * limit or base + step > LINEAR_SHARES[1] * limit:
+            continue
+        input_slope = -swing / (stop - start)
+        moved = (slope_for_current(base + step, gain, dead_zone, width)
+                 - slope_for_current(base, gain, dead_zone, width))
+        input_slopes.append(input_slope)
+        weights.append(float(moved / input_slope))
+    if not weights:
         raise MeasureError("no vin ramp drives the falling path between its dead zone and limit")
-    # gain * (weight * input slope - dead_zone) = current, past the rounding
-    weights = [(input_currents[i] / gain + dead_zone) / input_slopes[i] for i in usable]
     return {"gain": gain, "dead_zone": dead_zone, "width": width, "limit": limit, "lag": lag,
             "input_weight": float(np.mean(weights)),
             "capacitance": pin_capacitance(time, data["pin"], DOWN_RAMPS),
-            "slopes": slopes, "currents": currents,
-            "input_slopes": input_slopes, "input_currents": input_currents}
+            "slopes": slopes.tolist(), "currents": currents.tolist(), "settled": settled.tolist(),
+            "lags": lags, "input_slopes": input_slopes, "input_weights": weights}
 
 
 # --------------------------------------------------------------------------

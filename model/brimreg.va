@@ -79,7 +79,7 @@ module brimreg_loop(vin, vss, vout, vref, range, fb_tap, fb_in);
     real vsg, vsd, forward, reverse, i_segment, i_pass, i_sense;
     real it, gm1, r1, vd, i_linear, i_up;
     real on, slope_out, slope_in, k_up, drive_up, drive_down, i_rise, i_fall;
-    real carried, rate_up, i_max_up, target_up, w_smooth;
+    real carried, rate_up, i_max_up, target_up, w_smooth, target_down, w_fall;
 
     analog function real softplus;
         input x;
@@ -147,9 +147,9 @@ module brimreg_loop(vin, vss, vout, vref, range, fb_tap, fb_in);
         // ------------------------------------------------------------------
         // Over-voltage enable and slope paths
         // ------------------------------------------------------------------
-        // enable, rising and falling each hold their value on a fixed 1 pF
-        // and follow their static value through the path's own lag. The
-        // currents are held in microamperes as volts.
+        // enable, rising and falling each hold their state on a fixed 1 pF
+        // and follow their target through the path's own lag. The currents
+        // are held in microamperes as volts.
         on = 0.5 * (1 + tanh((vd - v_enable) / w_enable));
         I(enable, vss) <+ 1e-12 / tau_enable * (V(enable, vss) - on);
         I(enable, vss) <+ 1e-12 * ddt(V(enable, vss));
@@ -163,8 +163,6 @@ module brimreg_loop(vin, vss, vout, vref, range, fb_tap, fb_in);
         // bounds of its state round over at least 2 mV/us.
         w_smooth   = max(w_up, 2e3);
         i_max_up   = i_max_up_low + (i_max_up_high - i_max_up_low) * share;
-        drive_down = k_down * ramp(-slope_out - input_weight * slope_in - s_down, w_down);
-        drive_down = i_max_down - ramp(i_max_down - drive_down, k_down * w_down);
 
         // The rising path's diode node settles faster the more current it
         // carries, so its lag is the charge lag_charge over that current. A
@@ -178,11 +176,22 @@ module brimreg_loop(vin, vss, vout, vref, range, fb_tap, fb_in);
         I(rising, vss)  <+ 1e-12 * rate_up * (V(rising, vss) - 1e6 * target_up);
         I(rising, vss)  <+ 1e-12 * ddt(V(rising, vss));
         drive_up  = i_max_up - ramp(i_max_up - carried, k_up * w_smooth);
-        I(falling, vss) <+ 1e-12 / tau_down * (V(falling, vss) - 1e6 * drive_down);
+
+        // The falling path's lag is that of its capacitor node, which comes
+        // ahead of the mirror that sets the dead zone and the limit. Its
+        // state therefore follows the linear drive down to minus the limit,
+        // and only the output is cut at zero and at the limit. Its fitted
+        // rounding is as sharp as the rising path's and is widened alike.
+        w_fall      = max(w_down, 2e3);
+        target_down = k_down * (-slope_out - input_weight * slope_in - s_down);
+        target_down = ramp(target_down + i_max_down, k_down * w_fall) - i_max_down;
+        I(falling, vss) <+ 1e-12 / tau_down * (V(falling, vss) - 1e6 * target_down);
         I(falling, vss) <+ 1e-12 * ddt(V(falling, vss));
+        drive_down = ramp(1e-6 * V(falling, vss), k_down * w_fall);
+        drive_down = i_max_down - ramp(i_max_down - drive_down, k_down * w_fall);
 
         i_rise = V(enable, vss) * drive_up;
-        i_fall = share * 1e-6 * V(falling, vss);
+        i_fall = share * drive_down;
 
         I(gate, vss) <+ -(i_linear + i_rise - i_fall);
         I(vout, vss) <+ c_slope * ddt(V(vout, vss));

@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.fitting import (amplifier_current, fit_segment, fit_slope_path, fit_source_ratio,
-                             levenberg_marquardt, slope_current,
+from measure.fitting import (amplifier_current, fit_rising_lag, fit_segment, fit_slope_path, fit_source_ratio,
+                             levenberg_marquardt, rising_path_response, slope_current, slope_for_current,
                              segment_current, through_origin, worst_relative_error)
 from measure.model_params import Simulator, crossing, window_mean
 
@@ -85,6 +85,32 @@ def test_slope_fit_recovers_gain_and_dead_zone():
     gain, dead_zone, width = fit_slope_path(slopes, currents)
     assert gain == pytest.approx(3e-10, rel=1e-3)
     assert dead_zone == pytest.approx(3e4, rel=1e-2)
+
+
+def test_slope_fit_takes_the_best_width():
+    # a path that rounds off towards its limit, as the rising path does
+    slopes = np.array([2e4, 5e4, 1e5, 2e5])
+    currents = np.array([2.1722, 17.2825, 38.747, 63.8376]) * 1e-6
+    fits = [fit_slope_path(slopes, currents * scale) for scale in (1.0, 1.0001)]
+    assert fits[0] == pytest.approx(fits[1], rel=1e-2)
+
+
+def test_slope_for_current_inverts_the_path():
+    currents = slope_current([1.5e5, 3e5], 7e-11, 1.2e5, 2e3)
+    assert slope_for_current(currents, 7e-11, 1.2e5, 2e3) == pytest.approx([1.5e5, 3e5], rel=1e-9)
+    with pytest.raises(MeasureError):
+        slope_for_current([0.0], 7e-11, 1.2e5, 2e3)
+
+
+def test_rising_lag_fit_recovers_charge_and_floor():
+    step = 5e-9
+    ramps = []
+    for slope, length in ((5e4, 6e-6), (1e5, 3e-6), (2e5, 1.5e-6)):
+        slopes = np.where(np.arange(0, length + 2e-6, step) < length, slope, 0.0)
+        ramps.append((slopes, rising_path_response(slopes, step, 4e-10, 1.4e4, 10.0, 75e-6, 2.3e-11, 2.6e-5)))
+    charge, floor = fit_rising_lag(ramps, step, 4e-10, 1.4e4, 10.0, 75e-6, (1e-11, 7.5e-6))
+    assert charge == pytest.approx(2.3e-11, rel=1e-3)
+    assert floor == pytest.approx(2.6e-5, rel=1e-3)
 
 
 def test_slope_fit_needs_slopes_beyond_the_dead_zone():

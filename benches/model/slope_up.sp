@@ -19,21 +19,21 @@ vheld   vout_pass  0      1.2
 vamp    amp_out    0      {vg}
 
 * vout rises by 0.3 V at 0.02, 0.05, 0.1 and 0.2 V/us with fb 20 mV above
-* ref, and returns at 0.02 V/us, below the falling path's dead zone. Then
-* fb ramps through the enable at 5 mV/us with vout held and with vout
-* rising at 0.05 V/us, and steps by 40 mV while vout rises. Last, a 1 V/us
-* ramp with fb 20 mV above ref finds the path's largest current.
+* ref, and returns at 0.02 V/us, below the falling path's dead zone. A
+* 1 V/us ramp then finds the path's largest current, and the low range
+* stops there. In the high range fb ramps through the enable at 5 mV/us
+* with vout held and with vout rising at 0.05 V/us, and steps by 40 mV
+* while vout rises.
 vout    vout       0      pwl(0 1.2 10u 1.2 25u 1.5 28u 1.5 43u 1.2
 +                             48u 1.2 54u 1.5 57u 1.5 72u 1.2
 +                             77u 1.2 80u 1.5 83u 1.5 98u 1.2
 +                             103u 1.2 104.5u 1.5 107.5u 1.5 122.5u 1.2
-+                             155u 1.2 161u 1.5 164u 1.5 179u 1.2
-+                             183u 1.2 189u 1.5 192u 1.5 207u 1.2
-+                             215u 1.2 215.3u 1.5 218u 1.5 233u 1.2)
-vfb     fb         0      pwl(0 0.62 130u 0.62 132u 0.59 140u 0.59 146u 0.62 148u 0.62
-+                             150u 0.59 155u 0.59 161u 0.62 164u 0.62 166u 0.59
-+                             185u 0.59 185.01u 0.63 190u 0.63 192u 0.59
-+                             205u 0.59 207u 0.62)
++                             127.5u 1.2 127.8u 1.5 130.5u 1.5 145.5u 1.2
++                             180u 1.2 186u 1.5 189u 1.5 204u 1.2
++                             208u 1.2 214u 1.5)
+vfb     fb         0      pwl(0 0.62 155u 0.62 157u 0.59 165u 0.59 171u 0.62 173u 0.62
++                             175u 0.59 180u 0.59 186u 0.62 189u 0.62 191u 0.59
++                             210u 0.59 210.01u 0.63)
 
 visense sense_pass sense  0
 
@@ -45,7 +45,9 @@ xpass   vin_pass 0 gate vout_pass sense_pass bleed_h ibias_n request_h request_l
 xrange  vin 0 range ibias_n ibias_p vout_sense range_h range_l boost_h boost_l
 +       request_h request_l hard_h hard_l bleed_h range_buffer
 
+.csparam stop_time = {range_high > 0.5 ? 215u : 130u}
+
 .control
-tran 5n 233u 0 20n
+tran 5n $&stop_time 0 50n
 wrdata slope_up.dat i(vamp) i(vout) v(vout) v(fb)
 .endc
