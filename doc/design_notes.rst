@@ -1922,3 +1922,107 @@ least 1.1886 V, step_from_minimum at most 130.5 mV, phase_margin_fast at
 least 50.23 degrees, startup at most 19.57 us, startup_overshoot at most
 41.35 mV and range_change at most 25.47 mV, all at fast_hot or slow_cold,
 and supply_ramp at most 1.2090 V.
+
+11.10 Model bench and the resized falling path
+----------------------------------------------
+
+Commit e4057e3 biased the falling path at 0.5 uA with a x6 mirror against a
+2.33 uA share, and its output MUQ sinks about 15 times the excess. The
+path's dead zone fell to 0.09 to 0.19 V/us and its limit to 12 to 37 uA
+over the three corners, and ``make model`` on e4057e3 stopped in the block
+measurement of the path. At typical and slow_cold fewer than three of the
+five output ramps of ``benches/model/slope_down.sp`` stayed below the
+limit, and at fast_hot no input ramp fell between the dead zone and the
+limit.
+
+The deck now lets vout fall at 23 slopes from 0.02 to 2.7 V/us, each 1.25
+times the one before, for 3 us or by 0.9 V, whichever comes first. The
+bench stops if the slowest ramp gives more than 2 % of the largest current
+or if one of the two steepest gives less than 98 % of it, so that a path
+outside the series fails instead of being misread. The settled ramps below
+70 % of the limit give gain, dead zone and width. In the last third of each
+ramp that lasts 1.8 us or more, vin falls by 0.1 V on top, and each such
+ramp whose current stays between 10 and 70 % of the limit gives one reading
+of the input weight. The old deck's vin ramps fell by 0.3 V, which took vin
+to 1.32 V at slow_cold, and the amplifier's output current ran off to 0.8
+mA there.
+
+A copy of the extracted amplifier with a 0 V source under MUSW, typed out
+in build/ and not committed, gave the transistors' falling-path current on
+the load step at typical. On the step from 1 to 10 mA it reached 0.15 uA.
+The model's equations of the time, run in numpy on the same output
+waveform, sank up to 5.3 uA for more than a microsecond, because they
+applied the lag after the dead zone. In the circuit the lag is that of the
+capacitor node du, and the mirror's dead zone and limit come after it. The
+model's falling path now lags the linear drive and cuts only its output at
+zero and at the limit, as its rising path already did. Its lag is read at
+the 63 % point of every settled ramp between 10 and 70 % of the limit,
+through the slope that the fitted path needs for that current, and the
+median is kept. The ramps of each corner gave lags within 10 % of each
+other.
+
+The bench runs on the working tree before the model changed gave
+model_steps 1.90, 3.37 and 5.46 (typical, fast_hot, slow_cold). With the
+new falling path alone, the model's load steps, rerun in build/ against the
+transistor results of those runs, gave 1.70 at typical, where the model
+overshot by 71.2 mV against 53.2 mV, and 5.45 at slow_cold, where it
+overshot by 116.4 mV against 55.7 mV. Both came from the rising path's
+reading. Its fit of gain, dead zone and width stopped in one of several
+local minima, and currents equal to four digits gave a gain of 393 pF in
+one run and 335 pF in another (microamperes per V/us). At slow_cold the
+line of 1/lag against current crossed zero below the origin, so lag_floor
+was set to zero, and the model's rising state, whose rate is its own
+current plus that floor, never left zero. The rise times were no lag in any
+case, since the path gives nothing until the lagged slope has passed its
+dead zone. The fit now starts from three widths and keeps the best, the
+rising path is fitted on its ramps below 70 % of its limit as the falling
+path is, and lag_charge and lag_floor are fitted by running the model's own
+state equation on the four ramps against the measured currents.
+
+The figures below come from ``signoff sim signoff/brimreg.toml model
+--corner CORNER -j 1`` on commit f50d44a, typical and slow_cold side by
+side and fast_hot alone. Gains are in pF, which is microamperes per V/us.
+Both rows are met at all three corners and have left signoff/pending.
+
+=========  ===============  ===========  ======  =========  =====  =====  ======
+Corner     model_agreement  model_steps  k_down  s_down     limit  lag    input
+           (%)                           (pF)    (V/us)     (uA)   (us)   weight
+=========  ===============  ===========  ======  =========  =====  =====  ======
+typical    8.34             0.493        69.1    0.127      23.06  0.347  0.415
+slow_cold  10.26            0.318        57.2    0.091      12.16  0.420  0.384
+fast_hot   6.66             0.881        77.0    0.192      37.29  0.289  0.396
+=========  ===============  ===========  ======  =========  =====  =====  ======
+
+The worst term of model_steps is the release dip at typical and fast_hot,
+42.76 mV in the model against 33.95 mV at fast_hot, and the undershoot at
+slow_cold. The model still lacks the charging of the mirror node um, which
+sits near vss at rest and must rise to MUP's threshold before MUQ conducts,
+so on short falls the model's path answers a little early. The input weight
+falls from about 0.5 to 0.3 as the path nears its limit, and the model
+keeps the mean.
+
+The slope decks now step at most 50 ns instead of 20 ns. Both decks were
+run at typical with each step and read with the new code, the rising deck
+in its old order and the falling deck before the levels of its five slowest
+ramps were corrected. The larger step moved the falling path's gain, dead
+zone and limit by at most 0.02 %, its lag by 0.16 % and its input weight by
+0.11 %, and the rising path's gain, dead zone and limit by at most 0.03 %,
+lag_charge and lag_floor by 0.65 and 0.91 % and the enable's figures by at
+most 0.37 %. The steep ramp of ``benches/model/slope_up.sp`` now follows
+the four slow ramps, and the low range stops after it at 130 us, since its
+enable is not read. The high range stops at 215 us, after its last reading.
+The deck times below were taken at fast_hot, the old decks from e4057e3
+alone or two at a time on eight cores, and the new ones inside the bench
+run above.
+
+=================  ========  =======
+Deck               Before    After
+=================  ========  =======
+slope_up, high     108.8 s   50 s
+slope_up, low      113.5 s   36 s
+slope_down         76.4 s    53 s
+=================  ========  =======
+
+The bench at fast_hot took 384.7 s. On e4057e3 it stops at slope_down, so
+its full time could not be taken, and with the old slope decks it would
+have taken about 545 s by these deck times.

@@ -412,7 +412,7 @@ def slope_up(simulator, vdd, vg, range_high):
         raise MeasureError(f"fewer than three settled rising ramps stay below the {label} path's limit")
     gain, dead_zone, width = fit_slope_path(np.array(slopes)[linear], np.array(currents)[linear])
 
-    # each settled ramp beyond the dead zone gives a rise time
+    # rise times for the fit's start
     driven = [index for index in range(len(slopes)) if currents[index] > 0.1 * max(currents)]
     if len(driven) < 2:
         raise MeasureError(f"fewer than two rising ramps drive the {label} path for its lag")
@@ -471,7 +471,7 @@ def slope_down(simulator, vdd, vg):
     data = simulator.data("slope_down.dat", ["out", "pin", "vout", "vin"])
     time, out = data["x"], -data["out"]
 
-    # each output ramp is read before vin starts to fall on top of it
+    # output ramps before vin falls
     inputs = [next((index for index, (inner, _, _) in enumerate(INPUT_RAMPS) if start < inner < stop), None)
               for start, stop, _ in DOWN_RAMPS]
     quiet = [(start, stop if index is None else INPUT_RAMPS[index][0]) for (start, stop, _), index
@@ -484,7 +484,7 @@ def slope_down(simulator, vdd, vg):
     if currents[-2:].min() < (1 - BRACKET_SHARE) * limit:
         raise MeasureError("the steepest falling ramps do not hold the path at its limit")
 
-    # settled ramps below the limit's knee give gain, dead zone and width
+    # gain, dead zone and width below the knee
     settled = np.array([ramp_response(time, out, start, end, floor=BRACKET_SHARE * limit)[1]
                         for start, end in quiet])
     linear = settled & (currents < LINEAR_SHARES[1] * limit)
