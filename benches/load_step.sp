@@ -13,7 +13,8 @@ xload  vout  setting load_sink
 xdut   vin 0 vout vref range brimreg
 
 .control
-tran 10n 80u
+* steps of at most 20 ns, as in load_release.sp
+tran 10n 80u 0 20n
 meas tran before avg v(vout) from=35u to=40u
 meas tran lowest min v(vout) from=40u to=60u
 meas tran loaded avg v(vout) from=55u to=60u

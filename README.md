@@ -149,8 +149,8 @@ ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list. Each drawn block
 has its own configuration (`signoff/error_amplifier.toml`,
 `signoff/bias_reference.toml`, `signoff/miller_network.toml`) with DRC, LVS,
-extraction and one row of its own bench, and CI runs every configuration in
-`signoff/`. Besides the specification's rows, `signoff/brimreg.toml` holds
+extraction and one row of its own bench. CI runs every configuration in
+`signoff/` at the same time and prints each log when its run ends. Besides the specification's rows, `signoff/brimreg.toml` holds
 project rows for the load release (release_overshoot, release_lowest), the
 step from minimum load (step_from_minimum), input steps (line_step), the
 loop with fb held above ref (phase_margin_fast), the model's step response
