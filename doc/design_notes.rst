@@ -2026,3 +2026,87 @@ slope_down         76.4 s    53 s
 The bench at fast_hot took 384.7 s. On e4057e3 it stops at slope_down, so
 its full time could not be taken, and with the old slope decks it would
 have taken about 545 s by these deck times.
+
+11.11 CI run of 53ab7a6
+-----------------------
+
+``bash .ci/run`` in a fresh clone of commit 53ab7a6 ended SIGNOFF FAIL for
+brimreg after 1948 s of spec runs and 2071 s in all. The rows that failed
+or stood open are listed below with their cause and the change that
+followed.
+
+- step_from_minimum in the high range, 159.7, 151.6 and 174.3 mV at
+  typical, slow_cold and fast_hot. The falling path's share had been cut to
+  1.2 uA for mismatch (section 11.9), and its dead zone of 0.4 uA of
+  capacitor current (about 0.34 V/us) held the path off for most of the
+  load's 1 us edge. The dead zone is the rest sink less the share, so it
+  shrinks with the sense node's bias while the mismatch margin, a ratio of
+  two mirrors, stays. The trials below are ``signoff sim`` of the
+  load_release bench at fast_hot in the high range, on the amplifier's
+  schematic with the other drawn blocks extracted.
+
+  The table lists each trial's bias, mirror ratio and share, with the
+  share's margin below the rest sink.
+
+  ============================================== ============== =============
+  Trial                                          margin         step from
+                                                                minimum (mV)
+  ============================================== ============== =============
+  1 uA, x2, 1.2 uA (53ab7a6)                     40 %           168.3
+  1 uA, x4, 3 uA                                 25 %           150.1
+  1 uA, x3, 2.33 uA                              22 %           143.7
+  the same, CU doubled to 2.3 pF                 22 %           130.8
+  0.5 uA, x6, 2.33 uA                            22 %           135.5
+  0.5 uA, x8, 3 uA                               25 %           137.9
+  0.5 uA, x6, 2.33 uA, CU doubled                22 %           123.2
+  0.5 uA, x6, 2.33 uA, CU tripled                22 %           118.7
+  ============================================== ============== =============
+
+  The larger mirror loads the sense node with its gate, so x8 answered more
+  slowly than x6, and a larger output device (MUQ 45/0.5 um) gave 138.8 mV
+  against 135.5 mV. The extracted amplifier at 0.5 uA, x6 and 2.33 uA gave
+  151.5 mV at fast_hot, 16 mV above its schematic. The kept design is that
+  sizing (MUB 7.5/2 um, MUM 12/2 um in six fingers of the diode's size,
+  MUS 35/2 um) with a second 1.16 pF capacitor (CU2) beside CU, drawn in the
+  row of slope capacitors. It takes 0.5 uA off the bias that stays on in
+  both ranges. On the extracted amplifier it gave 141.5 mV at fast_hot and
+  133.1 mV at typical in the high range, with release_lowest 1.1726 and
+  1.1842 V. Before CU2 was added, the same sizing gave range_change 24.94
+  mV, startup overshoot at most 41.28 mV and phase_margin_fast at least
+  50.75 degrees at fast_hot on the schematic, and the regulation deck's 62
+  runs at typical and fast_hot, 60 of them mismatch samples, all finished
+  with 1.19267 to 1.20531 V on the extracted amplifier.
+- vout_low_mismatch and vout_high_mismatch, 3 of 90 runs stopped (typical
+  samples 18 and 30, fast_hot sample 14). Each stopped within 50 ns of
+  timer_l leaving the rail, as the range buffer's 1 pF timer ramped down
+  through the threshold of a plain inverter (MS1, MS2) that drove a 5 fF
+  node. The run of typical sample 18 from the CI run's own folder finished
+  with 50 fF on timer_l and timer_h, which points at the inverter's slow
+  crossing rather than the slope paths. The inverter is now a Schmitt
+  trigger, its input stack 0.45/1 um in series and weak feedback devices
+  (MS7 0.45/5 um, MS8 0.45/10 um) that give thresholds of 0.83 and 0.67 V
+  at 1.62 V (0.95 and 0.82 V at 1.98 V) against 0.71 V before. All three
+  stopped runs finished with it, on the CI run's extracted amplifier, at
+  1.1973 to 1.2004 V. The timer's rising threshold is 0.12 V later, so the
+  hand-over after RANGE rises is about 1.5 us longer.
+- A largest step of 200 ns in the regulation deck, tried for run time with
+  the Schmitt trigger, still stopped 3 of the first 14 runs at typical (at
+  115.3 us as RANGE fell and at 128.7 us) and saved only about 15 % per
+  run, so the deck keeps its 50 ns step.
+- CI time. The spec runs of 53ab7a6 summed to about 15,200 s of single
+  runs on eight cores: regulation 6,160 s, supply_ramp 1,695 s, model
+  1,239 s, loop_fast 1,134 s and line_step 1,096 s led. The mismatch
+  samples are the specification's own, so the regulation deck was kept
+  whole. It and line_step now start at their supply, because the transient
+  operating point already powers the circuit up over 40 us, which saves 30
+  us of each; regulation gave the same levels to 0.01 mV at typical and
+  fast_hot. load_release and line_step step at most 20 ns, which moved the
+  peaks of load_release by less than 1 mV against 10 ns at fast_hot and
+  ran 1.8 times faster. supply_ramp steps at most 500 ns again, because with
+  the Schmitt trigger it no longer stops in the brown-out's recovery (four
+  cases each at typical and fast_hot, peak 1.2090 V against 1.2090 V at
+  200 ns in the CI run). loop_fast skips the operating point that repeated
+  its search's last. startup steps at most 50 ns instead of 20 ns, which
+  at slow_cold moved the settling time by 4 ns and the overshoot by 0.5 mV
+  and ran 1.35 times faster. KLU as the linear solver saved 4 % on a
+  regulation run and was not kept.

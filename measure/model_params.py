@@ -2,6 +2,7 @@
 # model_params.py  Verilog-A model parameters from block simulations
 # ==========================================================================
 import json
+import math
 import os
 import re
 import subprocess
@@ -324,21 +325,35 @@ def range_times(simulator, vdd, vg, v_th):
 # pin's current where the ramp ends. The vin ramps of slope_down.sp each
 # fill the last third of one of its longer output ramps.
 UP_RAMPS     = [(10e-6, 25e-6, 0.3), (48e-6, 54e-6, 0.3), (77e-6, 80e-6, 0.3), (103e-6, 104.5e-6, 0.3)]
-DOWN_RAMPS   = [(10e-6, 13e-6, -0.06), (15.4e-6, 18.4e-6, -0.075), (20.8e-6, 23.8e-6, -0.094),
-                (26.2e-6, 29.2e-6, -0.117), (31.6e-6, 34.6e-6, -0.146), (37e-6, 40e-6, -0.183),
-                (42.4e-6, 45.4e-6, -0.229), (47.8e-6, 50.8e-6, -0.286), (53.2e-6, 56.2e-6, -0.358),
-                (58.7e-6, 61.7e-6, -0.447), (64.3e-6, 67.3e-6, -0.559), (70e-6, 73e-6, -0.698),
-                (75.8e-6, 78.8e-6, -0.873), (81.8e-6, 84.274e-6, -0.9), (87.3e-6, 89.279e-6, -0.9),
-                (92.3e-6, 93.883e-6, -0.9), (96.9e-6, 98.167e-6, -0.9),
-                (101.2e-6, 102.213e-6, -0.9), (105.3e-6, 106.111e-6, -0.9),
-                (109.2e-6, 109.849e-6, -0.9), (112.9e-6, 113.419e-6, -0.9),
-                (116.5e-6, 116.915e-6, -0.9), (120e-6, 120.332e-6, -0.9)]
-INPUT_RAMPS  = [(12e-6, 13e-6, -0.1), (17.4e-6, 18.4e-6, -0.1), (22.8e-6, 23.8e-6, -0.1),
-                (28.2e-6, 29.2e-6, -0.1), (33.6e-6, 34.6e-6, -0.1), (39e-6, 40e-6, -0.1),
-                (44.4e-6, 45.4e-6, -0.1), (49.8e-6, 50.8e-6, -0.1), (55.2e-6, 56.2e-6, -0.1),
-                (60.7e-6, 61.7e-6, -0.1), (66.3e-6, 67.3e-6, -0.1), (72e-6, 73e-6, -0.1),
-                (77.8e-6, 78.8e-6, -0.1), (83.449e-6, 84.274e-6, -0.1),
-                (88.619e-6, 89.279e-6, -0.1)]
+FALLING_SLOPES = [0.02e6 * 1.25 ** index for index in range(23)]   # V/s
+FALLING_LONGEST = 6e-6
+FALLING_DEEPEST = 0.9
+
+
+def falling_ramps():
+    """Output ramps of slope_down.sp, the vin ramps on them, and the deck's end.
+
+    Each output ramp lasts FALLING_LONGEST or falls by FALLING_DEEPEST, holds
+    0.6 us and returns at 1 V/us or within 0.3 us, and the next starts 1.5 us
+    later on the next 0.1 us. Ramps of 1.8 us or more carry a 0.1 V vin ramp
+    over their last third. Times are rounded to 1 ns and swings to 1 mV, as
+    scripts/slope_down_ramps.py types them into the deck.
+    """
+    output, inputs = [], []
+    start = 10.0
+    for slope in FALLING_SLOPES:
+        duration = min(FALLING_LONGEST, FALLING_DEEPEST / slope) * 1e6
+        swing = round(slope * 1e-6 * duration, 3)
+        stop = round(start + duration, 3)
+        output.append((start * 1e-6, stop * 1e-6, -swing))
+        if duration >= 1.8:
+            inputs.append((round(stop - duration / 3, 3) * 1e-6, stop * 1e-6, -0.1))
+        back = round(stop + 0.6 + max(0.3, swing), 3)
+        start = math.ceil(round((back + 1.5) * 10, 6)) / 10
+    return output, inputs, start * 1e-6
+
+
+DOWN_RAMPS, INPUT_RAMPS, FALLING_END = falling_ramps()
 STEEP_RAMP   = (127.5e-6, 127.8e-6)
 ENABLE_HELD  = (165e-6, 171e-6)
 ENABLE_RAMP  = (180e-6, 186e-6)

@@ -9,11 +9,11 @@ import pytest
 
 from measure import MeasureError
 from measure.fitting import smooth_ramp
-from measure.model_params import DOWN_RAMPS, INPUT_RAMPS, slope_down
+from measure.model_params import DOWN_RAMPS, FALLING_END, INPUT_RAMPS, slope_down
 
 DECK = os.path.join(os.path.dirname(__file__), "..", "benches", "model", "slope_down.sp")
 STEP = 5e-9
-STOP = 123.4e-6
+STOP = FALLING_END
 
 
 def pwl_points(source):

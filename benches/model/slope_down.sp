@@ -20,41 +20,40 @@ bheld   held       0      v = v(vin) + {vg - vdd}
 vamp    amp_out    held   0
 
 * vout falls at 23 slopes from 0.02 to 2.7 V/us, each 1.25 times the one
-* before, over 3 us or by 0.9 V, whichever comes first, so that the series
-* runs from below the dead zone to beyond the limit at every corner. It
-* returns at 1 V/us or within 0.3 us, which the rising path leaves alone
-* with fb at ref. In the last third of each ramp that lasts 1.8 us or more,
-* vin falls by 0.1 V on top.
-vout    vout       0      pwl(0 1.2 10u 1.2 13u 1.14 13.6u 1.14 13.9u 1.2 15.4u 1.2
-+                             18.4u 1.125 19u 1.125 19.3u 1.2 20.8u 1.2 23.8u 1.106 24.4u 1.106
-+                             24.7u 1.2 26.2u 1.2 29.2u 1.083 29.8u 1.083 30.1u 1.2 31.6u 1.2
-+                             34.6u 1.054 35.2u 1.054 35.5u 1.2 37u 1.2 40u 1.017 40.6u 1.017
-+                             40.9u 1.2 42.4u 1.2 45.4u 0.971 46u 0.971 46.3u 1.2 47.8u 1.2
-+                             50.8u 0.914 51.4u 0.914 51.7u 1.2 53.2u 1.2 56.2u 0.842
-+                             56.8u 0.842 57.158u 1.2 58.7u 1.2 61.7u 0.753 62.3u 0.753
-+                             62.747u 1.2 64.3u 1.2 67.3u 0.641 67.9u 0.641 68.459u 1.2
-+                             70u 1.2 73u 0.502 73.6u 0.502 74.298u 1.2 75.8u 1.2
-+                             78.8u 0.327 79.4u 0.327 80.273u 1.2 81.8u 1.2 84.274u 0.3
-+                             84.874u 0.3 85.774u 1.2 87.3u 1.2 89.279u 0.3 89.879u 0.3
-+                             90.779u 1.2 92.3u 1.2 93.883u 0.3 94.483u 0.3 95.383u 1.2
-+                             96.9u 1.2 98.167u 0.3 98.767u 0.3 99.667u 1.2 101.2u 1.2
-+                             102.213u 0.3 102.813u 0.3 103.713u 1.2 105.3u 1.2
-+                             106.111u 0.3 106.711u 0.3 107.611u 1.2 109.2u 1.2
-+                             109.849u 0.3 110.449u 0.3 111.349u 1.2 112.9u 1.2
-+                             113.419u 0.3 114.019u 0.3 114.919u 1.2 116.5u 1.2
-+                             116.915u 0.3 117.515u 0.3 118.415u 1.2 120u 1.2 120.332u 0.3
-+                             120.932u 0.3 121.832u 1.2)
-vdrop   drop       0      pwl(0 0 12u 0 13u -0.1 13.6u -0.1 13.9u 0 17.4u 0 18.4u -0.1
-+                             19u -0.1 19.3u 0 22.8u 0 23.8u -0.1 24.4u -0.1 24.7u 0
-+                             28.2u 0 29.2u -0.1 29.8u -0.1 30.1u 0 33.6u 0 34.6u -0.1
-+                             35.2u -0.1 35.5u 0 39u 0 40u -0.1 40.6u -0.1 40.9u 0 44.4u 0
-+                             45.4u -0.1 46u -0.1 46.3u 0 49.8u 0 50.8u -0.1 51.4u -0.1
-+                             51.7u 0 55.2u 0 56.2u -0.1 56.8u -0.1 57.158u 0 60.7u 0
-+                             61.7u -0.1 62.3u -0.1 62.747u 0 66.3u 0 67.3u -0.1 67.9u -0.1
-+                             68.459u 0 72u 0 73u -0.1 73.6u -0.1 74.298u 0 77.8u 0
-+                             78.8u -0.1 79.4u -0.1 80.273u 0 83.449u 0 84.274u -0.1
-+                             84.874u -0.1 85.774u 0 88.619u 0 89.279u -0.1 89.879u -0.1
-+                             90.779u 0)
+* before, over 6 us or by 0.9 V, whichever comes first, so that the series
+* runs from below the dead zone to beyond the limit at every corner. Just
+* past the dead zone the mirror node settles over microseconds, hence the
+* 6 us. vout returns at 1 V/us or within 0.3 us, which the rising path
+* leaves alone with fb at ref. In the last third of each ramp that lasts
+* 1.8 us or more, vin falls by 0.1 V on top. Both sources and the stop time
+* are typed out by scripts/slope_down_ramps.py.
+vout    vout       0      pwl(0 1.2 10u 1.2 16u 1.08 16.6u 1.08 16.9u 1.2 18.4u 1.2
++                             24.4u 1.05 25u 1.05 25.3u 1.2 26.8u 1.2 32.8u 1.012 33.4u 1.012
++                             33.7u 1.2 35.2u 1.2 41.2u 0.966 41.8u 0.966 42.1u 1.2 43.6u 1.2
++                             49.6u 0.907 50.2u 0.907 50.5u 1.2 52u 1.2 58u 0.834 58.6u 0.834
++                             58.966u 1.2 60.5u 1.2 66.5u 0.742 67.1u 0.742 67.558u 1.2 69.1u 1.2
++                             75.1u 0.628 75.7u 0.628 76.272u 1.2 77.8u 1.2 83.8u 0.485 84.4u 0.485
++                             85.115u 1.2 86.7u 1.2 92.7u 0.306 93.3u 0.306 94.194u 1.2 95.7u 1.2
++                             100.532u 0.3 101.132u 0.3 102.032u 1.2 103.6u 1.2 107.465u 0.3 108.065u 0.3
++                             108.965u 1.2 110.5u 1.2 113.592u 0.3 114.192u 0.3 115.092u 1.2 116.6u 1.2
++                             119.074u 0.3 119.674u 0.3 120.574u 1.2 122.1u 1.2 124.079u 0.3 124.679u 0.3
++                             125.579u 1.2 127.1u 1.2 128.683u 0.3 129.283u 0.3 130.183u 1.2 131.7u 1.2
++                             132.967u 0.3 133.567u 0.3 134.467u 1.2 136u 1.2 137.013u 0.3 137.613u 0.3
++                             138.513u 1.2 140.1u 1.2 140.911u 0.3 141.511u 0.3 142.411u 1.2 144u 1.2
++                             144.649u 0.3 145.249u 0.3 146.149u 1.2 147.7u 1.2 148.219u 0.3 148.819u 0.3
++                             149.719u 1.2 151.3u 1.2 151.715u 0.3 152.315u 0.3 153.215u 1.2 154.8u 1.2
++                             155.132u 0.3 155.732u 0.3 156.632u 1.2)
+vdrop   drop       0      pwl(0 0 14u 0 16u -0.1 16.6u -0.1 16.9u 0 22.4u 0
++                             24.4u -0.1 25u -0.1 25.3u 0 30.8u 0 32.8u -0.1 33.4u -0.1
++                             33.7u 0 39.2u 0 41.2u -0.1 41.8u -0.1 42.1u 0 47.6u 0
++                             49.6u -0.1 50.2u -0.1 50.5u 0 56u 0 58u -0.1 58.6u -0.1
++                             58.966u 0 64.5u 0 66.5u -0.1 67.1u -0.1 67.558u 0 73.1u 0
++                             75.1u -0.1 75.7u -0.1 76.272u 0 81.8u 0 83.8u -0.1 84.4u -0.1
++                             85.115u 0 90.7u 0 92.7u -0.1 93.3u -0.1 94.194u 0 98.921u 0
++                             100.532u -0.1 101.132u -0.1 102.032u 0 106.177u 0 107.465u -0.1 108.065u -0.1
++                             108.965u 0 112.561u 0 113.592u -0.1 114.192u -0.1 115.092u 0 118.249u 0
++                             119.074u -0.1 119.674u -0.1 120.574u 0 123.419u 0 124.079u -0.1 124.679u -0.1
++                             125.579u 0)
 vsup    vin        drop   {vdd}
 
 visense sense_pass sense  0
@@ -68,6 +67,6 @@ xrange  vin 0 range ibias_n ibias_p vout_sense range_h range_l boost_h boost_l
 +       request_h request_l hard_h hard_l bleed_h range_buffer
 
 .control
-tran 5n 123.4u 0 50n
+tran 5n 158.2u 0 50n
 wrdata slope_down.dat i(vamp) i(vout) v(vout) v(vin)
 .endc
