@@ -29,7 +29,7 @@ on smaller currents and nine of the ten pass segments are disconnected, so
 the quiescent current follows the range. The range buffer carries out each
 RANGE change as a timed hand-over. Segments 1 to 9 share one gate net,
 which is first joined to the main gate net through a weak path and, about
-11 us after RANGE rises, through a strong transmission gate, while the
+12 us after RANGE rises, through a strong transmission gate, while the
 amplifier's tail is boosted. No switch sits in the load current path.
 
 The block diagram below shows the seven leaf blocks and the five pins.

@@ -2108,5 +2108,24 @@ followed.
   200 ns in the CI run). loop_fast skips the operating point that repeated
   its search's last. startup steps at most 50 ns instead of 20 ns, which
   at slow_cold moved the settling time by 4 ns and the overshoot by 0.5 mV
-  and ran 1.35 times faster. KLU as the linear solver saved 4 % on a
-  regulation run and was not kept.
+  and ran 1.35 times faster. range_change steps at most 50 ns, which gave
+  25.844 against 25.842 mV and step_after_range 75.39 against 75.69 mV at
+  fast_hot, and load_step at most 20 ns. KLU as the linear solver saved 4 %
+  on a regulation run and was not kept. CI now starts every configuration
+  in signoff/ at once, so that the drawn blocks' DRC, LVS and extraction
+  overlap brimreg's simulations.
+- The model bench after CU2. ``signoff sim signoff/brimreg.toml model
+  --corner typical,slow_cold,fast_hot -j 3`` on commit 7ebe003 stopped
+  at typical and slow_cold with "fewer than two slopes drive the path
+  beyond its dead zone". CU2 doubled the path's gain, so the ramps between
+  its dead zone (0.07 V/us at typical) and its limit were now the slow
+  ones, and they had not settled within the 2 us before their vin ramps.
+  Just past the dead zone the mirror node um charges from the small
+  difference between the share and the mirror, and it takes microseconds.
+  The output ramps now last up to 6 us, the deck 158.2 us instead of 123.4
+  us. Its two PWL sources are typed out by scripts/slope_down_ramps.py from
+  the rule in measure/model_params.py, which with 3 us gives the earlier
+  deck point for point. Run alone on the same block netlists, the new deck
+  read dead zones of 0.067, 0.045 and 0.097 V/us, limits of 23.1, 12.2 and
+  37.5 uA and lags of 0.56, 0.70 and 0.46 us (typical, slow_cold,
+  fast_hot), with an input weight of about 0.2, half its value before CU2.

@@ -68,7 +68,7 @@ L 4 1560 -652 1630 -652 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -420 0 0 {name=MT1 l=2u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {MT1  1.2u / 2u
 0.08 uA charge, crosses its threshold
-about 11 us after RANGE rises} 1630 -368 0 0 0.15 0.15 {}
+about 12 us after RANGE rises} 1630 -368 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -250 0 0 {name=MT2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {MT2  1u / 0.45u
 charge switch} 1630 -198 0 0 0.15 0.15 {}

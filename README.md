@@ -130,7 +130,7 @@ rule code. Other targets:
 | `make rules` | the project's own LU.b and wide-metal spacing check on the GDS | part of `make test` |
 | `make pictures` | `doc/layout_<block>.png` from the GDS | 1 s once the GDS is written |
 | `make crossings` | the shortest benches once at the crossing corners, outside CI | 4 minutes (commit e57405e) |
-| `make model` | compiles the Verilog-A model, measures its parameters and its agreement at each corner, and replays the long load-step records | 4 minutes with `JOBS=6` beside one single-core run (commit e57405e) |
+| `make model` | compiles the Verilog-A model, measures its parameters and its agreement at each corner, and replays the long load-step records | 8 minutes with `JOBS=6` (commit c7b7873) |
 | `make datasheet` | `doc/plots/` and the generated parts of `doc/datasheet.rst` from `build/signoff/brimreg` | 11 s |
 
 `make typ`, `make corners`, `make crossings` and `make model` take every
