@@ -97,6 +97,8 @@ Schmitt stack, two in series to
 limit crowbar on the slow ramp} 2330 -528 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -250 0 0 {name=MS5 l=1u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2410 -250 0 1 {name=l126 lab=vin}
+C {devices/lab_wire.sym} 2320 -330 0 0 {name=l134 lab=schmitt_p}
+C {devices/lab_wire.sym} 2320 330 0 0 {name=l135 lab=schmitt_n}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2300 250 0 0 {name=MS6 l=1u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2410 250 0 1 {name=l127 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2300 420 0 0 {name=MS2 l=1u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -732,6 +734,18 @@ C {sg13g2_pr/cap_cpara.sym} 12500 300 0 0 {name=W23 model=cparasitic C=5f spicep
 T {W23  5f
 wire load} 12515 345 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 12500 200 0 1 {name=l125 lab=hard_done_l}
+C {sg13g2_pr/cap_cpara.sym} 12700 300 0 0 {name=W24 model=cparasitic C=5f spiceprefix=X}
+T {W24  5f
+wire load} 12715 345 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 12700 200 0 1 {name=l132 lab=schmitt_p}
+N 12700 200 12700 270 {}
+N 12700 330 12700 560 {}
+C {sg13g2_pr/cap_cpara.sym} 12900 300 0 0 {name=W25 model=cparasitic C=5f spiceprefix=X}
+T {W25  5f
+wire load} 12915 345 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 12900 200 0 1 {name=l133 lab=schmitt_n}
+N 12900 200 12900 270 {}
+N 12900 330 12900 560 {}
 N 12500 200 12500 270 {}
 N 12500 330 12500 560 {}
-N 9700 560 12500 560 {}
+N 9700 560 12900 560 {}
