@@ -11,10 +11,11 @@ rrange rsrc  range 1k
 vset   setting 0  50u
 xload  vout  setting load_sink
 
-* island decoupling with its ESR; without it, 1 fF through 1 Gohm stands in,
-* because 1 fF on 0.2 ohm stalls the transient operating point
-cisland vout  cesr {max(cext, 1f)}
-resr    cesr  0    {cext > 0 ? 0.2 : 1g}
+* island decoupling with its ESR, switched in for the second pair of probe
+* runs; until then 1 fF through 1 Gohm stands in, because 1 fF on 0.2 ohm
+* stalls the transient operating point
+cisland vout  cesr 1f
+resr    cesr  0    1g
 
 xcore  vin 0 vout vref range fb_tap fb_in gate brimreg_leaves
 vinj   fb_in fb_tap dc 0 ac 0
@@ -65,6 +66,7 @@ let hold_ua = $hold * 1e6
 let fb_excess_mv = (v(fb_in) - v(vref)) * 1000
 echo "hold_ua = $&hold_ua"
 echo "fb_excess_mv = $&fb_excess_mv"
+* loop gain without and then with 300 pF, from the same hold current
 alter @vinj[acmag] = 1
 ac dec 40 10 1g
 wrdata loop_voltage.dat v(fb_in) v(fb_tap)
@@ -72,5 +74,16 @@ alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec 40 10 1g
 wrdata loop_current.dat i(vinj)
+
+alter cisland = 300p
+alter resr = 0.2
+alter @iinj[acmag] = 0
+alter @vinj[acmag] = 1
+ac dec 40 10 1g
+wrdata loop_island_voltage.dat v(fb_in) v(fb_tap)
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 40 10 1g
+wrdata loop_island_current.dat i(vinj)
 .endc
 .end

@@ -2129,3 +2129,51 @@ followed.
   read dead zones of 0.067, 0.045 and 0.097 V/us, limits of 23.1, 12.2 and
   37.5 uA and lags of 0.56, 0.70 and 0.46 us (typical, slow_cold,
   fast_hot), with an input weight of about 0.2, half its value before CU2.
+
+11.12 CI run of 6e6bf4e
+-----------------------
+
+``bash .ci/run`` in a fresh clone of commit 6e6bf4e with an empty HOME took
+1994 s. bias_reference, error_amplifier and miller_network ended SIGNOFF
+PASS and brimreg SIGNOFF FAIL, its spec runs taking 1896 s and its two
+planted faults, both caught, 82 s. Every new row of section 11 was met at
+every corner except line_step, which stands in signoff/pending, and the
+model rows gave model_agreement 8.33, 10.28 and 6.66 % and model_steps
+0.49, 0.61 and 0.75 (typical, slow_cold, fast_hot). What failed is listed
+below with its cause and fix.
+
+- vout_low_mismatch and vout_high_mismatch, 2 of 90 runs stopped (slow_cold
+  samples 14 and 15, at 108.5 and 108.6 us), and supply_ramp, 1 of 12 runs
+  stopped (fast_hot, 50 uA, high range, at 2.07 ms), each with "timestep
+  too small". Both mismatch runs stopped as timer_l left the rail, 23.5 us
+  after RANGE fell. The Schmitt trigger of section 11.11 had added two
+  stack nodes with no wire load (schmitt_p, schmitt_n), the bare-node
+  failure of section 5.4 again. With 5 fF on each (W24, W25), as on the
+  range buffer's other stack nodes, the two mismatch runs finished from
+  the CI run's own folders at 1.19944 and 1.19919 V lowest, and the
+  supply_ramp case peaked at 1.2100 V.
+- A waveform of the regulation deck at slow_cold showed that its first
+  low-range setting was read 24 us after RANGE fell, while the range
+  buffer was still handing the segments back, and that the next setting
+  was still moving by more than 0.1 mV. That setting now waits 35 us.
+  Every other setting had settled within 0.02 mV 4 us after its edge at
+  typical and slow_cold, so the line settings now last 5 us and the load
+  settings 7 us, and the deck runs 119 us instead of 165 us.
+- CI time. The spec runs summed to 14,376 s of single runs (regulation
+  6,091 s, model 1,361 s, loop_fast 1,185 s, supply_ramp 1,147 s). Three
+  ways to shorten the regulation runs failed. A largest step of 100 ns
+  stopped 13 of the first 45 runs, at RANGE's fall and at the timer's
+  edge. reltol of 1e-3 stopped the typical run at RANGE's fall. A 250 ns
+  step in the transient operating point made the loop bench slower (490 s
+  against 168 s for its four cases at typical). The benches now start
+  with the long single runs of the model and wells commands and the
+  regulation samples, so that short runs fill the cores at the end.
+  loop_fast takes both probe pairs, without and with 300 pF, from one hold
+  search, in 6 runs instead of 12, and reports the lower margin. At
+  typical and fast_hot it gave the same figures to the last digit as the
+  separate runs (56.324 and 50.258 degrees the lowest).
+- With the shorter deck, ``signoff sim signoff/brimreg.toml regulation
+  --corner typical,slow_cold,fast_hot -j 8`` finished all 93 runs in 637 s,
+  4887 s of single runs. The nominal runs gave 1.19973 to 1.2003 V, and
+  the mismatch rows 1.19101 V lowest and 1.20427 V highest, both at
+  slow_cold.

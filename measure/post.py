@@ -38,6 +38,15 @@ def loop():
     report(pm_deg=margin, ugf_khz=ugf / 1e3)
 
 
+def loop_fast():
+    margins, frequencies = {}, {}
+    for case, prefix in (("bare", "loop"), ("island", "loop_island")):
+        frequency, gain = probe_gain(prefix)
+        frequencies[case], margins[case] = unity_gain(frequency, gain)
+    report(pm_deg=min(margins.values()), pm_bare_deg=margins["bare"], pm_island_deg=margins["island"],
+           ugf_khz=frequencies["bare"] / 1e3, ugf_island_khz=frequencies["island"] / 1e3)
+
+
 def psrr():
     supply = read_wrdata(run_file("psrr.dat"), ["vout"], complex_values=True)
     rejection_db = -20 * np.log10(np.abs(supply["vout"]))
@@ -92,6 +101,7 @@ BENCHES = {
     "loop": loop,
     "psrr": psrr,
     "noise": noise,
+    "loop_fast": loop_fast,
     "startup": startup,
     "bias_startup": bias_startup,
     "dropout": dropout_bench,
