@@ -19,8 +19,7 @@ xload  vout  setting load_sink
 xdut   vin 0 vout vref range brimreg
 
 .control
-* steps of at most 50 ns, as in startup.sp
-tran 20n 200u 0 50n
+tran 20n 200u
 
 * reference level before each edge, then the widest excursion after it
 meas tran level1 avg v(vout) from=35u to=40u

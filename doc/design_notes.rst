@@ -2177,3 +2177,16 @@ below with its cause and fix.
   4887 s of single runs. The nominal runs gave 1.19973 to 1.2003 V, and
   the mismatch rows 1.19101 V lowest and 1.20427 V highest, both at
   slow_cold.
+
+11.13 CI run of 2b4b7e5
+-----------------------
+
+``bash .ci/run`` in a fresh clone of commit 2b4b7e5 took 1641 s, with
+brimreg's spec runs at 1546 s and 11,696 s of single runs. All 93
+regulation runs and all 12 supply_ramp runs finished. brimreg ended
+SIGNOFF FAIL only because range_change stopped at fast_hot with "timestep
+too small" at 167.06 us, at the timer's edge 7 us after RANGE rose, on the
+50 ns largest step that section 11.11 had given it. With its own 20 ns
+step again, ``signoff sim signoff/brimreg.toml range_change --corner
+typical,slow_cold,fast_hot -j 3`` finished at every corner with 25.83 mV
+at most and step_after_range 75.69 mV at most.
