@@ -225,7 +225,7 @@ landing has two or more cuts, and a substrate tie ring on the Miller
 network's vss pin surrounds Rz. The sign-off configuration of each block
 requires zero errors in the kit's DRC deck and an LVS match against its
 schematic, and all three ended SIGNOFF PASS in the CI run of commit
-e57405e.
+ccf0abe.
 
 .. figure:: layout_error_amplifier.png
 
@@ -275,14 +275,14 @@ each corner's parameters.
    output spends at each level over the whole record at each corner.
    Right, an excerpt at typical with the load.
 
-The model follows the transistors within 7 % on the 1 to 10 mA step, but
-gives about a quarter of their overshoot when the load returns to 1 mA, so
-its overshoot figures are optimistic. The cause was not investigated. Its
-worst undershoot in the records follows a 1 mA to 50 uA release in the low
-range, where the model's over-voltage pull-up is the one measured in the
-high range. The transistors pull up with a weaker device in the low range
-(brimreg design notes, section 4.11), and their own low-range release
-bottoms at 1.110 V at typical, so that figure of the model is pessimistic.
+On the 1 to 10 mA step the model undershoots by 58.7 to 74.2 mV against
+66.8 to 75.7 mV on the transistors, and on the return it overshoots by 45.8
+to 55.9 mV against 53.1 to 55.8 mV (make model on c7b7873). The row
+model_steps read 0.49, 0.61 and 0.76 at typical, slow_cold and fast_hot
+in the CI run of commit ccf0abe. Its largest term is the overshoot on the
+return to 1 mA at fast_hot, 45.9 mV on the model against 54.1 mV. The
+model's falling path answers short falls a little early, because it lacks
+the charging of that path's mirror node.
 
 7. Logic
 ========
@@ -294,9 +294,9 @@ reset test, OpenROAD flow or logic fault.
 8. Open items
 =============
 
-In the CI run of commit e57405e, brimreg and each drawn block ended SIGNOFF
-PASS. The one item still open in ``signoff/pending`` is given in the
-following table.
+In the CI run of commit ccf0abe, brimreg ended SIGNOFF OPEN and each drawn
+block SIGNOFF PASS. The items still open in ``signoff/pending`` are given
+in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -307,6 +307,17 @@ following table.
    * - standby range
      - the third, sub-milliamp standby range is later work and is not
        built
+   * - line_step
+     - missed after three recorded attempts (brimreg design notes,
+       section 11.4). The worst case is a falling input at 50 uA in the
+       low range, 231.8 mV at slow_cold against 36 mV, and the high range
+       gives 51.9 to 73.7 mV. An input slew limit of 0.05 V/us is proposed
+       for the pin table.
+   * - well junctions
+     - the kit's Magic extraction draws no n-well junction to the
+       substrate. The wells bench adds the junctions' capacitance to the
+       extracted amplifier, and its rows phase_margin_wells and
+       psrr_10k_wells stand in for the island loop and the rejection.
 
 The stretch row psrr_100k misses its 20 dB at every corner of the run in
 section 3. It gates nothing, and the attempt to meet it is recorded in the

@@ -31,22 +31,21 @@ VREF ────────► (-) error_amplifier ──── gate ──►
 ## 2. Results
 
 The table is typed out by `scripts/results_table.py` from the last whole
-sign-off run, and names that run. Only SIGNOFF PASS is signed off, and the
-last run did not sign off brimreg. Its mismatch rows, its model rows and
-its well-junction rows gave no figure, and line_step is missed (it stands
-in `signoff/pending`). The causes and the changes made since are in
-section 11.9 of the design notes. The error amplifier, bias reference and
-Miller network are simulated from their extracted layouts and the other
-blocks from their schematics. signoff's own table labels every figure
-"schematic", so the View column of the datasheet's characteristics is read
-from the run's case folders instead. The stretch row psrr_100k is printed
-as missed and gates nothing. `scripts/results_table.py --schematic` adds a
-second table that sets the schematic figures of phase_margin,
-phase_margin_island, psrr_10k, psrr_100k, noise and undershoot beside the
-extracted ones.
+sign-off run, and names that run. Only SIGNOFF PASS is signed off. In that
+run brimreg ended SIGNOFF OPEN. Every row is met except line_step, which is
+missed after three recorded attempts and stands in `signoff/pending` with
+its best figure, and the three drawn blocks ended SIGNOFF PASS. The error
+amplifier, bias reference and Miller network are simulated from their
+extracted layouts and the other blocks from their schematics. signoff's
+own table labels every figure "schematic", so the View column of the
+datasheet's characteristics is read from the run's case folders instead.
+The stretch row psrr_100k is printed as missed and gates nothing.
+`scripts/results_table.py --schematic` adds a second table that sets the
+schematic figures of phase_margin, phase_margin_island, psrr_10k,
+psrr_100k, noise and undershoot beside the extracted ones.
 
 <!-- results:begin -->
-Figures are the worst over every case at each corner, from the CI run of commit a6d51a2 on 2026-12-26 (`bash .ci/run` in a fresh clone with an empty HOME, 43 minutes of brimreg spec runs on eight cores, brimreg ending SIGNOFF FAIL and the three drawn blocks SIGNOFF PASS), with every row labelled schematic in signoff's values.csv.
+Figures are the worst over every case at each corner, from the CI run of commit ccf0abe on 2026-12-26 (`bash .ci/run` in a fresh clone with an empty HOME, 1734 s in all on eight cores, brimreg ending SIGNOFF OPEN and the three drawn blocks SIGNOFF PASS), with every row labelled schematic in signoff's values.csv.
 
 | Row | Limit | Unit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
@@ -54,34 +53,45 @@ Figures are the worst over every case at each corner, from the CI run of commit 
 | function | at least 1.164, at most 1.236 | V | 1.2 | 1.2 | 1.2 | met |
 | vout_low | at least 1.164 | V | 1.2 | 1.2 | 1.2 | met |
 | vout_high | at most 1.236 | V | 1.2 | 1.2 | 1.2 | met |
-| vout_low_mismatch | at least 1.164 | V | not run | not run | not run | no figure |
-| vout_high_mismatch | at most 1.236 | V | not run | not run | not run | no figure |
-| phase_margin | at least 45 | deg | 76.7 | 78.76 | 73.77 | met |
-| startup | at most 20 | us | 14.57 | 19.57 | 11.33 | met |
+| vout_low_mismatch | at least 1.164 | V | 1.196 | 1.191 | 1.195 | met |
+| vout_high_mismatch | at most 1.236 | V | 1.204 | 1.204 | 1.204 | met |
+| phase_margin | at least 45 | deg | 76.69 | 78.75 | 73.76 | met |
+| startup | at most 20 | us | 14.56 | 19.54 | 11.31 | met |
 | bias_startup | at most 12 | us | 10.3 | 10.47 | 10.21 | met |
-| dropout | at most 350 | mV | 271.9 | 333.3 | 208.6 | met |
-| psrr_10k | at least 35 | dB | 38.63 | 38.14 | 39.21 | met |
-| psrr_100k | at least 20 | dB | 18.7 | 18.23 | 19.27 | missed (stretch) |
-| noise | at most 100 | uVrms | 24.59 | 21.89 | 27.45 | met |
-| noise_stretch | at most 60 | uVrms | 24.59 | 21.89 | 27.45 | met (stretch) |
-| undershoot | at most 150 | mV | 71.57 | 67.4 | 76.8 | met |
-| iq_high | at most 100 | uA | 74.65 | - | - | met |
-| iq_low | at most 30 | uA | 29.3 | - | - | met |
-| model_agreement | at most 20 | % | not run | not run | not run | no figure |
-| model_steps | at most 1 |  | not run | not run | not run | no figure |
-| range_change | at most 36 | mV | 20.83 | 16.44 | 25.47 | met |
-| step_after_range | at most 150 | mV | 71.55 | 69.1 | 76.76 | met |
-| startup_overshoot | at most 60 | mV | 2.922 | 41.35 | 21.23 | met |
-| supply_ramp | at most 1.236 | V | 1.209 | 1.201 | 1.209 | met |
+| dropout | at most 350 | mV | 271.9 | 333.3 | 208.7 | met |
+| psrr_10k | at least 35 | dB | 38.62 | 38.14 | 39.17 | met |
+| psrr_100k | at least 20 | dB | 18.7 | 18.23 | 19.23 | missed (stretch) |
+| noise | at most 100 | uVrms | 24.59 | 21.89 | 27.28 | met |
+| noise_stretch | at most 60 | uVrms | 24.59 | 21.89 | 27.28 | met (stretch) |
+| undershoot | at most 150 | mV | 68.15 | 66.83 | 75.69 | met |
+| iq_high | at most 100 | uA | 74.61 | - | - | met |
+| iq_low | at most 30 | uA | 28.79 | - | - | met |
+| model_agreement | at most 20 | % | 8.332 | 10.28 | 6.655 | met |
+| model_steps | at most 1 |  | 0.4901 | 0.607 | 0.7586 | met |
+| range_change | at most 36 | mV | 20.85 | 17.77 | 25.83 | met |
+| step_after_range | at most 150 | mV | 68.13 | 69.48 | 75.69 | met |
+| startup_overshoot | at most 60 | mV | 39.67 | 38.81 | 36.44 | met |
+| supply_ramp | at most 1.236 | V | 1.209 | 1.201 | 1.21 | met |
 | pass_dropout | at least 10 | mA | 19.92 | 13.25 | 26.77 | met |
-| phase_margin_island | at least 45 | deg | 53.17 | 58.04 | 47.45 | met |
-| release_overshoot | at most 90 | mV | 81.17 | 81.71 | 86.66 | met |
-| release_lowest | at least 1.164 | V | 1.195 | 1.199 | 1.189 | met |
-| step_from_minimum | at most 150 | mV | 121.3 | 120.7 | 130.5 | met |
-| line_step | at most 36 | mV | 200.5 | 231.7 | 171.7 | missed |
-| phase_margin_fast | at least 45 | deg | 56.3 | 62.09 | 50.23 | met |
-| phase_margin_wells | at least 45 | deg | not run | not run | not run | no figure |
-| psrr_10k_wells | at least 35 | dB | not run | not run | not run | no figure |
+| phase_margin_island | at least 45 | deg | 53.2 | 58.07 | 47.48 | met |
+| release_overshoot | at most 90 | mV | 80.48 | 80.96 | 86.02 | met |
+| release_lowest | at least 1.164 | V | 1.183 | 1.19 | 1.172 | met |
+| step_from_minimum | at most 150 | mV | 133.6 | 133.8 | 142.3 | met |
+| line_step | at most 36 | mV | 200.5 | 231.8 | 171.7 | missed |
+| phase_margin_fast | at least 45 | deg | 56.32 | 62.11 | 50.26 | met |
+| phase_margin_wells | at least 45 | deg | 53.19 | 58.06 | 47.48 | met |
+| psrr_10k_wells | at least 35 | dB | 38.62 | 38.14 | 39.17 | met |
+
+The rows below set the schematic figures from `signoff sim` of loop, loop_cext, psrr, noise and load_step at the three corners on commit fe6f221, with the error amplifier from its schematic (not a sign-off), beside the run's own.
+
+| Row | Unit | typical schematic | typical extracted | slow_cold schematic | slow_cold extracted | fast_hot schematic | fast_hot extracted |
+|---|---|---|---|---|---|---|---|
+| phase_margin | deg | 77.22 | 76.69 | 79.24 | 78.75 | 74.33 | 73.76 |
+| phase_margin_island | deg | 53.68 | 53.2 | 58.54 | 58.07 | 47.97 | 47.48 |
+| psrr_10k | dB | 38.63 | 38.62 | 38.14 | 38.14 | 39.17 | 39.17 |
+| psrr_100k | dB | 18.7 | 18.7 | 18.23 | 18.23 | 19.24 | 19.23 |
+| noise | uVrms | 24.65 | 24.59 | 21.94 | 21.89 | 27.36 | 27.28 |
+| undershoot | mV | 65.27 | 68.15 | 58.14 | 66.83 | 75.23 | 75.69 |
 <!-- results:end -->
 
 ## 3. Pins
@@ -124,7 +134,7 @@ rule code. Other targets:
 |---|---|---|
 | `make test` | netlists, GDS and the project's layout rules, the model's OpenVAF build and the tests of the measurement, model record and datasheet code | 11 s from a fresh clone of 65a744d, 6 s once built |
 | `make typ` | every bench of the sign-off at the typical corner, with its mismatch samples | 7 minutes from a fresh clone |
-| `make corners` | the whole sign-off run of brimreg over every corner and mismatch, with its faults | 20 minutes (the brimreg part of the CI run of e57405e) |
+| `make corners` | the whole sign-off run of brimreg over every corner and mismatch, with its faults | 29 minutes (the CI run of ccf0abe, all configurations at once) |
 | `make layout` | GDS of the drawn blocks, from their Magic scripts | part of `make test` |
 | `make extract` | extracted netlists of the drawn blocks | 22 s |
 | `make rules` | the project's own LU.b and wide-metal spacing check on the GDS | part of `make test` |
@@ -159,7 +169,7 @@ junctions added (phase_margin_wells, psrr_10k_wells).
 
 The planted faults below are patches in `tests/cases/` that the sign-off
 applies to a copy of the project. Each must make its check fail, and each
-was caught in the CI run of commit e57405e.
+was caught in the CI run of commit ccf0abe.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -170,7 +180,7 @@ was caught in the CI run of commit e57405e.
 `bleed_length_decimal` also moves a parameter of the model. On a patched
 copy, `signoff sim signoff/brimreg.toml model --corner typical -j 1` (not a
 sign-off) measured a bleed resistance of 5.01 kohm, against 33.3 kohm on
-the product in `make model` on e57405e.
+the product in `make model` on c7b7873.
 
 ## 6. Layout
 
