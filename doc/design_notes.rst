@@ -2193,6 +2193,6 @@ at most and step_after_range 75.69 mV at most.
 
 ``bash .ci/run`` in a fresh clone of commit ccf0abe then took 1734 s, with
 brimreg's spec runs at 1652 s and its two planted faults, both caught, at
-80 s. brimreg ended SIGNOFF OPEN, with line_step as its one failed row and
+67 s. brimreg ended SIGNOFF OPEN, with line_step as its one failed row and
 that row in signoff/pending, and bias_reference, error_amplifier and
 miller_network ended SIGNOFF PASS.
