@@ -2165,9 +2165,9 @@ below with its cause and fix.
   stopped 13 of the first 45 runs, at RANGE's fall and at the timer's
   edge. reltol of 1e-3 stopped the typical run at RANGE's fall. A 250 ns
   step in the transient operating point made the loop bench slower (490 s
-  against 168 s for its four cases at typical). The benches now start
-  with the long single runs of the model and wells commands and the
-  regulation samples, so that short runs fill the cores at the end.
+  against 168 s for its four cases at typical). The bench list was put in
+  the order of the longest single runs first, but signoff starts the
+  benches in the order of the rows that use them, so that changed nothing.
   loop_fast takes both probe pairs, without and with 300 pF, from one hold
   search, in 6 runs instead of 12, and reports the lower margin. At
   typical and fast_hot it gave the same figures to the last digit as the
