@@ -330,6 +330,12 @@ FALLING_LONGEST = 6e-6
 FALLING_DEEPEST = 0.9
 
 
+def falling_return(stop, swing):
+    """Ends in us of the hold and of the return after an output ramp that ends at stop us."""
+    held = round(stop + 0.6, 3)
+    return held, round(held + max(0.3, -swing), 3)
+
+
 def falling_ramps():
     """Output ramps of slope_down.sp, the vin ramps on them, and the deck's end.
 
@@ -348,7 +354,7 @@ def falling_ramps():
         output.append((start * 1e-6, stop * 1e-6, -swing))
         if duration >= 1.8:
             inputs.append((round(stop - duration / 3, 3) * 1e-6, stop * 1e-6, -0.1))
-        back = round(stop + 0.6 + max(0.3, swing), 3)
+        _, back = falling_return(stop, -swing)
         start = math.ceil(round((back + 1.5) * 10, 6)) / 10
     return output, inputs, start * 1e-6
 

@@ -12,7 +12,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from measure.model_params import falling_ramps  # noqa: E402
+from measure.model_params import falling_ramps, falling_return  # noqa: E402
 
 DECK = os.path.join(os.path.dirname(__file__), "..", "benches", "model", "slope_down.sp")
 LEVEL = 1.2
@@ -40,8 +40,7 @@ def main(argv):
     vout, vdrop = [(0, LEVEL)], [(0, 0)]
     for start, stop, swing in output:
         low = round(LEVEL + swing, 3)
-        held = stop + 0.6e-6
-        back = held + max(0.3e-6, -swing * 1e-6)
+        held, back = (time * 1e-6 for time in falling_return(stop * 1e6, swing))
         vout += [(start, LEVEL), (stop, low), (held, low), (back, LEVEL)]
         ride = next((row for row in inputs if row[1] == stop), None)
         if ride:
