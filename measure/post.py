@@ -38,6 +38,38 @@ def loop():
     report(pm_deg=margin, ugf_khz=ugf / 1e3)
 
 
+# nets that loop_handover.sp writes after its operating point
+HANDOVER_NETS = ("vin", "request_h", "hard_h")
+
+
+def handover_state(path):
+    """Net voltages that loop_handover.sp writes as name and value pairs."""
+    try:
+        with open(path) as handle:
+            fields = handle.read().split()
+    except OSError:
+        raise MeasureError(f"no state file {path}") from None
+    if len(fields) != 2 * len(HANDOVER_NETS) or tuple(fields[0::2]) != HANDOVER_NETS:
+        raise MeasureError(f"{path}: expected {' '.join(HANDOVER_NETS)} with a value each")
+    try:
+        values = [float(field) for field in fields[1::2]]
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a number") from None
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path}: NaN or infinite values")
+    return dict(zip(HANDOVER_NETS, values))
+
+
+def loop_handover():
+    # the margin counts only if the operating point is the hand-over itself
+    state = handover_state(run_file("handover_state.txt"))
+    if state["request_h"] < 0.5 * state["vin"]:
+        raise MeasureError("request_h is low, so RANGE did not reach the range buffer")
+    if state["hard_h"] > 0.5 * state["vin"]:
+        raise MeasureError("hard_h is high, so the hard switch closed and the hand-over was not held")
+    loop()
+
+
 def loop_fast():
     margins, frequencies = {}, {}
     for case, prefix in (("bare", "loop"), ("island", "loop_island")):
@@ -102,6 +134,7 @@ BENCHES = {
     "psrr": psrr,
     "noise": noise,
     "loop_fast": loop_fast,
+    "loop_handover": loop_handover,
     "startup": startup,
     "bias_startup": bias_startup,
     "dropout": dropout_bench,

@@ -110,7 +110,7 @@ def range_change_curves(run, corners):
     curves = Curves(run, corners)
     for corner in curves.names:
         curves.data[corner] = curves.read("range_change", corner, "range_change.dat",
-                                          ["vout", "setting", "range"])
+                                          ["vout", "setting", "range"], cext=0)
     return curves
 
 

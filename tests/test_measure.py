@@ -285,3 +285,64 @@ def test_loop_post_end_to_end(tmp_path, monkeypatch, capsys):
     ugf, margin = unity_gain(FREQUENCY, gain / 1.2)
     assert float(printed["ugf_khz"]) == pytest.approx(ugf / 1e3, rel=1e-4)
     assert float(printed["pm_deg"]) == pytest.approx(margin, abs=0.01)
+
+
+# --------------------------------------------------------------------------
+# Hand-over state of the loop_handover bench
+# --------------------------------------------------------------------------
+
+def write_loop(folder):
+    gain = two_pole(FREQUENCY, 1e4, 100.0, 2e6)
+    v_forward, v_return, node = probe_readings(gain, 0.2)
+    columns = [FREQUENCY, v_forward.real, v_forward.imag, FREQUENCY, v_return.real, v_return.imag]
+    write(folder / "loop_voltage.dat", np.column_stack(columns))
+    current = -node
+    write(folder / "loop_current.dat", np.column_stack([FREQUENCY, current.real, current.imag]))
+    return gain / 1.2
+
+
+def test_handover_state_reads_pairs(tmp_path):
+    path = tmp_path / "handover_state.txt"
+    path.write_text("vin 1.8 request_h 1.7999 hard_h 2.5e-06\n")
+    assert post.handover_state(str(path)) == {"vin": 1.8, "request_h": 1.7999, "hard_h": 2.5e-06}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "vin 1.8 request_h 1.8\n",
+    "vin 1.8 hard_h 0 request_h 1.8\n",
+    "vin 1.8 request_h high hard_h 0\n",
+    "vin 1.8 request_h nan hard_h 0\n",
+])
+def test_handover_state_garbled(tmp_path, text):
+    path = tmp_path / "handover_state.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        post.handover_state(str(path))
+
+
+def test_handover_state_missing(tmp_path):
+    with pytest.raises(MeasureError):
+        post.handover_state(str(tmp_path / "none.txt"))
+
+
+def test_loop_handover_held(tmp_path, monkeypatch, capsys):
+    expected = write_loop(tmp_path)
+    (tmp_path / "handover_state.txt").write_text("vin 1.62 request_h 1.62 hard_h 0.01\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.loop_handover()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    _, margin = unity_gain(FREQUENCY, expected)
+    assert float(printed["pm_deg"]) == pytest.approx(margin, abs=0.01)
+
+
+@pytest.mark.parametrize("state", [
+    "vin 1.8 request_h 1.8 hard_h 1.79\n",
+    "vin 1.8 request_h 0.01 hard_h 0\n",
+])
+def test_loop_handover_refuses_other_states(tmp_path, monkeypatch, state):
+    write_loop(tmp_path)
+    (tmp_path / "handover_state.txt").write_text(state)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        post.loop_handover()
