@@ -20,7 +20,6 @@ vinj   fb_in fb_tap dc 0 ac 0
 iinj   0     fb_tap dc 0 ac 0
 
 .control
-op
 alter @vinj[acmag] = 1
 ac dec 40 10 1g
 wrdata loop_voltage.dat v(fb_in) v(fb_tap)

@@ -11,11 +11,12 @@ rrange rsrc  range 1k
 vset   setting 0  50u
 xload  vout  setting load_sink
 
-* island decoupling with its ESR, or none. The ESR is 1 Gohm outside the
-* ac analysis, so that the power-up operating point cannot land in a
-* ring that the loop under test may sustain with 300 pF.
-cisland vout  cesr {cext > 0 ? cext : 1f}
-resr    cesr  0    1g ac={cext > 0 ? 0.2 : 1g}
+* island decoupling with its ESR, 1 fF for the first pair of probe runs and
+* 300 pF for the second. The ESR is 1 Gohm outside the ac analysis, so that
+* the power-up operating point cannot land in a ring that the loop under
+* test may sustain with 300 pF.
+cisland vout  cesr 1f
+resr    cesr  0    1g ac=0.2
 
 xcore  vin 0 vout vref range fb_tap fb_in brimreg_core
 vinj   fb_in fb_tap dc 0 ac 0
@@ -41,5 +42,15 @@ alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec 40 10 1g
 wrdata loop_current.dat i(vinj)
+
+alter cisland = 300p
+alter @iinj[acmag] = 0
+alter @vinj[acmag] = 1
+ac dec 40 10 1g
+wrdata loop_island_voltage.dat v(fb_in) v(fb_tap)
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 40 10 1g
+wrdata loop_island_current.dat i(vinj)
 .endc
 .end

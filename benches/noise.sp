@@ -13,7 +13,6 @@ xload  vout  setting load_sink
 xdut   vin 0 vout vref range brimreg
 
 .control
-op
 noise v(vout) vref dec 40 10 100k
 setplot noise1
 wrdata noise.dat onoise_spectrum

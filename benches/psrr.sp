@@ -15,7 +15,6 @@ vinj   fb_in fb_tap dc 0 ac 0
 iinj   0     fb_tap dc 0 ac 0
 
 .control
-op
 alter @vsup[acmag] = 1
 ac dec 40 10 1g
 wrdata psrr.dat v(vout)

@@ -2196,3 +2196,105 @@ brimreg's spec runs at 1652 s and its two planted faults, both caught, at
 67 s. brimreg ended SIGNOFF OPEN, with line_step as its one failed row and
 that row in signoff/pending, and bias_reference, error_amplifier and
 miller_network ended SIGNOFF PASS.
+
+12. Loop through the RANGE hand-over
+====================================
+
+12.1 Fault
+----------
+
+From RANGE rising until the hard switch closes (8 to 22 us), aux, the gate
+net of segments 1 to 9, hangs on the gate net through the soft path alone.
+The soft path's resistance and aux's capacitance put a lagging pole-zero
+pair near the loop's crossing, and the tail boost, then on, raised the
+crossing onto it. The benches of the time measured the loop only in the
+settled ranges and ran range_change without external capacitance.
+
+Two benches now cover the hand-over. loop_handover holds the range
+buffer's timer below its threshold with 1 uF, so that the operating point
+is the hand-over with aux on the soft path, and measures the loop at
+50 uA without and with 300 pF. range_change runs without and with 300 pF
+and ends with a 60 us low spell, after which the timer has run down and
+the hand-over is the longest. Both also run at ss, -40 C and 1.98 V. On
+the circuit of e70ff1a, ``signoff sim signoff/brimreg.toml loop_handover
+range_change --corner typical,slow_cold,fast_hot -j 4`` (with the decks of
+d3386d3, where loop_handover still ran each capacitance as its own case)
+gave the figures below.
+
+============================== ============ ============ ============ ============
+Figure                         typical      slow_cold    fast_hot     slow_cold,
+                                                                      1.98 V
+============================== ============ ============ ============ ============
+hand-over margin, none (deg)   27.26        43.77        21.17        31.92
+hand-over margin, 300 pF (deg) -11.97       8.69         -14.59       -7.58
+range_change, 300 pF (mV)      52.51        16.66        58.22        74.80
+step_after_range, none (mV)    68.14        69.02        75.69        136.75
+step_after_range, 300 pF (mV)  72.20        76.08        76.38        159.33
+============================== ============ ============ ============ ============
+
+12.2 Fix
+--------
+
+Four cap_cmim units of 40 x 40 um (CK1 to CK4, 9.6 pF) join aux to the gate
+net. Near the gate level aux holds 2.4 to 3.1 pF (read from the ratio of
+aux to gate at 1 MHz, 0.76 to 0.81, in scratch runs of the held loop), so
+aux follows the gate net by about 0.8 at the crossing, whatever the soft
+and hard paths do. The soft path is shortened from 10 to 2 um, because it
+now moves aux and the coupling capacitor together. The tail boost is
+left out of the rising hand-over, since with the capacitor in place it
+only raised the crossing: the held loop with 300 pF at fast_hot gave 42.1
+degrees with the boost and 50.2 without. The boost now acts after RANGE
+falls, until the legs drop, and in a low-range power-up until vout passes
+the range buffer's vout_low threshold (MB11, MB12). That last part
+restores the start-up time that the capacitor costs, see 12.3.
+
+A scratch run of the held loop at fast_hot with 300 pF, with an ideal
+resistor of 3 k to 300 kohm in place of the hard switch, gave 48.2 to 52.3
+degrees, so the margin also holds while the hard switch ramps on.
+
+12.3 Failed attempts
+--------------------
+
+Each was run with ngspice on the corner settings of ``signoff sim``,
+outside the sign-off, on the drawn blocks extracted.
+
+Low-range legs through the hand-over
+  Holding the amplifier legs in the low range until the hard switch
+  closes, with no capacitor, left 16.2, 28.0 and 7.4 degrees with 300 pF
+  at typical, slow_cold and fast_hot. The lag pair, not the crossing, is
+  the cause.
+
+Boost legs removed from the amplifier
+  The drawn amplifier without its boost legs, and the range buffer
+  without the boost, gave a low-range start-up of 22.0 us at slow_cold
+  against 19.54 us. The legs stayed.
+
+Coupling capacitor switched onto aux
+  With the capacitor's far plate on a node of its own, joined to aux by a
+  4 um transmission gate while RANGE is high and pulled up by 0.1 uA
+  otherwise, the low range saw no capacitor. The far plate follows the
+  gate net down in the low range, though, and had climbed back to only
+  1.53 V of 1.8 V after the 60 us low spell, so the join dumped aux's charge
+  into the gate net and RANGE rising at 1 mA dipped the output by 50.5 mV
+  at typical. A weak link (0.45/20 um PMOS) to aux in place of the pull-up
+  gave 53.5 mV at slow_cold, and 0.45/40 um gave 45.1 mV at typical.
+
+Capacitor on aux without the power-up boost
+  With the capacitor on aux, the low-range start-up at slow_cold took
+  20.23 us against 20 us, because the gate net drags the capacitor in
+  series with aux (about 2.8 pF) down from VIN. A PMOS follower from the
+  gate net onto aux (1/1 um) never conducted and changed nothing. The
+  boost in the low-range power-up brought the case to 16.17 us.
+
+12.4 Cost in the low range
+--------------------------
+
+In the low range the gate net sees the coupling capacitor in series with
+aux, about 2.8 pF, and aux, pulled up by 0.05 uA through the capacitor,
+follows the gate net partly after a power-up or RANGE falling. ``signoff
+sim signoff/brimreg.toml startup load_release loop_cext --corner fast_hot
+-j 8`` on the fixed circuit gave, against the CI run of ccf0abe, an island
+margin of 45.78 degrees at 50 uA in the low range (47.48), a low-range
+release overshoot of 88.81 mV (80.78 in a scratch run of the circuit of
+e70ff1a) and a low-range start-up overshoot of 50.80 mV (36.44). All three
+are met, with less margin than before.

@@ -362,3 +362,9 @@ one more reviewer, whose findings DR29 to DR34 follow in the same table.
        held 20 mV above ref, with and without 300 pF, at 50 uA in both
        ranges.
      - phase_margin_fast project row, every corner
+   * - DR35
+     - serious
+     - RANGE rising, 50 uA. Aux on the soft path alone leaves 21 to 44
+       degrees, negative with 300 pF.
+     - 9.6 pF ties aux to the gate net. No boost while rising.
+     - phase_margin_handover, range_change with 300 pF

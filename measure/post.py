@@ -67,10 +67,11 @@ def loop_handover():
         raise MeasureError("request_h is low, so RANGE did not reach the range buffer")
     if state["hard_h"] > 0.5 * state["vin"]:
         raise MeasureError("hard_h is high, so the hard switch closed and the hand-over was not held")
-    loop()
+    bare_and_island()
 
 
-def loop_fast():
+def bare_and_island():
+    """Margins without and with the island capacitor, the lower one as pm_deg."""
     margins, frequencies = {}, {}
     for case, prefix in (("bare", "loop"), ("island", "loop_island")):
         frequency, gain = probe_gain(prefix)
@@ -133,7 +134,7 @@ BENCHES = {
     "loop": loop,
     "psrr": psrr,
     "noise": noise,
-    "loop_fast": loop_fast,
+    "loop_fast": bare_and_island,
     "loop_handover": loop_handover,
     "startup": startup,
     "bias_startup": bias_startup,

@@ -230,7 +230,7 @@ def draw_range_change(curves):
     for colour, corner in zip(COLOURS, curves.corners):
         data = curves.data[corner["name"]]
         time = data["x"] * 1e6
-        window = time >= 30
+        window = time >= 20
         vout_axis.plot(time[window], data["vout"][window], color=colour, linewidth=1,
                        label=corner_label(corner))
         range_axis.plot(time[window], data["range"][window], color=colour, linewidth=1)

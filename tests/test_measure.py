@@ -291,13 +291,13 @@ def test_loop_post_end_to_end(tmp_path, monkeypatch, capsys):
 # Hand-over state of the loop_handover bench
 # --------------------------------------------------------------------------
 
-def write_loop(folder):
-    gain = two_pole(FREQUENCY, 1e4, 100.0, 2e6)
+def write_loop(folder, prefix="loop", pole2=2e6):
+    gain = two_pole(FREQUENCY, 1e4, 100.0, pole2)
     v_forward, v_return, node = probe_readings(gain, 0.2)
     columns = [FREQUENCY, v_forward.real, v_forward.imag, FREQUENCY, v_return.real, v_return.imag]
-    write(folder / "loop_voltage.dat", np.column_stack(columns))
+    write(folder / f"{prefix}_voltage.dat", np.column_stack(columns))
     current = -node
-    write(folder / "loop_current.dat", np.column_stack([FREQUENCY, current.real, current.imag]))
+    write(folder / f"{prefix}_current.dat", np.column_stack([FREQUENCY, current.real, current.imag]))
     return gain / 1.2
 
 
@@ -326,14 +326,21 @@ def test_handover_state_missing(tmp_path):
         post.handover_state(str(tmp_path / "none.txt"))
 
 
-def test_loop_handover_held(tmp_path, monkeypatch, capsys):
-    expected = write_loop(tmp_path)
+@pytest.mark.parametrize("island_worse", [True, False])
+def test_loop_handover_held(tmp_path, monkeypatch, capsys, island_worse):
+    # the island pair has the lower second pole, or the bare pair has
+    bare = write_loop(tmp_path, "loop", 2e6 if island_worse else 0.8e6)
+    island = write_loop(tmp_path, "loop_island", 0.8e6 if island_worse else 2e6)
     (tmp_path / "handover_state.txt").write_text("vin 1.62 request_h 1.62 hard_h 0.01\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     post.loop_handover()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
-    _, margin = unity_gain(FREQUENCY, expected)
-    assert float(printed["pm_deg"]) == pytest.approx(margin, abs=0.01)
+    _, bare_margin = unity_gain(FREQUENCY, bare)
+    _, island_margin = unity_gain(FREQUENCY, island)
+    assert abs(bare_margin - island_margin) > 10
+    assert float(printed["pm_bare_deg"]) == pytest.approx(bare_margin, abs=0.01)
+    assert float(printed["pm_island_deg"]) == pytest.approx(island_margin, abs=0.01)
+    assert float(printed["pm_deg"]) == pytest.approx(min(bare_margin, island_margin), abs=0.01)
 
 
 @pytest.mark.parametrize("state", [
@@ -342,6 +349,7 @@ def test_loop_handover_held(tmp_path, monkeypatch, capsys):
 ])
 def test_loop_handover_refuses_other_states(tmp_path, monkeypatch, state):
     write_loop(tmp_path)
+    write_loop(tmp_path, "loop_island")
     (tmp_path / "handover_state.txt").write_text(state)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
