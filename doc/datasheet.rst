@@ -28,13 +28,9 @@ RANGE selects a 10 mA or a 1 mA range. In the low range the amplifier runs
 on smaller currents and nine of the ten pass segments are disconnected, so
 the quiescent current follows the range. The range buffer carries out each
 RANGE change as a timed hand-over. Segments 1 to 9 share one gate net,
-aux, which a 9.6 pF coupling capacitor ties to the main gate net at the
-loop's frequencies. When RANGE rises, a weak path slides aux down to the
-gate level and, about 12 us later, a strong transmission gate joins the
-two. The loop therefore keeps its margin through the whole hand-over. The
-amplifier's tail is boosted after RANGE falls, until the amplifier legs
-drop, and during a low-range power-up. No switch sits in the load current
-path.
+which is first joined to the main gate net through a weak path and, about
+12 us after RANGE rises, through a strong transmission gate, while the
+amplifier's tail is boosted. No switch sits in the load current path.
 
 The block diagram below shows the seven leaf blocks and the five pins.
 
@@ -79,9 +75,8 @@ The leaf blocks are listed in the following table.
        falls in the high range
    * - pass_device
      - ten sg13_hv PMOS segments of 250 um at L = 0.45 um, segment 0
-       always on, the weak and strong paths and the coupling capacitor
-       between the two gate nets, the 1/1000 sense replica and the
-       minimum-load bleed of the high range
+       always on, the 1/1000 sense replica and the minimum-load bleed of the
+       high range
    * - feedback_divider
      - two interleaved rppd strings of unit resistors with end dummies and
        a cap_cmim across the upper string

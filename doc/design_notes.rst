@@ -2206,20 +2206,20 @@ miller_network ended SIGNOFF PASS.
 From RANGE rising until the hard switch closes (8 to 22 us), aux, the gate
 net of segments 1 to 9, hangs on the gate net through the soft path alone.
 The soft path's resistance and aux's capacitance put a lagging pole-zero
-pair near the loop's crossing, and the tail boost, then on, raised the
-crossing onto it. The benches of the time measured the loop only in the
+pair near the loop's crossing, and the tail boost, then on, raises the
+crossing onto it. The benches of ccf0abe measured the loop only in the
 settled ranges and ran range_change without external capacitance.
 
 Two benches now cover the hand-over. loop_handover holds the range
 buffer's timer below its threshold with 1 uF, so that the operating point
-is the hand-over with aux on the soft path, and measures the loop at
-50 uA without and with 300 pF. range_change runs without and with 300 pF
-and ends with a 60 us low spell, after which the timer has run down and
-the hand-over is the longest. Both also run at ss, -40 C and 1.98 V. On
-the circuit of e70ff1a, ``signoff sim signoff/brimreg.toml loop_handover
-range_change --corner typical,slow_cold,fast_hot -j 4`` (with the decks of
-d3386d3, where loop_handover still ran each capacitance as its own case)
-gave the figures below.
+is the hand-over with aux on the soft path, and reads the loop at 50 uA
+without and with 300 pF from one operating point. range_change runs
+without and with 300 pF and ends with a 60 us low spell, after which the
+timer has run down and the hand-over is the longest. Both also run at ss,
+-40 C and 1.98 V. ``signoff sim signoff/brimreg.toml loop_handover
+range_change --corner typical,slow_cold,fast_hot -j 4`` on the circuit of
+e70ff1a with the decks of d3386d3 (each capacitance its own loop_handover
+case, range_change edges 10 us later than now) gave the figures below.
 
 ============================== ============ ============ ============ ============
 Figure                         typical      slow_cold    fast_hot     slow_cold,
@@ -2232,69 +2232,71 @@ step_after_range, none (mV)    68.14        69.02        75.69        136.75
 step_after_range, 300 pF (mV)  72.20        76.08        76.38        159.33
 ============================== ============ ============ ============ ============
 
-12.2 Fix
---------
+The rows phase_margin_handover, phase_margin_handover_high_input,
+range_change (with 300 pF), range_change_high_input and
+step_after_range_high_input are missed and stand in ``signoff/pending``.
+The attempts below each met the hand-over rows and broke a row that holds
+now, so none of them is in the circuit.
 
-Four cap_cmim units of 40 x 40 um (CK1 to CK4, 9.6 pF) join aux to the gate
-net. Near the gate level aux holds 2.4 to 3.1 pF (read from the ratio of
-aux to gate at 1 MHz, 0.76 to 0.81, in scratch runs of the held loop), so
-aux follows the gate net by about 0.8 at the crossing, whatever the soft
-and hard paths do. The soft path is shortened from 10 to 2 um, because it
-now moves aux and the coupling capacitor together. The tail boost is
-left out of the rising hand-over, since with the capacitor in place it
-only raised the crossing: the held loop with 300 pF at fast_hot gave 42.1
-degrees with the boost and 50.2 without. The boost now acts after RANGE
-falls, until the legs drop, and in a low-range power-up until vout passes
-the range buffer's vout_low threshold (MB11, MB12). That last part
-restores the start-up time that the capacitor costs, see 12.3.
+12.2 Attempts
+-------------
 
-A scratch run of the held loop at fast_hot with 300 pF, with an ideal
-resistor of 3 k to 300 kohm in place of the hard switch, gave 48.2 to 52.3
-degrees, so the margin also holds while the hard switch ramps on.
+Each attempt was run with ngspice on the corner settings of ``signoff
+sim``, on the drawn blocks extracted, in scratch folders outside the
+sign-off unless named. The coupling capacitor of the attempts is four
+cap_cmim units of 40 x 40 um (9.6 pF). Near the gate level aux holds 2.4 to
+3.1 pF (from the ratio of aux to gate at 1 MHz, 0.76 to 0.81, in the held
+loop), so the capacitor makes aux follow the gate net by about 0.8 at the
+crossing whatever the soft and hard paths do. With it, the held loop with
+300 pF at fast_hot gave 42.1 degrees with the tail boost on and 50.2
+without, so every attempt with the capacitor also left the boost out of
+the rising hand-over. An ideal resistor of 3 k to 300 kohm in place of the
+hard switch gave 48.2 to 52.3 degrees there, so the margin also holds
+while the hard switch ramps on.
 
-12.3 Failed attempts
---------------------
+1. Low-range legs through the hand-over. Holding the amplifier legs in
+   the low range until the hard switch closes, with no capacitor, left
+   16.2, 28.0 and 7.4 degrees with 300 pF at typical, slow_cold and
+   fast_hot. The lag pair, not the crossing, is the cause.
+2. Capacitor from the gate net to aux, soft path 0.45/2 um. In the low
+   range the gate net drags the capacitor in series with aux (about
+   2.8 pF) down from VIN, and the low-range start-up at slow_cold took
+   20.23 us against 20 us (19.54 us now). A PMOS follower from the gate
+   net onto aux (1/1 um) never conducted and changed nothing.
+3. Attempt 2 with the tail boost on in a low-range power-up until vout
+   passes the range buffer's vout_low threshold. The CI run of 9184f98,
+   which carries this attempt, met every hand-over row: the hand-over
+   margin was 48.57 to 82.22 degrees, range_change 6.11 to 19.48 mV and
+   step_after_range 68.01 to 77.94 mV at every corner and at 1.98 V, and
+   the start-up at slow_cold took 16.17 us. The island margin fell to
+   45.78 degrees (47.48 now), the low-range release overshoot rose to
+   88.81 mV and the low-range start-up overshoot to 50.80 mV (36.44 now).
+   The run failed, though. One regulation sample and five supply_ramp runs
+   stopped with "timestep too small" at vin, because vout_low moves slowly
+   and fed the boost gate directly, and model_agreement reached 35.0 %,
+   because the pass device's gate ramps in the low range dragged aux along
+   through the capacitor. With a Schmitt trigger on vout_low the stopped
+   runs finished, but the 1 ms supply ramp at fast_hot in the low range
+   then peaked at 1.2654 V against 1.236 V.
+4. Capacitor on a node of its own, joined to aux by a 4 um transmission
+   gate while RANGE is high and pulled up by 0.1 uA otherwise. The low
+   range sees no capacitor (start-up 19.71 us, island margin 50.6
+   degrees). The far plate follows the gate net down in the low range,
+   though, and had climbed back only to 1.53 V of 1.8 V after the 60 us low
+   spell, so the join dumped aux's charge into the gate net and RANGE
+   rising at 1 mA dipped the output by 50.5 mV at typical.
+5. Attempt 4 with a 0.45/20 um PMOS link to aux in place of the pull-up:
+   53.5 mV at slow_cold. With 0.45/40 um: 45.1 mV at typical and a start-up
+   of 19.84 us.
+6. Attempt 4 with the transmission gate held on until the amplifier legs
+   drop: 63.6 mV at typical and 77.6 mV at slow_cold.
+7. Attempt 4 with a 1 uA pull-up while bleed_h is still high after RANGE
+   falls: 35.3 mV at typical, 84.5 mV at slow_cold and 45.3 mV at ss,
+   -40 C, 1.98 V.
 
-Each was run with ngspice on the corner settings of ``signoff sim``,
-outside the sign-off, on the drawn blocks extracted.
-
-Low-range legs through the hand-over
-  Holding the amplifier legs in the low range until the hard switch
-  closes, with no capacitor, left 16.2, 28.0 and 7.4 degrees with 300 pF
-  at typical, slow_cold and fast_hot. The lag pair, not the crossing, is
-  the cause.
-
-Boost legs removed from the amplifier
-  The drawn amplifier without its boost legs, and the range buffer
-  without the boost, gave a low-range start-up of 22.0 us at slow_cold
-  against 19.54 us. The legs stayed.
-
-Coupling capacitor switched onto aux
-  With the capacitor's far plate on a node of its own, joined to aux by a
-  4 um transmission gate while RANGE is high and pulled up by 0.1 uA
-  otherwise, the low range saw no capacitor. The far plate follows the
-  gate net down in the low range, though, and had climbed back to only
-  1.53 V of 1.8 V after the 60 us low spell, so the join dumped aux's charge
-  into the gate net and RANGE rising at 1 mA dipped the output by 50.5 mV
-  at typical. A weak link (0.45/20 um PMOS) to aux in place of the pull-up
-  gave 53.5 mV at slow_cold, and 0.45/40 um gave 45.1 mV at typical.
-
-Capacitor on aux without the power-up boost
-  With the capacitor on aux, the low-range start-up at slow_cold took
-  20.23 us against 20 us, because the gate net drags the capacitor in
-  series with aux (about 2.8 pF) down from VIN. A PMOS follower from the
-  gate net onto aux (1/1 um) never conducted and changed nothing. The
-  boost in the low-range power-up brought the case to 16.17 us.
-
-12.4 Cost in the low range
---------------------------
-
-In the low range the gate net sees the coupling capacitor in series with
-aux, about 2.8 pF, and aux, pulled up by 0.05 uA through the capacitor,
-follows the gate net partly after a power-up or RANGE falling. ``signoff
-sim signoff/brimreg.toml startup load_release loop_cext --corner fast_hot
--j 8`` on the fixed circuit gave, against the CI run of ccf0abe, an island
-margin of 45.78 degrees at 50 uA in the low range (47.48), a low-range
-release overshoot of 88.81 mV (80.78 in a scratch run of the circuit of
-e70ff1a) and a low-range start-up overshoot of 50.80 mV (36.44). All three
-are met, with less margin than before.
+Attempts 2 and 3 show that the capacitor must be kept from loading the
+gate net in the low range, and attempts 4 to 7 that its far plate must
+then sit exactly at aux's level when it is joined. A replica buffer that
+holds the capacitor's gate-side plate on the gate voltage in the low range,
+with aux held at VIN once its fade is over, would meet both, and was not
+built.

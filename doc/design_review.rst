@@ -366,5 +366,5 @@ one more reviewer, whose findings DR29 to DR34 follow in the same table.
      - serious
      - RANGE rising, 50 uA. Aux on the soft path alone leaves 21 to 44
        degrees, negative with 300 pF.
-     - 9.6 pF ties aux to the gate net. No boost while rising.
-     - phase_margin_handover, range_change with 300 pF
+     - None yet. Seven attempts are recorded, design notes 12.2.
+     - phase_margin_handover, range_change with 300 pF (pending)

@@ -54,12 +54,11 @@ T {MR  2.5u / 0.45u
 replica, sources sense current,
 1/1000 of the high range} -400 -398 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -220 -300 0 0 {name=l4 lab=sense}
-C {sg13g2_pr/sg13_hv_pmos.sym} 390 100 0 0 {name=MSS l=2u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {MSS  0.45u / 2u
-soft path, p half, well on aux,
-moves aux and CK1 to CK4 together} 420 180 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 100 2 1 {name=MSN l=2u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {MSN  0.45u / 2u
+C {sg13g2_pr/sg13_hv_pmos.sym} 390 100 0 0 {name=MSS l=10u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MSS  0.45u / 10u
+soft path, p half, well on aux} 420 180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 100 2 1 {name=MSN l=10u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MSN  0.45u / 10u
 soft path, n half, carries the low
 gate levels of slow_cold} 670 180 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 750 100 0 1 {name=l5 lab=vss}
@@ -225,8 +224,7 @@ N 1910 -200 1910 340 {}
 N 1910 -200 2060 -200 {}
 N 2060 -450 2060 -200 {}
 N 2060 -450 2080 -450 {}
-N 2060 -200 2150 -200 {}
-N 2150 -200 2360 -200 {}
+N 2060 -200 2360 -200 {}
 N 2120 -600 2120 -480 {}
 N 2120 -600 2420 -600 {}
 N 2120 -480 2120 -450 {}
@@ -546,28 +544,3 @@ rise enable} 6765 345 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 6750 200 0 1 {name=l72 lab=rise_c}
 N 6750 200 6750 270 {}
 N 6750 330 6750 600 {}
-T {Coupling capacitor} 2100 -150 0 0 0.3 0.3 {}
-L 4 2100 -112 2300 -112 {}
-T {keeps aux on the gate net above the soft path's
-corner while the hard switch is still open} 2100 -95 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2150 100 2 0 {name=CK1 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
-T {CK1 to CK4  40u x 40u
-9.6 pF, about 2.5 times aux near
-the gate level, so aux follows the
-gate net by 0.75 to 0.8 at the
-loop's crossing} 2130 200 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 100 2 0 {name=CK2 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2450 100 2 0 {name=CK3 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2600 100 2 0 {name=CK4 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2700 160 0 1 {name=l73 lab=gate}
-N 2150 -200 2150 40 {}
-N 2150 40 2600 40 {}
-N 2150 40 2150 70 {}
-N 2300 40 2300 70 {}
-N 2450 40 2450 70 {}
-N 2600 40 2600 70 {}
-N 2150 130 2150 160 {}
-N 2300 130 2300 160 {}
-N 2450 130 2450 160 {}
-N 2600 130 2600 160 {}
-N 2150 160 2700 160 {}

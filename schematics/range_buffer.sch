@@ -237,30 +237,55 @@ slew capacitor, to vin so a
 high-range power-up starts with
 the n half on} 6115 -158 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 6240 0 0 0 {name=l42 lab=hard_h}
+T {Hard switch done} 6460 -690 0 0 0.3 0.3 {}
+L 4 6460 -652 6662 -652 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6500 -420 0 0 {name=MQ1 l=2u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MQ1  0.45u / 2u
+ends the boost once the hard
+switch is on} 6530 -368 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6500 420 0 0 {name=MQ2 l=2u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MQ2  0.45u / 2u
+ends the boost once the hard
+switch is on} 6530 472 0 0 0.15 0.15 {}
 T {Boost} 6960 -690 0 0 0.3 0.3 {}
 L 4 6960 -652 7030 -652 {}
-T {from RANGE falling until the legs drop, and in a
-low-range power-up until vout passes vout_low,
-never while RANGE is high} 6960 -640 0 0 0.15 0.15 {}
+T {from RANGE rising until the hard switch is on,
+from RANGE falling until the legs drop} 6960 -640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7000 -420 0 0 {name=MB2 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MB2  0.45u / 0.45u
+AOI22} 7030 -368 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7300 -420 0 0 {name=MB1 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MB1  0.45u / 0.45u
+AOI22} 7330 -368 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 7000 -250 0 0 {name=MB3 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {MB3  0.45u / 0.45u
-OAI21} 7030 -198 0 0 0.15 0.15 {}
+AOI22} 7030 -198 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 7300 -250 0 0 {name=MB4 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {MB4  0.45u / 0.45u
-OAI21} 7330 -198 0 0 0.15 0.15 {}
+AOI22} 7330 -198 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7000 250 0 0 {name=MB5 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MB5  0.45u / 0.45u
+AOI22} 7030 302 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 7300 250 0 0 {name=MB7 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {MB7  0.45u / 0.45u
-OAI21} 7330 302 0 0 0.15 0.15 {}
+AOI22} 7330 302 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7000 420 0 0 {name=MB6 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MB6  0.45u / 0.45u
+AOI22} 7030 472 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 7300 420 0 0 {name=MB8 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {MB8  0.45u / 0.45u
-OAI21} 7330 472 0 0 0.15 0.15 {}
+AOI22} 7330 472 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 7110 -250 0 1 {name=l43 lab=vin}
 C {devices/lab_pin.sym} 7410 -250 0 1 {name=l44 lab=vin}
+C {devices/lab_pin.sym} 7110 250 0 1 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 7410 250 0 1 {name=l46 lab=vss}
+C {devices/lab_pin.sym} 7280 -420 0 0 {name=l47 lab=request_h}
 C {devices/lab_pin.sym} 6980 -250 0 0 {name=l48 lab=request_l}
 C {devices/lab_pin.sym} 7280 -250 0 0 {name=l49 lab=timer_h}
+C {devices/lab_pin.sym} 6980 250 0 0 {name=l50 lab=request_h}
 C {devices/lab_pin.sym} 7280 250 0 0 {name=l51 lab=request_l}
 C {devices/lab_pin.sym} 7280 420 0 0 {name=l52 lab=timer_h}
+C {devices/lab_wire.sym} 6700 -200 0 0 {name=l53 lab=hard_done_l}
 C {sg13g2_pr/sg13_hv_pmos.sym} 7700 -420 0 0 {name=MB9 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {MB9  0.45u / 0.45u
 boost_h inverter} 7730 -368 0 0 0.15 0.15 {}
@@ -526,19 +551,45 @@ N 6100 -560 6100 -230 {}
 N 6100 -560 6520 -560 {}
 N 6100 -170 6100 0 {}
 N 6100 0 6240 0 {}
+N 6240 0 6360 0 {}
+N 6360 0 6460 0 {}
+N 6460 -420 6460 0 {}
+N 6460 -420 6480 -420 {}
+N 6460 0 6460 420 {}
+N 6460 420 6480 420 {}
+N 6520 -560 6520 -450 {}
 N 6520 -560 7020 -560 {}
+N 6520 -450 6520 -420 {}
+N 6520 -390 6520 0 {}
+N 6520 0 6520 390 {}
+N 6520 0 6700 0 {}
+N 6520 420 6520 450 {}
+N 6520 450 6520 560 {}
 N 6520 560 7020 560 {}
+N 6700 -420 6700 -200 {}
+N 6700 -420 6980 -420 {}
+N 6700 -200 6700 0 {}
+N 6700 0 6700 420 {}
+N 6700 420 6980 420 {}
 N 7020 -560 7020 -450 {}
 N 7020 -560 7320 -560 {}
 N 7020 -450 7020 -420 {}
-N 7020 -420 7020 -390 {}
 N 7020 -390 7020 -300 {}
 N 7020 -300 7020 -280 {}
+N 7020 -300 7320 -300 {}
 N 7020 -250 7110 -250 {}
 N 7020 -220 7020 0 {}
+N 7020 0 7020 220 {}
 N 7020 0 7320 0 {}
+N 7020 250 7110 250 {}
+N 7020 280 7020 390 {}
+N 7020 420 7020 450 {}
+N 7020 450 7020 560 {}
 N 7020 560 7320 560 {}
+N 7320 -560 7320 -450 {}
 N 7320 -560 7720 -560 {}
+N 7320 -450 7320 -420 {}
+N 7320 -390 7320 -300 {}
 N 7320 -300 7320 -280 {}
 N 7320 -250 7410 -250 {}
 N 7320 -220 7320 0 {}
@@ -598,6 +649,8 @@ C {devices/lab_pin.sym} 4920 220 0 1 {name=l105 lab=hard_a}
 C {devices/lab_pin.sym} 4920 390 0 1 {name=l106 lab=hard_snk}
 C {devices/lab_pin.sym} 5820 -390 0 1 {name=l107 lab=hh_src}
 C {devices/lab_pin.sym} 5820 390 0 1 {name=l108 lab=hh_snk}
+C {devices/lab_pin.sym} 7320 -390 0 1 {name=l109 lab=boost_a}
+C {devices/lab_pin.sym} 7020 390 0 1 {name=l110 lab=boost_b}
 C {devices/lab_pin.sym} 7320 390 0 1 {name=l111 lab=boost_c}
 C {sg13g2_pr/cap_cpara.sym} 9900 300 0 0 {name=W10 model=cparasitic C=5f spiceprefix=X}
 T {W10  5f
@@ -653,6 +706,18 @@ wire load} 11515 345 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 11500 200 0 1 {name=l120 lab=hh_snk}
 N 11500 200 11500 270 {}
 N 11500 330 11500 560 {}
+C {sg13g2_pr/cap_cpara.sym} 11700 300 0 0 {name=W19 model=cparasitic C=5f spiceprefix=X}
+T {W19  5f
+wire load} 11715 345 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 11700 200 0 1 {name=l121 lab=boost_a}
+N 11700 200 11700 270 {}
+N 11700 330 11700 560 {}
+C {sg13g2_pr/cap_cpara.sym} 11900 300 0 0 {name=W20 model=cparasitic C=5f spiceprefix=X}
+T {W20  5f
+wire load} 11915 345 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 11900 200 0 1 {name=l122 lab=boost_b}
+N 11900 200 11900 270 {}
+N 11900 330 11900 560 {}
 C {sg13g2_pr/cap_cpara.sym} 12100 300 0 0 {name=W21 model=cparasitic C=5f spiceprefix=X}
 T {W21  5f
 wire load} 12115 345 0 0 0.15 0.15 {}
@@ -665,6 +730,10 @@ wire load} 12315 345 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 12300 200 0 1 {name=l124 lab=timer_snk}
 N 12300 200 12300 270 {}
 N 12300 330 12300 560 {}
+C {sg13g2_pr/cap_cpara.sym} 12500 300 0 0 {name=W23 model=cparasitic C=5f spiceprefix=X}
+T {W23  5f
+wire load} 12515 345 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 12500 200 0 1 {name=l125 lab=hard_done_l}
 C {sg13g2_pr/cap_cpara.sym} 12700 300 0 0 {name=W24 model=cparasitic C=5f spiceprefix=X}
 T {W24  5f
 wire load} 12715 345 0 0 0.15 0.15 {}
@@ -677,25 +746,6 @@ wire load} 12915 345 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 12900 200 0 1 {name=l133 lab=schmitt_n}
 N 12900 200 12900 270 {}
 N 12900 330 12900 560 {}
+N 12500 200 12500 270 {}
+N 12500 330 12500 560 {}
 N 9700 560 12900 560 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 7300 -420 0 0 {name=MB11 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {MB11  0.45u / 0.45u
-OAI21, vout_low} 7330 -368 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 7000 420 0 0 {name=MB12 l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {MB12  0.45u / 0.45u
-OAI21, vout_low} 7030 472 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 7280 -420 0 0 {name=l136 lab=vout_low}
-C {devices/lab_pin.sym} 6980 420 0 0 {name=l137 lab=vout_low}
-C {devices/lab_wire.sym} 7320 -300 0 0 {name=l138 lab=boost_d}
-C {sg13g2_pr/cap_cpara.sym} 11700 300 0 0 {name=W19 model=cparasitic C=5f spiceprefix=X}
-T {W19  5f
-wire load} 11715 345 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 11700 200 0 1 {name=l139 lab=boost_d}
-N 7320 -560 7320 -450 {}
-N 7320 -450 7320 -420 {}
-N 7320 -390 7320 -300 {}
-N 7020 390 7320 390 {}
-N 7020 420 7020 450 {}
-N 7020 450 7020 560 {}
-N 11700 200 11700 270 {}
-N 11700 330 11700 560 {}

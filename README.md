@@ -163,9 +163,13 @@ extraction and one row of its own bench. CI runs every configuration in
 `signoff/` at the same time and prints each log when its run ends. Besides the specification's rows, `signoff/brimreg.toml` holds
 project rows for the load release (release_overshoot, release_lowest), the
 step from minimum load (step_from_minimum), input steps (line_step), the
-loop with fb held above ref (phase_margin_fast), the model's step response
-(model_steps) and the loop and rejection with the amplifier's well
-junctions added (phase_margin_wells, psrr_10k_wells).
+loop with fb held above ref (phase_margin_fast), the loop while RANGE hands
+over to the nine switched segments (phase_margin_handover), the RANGE rows
+at ss, -40 C and 1.98 V where the hand-over is longest
+(range_change_high_input, step_after_range_high_input,
+phase_margin_handover_high_input), the model's step response (model_steps)
+and the loop and rejection with the amplifier's well junctions added
+(phase_margin_wells, psrr_10k_wells).
 
 The planted faults below are patches in `tests/cases/` that the sign-off
 applies to a copy of the project. Each must make its check fail, and each
