@@ -225,7 +225,7 @@ landing has two or more cuts, and a substrate tie ring on the Miller
 network's vss pin surrounds Rz. The sign-off configuration of each block
 requires zero errors in the kit's DRC deck and an LVS match against its
 schematic, and all three ended SIGNOFF PASS in the CI run of commit
-ccf0abe.
+ed6ee57.
 
 .. figure:: layout_error_amplifier.png
 
@@ -279,7 +279,7 @@ On the 1 to 10 mA step the model undershoots by 58.7 to 74.2 mV against
 66.8 to 75.7 mV on the transistors, and on the return it overshoots by 45.8
 to 55.9 mV against 53.1 to 55.8 mV (make model on c7b7873). The row
 model_steps read 0.49, 0.61 and 0.76 at typical, slow_cold and fast_hot
-in the CI run of commit ccf0abe. Its largest term is the overshoot on the
+in the CI run of commit ed6ee57. Its largest term is the overshoot on the
 return to 1 mA at fast_hot, 45.9 mV on the model against 54.1 mV. The
 model's falling path answers short falls a little early, because it lacks
 the charging of that path's mirror node.
@@ -294,7 +294,7 @@ reset test, OpenROAD flow or logic fault.
 8. Open items
 =============
 
-In the CI run of commit ccf0abe, brimreg ended SIGNOFF OPEN and each drawn
+In the CI run of commit ed6ee57, brimreg ended SIGNOFF OPEN and each drawn
 block SIGNOFF PASS. The items still open in ``signoff/pending`` are given
 in the following table.
 
@@ -313,6 +313,15 @@ in the following table.
        low range, 231.8 mV at slow_cold against 36 mV, and the high range
        gives 51.9 to 73.7 mV. An input slew limit of 0.05 V/us is proposed
        for the pin table.
+   * - RANGE hand-over
+     - phase_margin_handover, range_change with 300 pF and the rows at ss,
+       -40 C, 1.98 V are missed (brimreg design notes, section 12). While
+       the hard switch is open, aux hangs on the gate net through the soft
+       path alone, which leaves -14.6 to 8.7 degrees with 300 pF and up to
+       58.2 mV of ringing at RANGE rising. A coupling capacitor met these
+       rows but cost the low-range start-up at slow_cold, and every way
+       tried of keeping it off the gate net in the low range left a
+       disturbance of 35 to 85 mV when RANGE rises.
    * - well junctions
      - the kit's Magic extraction draws no n-well junction to the
        substrate. The wells bench adds the junctions' capacitance to the

@@ -2300,3 +2300,21 @@ then sit exactly at aux's level when it is joined. A replica buffer that
 holds the capacitor's gate-side plate on the gate voltage in the low range,
 with aux held at VIN once its fade is over, would meet both, and was not
 built.
+
+12.3 CI run of ed6ee57
+----------------------
+
+``bash .ci/run`` in a fresh clone of commit ed6ee57 with an empty HOME took
+3001 s on eight cores. brimreg ended SIGNOFF OPEN, with line_step and the
+five hand-over rows of 12.1 as its failed rows, all in
+``signoff/pending``, and bias_reference, error_amplifier and
+miller_network ended SIGNOFF PASS. The spec runs summed to 22,271 s of
+single runs (regulation 9,290 s, range_change 2,256 s for its 8 runs,
+model 2,062 s, supply_ramp 1,848 s, loop_handover 626 s for its 4 runs).
+The machine of this run is about twice as slow as that of ccf0abe: the
+nominal regulation run at typical alone took 110 s on the circuit of
+e70ff1a, against 48 to 65 s for each of the 93 runs in the CI run of
+e57405e on eight busy cores. The CI run of 9184f98 on the same machine
+took 3495 s. The first op of loop, loop_cext, psrr and noise, which their
+ac and noise analyses repeat, is gone, which saves one transient power-up
+in each of their 30 runs and in the 9 runs of the wells bench.

@@ -271,18 +271,24 @@ def test_post_without_run_folder(monkeypatch):
         post.loop()
 
 
-def test_loop_post_end_to_end(tmp_path, monkeypatch, capsys):
-    gain = two_pole(FREQUENCY, 1e4, 100.0, 2e6)
+def write_loop(folder, prefix="loop", pole2=2e6):
+    """Both probe files of a two-pole loop behind a 0.2 source ratio; returns the true gain."""
+    gain = two_pole(FREQUENCY, 1e4, 100.0, pole2)
     v_forward, v_return, node = probe_readings(gain, 0.2)
     columns = [FREQUENCY, v_forward.real, v_forward.imag, FREQUENCY, v_return.real, v_return.imag]
-    write(tmp_path / "loop_voltage.dat", np.column_stack(columns))
+    write(folder / f"{prefix}_voltage.dat", np.column_stack(columns))
     # vinj carries the forward current from fb_in to fb_tap, hence the sign
     current = -node
-    write(tmp_path / "loop_current.dat", np.column_stack([FREQUENCY, current.real, current.imag]))
+    write(folder / f"{prefix}_current.dat", np.column_stack([FREQUENCY, current.real, current.imag]))
+    return gain / 1.2
+
+
+def test_loop_post_end_to_end(tmp_path, monkeypatch, capsys):
+    gain = write_loop(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     post.loop()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
-    ugf, margin = unity_gain(FREQUENCY, gain / 1.2)
+    ugf, margin = unity_gain(FREQUENCY, gain)
     assert float(printed["ugf_khz"]) == pytest.approx(ugf / 1e3, rel=1e-4)
     assert float(printed["pm_deg"]) == pytest.approx(margin, abs=0.01)
 
@@ -290,16 +296,6 @@ def test_loop_post_end_to_end(tmp_path, monkeypatch, capsys):
 # --------------------------------------------------------------------------
 # Hand-over state of the loop_handover bench
 # --------------------------------------------------------------------------
-
-def write_loop(folder, prefix="loop", pole2=2e6):
-    gain = two_pole(FREQUENCY, 1e4, 100.0, pole2)
-    v_forward, v_return, node = probe_readings(gain, 0.2)
-    columns = [FREQUENCY, v_forward.real, v_forward.imag, FREQUENCY, v_return.real, v_return.imag]
-    write(folder / f"{prefix}_voltage.dat", np.column_stack(columns))
-    current = -node
-    write(folder / f"{prefix}_current.dat", np.column_stack([FREQUENCY, current.real, current.imag]))
-    return gain / 1.2
-
 
 def test_handover_state_reads_pairs(tmp_path):
     path = tmp_path / "handover_state.txt"

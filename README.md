@@ -32,9 +32,11 @@ VREF ────────► (-) error_amplifier ──── gate ──►
 
 The table is typed out by `scripts/results_table.py` from the last whole
 sign-off run, and names that run. Only SIGNOFF PASS is signed off. In that
-run brimreg ended SIGNOFF OPEN. Every row is met except line_step, which is
-missed after three recorded attempts and stands in `signoff/pending` with
-its best figure, and the three drawn blocks ended SIGNOFF PASS. The error
+run brimreg ended SIGNOFF OPEN, and the three drawn blocks ended SIGNOFF
+PASS. Every row is met except line_step and the RANGE hand-over rows
+(phase_margin_handover, range_change with 300 pF and the three rows at
+1.98 V), which are missed after recorded attempts and stand in
+`signoff/pending` with their figures. The error
 amplifier, bias reference and Miller network are simulated from their
 extracted layouts and the other blocks from their schematics. signoff's
 own table labels every figure "schematic", so the View column of the
@@ -45,7 +47,7 @@ schematic figures of phase_margin, phase_margin_island, psrr_10k,
 psrr_100k, noise and undershoot beside the extracted ones.
 
 <!-- results:begin -->
-Figures are the worst over every case at each corner, from the CI run of commit ccf0abe on 2026-12-26 (`bash .ci/run` in a fresh clone with an empty HOME, 1734 s in all on eight cores, brimreg ending SIGNOFF OPEN and the three drawn blocks SIGNOFF PASS), with every row labelled schematic in signoff's values.csv.
+Figures are the worst over every case at each corner, from the CI run of commit ed6ee57 on 2026-12-26 (`bash .ci/run` in a fresh clone with an empty HOME, 3001 s in all on eight cores of a machine about twice as slow as that of the runs before, brimreg ending SIGNOFF OPEN and the three drawn blocks SIGNOFF PASS), with every row labelled schematic in signoff's values.csv.
 
 | Row | Limit | Unit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
@@ -68,8 +70,12 @@ Figures are the worst over every case at each corner, from the CI run of commit 
 | iq_low | at most 30 | uA | 28.79 | - | - | met |
 | model_agreement | at most 20 | % | 8.332 | 10.28 | 6.655 | met |
 | model_steps | at most 1 |  | 0.4901 | 0.607 | 0.7586 | met |
-| range_change | at most 36 | mV | 20.85 | 17.77 | 25.83 | met |
-| step_after_range | at most 150 | mV | 68.13 | 69.48 | 75.69 | met |
+| range_change | at most 36 | mV | 52.57 | 17.77 | 58.2 | missed |
+| step_after_range | at most 150 | mV | 72.2 | 76.08 | 76.38 | met |
+| range_change_high_input | at most 36 | mV | - | 74.82 | - | missed |
+| step_after_range_high_input | at most 150 | mV | - | 159.4 | - | missed |
+| phase_margin_handover | at least 45 | deg | -11.97 | 8.693 | -14.58 | missed |
+| phase_margin_handover_high_input | at least 45 | deg | - | -7.585 | - | missed |
 | startup_overshoot | at most 60 | mV | 39.67 | 38.81 | 36.44 | met |
 | supply_ramp | at most 1.236 | V | 1.209 | 1.201 | 1.21 | met |
 | pass_dropout | at least 10 | mA | 19.92 | 13.25 | 26.77 | met |
@@ -82,16 +88,16 @@ Figures are the worst over every case at each corner, from the CI run of commit 
 | phase_margin_wells | at least 45 | deg | 53.19 | 58.06 | 47.48 | met |
 | psrr_10k_wells | at least 35 | dB | 38.62 | 38.14 | 39.17 | met |
 
-The rows below set the schematic figures from `signoff sim` of loop, loop_cext, psrr, noise and load_step at the three corners on commit fe6f221, with the error amplifier from its schematic (not a sign-off), beside the run's own.
+The rows below set the schematic figures from `signoff sim` of loop, loop_cext, psrr, noise and load_step at the three corners on commit ed6ee57, with every drawn block from its schematic (not a sign-off) beside the run's own.
 
 | Row | Unit | typical schematic | typical extracted | slow_cold schematic | slow_cold extracted | fast_hot schematic | fast_hot extracted |
 |---|---|---|---|---|---|---|---|
-| phase_margin | deg | 77.22 | 76.69 | 79.24 | 78.75 | 74.33 | 73.76 |
-| phase_margin_island | deg | 53.68 | 53.2 | 58.54 | 58.07 | 47.97 | 47.48 |
-| psrr_10k | dB | 38.63 | 38.62 | 38.14 | 38.14 | 39.17 | 39.17 |
-| psrr_100k | dB | 18.7 | 18.7 | 18.23 | 18.23 | 19.24 | 19.23 |
+| phase_margin | deg | 77.2 | 76.69 | 79.23 | 78.75 | 74.31 | 73.76 |
+| phase_margin_island | deg | 53.65 | 53.2 | 58.51 | 58.07 | 47.94 | 47.48 |
+| psrr_10k | dB | 38.67 | 38.62 | 38.18 | 38.14 | 39.22 | 39.17 |
+| psrr_100k | dB | 18.74 | 18.7 | 18.26 | 18.23 | 19.28 | 19.23 |
 | noise | uVrms | 24.65 | 24.59 | 21.94 | 21.89 | 27.36 | 27.28 |
-| undershoot | mV | 65.27 | 68.15 | 58.14 | 66.83 | 75.23 | 75.69 |
+| undershoot | mV | 65.07 | 68.15 | 57.98 | 66.83 | 74.99 | 75.69 |
 <!-- results:end -->
 
 ## 3. Pins
@@ -134,7 +140,7 @@ rule code. Other targets:
 |---|---|---|
 | `make test` | netlists, GDS and the project's layout rules, the model's OpenVAF build and the tests of the measurement, model record and datasheet code | 11 s from a fresh clone of 65a744d, 6 s once built |
 | `make typ` | every bench of the sign-off at the typical corner, with its mismatch samples | 7 minutes from a fresh clone |
-| `make corners` | the whole sign-off run of brimreg over every corner and mismatch, with its faults | 29 minutes (the CI run of ccf0abe, all configurations at once) |
+| `make corners` | the whole sign-off run of brimreg over every corner and mismatch, with its faults | 50 minutes in the CI run of ed6ee57, all configurations at once, on a machine about twice as slow as the one that took 29 minutes for ccf0abe |
 | `make layout` | GDS of the drawn blocks, from their Magic scripts | part of `make test` |
 | `make extract` | extracted netlists of the drawn blocks | 22 s |
 | `make rules` | the project's own LU.b and wide-metal spacing check on the GDS | part of `make test` |
@@ -173,7 +179,7 @@ and the loop and rejection with the amplifier's well junctions added
 
 The planted faults below are patches in `tests/cases/` that the sign-off
 applies to a copy of the project. Each must make its check fail, and each
-was caught in the CI run of commit ccf0abe.
+was caught in the CI run of commit ed6ee57.
 
 | Fault | Slip | Caught by |
 |---|---|---|
