@@ -23,6 +23,9 @@ rload  vout  0     {1.2 / (full_load > 0.5 ? (range_high > 0.5 ? 10m : 1m) : 50u
 xdut   vin 0 vout vref range brimreg
 
 .control
+* Gear-2 stops with 'timestep too small' at the gate pull-up latch's
+* edge on a slow input, so these runs integrate with backward Euler.
+option maxord=1
 save vout
 tran 100n 2.4m 0 500n
 meas tran ramp_fast_peak_v max v(vout) from=0     to=150u

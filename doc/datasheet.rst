@@ -163,7 +163,10 @@ corner supply through 0.5 ohm, and VREF is 0.6 V through 1 kohm. Loads are
 current sinks that fold back below about 0.1 V, except in the start-up
 bench, where a resistor sets the load. RANGE is driven through 1 kohm, and
 its edges in the range_change bench take 10 ns. Every operating point is
-reached by a 40 us power-up with the supplies ramped over 10 us.
+reached by a 40 us power-up with the supplies ramped over 10 us. The
+dropout bench finds the knee with a fall at 5 mV/us and then falls through
+a 45 mV window around it at 60 and at 30 uV/us. The dropout is read on the
+slower fall, and the two readings must agree within 1 mV.
 
 The shortest benches were also run once, outside CI, at three crossings of
 the specification's ranges: slow_cold_bcs (ss, -40 C, 1.62 V, bcs

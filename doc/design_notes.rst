@@ -2318,3 +2318,123 @@ e57405e on eight busy cores. The CI run of 9184f98 on the same machine
 took 3495 s. The first op of loop, loop_cext, psrr and noise, which their
 ac and noise analyses repeat, is gone, which saves one transient power-up
 in each of their 30 runs and in the 9 runs of the wells bench.
+
+13. Dropout and the island loop at ff, -40 C
+============================================
+
+13.1 Gate pull-up released too early at slow_cold
+-------------------------------------------------
+
+The gate pull-up (XMPU) is held off while the release replica (XMRT
+feeding XMRI, whose gate is on ref) conducts more than its keeper
+(XMRK). As the input falls, XMRT leaves saturation, and once its current
+drops below the keeper's, the pull-up turns the pass device off and the
+output falls to 0 V. At ss and -40 C that happened at 1.542 V on the pin,
+so the output left its 1 % window at a dropout of 354 to 362 mV on settled
+input steps, against 350 mV. The pass device and the amplifier still
+regulated there. With the keeper removed the output held 1.2 V down to
+about 1.47 V in, and then rose towards the input, because the amplifier
+runs out of headroom before the pass device does.
+
+The dropout bench ramped the input at 5 mV/us, and near its threshold
+the replica's node decays over tens of microseconds, so the ramp read the
+collapse late (333.3 mV). A dc sweep cannot replace it, because the kit's
+resistor model leaves its inner nodes singular in dc and every point then
+falls back to a fresh power-up. The bench now finds the knee with one fast
+fall and then falls through a 45 mV window around it twice, at 60 and
+30 uV/us. The figure is read on the slower fall, the row dropout_settled
+bounds the difference of the two readings to 1 mV, and the row
+dropout_rise bounds any output rise before the release lets go to 12 mV.
+On the old circuit these read 352.8 mV and 2.18 mV at slow_cold (0.5 and
+0.25 mV/us falls).
+
+Three ways of moving the collapse were tried, each with ``signoff sim`` on
+the extracted amplifier.
+
+1. XMRI at 5/2 um in place of 5/4 um, with C6 removed to speed the
+   collapse: 297.2 mV at slow_cold, but at fast_hot the collapse came at
+   1.31 V, after the amplifier had already lost the output (57.2 mV rise),
+   and 3 of 12 supply_ramp runs stopped with "timestep too small".
+2. XMRI at 5/3 um with C6: 329.1 mV at slow_cold and 174.7 mV at fast_hot
+   with 2.0 mV of rise, but 2 of 12 supply_ramp runs stopped on the
+   release edge, because the rising release now also came at a lower
+   input.
+3. The keeper split between release and hysteresis: XMRK at 0.5 uA in
+   place of 0.67 uA and the hysteresis leg XMHK at 0.33 uA in place of
+   0.17 uA, so the release on a rising input still needs 0.83 uA from the
+   replica and only the collapse moves down. This is the circuit now.
+
+With attempt 3, ``signoff sim signoff/brimreg.toml dropout --corner
+slow_cold,typical,fast_hot`` gave the figures below.
+
+=================================== ========== ========== ==========
+Figure                              typical    slow_cold  fast_hot
+=================================== ========== ========== ==========
+dropout (mV)                        240.96     318.18     156.08
+change with the slower fall (mV)    0.54       0.74       0.24
+output rise before the release (mV) 1.18       1.05       5.70
+=================================== ========== ========== ==========
+
+At fast_hot the collapse comes 8 mV above the input at which the
+amplifier loses the output, which the rise of 5.70 mV shows. In the
+supply_ramp bench with Gear-2, the dip to 1.2 V peaked at 1.2304 V at
+fast_hot in the high range at 50 uA, against 1.21 V before, because the
+collapse during the dip comes later.
+
+13.2 Integration through the release edge
+-----------------------------------------
+
+With the release moved, runs that take the gate pull-up through its edge
+on a slow input stopped with "timestep too small" at vin: 2 of 12
+supply_ramp runs for attempt 3, on the 100 us ramp at typical in the high
+range. A copy of that run went through the edge with a maximum step of
+20 ns, or with backward Euler (``option maxord=1``) at the deck's own
+steps. The supply_ramp and dropout decks now integrate with backward
+Euler. All 12 supply_ramp runs then finished (run with attempt 3 of
+section 13.3 also in the amplifier), and the dropout figures at slow_cold
+and fast_hot matched those of Gear-2 to 0.01 mV. Each supply_ramp run
+takes about twice as long.
+
+13.3 Slope path on at rest at ff, -40 C and 1.98 V
+--------------------------------------------------
+
+At ff, -40 C and 1.98 V with 300 pF on VOUT, RANGE high and 50 uA, the
+island loop had 42.1 degrees at a 662 kHz crossing. The over-voltage
+enable's sinks, meant as half the tail each, carry 0.44 to 0.46 of it at
+every corner, because their 1 um fingers mirror ibias_p short. Both
+diodes therefore conduct at balance and over_g rests on its keeper, 0.04
+to 0.06 V below VIN at typical, slow_cold and fast_hot but 0.55 V below
+it at ff and -40 C. The slope path's sink mirror XMDM (0.5 um long) is
+lifted by DIBL to about the 1 uA of XMDS at every corner, and past it at
+ff and -40 C, where dm sat 0.46 V below VIN. XMDQ then fed about 37 nA
+through XMDW into the gate at rest, inside the loop. The row
+phase_margin_island_cold_high_input now holds this case (RANGE high, 50 uA
+and full load). Three changes were tried on the extracted amplifier.
+
+1. Sinks of 3.3 um in place of 3 um, 10 % over half the tail, together
+   with attempt 2: over_g sat at VIN at rest at every corner, but the
+   enable then tripped 15 to 25 mV above ref at fb, and release_overshoot
+   rose to 110 to 193 mV on all six runs. The sinks alone gave 194 mV at
+   its worst case, in a rerun of a copied run folder with the extracted
+   netlist edited.
+2. XMDD and XMDM 1 um long: dm stayed within 43 mV of VIN at ff and
+   -40 C, and the margin rose to 57.9 degrees (85.0 degrees at full load).
+   With the DIBL gone the slope path needs 0.3 to 0.5 uA more from dv
+   before it acts, and release_overshoot rose to 86.97, 90.87, 98.04,
+   105.77 and 118.72 mV at slow_cold high range, typical low and high and
+   fast_hot low and high.
+3. Attempt 2 with a 1 uA keeper on over_g: 106.8 to 123.5 mV of release
+   overshoot at slow_cold and fast_hot.
+
+The release overshoot leaves 4 mV at its worst case now, and the slope
+path's speed there comes from the same DIBL that turns it on at rest at ff
+and -40 C. A cascode on XMDM, with the dead zone set by its ratio alone,
+would separate the two and was not built. The circuit is unchanged here,
+and phase_margin_island_cold_high_input stands in ``signoff/pending``
+with 42.09 degrees (92.06 degrees at full load).
+
+In the low range at ff, -40 C and 1.98 V the power-up stops in ngspice's
+transient operating point with "timestep too small" at vin, on this
+circuit and on that of ee757a5, and also with backward Euler. Its row,
+phase_margin_island_cold_high_input_low_range, stands in
+``signoff/pending`` until the cause is found.

@@ -368,3 +368,15 @@ one more reviewer, whose findings DR29 to DR34 follow in the same table.
        degrees, negative with 300 pF.
      - None yet. Seven attempts are recorded, design notes 12.2.
      - phase_margin_handover, range_change with 300 pF (pending)
+   * - DR36
+     - medium
+     - The gate pull-up lets go at 1.542 V at ss and -40 C, so dropout
+       reads 354 to 362 mV when settled.
+     - Release keeper split, 0.5 uA and 0.33 uA of hysteresis.
+     - dropout, dropout_settled and dropout_rise rows, every corner
+   * - DR37
+     - medium
+     - ff, -40 C, 1.98 V, 300 pF. The rising slope path conducts at rest,
+       42.1 degrees.
+     - None yet. Three attempts are recorded, design notes 13.3.
+     - phase_margin_island_cold_high_input (pending)

@@ -52,11 +52,11 @@ set devices {
     MPU   p  40   0.45  8   gate            pullup_g     vin             vin
     MRT   p  15   2     3   release_s       ibias_n      vin             vin
     MRI   p  5    4     1   pullup_g        ref          release_s       release_s
-    MRK   n  4    10    2   pullup_g        ibias_p      vss             vss
+    MRK   n  3    10    2   pullup_g        ibias_p      vss             vss
     MKS   n  2    0.45  1   pullup_g        bias_absent  vss             vss
     MHP   p  1    1     1   pullup_n        pullup_g     vin             vin
     MHN   n  1    1     1   pullup_n        pullup_g     vss             vss
-    MHK   n  1    10    1   pullup_g        ibias_p      hold            vss
+    MHK   n  2    10    1   pullup_g        ibias_p      hold            vss
     MHS   n  1    0.45  1   hold            pullup_n     vss             vss
     MAP   p  0.3  40    1   bias_absent     ibias_p      vin             vin
     MAN   n  2    1     1   bias_absent     ibias_p      vss             vss

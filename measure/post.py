@@ -119,15 +119,29 @@ def bias_startup():
     report(settle_us=max(settle) * 1e6)
 
 
-# the supply falls from this time on in dropout.sp
-DROPOUT_FALL_START = 30e-6
+def falls(source):
+    """Index ranges of the runs where the source falls, at least ten points long."""
+    falling = np.diff(source) < 0
+    edges = np.flatnonzero(np.diff(np.concatenate(([0], falling.astype(int), [0]))))
+    return [(start, stop + 1) for start, stop in zip(edges[::2], edges[1::2]) if stop - start >= 10]
 
 
 def dropout_bench():
     data = read_wrdata(run_file("dropout.dat"), ["source", "vin", "vout"])
-    falling = data["x"] > DROPOUT_FALL_START
-    headroom = dropout(data["source"][falling], data["vout"][falling], pin=data["vin"][falling])
-    report(dropout_mv=headroom * 1e3)
+    runs = falls(data["source"])
+    if len(runs) != 2:
+        raise MeasureError(f"dropout.dat holds {len(runs)} falls of the input, not 2")
+    readings = [dropout(data["source"][a:b], data["vout"][a:b], pin=data["vin"][a:b]) for a, b in runs]
+    first, second = readings
+
+    # highest output below 1.8 V in, against the output at 1.8 V
+    rise = []
+    for a, b in runs:
+        source, vout = data["source"][a:b], data["vout"][a:b]
+        reference = np.interp(1.8, source[::-1], vout[::-1])
+        rise.append(np.max(vout[source <= 1.8]) - reference)
+    report(dropout_mv=second * 1e3, dropout_rate_shift_mv=abs(first - second) * 1e3,
+           dropout_rise_mv=max(rise) * 1e3)
 
 
 BENCHES = {

@@ -309,8 +309,8 @@ C {devices/lab_pin.sym} 1980 -780 0 0 {name=l67 lab=ref}
 N 2020 -870 2020 -810 {}
 C {devices/lab_wire.sym} 2020 -810 0 0 {name=l68 lab=release_s}
 N 2020 -780 2020 -810 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -200 0 0 {name=MRK l=10u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {release keeper, 0.67 uA against the 1 uA replica} 1880 -130 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -200 0 0 {name=MRK l=10u w=3u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {release keeper, 0.5 uA against the 1 uA replica} 1880 -130 0 0 0.15 0.15 {}
 N 2020 -200 2020 -170 {}
 N 2020 -170 2020 100 {}
 C {devices/lab_pin.sym} 1980 -200 0 0 {name=l69 lab=ibias_p}
@@ -345,8 +345,8 @@ N 2060 -560 2060 -440 {}
 N 2060 -440 2080 -440 {}
 N 2060 -560 2060 -650 {}
 N 2060 -650 2020 -650 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1880 -480 0 0 {name=MHK l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {release hysteresis, 0.17 uA more keeper} 1700 -540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1880 -480 0 0 {name=MHK l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {release hysteresis, 0.33 uA more keeper} 1700 -540 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1860 -480 0 0 {name=l74 lab=ibias_p}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1880 -360 0 0 {name=MHS l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {on while the pull-up is on} 1700 -320 0 0 0.15 0.15 {}

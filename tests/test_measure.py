@@ -350,3 +350,51 @@ def test_loop_handover_refuses_other_states(tmp_path, monkeypatch, state):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
         post.loop_handover()
+
+
+# --------------------------------------------------------------------------
+# Dropout bench
+# --------------------------------------------------------------------------
+
+def dropout_record(knees, rise=0.0):
+    """Power-up, then one fall for each knee with a recovery between them."""
+    parts = [np.linspace(0, 1.98, 20), np.full(20, 1.98)]
+    for index, knee in enumerate(knees):
+        parts.append(np.linspace(1.98, knee - 0.05, 400))
+        if index < len(knees) - 1:
+            parts.append(np.linspace(knee - 0.05, 1.98, 20)[1:])
+            parts.append(np.full(20, 1.98))
+    source = np.concatenate(parts)
+    time = np.arange(source.size) * 1e-6
+    knee_now = np.full(source.size, knees[0])
+    start = 40
+    for knee in knees:
+        knee_now[start:] = knee
+        start += 439
+    vout = np.where(source > knee_now, 1.2 + rise * (source < 1.8) * (source < 1.6), 0.0)
+    return np.column_stack([time, source, time, source - 0.005, time, vout])
+
+
+def test_dropout_post_reads_second_fall(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "dropout.dat", dropout_record([1.5003, 1.5]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.dropout_bench()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(printed["dropout_mv"]) == pytest.approx(1500 - 5 - 1188, abs=0.5)
+    assert float(printed["dropout_rate_shift_mv"]) == pytest.approx(0.3, abs=0.3)
+    assert float(printed["dropout_rise_mv"]) == pytest.approx(0, abs=1e-6)
+
+
+def test_dropout_post_rise_before_release(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "dropout.dat", dropout_record([1.4, 1.4], rise=0.05))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.dropout_bench()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(printed["dropout_rise_mv"]) == pytest.approx(50, abs=0.5)
+
+
+def test_dropout_post_needs_two_falls(tmp_path, monkeypatch):
+    write(tmp_path / "dropout.dat", dropout_record([1.5]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        post.dropout_bench()
