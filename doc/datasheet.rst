@@ -168,12 +168,18 @@ dropout bench finds the knee with a fall at 5 mV/us and then falls through
 a 45 mV window around it at 60 and at 30 uV/us. The dropout is read on the
 slower fall, and the two readings must agree within 1 mV.
 
-The shortest benches were also run once, outside CI, at three crossings of
-the specification's ranges: slow_cold_bcs (ss, -40 C, 1.62 V, bcs
-passives), fast_hot_low (ff, 105 C, 1.62 V) and slow_hot_low (ss, 105 C,
-1.62 V). In ``make crossings`` on commit e57405e every row held there. The
+Three corners that cross the specification's ranges are run outside CI:
+slow_cold_bcs (ss, -40 C, 1.62 V, bcs passives), fast_hot_low (ff, 105 C,
+1.62 V) and slow_hot_low (ss, 105 C, 1.62 V). ``make crossings`` runs the
+regulate, bias_startup, pass_dropout, loop, startup and range_change
+benches there, and on commit e57405e every row of these benches held. The
 worst range_change was 25.03 mV and the worst start-up 16.82 us, both at
-slow_hot_low (brimreg design notes, section 7).
+slow_hot_low (brimreg design notes, section 7). The other benches are not
+part of ``make crossings``. On commit 5b33b1e the dropout bench was run at
+slow_cold_bcs, where the dropout at 10 mA held (338.6 mV), and the
+load_release bench at slow_hot_low, where step_from_minimum fails
+(173.6 mV against 150 mV) and release_overshoot fails too (115.4 mV
+against 90 mV).
 
 4. Typical curves
 =================
@@ -228,7 +234,7 @@ landing has two or more cuts, and a substrate tie ring on the Miller
 network's vss pin surrounds Rz. The sign-off configuration of each block
 requires zero errors in the kit's DRC deck and an LVS match against its
 schematic, and all three ended SIGNOFF PASS in the CI run of commit
-ed6ee57.
+5b33b1e.
 
 .. figure:: layout_error_amplifier.png
 
@@ -282,7 +288,7 @@ On the 1 to 10 mA step the model undershoots by 58.7 to 74.2 mV against
 66.8 to 75.7 mV on the transistors, and on the return it overshoots by 45.8
 to 55.9 mV against 53.1 to 55.8 mV (make model on c7b7873). The row
 model_steps read 0.49, 0.61 and 0.76 at typical, slow_cold and fast_hot
-in the CI run of commit ed6ee57. Its largest term is the overshoot on the
+in the CI run of commit 5b33b1e. Its largest term is the overshoot on the
 return to 1 mA at fast_hot, 45.9 mV on the model against 54.1 mV. The
 model's falling path answers short falls a little early, because it lacks
 the charging of that path's mirror node.
@@ -297,7 +303,7 @@ reset test, OpenROAD flow or logic fault.
 8. Open items
 =============
 
-In the CI run of commit ed6ee57, brimreg ended SIGNOFF OPEN and each drawn
+In the CI run of commit 5b33b1e, brimreg ended SIGNOFF OPEN and each drawn
 block SIGNOFF PASS. The items still open in ``signoff/pending`` are given
 in the following table.
 
@@ -325,6 +331,15 @@ in the following table.
        rows but cost the low-range start-up at slow_cold, and every way
        tried of keeping it off the gate net in the low range left a
        disturbance of 35 to 85 mV when RANGE rises.
+   * - island loop at ff, -40 C, 1.98 V
+     - phase_margin_island_cold_high_input is missed with 42.09 degrees at
+       50 uA in the high range with 300 pF (brimreg design notes, section
+       13.3). The rising slope path conducts at rest there, and each of
+       three attempts that met the row raised release_overshoot past
+       90 mV. With every block on its schematic the case gives 2.78
+       degrees. In the low range the power-up of this case stops in
+       ngspice's transient operating point on the extracted core, so its
+       row has no figure yet, and the schematic gives 42.40 degrees.
    * - well junctions
      - the kit's Magic extraction draws no n-well junction to the
        substrate. The wells bench adds the junctions' capacitance to the

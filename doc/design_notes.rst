@@ -2375,11 +2375,17 @@ change with the slower fall (mV)    0.54       0.74       0.24
 output rise before the release (mV) 1.18       1.05       5.70
 =================================== ========== ========== ==========
 
+At slow_cold_bcs (ss, -40 C, 1.62 V, bcs passives), ``signoff sim
+crossings/brimreg_crossings.toml dropout --corner slow_cold_bcs`` gave
+338.59 mV, a change of 0.62 mV with the slower fall and a rise of 0.79 mV.
 At fast_hot the collapse comes 8 mV above the input at which the
-amplifier loses the output, which the rise of 5.70 mV shows. In the
-supply_ramp bench with Gear-2, the dip to 1.2 V peaked at 1.2304 V at
-fast_hot in the high range at 50 uA, against 1.21 V before, because the
-collapse during the dip comes later.
+amplifier loses the output, which the rise of 5.70 mV shows. The release
+change has two costs in the CI run of 5b33b1e. The dip to 1.2 V in the
+supply_ramp bench peaks at 1.228 V at fast_hot in the high range at 50 uA
+(1.210 V in the CI run of ed6ee57), because the collapse during the dip
+comes later, and the start-up overshoot at typical in the high range is
+49.82 mV (39.67 mV before), because the larger hysteresis step lifts the
+pull-up's gate faster once the latch flips.
 
 13.2 Integration through the release edge
 -----------------------------------------
@@ -2438,3 +2444,25 @@ transient operating point with "timestep too small" at vin, on this
 circuit and on that of ee757a5, and also with backward Euler. Its row,
 phase_margin_island_cold_high_input_low_range, stands in
 ``signoff/pending`` until the cause is found.
+
+With every block on its schematic (``signoff sim --schematic`` of loop,
+loop_cext, psrr, noise and load_step on 5b33b1e), the case is worse: 2.78
+degrees at 50 uA in the high range and 42.40 degrees in the low range,
+where the power-up then goes through. The rest current of the slope path
+sits on the same knife edge in both views, and the extracted capacitances
+move it.
+
+13.4 CI run of 5b33b1e
+----------------------
+
+``bash .ci/run`` in a fresh clone of commit 5b33b1e with an empty HOME
+took 2961 s on eight cores. brimreg ended SIGNOFF OPEN, with line_step,
+the five hand-over rows of 12.1 and the two island rows of 13.3 as its
+failed rows, all in ``signoff/pending``, and both planted faults caught.
+bias_reference, error_amplifier and miller_network ended SIGNOFF PASS. The
+spec runs of the decks summed to 19,905 s of single runs (regulation
+7,511 s for 93 runs, supply_ramp 3,332 s for 12 with backward Euler,
+range_change 1,737 s, loop_cext 1,399 s for 16, dropout 1,222 s for 3).
+The run misses the 30-minute aim for CI by about 20 minutes. Backward
+Euler and the slower dropout falls added about 2,000 s of single runs
+against the decks of ed6ee57.

@@ -27,7 +27,7 @@ def row_view(run, row, corners, figures, report):
             folders += found
     if bench in MODEL_BENCHES:
         return "model" + (f" and {view_of(folders, report)}" if folders else "")
-    return view_of(folders, report) if folders else "not run"
+    return view_of(folders, report) if folders else "no value"
 
 
 def row_cells(run, row, corners, figures, report):
@@ -43,13 +43,14 @@ def row_cells(run, row, corners, figures, report):
         elif "corners" in row and corner not in row["corners"]:
             cells.append("n/a")
         else:
-            cells.append("not run")
+            # not scheduled, or run without giving a value
+            cells.append("no value")
     if not every:
-        status = "not run"
+        status = "no figure"
     elif not meets(row, worst(row, every)):
         status = "missed"
     else:
-        status = "met where run" if "not run" in cells else "met"
+        status = "met where measured" if "no value" in cells else "met"
     if row.get("stretch"):
         status += " (stretch)"
     view = row_view(run, row, corners, figures, report)

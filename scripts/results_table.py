@@ -80,8 +80,10 @@ def table(values_csv, run_name, rows):
              "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
     for name, row in rows.items():
         if name not in figures:
+            # a run that gave no value leaves no record, so only the row's corners tell where it ran
+            cells = ["no value" if corner in row.get("corners", CORNERS) else "-" for corner in CORNERS]
             lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | "
-                         + " | ".join("not run" for _ in CORNERS) + " | no figure |")
+                         + " | ".join(cells) + " | no figure |")
             continue
         cells, all_values = [], []
         for corner in CORNERS:

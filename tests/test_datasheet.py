@@ -80,7 +80,7 @@ def test_row_takes_worst_per_corner_in_both_orders(tmp_path):
     for order in ([40.0, 36.0], [36.0, 40.0]):
         figures = {"psrr_10k": {"typical": order, "slow_cold": [34.0]}}
         cells = datasheet_tables.row_cells(str(tmp_path), row, CORNERS, figures, {})
-        assert cells[3:] == ["36.00", "34.00", "not run", "extracted core", "missed"]
+        assert cells[3:] == ["36.00", "34.00", "no value", "extracted core", "missed"]
 
 
 def test_row_at_fewer_corners(tmp_path):

@@ -33,10 +33,12 @@ VREF ────────► (-) error_amplifier ──── gate ──►
 The table is typed out by `scripts/results_table.py` from the last whole
 sign-off run, and names that run. Only SIGNOFF PASS is signed off. In that
 run brimreg ended SIGNOFF OPEN, and the three drawn blocks ended SIGNOFF
-PASS. Every row is met except line_step and the RANGE hand-over rows
+PASS. Every row is met except line_step, the RANGE hand-over rows
 (phase_margin_handover, range_change with 300 pF and the three rows at
-1.98 V), which are missed after recorded attempts and stand in
-`signoff/pending` with their figures. The error
+1.98 V) and phase_margin_island_cold_high_input, which are missed after
+recorded attempts and stand in `signoff/pending` with their figures, and
+phase_margin_island_cold_high_input_low_range, whose power-up stops in
+ngspice and which stands there without a figure. The error
 amplifier, bias reference and Miller network are simulated from their
 extracted layouts and the other blocks from their schematics. signoff's
 own table labels every figure "schematic", so the View column of the
@@ -47,7 +49,7 @@ schematic figures of phase_margin, phase_margin_island, psrr_10k,
 psrr_100k, noise and undershoot beside the extracted ones.
 
 <!-- results:begin -->
-Figures are the worst over every case at each corner, from the CI run of commit ed6ee57 on 2026-12-26 (`bash .ci/run` in a fresh clone with an empty HOME, 3001 s in all on eight cores of a machine about twice as slow as that of the runs before, brimreg ending SIGNOFF OPEN and the three drawn blocks SIGNOFF PASS), with every row labelled schematic in signoff's values.csv.
+Figures are the worst over every case at each corner, from the CI run of commit 5b33b1e on 2026-12-27 (`bash .ci/run` in a fresh clone with an empty HOME, 2961 s in all on eight cores, brimreg ending SIGNOFF OPEN and the three drawn blocks SIGNOFF PASS), with every row labelled schematic in signoff's values.csv.
 
 | Row | Limit | Unit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
@@ -55,40 +57,44 @@ Figures are the worst over every case at each corner, from the CI run of commit 
 | function | at least 1.164, at most 1.236 | V | 1.2 | 1.2 | 1.2 | met |
 | vout_low | at least 1.164 | V | 1.2 | 1.2 | 1.2 | met |
 | vout_high | at most 1.236 | V | 1.2 | 1.2 | 1.2 | met |
-| vout_low_mismatch | at least 1.164 | V | 1.196 | 1.191 | 1.195 | met |
+| vout_low_mismatch | at least 1.164 | V | 1.196 | 1.193 | 1.196 | met |
 | vout_high_mismatch | at most 1.236 | V | 1.204 | 1.204 | 1.204 | met |
 | phase_margin | at least 45 | deg | 76.69 | 78.75 | 73.76 | met |
-| startup | at most 20 | us | 14.56 | 19.54 | 11.31 | met |
+| startup | at most 20 | us | 14.54 | 19.53 | 11.08 | met |
 | bias_startup | at most 12 | us | 10.3 | 10.47 | 10.21 | met |
-| dropout | at most 350 | mV | 271.9 | 333.3 | 208.7 | met |
+| dropout | at most 350 | mV | 241 | 318.2 | 156.1 | met |
 | psrr_10k | at least 35 | dB | 38.62 | 38.14 | 39.17 | met |
 | psrr_100k | at least 20 | dB | 18.7 | 18.23 | 19.23 | missed (stretch) |
 | noise | at most 100 | uVrms | 24.59 | 21.89 | 27.28 | met |
 | noise_stretch | at most 60 | uVrms | 24.59 | 21.89 | 27.28 | met (stretch) |
 | undershoot | at most 150 | mV | 68.15 | 66.83 | 75.69 | met |
-| iq_high | at most 100 | uA | 74.61 | - | - | met |
-| iq_low | at most 30 | uA | 28.79 | - | - | met |
-| model_agreement | at most 20 | % | 8.332 | 10.28 | 6.655 | met |
-| model_steps | at most 1 |  | 0.4901 | 0.607 | 0.7586 | met |
-| range_change | at most 36 | mV | 52.57 | 17.77 | 58.2 | missed |
-| step_after_range | at most 150 | mV | 72.2 | 76.08 | 76.38 | met |
-| range_change_high_input | at most 36 | mV | - | 74.82 | - | missed |
-| step_after_range_high_input | at most 150 | mV | - | 159.4 | - | missed |
+| iq_high | at most 100 | uA | 74.43 | - | - | met |
+| iq_low | at most 30 | uA | 28.61 | - | - | met |
+| model_agreement | at most 20 | % | 8.332 | 10.28 | 6.653 | met |
+| model_steps | at most 1 |  | 0.4944 | 0.6068 | 0.7554 | met |
+| range_change | at most 36 | mV | 52.62 | 17.81 | 58.28 | missed |
+| step_after_range | at most 150 | mV | 72.32 | 76.08 | 76.38 | met |
+| range_change_high_input | at most 36 | mV | - | 74.85 | - | missed |
+| step_after_range_high_input | at most 150 | mV | - | 159 | - | missed |
 | phase_margin_handover | at least 45 | deg | -11.97 | 8.693 | -14.58 | missed |
-| phase_margin_handover_high_input | at least 45 | deg | - | -7.585 | - | missed |
-| startup_overshoot | at most 60 | mV | 39.67 | 38.81 | 36.44 | met |
-| supply_ramp | at most 1.236 | V | 1.209 | 1.201 | 1.21 | met |
+| phase_margin_handover_high_input | at least 45 | deg | - | -7.584 | - | missed |
+| startup_overshoot | at most 60 | mV | 49.82 | 40.63 | 37.66 | met |
+| supply_ramp | at most 1.236 | V | 1.209 | 1.201 | 1.228 | met |
+| dropout_settled | at most 1 | mV | 0.5423 | 0.7354 | 0.2439 | met |
+| dropout_rise | at most 12 | mV | 1.184 | 1.046 | 5.697 | met |
 | pass_dropout | at least 10 | mA | 19.92 | 13.25 | 26.77 | met |
 | phase_margin_island | at least 45 | deg | 53.2 | 58.07 | 47.48 | met |
-| release_overshoot | at most 90 | mV | 80.48 | 80.96 | 86.02 | met |
+| phase_margin_island_cold_high_input | at least 45 | deg | - | - | 42.09 | missed |
+| phase_margin_island_cold_high_input_low_range | at least 45 | deg | - | - | no value | no figure |
+| release_overshoot | at most 90 | mV | 80.48 | 80.97 | 86.01 | met |
 | release_lowest | at least 1.164 | V | 1.183 | 1.19 | 1.172 | met |
 | step_from_minimum | at most 150 | mV | 133.6 | 133.8 | 142.3 | met |
-| line_step | at most 36 | mV | 200.5 | 231.8 | 171.7 | missed |
+| line_step | at most 36 | mV | 200.5 | 231.8 | 171.8 | missed |
 | phase_margin_fast | at least 45 | deg | 56.32 | 62.11 | 50.26 | met |
 | phase_margin_wells | at least 45 | deg | 53.19 | 58.06 | 47.48 | met |
 | psrr_10k_wells | at least 35 | dB | 38.62 | 38.14 | 39.17 | met |
 
-The rows below set the schematic figures from `signoff sim` of loop, loop_cext, psrr, noise and load_step at the three corners on commit ed6ee57, with every drawn block from its schematic (not a sign-off) beside the run's own.
+The rows below set the schematic figures from `signoff sim` of loop, loop_cext, psrr, noise and load_step at the three corners on commit 5b33b1e, with every drawn block from its schematic (not a sign-off) beside the run's own.
 
 | Row | Unit | typical schematic | typical extracted | slow_cold schematic | slow_cold extracted | fast_hot schematic | fast_hot extracted |
 |---|---|---|---|---|---|---|---|
@@ -140,7 +146,7 @@ rule code. Other targets:
 |---|---|---|
 | `make test` | netlists, GDS and the project's layout rules, the model's OpenVAF build and the tests of the measurement, model record and datasheet code | 11 s from a fresh clone of 65a744d, 6 s once built |
 | `make typ` | every bench of the sign-off at the typical corner, with its mismatch samples | 7 minutes from a fresh clone |
-| `make corners` | the whole sign-off run of brimreg over every corner and mismatch, with its faults | 50 minutes in the CI run of ed6ee57, all configurations at once, on a machine about twice as slow as the one that took 29 minutes for ccf0abe |
+| `make corners` | the whole sign-off run of brimreg over every corner and mismatch, with its faults | 49 minutes in the CI run of 5b33b1e, all configurations at once |
 | `make layout` | GDS of the drawn blocks, from their Magic scripts | part of `make test` |
 | `make extract` | extracted netlists of the drawn blocks | 22 s |
 | `make rules` | the project's own LU.b and wide-metal spacing check on the GDS | part of `make test` |
@@ -173,13 +179,16 @@ loop with fb held above ref (phase_margin_fast), the loop while RANGE hands
 over to the nine switched segments (phase_margin_handover), the RANGE rows
 at ss, -40 C and 1.98 V where the hand-over is longest
 (range_change_high_input, step_after_range_high_input,
-phase_margin_handover_high_input), the model's step response (model_steps)
+phase_margin_handover_high_input), the island loop at ff, -40 C and 1.98 V
+(phase_margin_island_cold_high_input and its low-range twin), the settled
+reading of the dropout and the output before the gate pull-up lets go
+(dropout_settled, dropout_rise), the model's step response (model_steps)
 and the loop and rejection with the amplifier's well junctions added
 (phase_margin_wells, psrr_10k_wells).
 
 The planted faults below are patches in `tests/cases/` that the sign-off
 applies to a copy of the project. Each must make its check fail, and each
-was caught in the CI run of commit ed6ee57.
+was caught in the CI run of commit 5b33b1e.
 
 | Fault | Slip | Caught by |
 |---|---|---|
