@@ -42,16 +42,18 @@ option maxord=1
 tran 0.5u 166u 0 0.1u
 meas tran knee find v(vin) when v(vout)=1.1 fall=1
 
-* two slow falls through the window
+* two slow falls through the window, rates in V/s
 let upper = knee + 0.04
 let lower = knee - 0.005
+let first = 60
+let second = 30
 alterparam top = $&upper
 alterparam bottom = $&lower
-alterparam first = 60
-alterparam second = 30
+alterparam first = $&first
+alterparam second = $&second
 reset
 let window = upper - lower
-let finish = 30u + 2 * (1.98 - upper) / 5e3 + window / 60 + window / 30 + 70u
+let finish = 30u + 2 * (1.98 - upper) / 5e3 + window / first + window / second + 70u
 tran 0.5u $&finish 0 0.2u
 linearize
 wrdata dropout.dat v(vsrc) v(vin) v(vout)

@@ -131,15 +131,15 @@ def dropout_bench():
     runs = falls(data["source"])
     if len(runs) != 2:
         raise MeasureError(f"dropout.dat holds {len(runs)} falls of the input, not 2")
-    readings = [dropout(data["source"][a:b], data["vout"][a:b], pin=data["vin"][a:b]) for a, b in runs]
-    first, second = readings
-
-    # highest output below 1.8 V in, against the output at 1.8 V
-    rise = []
+    readings, rise = [], []
     for a, b in runs:
         source, vout = data["source"][a:b], data["vout"][a:b]
+        readings.append(dropout(source, vout, pin=data["vin"][a:b]))
+
+        # highest output below 1.8 V in, against the output at 1.8 V
         reference = np.interp(1.8, source[::-1], vout[::-1])
         rise.append(np.max(vout[source <= 1.8]) - reference)
+    first, second = readings
     report(dropout_mv=second * 1e3, dropout_rate_shift_mv=abs(first - second) * 1e3,
            dropout_rise_mv=max(rise) * 1e3)
 

@@ -358,19 +358,16 @@ def test_loop_handover_refuses_other_states(tmp_path, monkeypatch, state):
 
 def dropout_record(knees, rise=0.0):
     """Power-up, then one fall for each knee with a recovery between them."""
-    parts = [np.linspace(0, 1.98, 20), np.full(20, 1.98)]
+    # (input, knee in force) for each stretch of the record
+    parts = [(np.linspace(0, 1.98, 20), knees[0]), (np.full(20, 1.98), knees[0])]
     for index, knee in enumerate(knees):
-        parts.append(np.linspace(1.98, knee - 0.05, 400))
+        parts.append((np.linspace(1.98, knee - 0.05, 400), knee))
         if index < len(knees) - 1:
-            parts.append(np.linspace(knee - 0.05, 1.98, 20)[1:])
-            parts.append(np.full(20, 1.98))
-    source = np.concatenate(parts)
+            parts.append((np.linspace(knee - 0.05, 1.98, 20)[1:], knee))
+            parts.append((np.full(20, 1.98), knee))
+    source = np.concatenate([stretch for stretch, _ in parts])
+    knee_now = np.concatenate([np.full(stretch.size, knee) for stretch, knee in parts])
     time = np.arange(source.size) * 1e-6
-    knee_now = np.full(source.size, knees[0])
-    start = 40
-    for knee in knees:
-        knee_now[start:] = knee
-        start += 439
     vout = np.where(source > knee_now, 1.2 + rise * (source < 1.8) * (source < 1.6), 0.0)
     return np.column_stack([time, source, time, source - 0.005, time, vout])
 
