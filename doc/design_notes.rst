@@ -2466,3 +2466,11 @@ range_change 1,737 s, loop_cext 1,399 s for 16, dropout 1,222 s for 3).
 The run misses the 30-minute aim for CI by about 20 minutes. Backward
 Euler and the slower dropout falls added about 2,000 s of single runs
 against the decks of ed6ee57.
+
+A second CI run, of commit 9db9803 in a fresh clone beside the shared
+folder, took 2576 s and gave the same figures in every row. Its
+configurations took: brimreg spec 2470 s and faults 85 s, error_amplifier
+drc 35 s, lvs 9 s, pex 8 s and spec 56 s, bias_reference drc 14 s, lvs
+2 s, pex 1 s, spec 8 s and faults 8 s, and miller_network drc 14 s, lvs
+1 s, pex 1 s and spec 2 s. It still misses the 30-minute aim, by about
+13 minutes.

@@ -49,7 +49,7 @@ schematic figures of phase_margin, phase_margin_island, psrr_10k,
 psrr_100k, noise and undershoot beside the extracted ones.
 
 <!-- results:begin -->
-Figures are the worst over every case at each corner, from the CI run of commit 5b33b1e on 2026-12-27 (`bash .ci/run` in a fresh clone with an empty HOME, 2961 s in all on eight cores, brimreg ending SIGNOFF OPEN and the three drawn blocks SIGNOFF PASS), with every row labelled schematic in signoff's values.csv.
+Figures are the worst over every case at each corner, from the CI run of commit 9db9803 on 2026-12-27 (`bash .ci/run` in a fresh clone beside the shared folder, 2576 s in all on eight cores, brimreg ending SIGNOFF OPEN and the three drawn blocks SIGNOFF PASS, every figure as in the CI run of 5b33b1e), with every row labelled schematic in signoff's values.csv.
 
 | Row | Limit | Unit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
@@ -146,7 +146,7 @@ rule code. Other targets:
 |---|---|---|
 | `make test` | netlists, GDS and the project's layout rules, the model's OpenVAF build and the tests of the measurement, model record and datasheet code | 11 s from a fresh clone of 65a744d, 6 s once built |
 | `make typ` | every bench of the sign-off at the typical corner, with its mismatch samples | 7 minutes from a fresh clone |
-| `make corners` | the whole sign-off run of brimreg over every corner and mismatch, with its faults | 49 minutes in the CI run of 5b33b1e, all configurations at once |
+| `make corners` | the whole sign-off run of brimreg over every corner and mismatch, with its faults | 43 minutes in the CI run of 9db9803, all configurations at once |
 | `make layout` | GDS of the drawn blocks, from their Magic scripts | part of `make test` |
 | `make extract` | extracted netlists of the drawn blocks | 22 s |
 | `make rules` | the project's own LU.b and wide-metal spacing check on the GDS | part of `make test` |
